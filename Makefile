@@ -2,11 +2,15 @@ PYTHON ?= python3
 CONFIG = signoff/keacolumnamp.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test unit signoff frame lock clean
+.PHONY: setup test unit signoff frame rules lock clean
 
 # frame bench at typical, figures printed
 frame: setup
 	signoff sim $(CONFIG) frame --corner tt_3v3_27c
+
+# the project's own LU.b and wide-line spacing check on the drawn ota core
+rules: gds
+	$(PYTHON) layout/rules.py build/gds/ota.gds --top ota
 
 # script tests, then the whole sign-off and the pending list
 test: setup unit signoff

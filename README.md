@@ -55,7 +55,7 @@ The column must not move until 5 ns after clk falls, since the reset switch open
 
 ## Tools
 
-The project needs the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, and Python 3 with NumPy and pytest. `signoff` is the project's sign-off: its last line says SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed off. Rows that are not met yet stand in signoff/pending with their reasons.
+The project needs the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, and Python 3 with NumPy, pytest and the klayout module. `signoff` is the project's sign-off: its last line says SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed off. Rows that are not met yet stand in signoff/pending with their reasons.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -66,6 +66,17 @@ make test     # the script tests, then `signoff run signoff/keacolumnamp.toml` w
 
 `make test` is what .ci/run calls. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
+`make rules` runs layout/rules.py on build/gds/ota.gds (top cell ota), the project's own check of two of the kit's rules beside the kit's deck. It has not run on a drawn core yet and is not part of `make test`.
+
+| rule | what is measured |
+|---|---|
+| lu_b (LU.b) | the distance from every point of the N+ active area in PWell to the nearest pSD-PWell tie, at most 20 um; N+, PWell and the ties are derived as in the kit's deck, and the distance is Euclidean |
+| m1_e, m2_e to m5_e (M1.e, Mn.e) | the space from a line wider than 0.3 um (Metal1) or 0.39 um (Metal2 to Metal5) to another shape facing it over more than 1 um, at least 0.22 um or 0.24 um |
+| m1_f, m2_f to m5_f (M1.f, Mn.f) | the same beside a line wider than 10 um over more than 10 um, at least 0.6 um |
+| tm2_br (TM2.bR) | the same on TopMetal2 beside a line wider than 5 um over more than 50 um, at least 5 um; lines inside IND are not wide lines |
+
+An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck flags only an area wholly out of reach. The run of a spacing rule counts only where the line is wider than the rule's width and the two shapes face each other. As in the kit's rules, which give 'space or notch' for the plain space rules and 'space of lines' for these, a notch inside one shape is left out; separate shapes count whatever their nets. The script prints one line a rule with the worst figure (the largest tie distance, or the smallest space beside a wide line found within twice the rule; `none` if there is none) and the number of violations, lists each violation with its place in um, and exits 1 on any violation and 2 on a file it cannot read, a missing top cell, or a layout with no N+ area or no metal.
+
 ## Layout of the tree
 
 | path | contents |
@@ -73,7 +84,8 @@ make test     # the script tests, then `signoff run signoff/keacolumnamp.toml` w
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
 | benches/ | one ngspice deck a row; fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
 | measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress) and the runner of the ac and noise benches (loopbench) |
-| tests/ | tests of the measurement scripts; tests/cases/ holds their inputs |
+| layout/ | rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS |
+| tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
 | doc/ | design notes and the design review |
 
