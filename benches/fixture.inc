@@ -1,6 +1,10 @@
+* column_scale, a whole number, multiplies the column current and the follower and sink widths in
+* fingers, so the follower's vgs and the pin level stay put
+.param column_scale=1
+
 .subckt column gate pin sinkbias vdd vss
-xfollower vdd gate pin vss sg13_hv_nmos w=2u l=0.5u
-xsink pin sinkbias vss vss sg13_hv_nmos w=4u l=1u
+xfollower vdd gate pin vss sg13_hv_nmos w={2u*column_scale} l=0.5u ng={column_scale}
+xsink pin sinkbias vss vss sg13_hv_nmos w={4u*column_scale} l=1u ng={column_scale}
 xline pin vss cap_cmim w=25.8u l=25.8u
 .ends column
 
@@ -9,8 +13,8 @@ xcolp gatep inp sinkbias vdd vss column
 xcoln gaten inn sinkbias vdd vss column
 
 * column current, 20 uA a column
-isink vdd sinkbias 20u
-xsinkdiode sinkbias sinkbias vss vss sg13_hv_nmos w=4u l=1u
+isink vdd sinkbias {20u*column_scale}
+xsinkdiode sinkbias sinkbias vss vss sg13_hv_nmos w={4u*column_scale} l=1u ng={column_scale}
 
 * bias reference through a pmos mirror
 iref refgate vss 10u

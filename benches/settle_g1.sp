@@ -30,6 +30,7 @@ let tail_vds = v(xdut.xota.t1)
 let cascode_vds = v(xdut.xota.tail)-v(xdut.xota.t1)
 meas tran tail_vds_min_v min tail_vds from=900n to=1900n
 meas tran cascode_vds_min_v min cascode_vds from=900n to=1900n
+meas tran pin_level_v find v(inn) at=900n
 meas tran vin_end find vin at=1900n
 let step_mv = vin_end*1000
 print step_mv
