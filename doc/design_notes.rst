@@ -88,13 +88,158 @@ the latch; two long-channel inverters move the capture to 1.25 to 2.15 ns before
 step limit stopped the clocking bench on 'timestep too small' at a clk breakpoint at ss_3v0_85c and
 ff_3v6_0c; a 5 ns limit runs clean.
 
+Column source follower
+----------------------
+
+The settling rows mostly measure the bench's column. The specification's follower (W/L 2/0.5 um at
+20 uA) slews the 1 pF column line and the sampling capacitors for about 100 ns, and the stage settles
+while the column still moves, so a slower stage would hide behind it. The settling benches therefore
+take a parameter of the fixture, column_scale, which multiplies the follower and sink widths in whole
+fingers and the column current. The project's rows stage_settle_g1 and stage_settle_g4 run both
+benches with column_scale=10 (W 20 um, 200 uA) and hold the time to 100 ns at every corner. Widths
+scale with the current, so the pin level before the step (pin_level_v) is the same with either
+column, and the pin step (step_mv) differs by under 0.2 mV. The figures below are from ``signoff sim``
+of settle_g1 and settle_g4 on the schematic of this tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_g1
+     - stage_settle_g1
+     - settle_g4
+     - stage_settle_g4
+     - pin level
+   * - tt_3v3_27c
+     - 153.0 ns
+     - 54.3 ns
+     - 127.5 ns
+     - 72.7 ns
+     - 1.483 V
+   * - ss_3v0_85c
+     - 180.3 ns
+     - 58.7 ns
+     - 164.0 ns
+     - 92.7 ns
+     - 1.400 V
+   * - ss_3v0_0c
+     - 161.0 ns
+     - 48.5 ns
+     - 129.7 ns
+     - 70.6 ns
+     - 1.422 V
+   * - ff_3v6_0c
+     - 133.6 ns
+     - 51.7 ns
+     - 107.1 ns
+     - 63.2 ns
+     - 1.561 V
+
+With the column out of the way gain 4 is the slower range, 58% slower than gain 1 at ss_3v0_85c, and
+stage_settle_g4 keeps only 7 ns of its 100 ns there.
+
 Device voltages
 ---------------
 
-Every analog switch (capacitor-array, CMFB, reset and reset-load gates, and the RL bypass) has its gate
-driven rail to rail by the logic, so at 3.6 V the gate to bulk voltage is the supply plus the edge
-overshoot: device_max_v is 3.65 V at ff_3v6_0c and 3.35 V at tt_3v3_27c. The rhigh divider of vcm and
-the start-up pull-up see the full supply too. The row device_voltage stays open.
+The kit gives one voltage figure for its sg13_hv devices. The hv MOS model parameter library of the
+kit (SG13G2_dev model parameters, PSP 103.6) states, in the header of its section High Voltage (hv)
+MOS Transistors, a maximum drain-source voltage of 3.3 V for the fit, for the NMOS and the PMOS alike.
+The same model cards carry safe-operating-area bounds of 3.0 V (VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX)
+and 1.6 V (VDB_MAX and VSB_MAX), which the library switches off (SWSOA = 0). The kit's own I/O cell
+library, sg13g2_io, is built from sg13_hv devices whose gates its level shifters and drivers swing
+rail to rail from iovdd, and its Liberty views are characterised with iovdd at 3.0 V
+(sg13g2_io_slow_1p08V_3p0V_125C and sg13g2_io_slow_1p35V_3p0V_125C), 3.3 V
+(sg13g2_io_typ_1p2V_3p3V_25C and sg13g2_io_typ_1p5V_3p3V_25C) and 3.6 V
+(sg13g2_io_fast_1p32V_3p6V_m40C and sg13g2_io_fast_1p65V_3p6V_m40C), each in its voltage_map. The
+specification runs every device at up to 3.6 V. The project's row device_voltage holds every
+analog device to 3.3 V across any two terminals, gates included, which is the model header's
+drain-source figure and stricter than the I/O library's use.
+
+The stress bench runs the frame deck and measure.stress over every device below the top cell,
+leaving out the logic (noc, rangelatch, inv, nand2, nor2). It prints the largest voltage across any
+two terminals (device_max_v, judged by the row), the largest drain-source voltage of an analog MOS
+(device_vds_max_v) and the largest voltage from the gate of an analog MOS to its source, drain or bulk
+(device_gate_max_v), each with its device. All three are taken from 400 ns, after the power-up frame,
+in both runs of the bench (ADC switch closed in reset, adc_open=0, and open, adc_open=1). The figures
+below are from ``signoff sim`` of the stress bench on the schematic of this tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - adc_open
+     - device_max_v
+     - device_vds_max_v
+     - device_gate_max_v
+   * - tt_3v3_27c
+     - 0
+     - 3.353 V
+     - 3.177 V
+     - 3.353 V
+   * - tt_3v3_27c
+     - 1
+     - 3.352 V
+     - 3.185 V
+     - 3.352 V
+   * - ss_3v0_85c
+     - 0
+     - 3.050 V
+     - 2.850 V
+     - 3.050 V
+   * - ss_3v0_85c
+     - 1
+     - 3.049 V
+     - 2.849 V
+     - 3.049 V
+   * - ss_3v0_0c
+     - 0
+     - 3.052 V
+     - 2.883 V
+     - 3.052 V
+   * - ss_3v0_0c
+     - 1
+     - 3.050 V
+     - 2.880 V
+     - 3.050 V
+   * - ff_3v6_0c
+     - 0
+     - 3.655 V
+     - 3.489 V
+     - 3.655 V
+   * - ff_3v6_0c
+     - 1
+     - 3.655 V
+     - 3.507 V
+     - 3.655 V
+
+The gate figure is the largest at every corner. It is set by the NMOS of the capbank switch xsg_out
+(gate g4 against its bulk at vss) at the range change from gain 4 to gain 1, 3 ns after clk rises at
+1600 ns: the rising ph1 edge lifts g4, which the range latch holds at the supply, about 50 mV above
+it just before the latch pulls it down. Every analog switch gate (ph1, ph1b, ph2, ph2b, g4 and g4b)
+swings rail to rail from the sg13_hv logic, and all but g4b overshoot the supply by 40 to 55 mV on the
+clock edges, so the figure is the supply plus that overshoot and passes 3.3 V at tt_3v3_27c and
+ff_3v6_0c. Beside the MOS devices, the upper rhigh of the vcm divider has the whole supply from its
+top terminal to its substrate terminal, so device_max_v would still reach the supply with the gate
+drive mended.
+
+The drain-source figure is set by the OTA's start-up pull-up xmsu_load1 (0.3/10 um PMOS). Its drain
+is the start-up node kick, which the detectors hold between -20 and 40 mV whenever an output is above
+about 1.2 V, and its source su1 sits 0.12 to 0.15 V below the supply. The figure passes 3.3 V at
+ff_3v6_0c only. Next come the start-up pull-downs xmsu1 and xmsu2, 2.98 V at ff_3v6_0c with the
+ADC switch open, whose drains a1 and a2 rise toward the supply while the stage slews; every other
+analog MOS stays under 2.4 V there.
+
+The power-up frame is left out of all three figures. With the ADC switch open in reset, the switch
+first closes at 105 ns onto the discharged 2 pF ADC capacitors, the outputs fall from mid-supply to
+about 0.3 V, and kick, held only by the 0.5 uA pull-up, follows them to -0.82 V at tt_3v3_27c and
+-0.91 V at ff_3v6_0c. xmsu_load1 then sees 4.12 V and 4.51 V from drain to bulk, and cmc falls to
+-0.41 V at ff_3v6_0c, which puts 4.02 V from gate to source on the CMFB switch xsp_cmc. With the ADC
+switch closed in reset the power-up frame adds nothing at tt_3v3_27c and ff_3v6_0c. No bench checks device voltages during the
+start-up ramps.
+
+Meeting the row would need switch gates driven from a level held under 3.3 V less the overshoot, a
+start-up pull-up split across two devices, and a vcm divider whose upper resistor does not span the
+supply. None has been tried, and the row stays pending.
 
 One-off runs
 ------------

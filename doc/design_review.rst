@@ -5,6 +5,8 @@ The plan was reviewed twice before and during the first cut, by readers who had 
 specification and the plan. The first review (R1 to R13) worked cases by hand from the kit's model
 files. The second (S1 to S3) did the same on the revised plan, and its cases were then simulated here
 on the first-cut transistors. Every finding below held for the plan unless its row says otherwise.
+The landed first cut was then read and run, with variants such as a ten times stronger column
+follower, and its findings carry the letter C.
 
 .. list-table::
    :header-rows: 1
@@ -73,10 +75,10 @@ on the first-cut transistors. Every finding below held for the plan unless its r
    * - R9
      - medium
      - At 3.6 V every off logic device sees 3.6 V, above the 3.3 V that the kit's model states.
-     - The frame bench prints the largest voltage across any two terminals of an analog device. The
-       switch gates are driven rail to rail by the logic, so the figure exceeds 3.3 V at 3.6 V; this
-       stays open.
-     - Row device_voltage (frame.device_max_v) at every corner.
+     - The stress bench, which runs the frame deck, prints the largest voltage across any two
+       terminals of an analog device. The switch gates are driven rail to rail by the logic, so the
+       figure exceeds 3.3 V at 3.6 V; this stays open.
+     - Row device_voltage (stress.device_max_v) at every corner.
    * - R10
      - medium
      - A 200 kOhm vcm divider with 10 pF of decoupling and a slow CMFB charge ratio misses the
@@ -128,3 +130,25 @@ on the first-cut transistors. Every finding below held for the plan unless its r
        load of the reset loop only.
      - stab_reset prints both ranges with the ADC switch on and off; the project's row
        function_adc_open runs the frame bench with the ADC switch open in every reset phase.
+   * - C3
+     - medium
+     - With a ten times stronger column follower (W 20 um, 200 uA) settle_g1 and settle_g4 fall from
+       153 and 128 ns to 54 and 73 ns at tt_3v3_27c, and from 180 and 164 ns to 58 and 93 ns at
+       ss_3v0_85c, so the settling rows mostly measure the column and a slower stage would hide
+       behind it.
+     - The project's rows stage_settle_g1 and stage_settle_g4 (100 ns) run the same benches with
+       column_scale=10, a parameter of the fixture that scales the follower, its sink and its current
+       together and keeps the pin level. The model comparison with that column is not built yet.
+     - stage_settle_g1 and stage_settle_g4 at every corner, on the schematic until the core is
+       drawn.
+   * - C5
+     - low
+     - device_voltage holds gates too to the 3.3 V that the kit's hv MOS model header gives as the
+       maximum drain-source voltage of its fit, while the specification runs every device at up to
+       3.6 V and the kit's I/O library is characterised at 3.6 V.
+     - The stress bench prints the largest drain-source voltage and the largest gate voltage of an
+       analog MOS apart, each with its device, over the frames after power-up. The kit's figures and
+       the analysis are in the design notes. The row keeps its limit and stays pending; no attempt to
+       meet it has been made in the circuit.
+     - stress bench at every corner with the ADC switch closed and open in reset (device_max_v,
+       device_vds_max_v, device_gate_max_v).

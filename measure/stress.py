@@ -14,6 +14,8 @@ DEVICES = {
     "rhigh": ("1", "2", "bn"),
     "cap_cmim": ("plus", "minus"),
 }
+# analog mos, for the drain-source and gate figures
+MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 # kit parts that stand for wiring, not devices
 WIRING = {"cparasitic"}
 # a top-level net of these names reads 0 V when the data file does not hold it
@@ -244,31 +246,60 @@ def net_voltages(table, nets):
     return voltages
 
 
-def worst_stress(devices, voltages):
-    """Largest terminal-to-terminal voltage over devices, terminal pairs and time."""
+def any_two(device):
+    return itertools.combinations(device.terminals, 2)
+
+
+def drain_source(device):
+    return [("d", "s")] if device.cell in MOS else []
+
+
+def gate(device):
+    return [("g", "s"), ("g", "d"), ("g", "b")] if device.cell in MOS else []
+
+
+# figure, terminal pairs, what a device without such a pair lacks
+FIGURES = (
+    ("device_max_v", any_two, "two terminals on different nets"),
+    ("device_vds_max_v", drain_source, "an analog mos with drain and source on different nets"),
+    ("device_gate_max_v", gate, "an analog mos with its gate apart from source, drain or bulk"),
+)
+
+
+def worst_voltage(devices, voltages, pairs):
+    """Largest voltage over devices, the given terminal pairs and time, or None when no pair applies."""
     worst = None
     for device in devices:
-        for (first, net_a), (second, net_b) in itertools.combinations(device.terminals.items(), 2):
+        for first, second in pairs(device):
+            net_a, net_b = device.terminals[first], device.terminals[second]
             if net_a == net_b:
                 continue
             difference = np.abs(voltages[net_a] - voltages[net_b])
             index = int(np.argmax(difference))
             if worst is None or difference[index] > worst[0]:
                 worst = (float(difference[index]), index, device, first, second)
-    if worst is None:
-        raise DataError("every checked device has all its terminals on one net")
     return worst
+
+
+def after(table, time, start):
+    """The rows of the table from the start time on."""
+    kept = time >= start
+    if not kept.any():
+        raise DataError(f"no sample at or after {start * 1e9:g} ns; the run ends at {time[-1] * 1e9:g} ns")
+    return {name: values[kept] for name, values in table.items()}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.stress",
-                                     description="largest voltage across two terminals of any analog device")
+                                     description="largest voltages across the terminals of the analog devices")
     parser.add_argument("netlist", nargs="+", help="netlist files holding the top cell and its subcircuits; includes are not followed")
     parser.add_argument("data", help="wrdata file of the transient with v(net) of every device net")
     parser.add_argument("--top", default="keacolumnamp")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--skip-cells", default="noc,rangelatch,inv,nand2,nor2",
                         help="cells whose devices are left out, comma separated")
+    parser.add_argument("--from-ns", type=float, default=0,
+                        help="start of the checked window, after the power-up of the bench")
     args = parser.parse_args(argv)
     try:
         skip = {name.strip().lower() for name in args.skip_cells.split(",") if name.strip()}
@@ -276,15 +307,24 @@ def main(argv=None):
         devices, skipped, wiring = flatten(subcircuits, top_instances, global_nets, args.top.lower(),
                                            args.instance.lower(), skip)
         table = read_table(run_file(args.data))
-        time = column(table, "time")
+        table = after(table, column(table, "time"), args.from_ns * 1e-9)
+        time = table["time"]
         nets = {net for device in devices for net in device.terminals.values()}
         voltages = net_voltages(table, nets)
-        value, index, device, first, second = worst_stress(devices, voltages)
+        results = []
+        for name, pairs, lacking in FIGURES:
+            worst = worst_voltage(devices, voltages, pairs)
+            if worst is None:
+                raise DataError(f"{name}: no checked device has {lacking}")
+            results.append((name, worst))
         print(f"checked {len(devices)} devices below {args.instance}, left out {skipped} in "
-              f"{', '.join(sorted(skip)) or 'no cell'}, {wiring} wire-load estimates not devices")
-        print(f"worst {device.name} {device.cell} from {first} ({device.terminals[first]}) "
-              f"to {second} ({device.terminals[second]}) at {time[index] * 1e9:.2f} ns")
-        emit("device_max_v", value)
+              f"{', '.join(sorted(skip)) or 'no cell'}, {wiring} wire-load estimates not devices, "
+              f"from {time[0] * 1e9:.2f} ns to {time[-1] * 1e9:.2f} ns")
+        for name, (value, index, device, first, second) in results:
+            print(f"{name}: {device.name} {device.cell} from {first} ({device.terminals[first]}) "
+                  f"to {second} ({device.terminals[second]}) at {time[index] * 1e9:.2f} ns")
+        for name, (value, *_) in results:
+            emit(name, value)
     except DataError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

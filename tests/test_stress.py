@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure.stress import flatten, read_netlists  # noqa: E402
 
 NETLIST = CASES / "stress_two_level.sp"
+TERMINALS = CASES / "stress_terminals.sp"
 TIME = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
 
 # the later device is worst: 2.5 V from mid (+1.2 V) to out (-1.3 V) at 3 ns, against 2.0 V on xone
@@ -20,6 +21,22 @@ LATER = {"v(in)": [0, 2.0, 0, 0, 0], "v(xdut.mid)": [0, 0.4, 0, 1.2, 0], "v(out)
 # the earlier device is worst: 2.8 V from in to mid at 1 ns, against 2.0 V on xtwo
 EARLIER = {"v(in)": [0, 2.2, 0, 0, 0], "v(xdut.mid)": [0, -0.6, 0, 0.9, 0], "v(out)": [0, 0, 0, -1.1, 0],
            "v(vdd)": [5.0] * 5}
+
+
+# xa has the largest drain-source voltage (2.5 V at 1 ns), the pmos xb the largest gate voltage
+# (2.4 V from gate to bulk at 2 ns, negative) and the resistor the largest of all (2.9 V at 3 ns)
+RESISTOR_WORST = {"v(xdut.da)": [0, 3.0, 0, 0, 0], "v(xdut.ga)": [0, 1.0, 0, 0, 0],
+                  "v(xdut.sa)": [0, 0.5, 0, 0, 0], "v(xdut.ba)": [0, 0.6, 0, 0, 0],
+                  "v(xdut.db)": [0, 0, 1.4, 0, 0], "v(xdut.gb)": [0, 0, 0.1, 0, 0],
+                  "v(xdut.sb)": [0, 0, 2.4, 0, 0], "v(xdut.bb)": [0, 0, 2.5, 0, 0],
+                  "v(xdut.ra)": [0, 0, 0, 2.7, 0], "v(xdut.rb)": [0, 0, 0, -0.2, 0]}
+# xb has the largest drain-source voltage (2.6 V at 2 ns, negative) and the largest of all (2.7 V from
+# drain to bulk), xa the largest gate voltage (2.5 V from gate to source at 1 ns)
+MOS_WORST = {"v(xdut.da)": [0, 2.0, 0, 0, 0], "v(xdut.ga)": [0, 3.0, 0, 0, 0],
+             "v(xdut.sa)": [0, 0.5, 0, 0, 0], "v(xdut.ba)": [0, 0.6, 0, 0, 0],
+             "v(xdut.db)": [0, 0, 0, 0, 0], "v(xdut.gb)": [0, 0, 1.0, 0, 0],
+             "v(xdut.sb)": [0, 0, 2.6, 0, 0], "v(xdut.bb)": [0, 0, 2.7, 0, 0],
+             "v(xdut.ra)": [0, 0, 0, 1.0, 0], "v(xdut.rb)": [0, 0, 0, 0, 0]}
 
 
 def write_table(path, columns):
@@ -31,8 +48,8 @@ def stress(*args, env=None):
 
 
 @pytest.mark.parametrize("voltages, worst, line", [
-    (LATER, 2.5, "worst xdut.xtwo.xn sg13_hv_nmos from d (xdut.mid) to g (out) at 3.00 ns"),
-    (EARLIER, 2.8, "worst xdut.xone.xn sg13_hv_nmos from d (in) to g (xdut.mid) at 1.00 ns"),
+    (LATER, 2.5, "device_max_v: xdut.xtwo.xn sg13_hv_nmos from d (xdut.mid) to g (out) at 3.00 ns"),
+    (EARLIER, 2.8, "device_max_v: xdut.xone.xn sg13_hv_nmos from d (in) to g (xdut.mid) at 1.00 ns"),
 ])
 def test_worst_pair(tmp_path, voltages, worst, line):
     write_table(tmp_path / "stress.txt", voltages)
@@ -41,6 +58,70 @@ def test_worst_pair(tmp_path, voltages, worst, line):
     assert figures["device_max_v"] == pytest.approx(worst, abs=1e-9)
     assert line in out.splitlines()
     assert "checked 5 devices below xdut, left out 1 in logic" in out
+
+
+@pytest.mark.parametrize("voltages, worst", [
+    (RESISTOR_WORST, {
+        "device_max_v": (2.9, "xdut.xr rppd from 1 (xdut.ra) to 2 (xdut.rb) at 3.00 ns"),
+        "device_vds_max_v": (2.5, "xdut.xa sg13_hv_nmos from d (xdut.da) to s (xdut.sa) at 1.00 ns"),
+        "device_gate_max_v": (2.4, "xdut.xb sg13_hv_pmos from g (xdut.gb) to b (xdut.bb) at 2.00 ns")}),
+    (MOS_WORST, {
+        "device_max_v": (2.7, "xdut.xb sg13_hv_pmos from d (xdut.db) to b (xdut.bb) at 2.00 ns"),
+        "device_vds_max_v": (2.6, "xdut.xb sg13_hv_pmos from d (xdut.db) to s (xdut.sb) at 2.00 ns"),
+        "device_gate_max_v": (2.5, "xdut.xa sg13_hv_nmos from g (xdut.ga) to s (xdut.sa) at 1.00 ns")}),
+])
+def test_worst_of_each_figure(tmp_path, voltages, worst):
+    write_table(tmp_path / "stress.txt", voltages)
+    code, figures, out, _ = stress(TERMINALS, tmp_path / "stress.txt", "--top", "top")
+    assert code == 0
+    for name, (value, line) in worst.items():
+        assert figures[name] == pytest.approx(value, abs=1e-9)
+        assert f"{name}: {line}" in out.splitlines()
+
+
+def test_window_starts_late(tmp_path):
+    # from 1.5 ns xa's 2.5 V at 1 ns is left out, and xb's 1.0 V at 2 ns is the largest drain-source voltage
+    write_table(tmp_path / "stress.txt", RESISTOR_WORST)
+    code, figures, out, _ = stress(TERMINALS, tmp_path / "stress.txt", "--top", "top", "--from-ns", "1.5")
+    assert code == 0
+    assert figures["device_vds_max_v"] == pytest.approx(1.0, abs=1e-9)
+    assert figures["device_gate_max_v"] == pytest.approx(2.4, abs=1e-9)
+    assert figures["device_max_v"] == pytest.approx(2.9, abs=1e-9)
+    assert "from 2.00 ns to 4.00 ns" in out.splitlines()[0]
+    assert "device_vds_max_v: xdut.xb sg13_hv_pmos from d (xdut.db) to s (xdut.sb) at 2.00 ns" in out.splitlines()
+
+
+def test_window_hides_a_power_up_spike(tmp_path):
+    # 4.0 V across xa's drain and bulk at 0 ns, as the discharged bench gives at power-up
+    voltages = dict(RESISTOR_WORST, **{"v(xdut.da)": [4.0, 3.0, 0, 0, 0]})
+    write_table(tmp_path / "stress.txt", voltages)
+    code, figures, _, _ = stress(TERMINALS, tmp_path / "stress.txt", "--top", "top")
+    assert code == 0
+    assert figures["device_max_v"] == pytest.approx(4.0, abs=1e-9)
+    code, figures, _, _ = stress(TERMINALS, tmp_path / "stress.txt", "--top", "top", "--from-ns", "0.5")
+    assert code == 0
+    assert figures["device_max_v"] == pytest.approx(2.9, abs=1e-9)
+    assert figures["device_vds_max_v"] == pytest.approx(2.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("start, message", [("5", "no sample at or after 5 ns"), ("soon", "invalid float value")])
+def test_window_past_the_run_or_garbled(tmp_path, start, message):
+    write_table(tmp_path / "stress.txt", RESISTOR_WORST)
+    code, figures, _, error = stress(TERMINALS, tmp_path / "stress.txt", "--top", "top", "--from-ns", start)
+    assert code != 0
+    assert not figures
+    assert message in error
+
+
+def test_no_mos_left(tmp_path):
+    # only the resistor and the capacitor are checked, so the mos figures cannot be taken
+    netlist = tmp_path / "passives.sp"
+    netlist.write_text(".subckt top vdd vss in out\nxr in out vss rppd w=1u l=10u\nxc out vss cap_cmim w=5u l=5u\n.ends\n")
+    write_table(tmp_path / "stress.txt", LATER)
+    code, figures, _, error = stress(netlist, tmp_path / "stress.txt", "--top", "top")
+    assert code != 0
+    assert not figures
+    assert "device_vds_max_v: no checked device has an analog mos" in error
 
 
 def test_skipped_cell_does_not_count(tmp_path):
@@ -70,7 +151,7 @@ def test_missing_net(tmp_path):
     write_table(tmp_path / "stress.txt", {name: LATER[name] for name in ("v(in)", "v(out)")})
     code, figures, _, error = stress(NETLIST, tmp_path / "stress.txt", "--top", "top", "--skip-cells", "logic")
     assert code != 0
-    assert "device_max_v" not in figures
+    assert not figures
     assert "xdut.mid" in error
 
 
@@ -91,14 +172,14 @@ def test_garbled_netlist(tmp_path, text, message):
     write_table(tmp_path / "stress.txt", LATER)
     code, figures, _, error = stress(netlist, tmp_path / "stress.txt", "--top", "top")
     assert code != 0
-    assert "device_max_v" not in figures
+    assert not figures
     assert message in error
 
 
 def test_garbled_data():
     code, figures, _, error = stress(NETLIST, CASES / "stress_garbled.txt", "--top", "top", "--skip-cells", "logic")
     assert code != 0
-    assert "device_max_v" not in figures
+    assert not figures
     assert "unparsed value" in error
 
 
@@ -109,7 +190,7 @@ def test_missing_file(tmp_path, missing):
     data = tmp_path / "none.txt" if missing == "data" else tmp_path / "stress.txt"
     code, figures, _, error = stress(netlist, data, "--top", "top", "--skip-cells", "logic")
     assert code != 0
-    assert "device_max_v" not in figures
+    assert not figures
     assert "none." in error
 
 
@@ -117,7 +198,7 @@ def test_no_device_left(tmp_path):
     write_table(tmp_path / "stress.txt", LATER)
     code, figures, _, error = stress(NETLIST, tmp_path / "stress.txt", "--top", "top", "--skip-cells", "top")
     assert code != 0
-    assert "device_max_v" not in figures
+    assert not figures
     assert "no device to check" in error
 
 

@@ -16,7 +16,7 @@ This is the first cut: every block is transistors and every row of the specifica
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, from `signoff sim` of each bench at each corner on this tree; the clean-clone `signoff run` in .ci/run that closed this cut gave the same worst figures. Offset rows are the sigma of 30 fixed-seed mismatch samples (at each corner in the `signoff sim` runs, at tt_3v3_27c in `signoff run`).
+Every figure below comes from the schematic with junction areas and estimated wire loads, from `signoff sim` of each bench at each corner on this tree; the clean-clone `signoff run` in .ci/run that closed this cut gave the same worst figures. The stage_settle rows and the stress bench came later and have been run with `signoff sim` only. Offset rows are the sigma of 30 fixed-seed mismatch samples (at each corner in the `signoff sim` runs, at tt_3v3_27c in `signoff run`).
 
 | row | limit | tt_3v3_27c | worst corner | source |
 |---|---|---|---|---|
@@ -38,7 +38,9 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | clocking, sequence violations | 0 | 0 | 0 at every corner | schematic |
 | model_g1, model_g4 | 10 % | not built | | model |
 
-The project adds rows of its own: the static operating points of the ac and noise benches against their switched steady state (op_check_*, 10 mV, worst 6.0 mV), start-up after a 10 us ramp (startup_slow, 8 frames worst), the frame sequence with the ADC switch open in every reset phase (function_adc_open, 0.14 % at ss_3v0_85c), and the largest voltage across an analog device (device_voltage, 3.3 V), which is missed: 3.66 V at ff_3v6_0c, because the switch gates swing rail to rail.
+The project adds rows of its own: settling with a column follower ten times stronger (stage_settle_g1 and stage_settle_g4, 100 ns; 54.3 and 72.7 ns at tt_3v3_27c, worst 58.7 and 92.7 ns at ss_3v0_85c), the static operating points of the ac and noise benches against their switched steady state (op_check_*, 10 mV, worst 6.0 mV), start-up after a 10 us ramp (startup_slow, 8 frames worst), the frame sequence with the ADC switch open in every reset phase (function_adc_open, 0.14 % at ss_3v0_85c), and the largest voltage across an analog device after the power-up frame (device_voltage, 3.3 V, from the stress bench), which is missed: 3.66 V at ff_3v6_0c and 3.35 V at tt_3v3_27c.
+
+The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges. The stress bench prints the drain-source and gate figures apart: the largest drain-source voltage of an analog MOS is 3.51 V at ff_3v6_0c (3.19 V at tt_3v3_27c), across the OTA's start-up pull-up, and the largest gate voltage 3.66 V (3.35 V). doc/design_notes.rst gives the kit's voltage figures and the analysis.
 
 ## Ports
 
@@ -64,14 +66,14 @@ make frame    # the frame bench at tt_3v3_27c, with its figures
 make test     # the script tests, then `signoff run signoff/keacolumnamp.toml` whole, then signoff/pending
 ```
 
-`make test` is what .ci/run calls. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
+`make frame` judges the rows of the frame bench alone (function_tt, function and function_adc_open), all met, so it ends with exit 0 on a working install. The device voltages have a bench of their own, stress, whose row is pending. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
 ## Layout of the tree
 
 | path | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
-| benches/ | one ngspice deck a row; fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
+| benches/ | one ngspice deck a row; fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
 | measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress) and the runner of the ac and noise benches (loopbench) |
 | tests/ | tests of the measurement scripts; tests/cases/ holds their inputs |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
@@ -79,13 +81,13 @@ make test     # the script tests, then `signoff run signoff/keacolumnamp.toml` w
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line, gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages; the loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages; the loop probe sits at the OTA outputs.
 
-The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run that closed this cut, on 8 cores; `signoff run` took 373 s for the spec check and .ci/run 6 min 36 s in all. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
+The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run that closed this cut, on 8 cores; `signoff run` took 373 s for the spec check and .ci/run 6 min 36 s in all. The stronger-column runs of the settling benches and the stress bench came after that run; in `signoff sim` each of their runs took as long as the run it repeats, so their costs below are estimates scaled from the .ci/run figures, and they add about a minute to `signoff run` on 8 cores. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
 | bench | what it runs | simulated time | runs | cost |
 |---|---|---|---|---|
-| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step | 1.9 us | 4 each | 96 s, 100 s |
+| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | about 190 s, 200 s (estimate) |
 | stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe | 0.9 us | 4 each | 48 s, 49 s |
 | stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases) | 4 x 0.9 us | 4 each | 196 s, 178 s |
 | startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 349 s, 328 s |
@@ -94,4 +96,5 @@ The cost of each bench is the sum of its run times over all corners (and samples
 | noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 80 s |
 | supply | three frames at both gains | 1.6 us | 1 | 19 s |
 | frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 254 s |
+| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | about 254 s (estimate) |
 | clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 182 s |
