@@ -91,15 +91,15 @@ ff_3v6_0c; a 5 ns limit runs clean.
 Column source follower
 ----------------------
 
-The settling rows mostly measure the bench's column. The specification's follower (W/L 2/0.5 um at
-20 uA) slews the 1 pF column line and the sampling capacitors for about 100 ns, and the stage settles
-while the column still moves, so a slower stage would hide behind it. The settling benches therefore
-take a parameter of the fixture, column_scale, which multiplies the follower and sink widths in whole
-fingers and the column current. The project's rows stage_settle_g1 and stage_settle_g4 run both
-benches with column_scale=10 (W 20 um, 200 uA) and hold the time to 100 ns at every corner. Widths
-scale with the current, so the pin level before the step (pin_level_v) is the same with either
-column, and the pin step (step_mv) differs by under 0.2 mV. The figures below are from ``signoff sim``
-of settle_g1 and settle_g4 on the schematic of this tree:
+The settling rows mostly measure the bench's column. On a falling step the specification's follower
+(W/L 2/0.5 um) turns off and its 20 uA sink discharges the 1 pF column line and the sampling
+capacitors for about 100 ns. The stage settles while the column still moves, so a slower stage would
+hide behind it. The settling benches therefore take a parameter of the fixture, column_scale, which
+multiplies the follower and sink widths in whole fingers and the column current. The project's rows
+stage_settle_g1 and stage_settle_g4 run both benches with column_scale=10 (W 20 um, 200 uA) and hold
+the time to 100 ns at every corner. Widths scale with the current, so the pin level before the step
+(pin_level_v) is the same with either column, and the pin step (step_mv) differs by under 0.2 mV. The
+figures below are from ``signoff sim`` of settle_g1 and settle_g4 on the first-cut schematic:
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ two terminals (device_max_v, judged by the row), the largest drain-source voltag
 (device_vds_max_v) and the largest voltage from the gate of an analog MOS to its source, drain or bulk
 (device_gate_max_v), each with its device. All three are taken from 400 ns, after the power-up frame,
 in both runs of the bench (ADC switch closed in reset, adc_open=0, and open, adc_open=1). The figures
-below are from ``signoff sim`` of the stress bench on the schematic of this tree:
+below are from ``signoff sim`` of the stress bench on the first-cut schematic:
 
 .. list-table::
    :header-rows: 1
@@ -213,14 +213,14 @@ below are from ``signoff sim`` of the stress bench on the schematic of this tree
      - 3.655 V
 
 The gate figure is the largest at every corner. It is set by the NMOS of the capbank switch xsg_out
-(gate g4 against its bulk at vss) at the range change from gain 4 to gain 1, 3 ns after clk rises at
-1600 ns: the rising ph1 edge lifts g4, which the range latch holds at the supply, about 50 mV above
-it just before the latch pulls it down. Every analog switch gate (ph1, ph1b, ph2, ph2b, g4 and g4b)
-swings rail to rail from the sg13_hv logic, and all but g4b overshoot the supply by 40 to 55 mV on the
-clock edges, so the figure is the supply plus that overshoot and passes 3.3 V at tt_3v3_27c and
-ff_3v6_0c. Beside the MOS devices, the upper rhigh of the vcm divider has the whole supply from its
-top terminal to its substrate terminal, so device_max_v would still reach the supply with the gate
-drive mended.
+(gate g4 against its bulk at vss) at the range change from gain 4 to gain 1, about 3 ns after clk
+rises at 1600 ns: the rising ph1 edge lifts g4, which the range latch holds at the supply, about 50
+mV above it just before the latch pulls it down. Every analog switch gate (ph1, ph1b, ph2, ph2b, g4
+and g4b) swings rail to rail from the sg13_hv logic, and all but g4b overshoot the supply by 40 to 55
+mV on the clock edges, so the figure is the supply plus that overshoot and passes 3.3 V at tt_3v3_27c
+and ff_3v6_0c. Beside the MOS devices, the upper rhigh of the vcm divider has the whole supply from
+its top terminal to its substrate terminal, so device_max_v would still reach the supply with the
+gate drive mended.
 
 The drain-source figure is set by the OTA's start-up pull-up xmsu_load1 (0.3/10 um PMOS). Its drain
 is the start-up node kick, which the detectors hold between -20 and 40 mV whenever an output is above
@@ -234,8 +234,8 @@ first closes at 105 ns onto the discharged 2 pF ADC capacitors, the outputs fall
 about 0.3 V, and kick, held only by the 0.5 uA pull-up, follows them to -0.82 V at tt_3v3_27c and
 -0.91 V at ff_3v6_0c. xmsu_load1 then sees 4.12 V and 4.51 V from drain to bulk, and cmc falls to
 -0.41 V at ff_3v6_0c, which puts 4.02 V from gate to source on the CMFB switch xsp_cmc. With the ADC
-switch closed in reset the power-up frame adds nothing at tt_3v3_27c and ff_3v6_0c. No bench checks device voltages during the
-start-up ramps.
+switch closed in reset the power-up frame adds nothing at tt_3v3_27c and ff_3v6_0c. No bench checks
+device voltages during the start-up ramps.
 
 Meeting the row would need switch gates driven from a level held under 3.3 V less the overshoot, a
 start-up pull-up split across two devices, and a vcm divider whose upper resistor does not span the
