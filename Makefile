@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/keacolumnamp.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test unit signoff frame rules lock clean
+.PHONY: setup test unit signoff frame rules crossings lock clean
 
 # frame bench at typical, figures printed
 frame: setup
@@ -11,6 +11,30 @@ frame: setup
 # the project's own LU.b and wide-line spacing check on the drawn ota core
 rules: gds
 	$(PYTHON) layout/rules.py build/gds/ota.gds --top ota
+
+# each block's shortest bench at the crossings of the specification's ranges, outside ci;
+# a missed row is printed and the rest go on, a crashed run or a missing figure fails
+CROSSINGS = ss_3v6_0c ff_3v0_85c sf_3v0_85c fs_3v0_85c ss_3v0_85c_bcs ff_3v6_0c_wcs
+CROSSING_BENCHES = stab_g1 stab_g4 stab_reset settle_g1 settle_g4 stab_cm gain startup clocking frame
+comma = ,
+empty =
+space = $(empty) $(empty)
+
+crossings: setup
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	    echo "crossings: $$corner"; \
+	    PYTHONDONTWRITEBYTECODE=1 signoff sim crossings/keacolumnamp.toml $(CROSSING_BENCHES) --corner $$corner \
+	        -j 2 --out build/crossings/$$corner >build/crossings/$$corner.log 2>build/crossings/$$corner.err; \
+	    code=$$?; \
+	    cat build/crossings/$$corner.err >&2; \
+	    if [ $$code -gt 1 ]; then echo "crossings: signoff sim stopped at $$corner with exit $$code" >&2; status=1; fi; \
+	done; \
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m measure.crossings --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) \
+	    $(CROSSINGS:%=build/crossings/%.log) || status=1; \
+	exit $$status
 
 # script tests, then the whole sign-off and the pending list
 test: setup unit signoff
