@@ -198,3 +198,319 @@ The segment sets the gain-4 speed almost one for one and the amplify phase margi
 longer segment was not taken, because it lowers the pole at a1 that the reset loop with the ADC switch
 open already crosses over near (pm_reset 51 degrees at ff_3v6_0c); stab_reset was not run with the
 28 um segment.
+
+
+Crossings
+---------
+
+The CI corners put slow transistors at 3.0 V and fast transistors at 3.6 V and 0 C, with the passives
+on the same side. The specification's ranges also allow the crossings below, where each block's
+shortest bench was run once outside CI with ``make crossings``. The corners are in
+crossings/keacolumnamp.toml, which includes signoff/keacolumnamp.toml and adds six corners. CI runs
+every configuration in signoff/ only, so it never runs them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply
+     - temperature
+     - res, cap, hbt
+   * - ss_3v6_0c
+     - ss
+     - 3.6 V
+     - 0 C
+     - wcs
+   * - ff_3v0_85c
+     - ff
+     - 3.0 V
+     - 85 C
+     - bcs
+   * - sf_3v0_85c
+     - sf
+     - 3.0 V
+     - 85 C
+     - typical
+   * - fs_3v0_85c
+     - fs
+     - 3.0 V
+     - 85 C
+     - typical
+   * - ss_3v0_85c_bcs
+     - ss
+     - 3.0 V
+     - 85 C
+     - bcs
+   * - ff_3v6_0c_wcs
+     - ff
+     - 3.6 V
+     - 0 C
+     - wcs
+
+The kit has no skewed diode corner, so signoff takes the typical diode models at sf and fs.
+
+Benches at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - block
+     - bench
+     - reason
+   * - ota
+     - stab_g1, stab_g4
+     - One 0.9 us transient and two ac sweeps each (about 12 s a run). The margin of the amplify loop
+       in each RL state, with the internal pole at a1 printed.
+   * - ota
+     - stab_reset
+     - The tightest loop of the design (gain-4 RL, unity feedback, ADC switch open), which loses
+       margin as RL rises and the pole at a1 falls, so it is the case that passives against
+       transistors can break. Four states in one command.
+   * - ota
+     - settle_g1, settle_g4
+     - The only benches where slewing, the internal pole and the column act together (1.9 us each).
+       settle_g1 also prints the smallest drain-source voltages of the tail devices after the 1 V
+       single-sided step.
+   * - cmfb
+     - stab_cm
+     - The only bench of the common-mode loop, in both ranges and both phases.
+   * - capbank
+     - gain
+     - Two gain-4 frames (1.6 us), the shortest bench that measures the closed-loop gain, which the
+       capacitor ratio, the junctions of the range switches and the loop gain set.
+   * - bias, vcm, ota start-up
+     - startup
+     - startup and startup_slow are the only benches that start from a discharged circuit on a ramp,
+       and they cost about the same. startup is the specification's row, and its 2 us ramp is the
+       harder case: vcm lags a fast ramp, and it takes more frames than the 10 us ramp at every CI
+       corner (13 against 8 at worst).
+   * - noc, rangelatch, gates
+     - clocking
+     - The only bench that checks the non-overlap and the range latch, with range edges at the setup
+       and hold limits and across both clk edges. Gate delays move with every corner, and sf and fs
+       unbalance the NMOS and PMOS halves of each gate.
+   * - whole stage
+     - frame
+     - Four frames in both ranges with a range change (2.4 us), with the ADC switch closed and open
+       in reset. It also gives the largest device voltage.
+
+noise_g4, startup_slow, offset_g1, offset_g4 and supply were not run at the crossings. The offset
+rows are judged at typical with mismatch and supply at typical only. noise_g4 and startup_slow
+add no block that a shorter bench above does not cover, and their figures at the crossings are not
+known.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+One run of ``make crossings`` on the schematic with estimated wire loads (the ota core is not drawn
+yet), tree 3690ced, took 14 minutes on two cores. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - ss_3v6_0c
+     - ff_3v0_85c
+     - sf_3v0_85c
+     - fs_3v0_85c
+     - ss_3v0_85c_bcs
+     - ff_3v6_0c_wcs
+   * - settle_g1, ns (250 max)
+     - 162.5
+     - 149.9
+     - 166.1
+     - 164.1
+     - 152.6
+     - 158.6
+   * - settle_g4, ns (250 max)
+     - 128.7
+     - 137.9
+     - 151.2
+     - 149.9
+     - 148.4
+     - 119.6
+   * - pm_g1, deg (55 min)
+     - 91.5
+     - 94.1
+     - 94.9
+     - 94.5
+     - 95.8
+     - 90.2
+   * - pm_g4, deg (55 min)
+     - 101.0
+     - 102.5
+     - 104.5
+     - 104.1
+     - 105.3
+     - 98.3
+   * - pm_reset, deg (45 min)
+     - 51.5
+     - 58.1
+     - 58.8
+     - 59.0
+     - 62.5
+     - 47.3
+   * - pm_cm, deg (45 min)
+     - 98.9
+     - 99.4
+     - 102.0
+     - 101.6
+     - 103.4
+     - 96.7
+   * - startup, frames (25 max)
+     - 14
+     - 8
+     - 10
+     - 10
+     - 8
+     - 15
+   * - gain_error_g4, % (1 max)
+     - 0.080
+     - 0.168
+     - 0.140
+     - 0.133
+     - 0.220
+     - 0.069
+   * - function, % (2 max)
+     - 0.091
+     - 0.176
+     - 0.160
+     - 0.151
+     - 0.230
+     - 0.076
+   * - function_adc_open, % (2 max)
+     - 0.091
+     - 0.176
+     - 0.161
+     - 0.151
+     - 0.230
+     - 0.076
+   * - clocking, count (0 max)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - op_check_g1, mV (10 max)
+     - 2.57
+     - 2.96
+     - 0.68
+     - 0.81
+     - 0.65
+     - 4.48
+   * - op_check_g4, mV (10 max)
+     - 0.86
+     - 2.67
+     - 1.54
+     - 1.78
+     - 1.78
+     - 2.35
+   * - op_check_reset, mV (10 max)
+     - 6.32
+     - 1.84
+     - 4.02
+     - 4.10
+     - 4.14
+     - 4.71
+   * - op_check_cm, mV (10 max)
+     - 6.14
+     - 2.96
+     - 3.90
+     - 3.97
+     - 4.05
+     - 4.53
+   * - device_voltage, V (3.3 max)
+     - 3.65 (missed)
+     - 3.58 (missed)
+     - 3.41 (missed)
+     - 3.23
+     - 3.15
+     - 3.65 (missed)
+
+The stretch rows are printed too: settle_g1_stretch (150 ns) is missed at every crossing except
+ff_3v0_85c, and settle_g4_stretch at sf_3v0_85c (151.2 ns). Figures that no row judges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_3v6_0c
+     - ff_3v0_85c
+     - sf_3v0_85c
+     - fs_3v0_85c
+     - ss_3v0_85c_bcs
+     - ff_3v6_0c_wcs
+   * - reset loop crossover, gain 4, ADC switch open, MHz
+     - 72.2
+     - 61.1
+     - 56.2
+     - 56.1
+     - 52.8
+     - 80.9
+   * - pole at a1, gain 4, reset, MHz
+     - 155
+     - 184
+     - 165
+     - 169
+     - 190
+     - 149
+   * - tail_vds_min_v, settle_g1, V
+     - 0.330
+     - 0.298
+     - 0.306
+     - 0.320
+     - 0.278
+     - 0.351
+   * - cascode_vds_min_v, settle_g1, V
+     - 0.304
+     - 0.222
+     - 0.158
+     - 0.182
+     - 0.168
+     - 0.364
+   * - device_max_v, ADC switch open, V
+     - 4.48
+     - 3.75
+     - 3.73
+     - 3.74
+     - 3.72
+     - 4.51
+
+Every row of the specification is met at every crossing. The only misses are of device_voltage,
+which is open at the CI corners already:
+
+- At ss_3v6_0c and ff_3v6_0c_wcs the worst device is the same as at ff_3v6_0c, the g4 gate of a
+  capacitor-array switch driven rail to rail (3.65 V).
+- At ff_3v0_85c (3.58 V) and sf_3v0_85c (3.41 V) the worst device is the start-up pull-up
+  xmsu_load1 of the ota, from its source su1 to its bulk, at 30 to 32 ns in the bench's power-up.
+  At ff_3v0_85c su1 falls to -0.58 V while pcasc comes down from the supply. The same device gives
+  3.11 V at ss_3v0_85c, so at 3.0 V only the crossings miss. The cause is not analysed yet.
+- With the ADC switch open in reset, device_max_v reaches 3.72 to 4.51 V at every crossing, from
+  the drain kick to the bulk of xmsu_load1 at about 106 ns, where kick goes below ground. It is not
+  special to the crossings: ``signoff sim signoff/keacolumnamp.toml frame --corner
+  ss_3v0_85c,ss_3v0_0c,ff_3v6_0c`` on the same tree gave 3.72, 3.75 and 4.51 V. No row judges it,
+  because device_voltage runs the frame bench with the switch closed only.
+
+pm_reset is lowest at ff_3v6_0c_wcs: 47.3 degrees at gain 4 with the ADC switch open, crossing over
+at 80.9 MHz against the pole at a1 at 149 MHz, where the worst CI corner, ff_3v6_0c, gives 51.0
+degrees (README). It meets the 45
+degrees of the specification and the aim of 45 degrees at a crossing, and it is the binding case of
+pm_reset. The tail cascode keeps the least drain-source voltage at sf_3v0_85c, 0.16 V after the 1 V
+single-sided step at gain 1. The crossings have not been run on the extracted core.
+
+Keeping a crossing in CI
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A corner added to signoff/keacolumnamp.toml is valid, but every row without a corners list then runs
+there, the locked ones too: with ff_3v6_0c_wcs added, ``signoff sim`` ran stab_g1 at five corners
+and judged pm_g1 on all five. From the cost table in the README that adds about 490 s of CPU time to
+``signoff run`` for each added corner. The kit's res and cap corners are parameters (rsh_rppd,
+rsh_rhigh, cap_carea, cap_cpara), so a row can reach wcs passives at ff_3v6_0c through ``at``
+instead, and runs one bench once: stab_g1 at ff_3v6_0c with the wcs values set this way gave exactly
+the figures of the ff_3v6_0c_wcs corner (90.193 degrees, pole at a1 238.52 MHz). A pm_reset row kept
+this way would cost one stab_reset run, about 50 s. Such a row copies the kit's wcs values, and its
+header still names the bcs libraries.

@@ -13,7 +13,7 @@ ROW_LINE = re.compile(rf"row ({NAME}), ([a-z ]+): (.*)")
 BENCH_LINE = re.compile(rf"({NAME}) (\S+(?: \S+=\S+)*): (.*)")
 CLOSING = "Not a sign-off."
 FIGURE = re.compile(rf"({NAME})=(\S+)")
-MORE = re.compile(r"(.*) and \d+ more")
+MORE = re.compile(r"(.*) and (\d+) more")
 RESULT = re.compile(rf"({NUMBER})(?: (\S+))? \(([^)]*)\) at ([^;]+)(?:; \d+ values from .*)?")
 STATUSES = ("met", "missed", "measured")
 
@@ -38,6 +38,7 @@ class Row:
 class Crossing:
     name: str
     figures: dict = dataclasses.field(default_factory=dict)
+    left_out: dict = dataclasses.field(default_factory=dict)
     rows: list = dataclasses.field(default_factory=list)
     errors: list = dataclasses.field(default_factory=list)
 
@@ -49,7 +50,8 @@ def number(text):
 
 
 def figure_list(text):
-    """The name=value figures of a bench line, or None where the line reports a failed run."""
+    """The name=value figures of a bench line and the number that signoff left out, or None
+    where the line reports a failed run."""
     if text.startswith("no line "):
         return None
     words = text.split(", ")
@@ -59,7 +61,7 @@ def figure_list(text):
     pairs = [FIGURE.fullmatch(word) for word in words]
     if not all(pairs):
         return None
-    return {pair.group(1): pair.group(2) for pair in pairs}
+    return {pair.group(1): pair.group(2) for pair in pairs}, int(more.group(2)) if more else 0
 
 
 def row_result(name, status, text):
@@ -98,10 +100,11 @@ def read_log(path, benches):
             name, where, text = bench.groups()
             if where.split()[0] != crossing.name:
                 raise DataError(f"{place}: a run at {where.split()[0]} in the log of {crossing.name}")
-            figures = figure_list(text)
-            if figures is None:
+            found = figure_list(text)
+            if found is None:
                 crossing.errors.append(f"{name} at {where} failed: {text}")
                 continue
+            figures, crossing.left_out[name, where] = found
             missing = [key for key, value in figures.items() if number(value) is None]
             if missing:
                 crossing.errors.append(f"{name} at {where} gave no value for {', '.join(missing)}")
@@ -123,7 +126,9 @@ def report(crossings):
         lines.append(crossing.name)
         for (bench, where), figures in crossing.figures.items():
             label = " ".join([bench, *where.split()[1:]])
-            lines.append(f"  {label}: " + ", ".join(f"{key}={value}" for key, value in figures.items()))
+            more = crossing.left_out[bench, where]
+            lines.append(f"  {label}: " + ", ".join(f"{key}={value}" for key, value in figures.items())
+                         + f" and {more} more in its run folder" * bool(more))
         for row in crossing.rows:
             lines.append(f"  row {row.name}: {row.text()}")
         lines.append("")
@@ -146,11 +151,11 @@ def report(crossings):
     for cells in table:
         lines.append("  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip())
 
-    missed = [(crossing.name, row) for crossing in crossings for row in crossing.rows if row.status == "missed"]
+    missed = [row for crossing in crossings for row in crossing.rows if row.status == "missed"]
     if missed:
         lines.append("")
         lines.append("missed rows:")
-        for name, row in missed:
+        for row in missed:
             lines.append(f"  {row.name} at {row.where}: {row.text()}")
     return "\n".join(lines)
 

@@ -66,6 +66,8 @@ make test     # the script tests, then `signoff run signoff/keacolumnamp.toml` w
 
 `make test` is what .ci/run calls. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
+`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst.
+
 `make rules` runs layout/rules.py on build/gds/ota.gds (top cell ota), the project's own check of two of the kit's rules beside the kit's deck. It has not run on a drawn core yet and is not part of `make test`.
 
 | rule | what is measured |
@@ -83,10 +85,11 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 |---|---|
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
 | benches/ | one ngspice deck a row; fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
-| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress) and the runner of the ac and noise benches (loopbench) |
+| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress), the runner of the ac and noise benches (loopbench), and the table of the crossings (crossings) |
 | layout/ | rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS |
 | tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
+| crossings/ | the configuration of the crossings, which includes signoff/keacolumnamp.toml and adds their corners |
 | doc/ | design notes and the design review |
 
 ## Benches
