@@ -2,10 +2,16 @@ PYTHON ?= python3
 CONFIG = signoff/keacolumnamp.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test unit signoff frame rules crossings lock clean
+.PHONY: setup test unit gds signoff frame rules crossings lock clean
+
+# the drawn ota core, from the kit's pcells
+gds: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota_core.py
+	$(PYTHON) layout/ota_core.py --out $@
 
 # frame bench at typical, figures printed
-frame: setup
+frame: setup gds
 	signoff sim $(CONFIG) frame --corner tt_3v3_27c
 
 # the project's own LU.b and wide-line spacing check on the drawn ota core
@@ -21,7 +27,7 @@ comma = ,
 empty =
 space = $(empty) $(empty)
 
-crossings: setup
+crossings: setup gds
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	@status=0; \
@@ -37,8 +43,8 @@ crossings: setup
 	    $(CROSSINGS:%=build/crossings/%.log) || status=1; \
 	exit $$status
 
-# script tests, then the whole sign-off and the pending list
-test: setup unit signoff
+# script tests, the drawn core and its own rules check, then the whole sign-off and the pending list
+test: setup unit rules signoff
 
 setup:
 	bash scripts/setup.sh
@@ -46,7 +52,8 @@ setup:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending

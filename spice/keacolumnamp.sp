@@ -4,12 +4,17 @@
 xnoc vdd vss clk ph1 ph1b ph2 ph2b noc
 xrange vdd vss range ph1 ph1b ph2 ph2b g4 g4b rangelatch
 
+* load resistor select
+* the full rl only in gain-4 amplify; gain-4 reset runs on the gain-1 rl, which holds the reset loop's margin
+* at the cost of storing the offset at another core gain than amplify reads it
+xrlselect vdd vss g4b ph2b rlhigh nor2
+
 * bias and mid-supply
 xbias vdd vss ibias nbias ncasc pcasc bias
 xvcm vdd vss vcm vcm
 
 * amplifier
-xota vdd vss xp xn outp outn cmc nbias ncasc pcasc g4 ota
+xota vdd vss xp xn outp outn cmc nbias ncasc pcasc rlhigh ota
 xcmfb vdd vss outp outn vcm nbias cmc ph1 ph1b ph2 ph2b cmfb
 
 * capacitor arrays, crossed for negative feedback
@@ -21,14 +26,18 @@ xresetp xp outn ph1 ph1b vdd vss tgate wn=1u wp=2u ; 2 kohm at 3.0 V keeps the r
 xresetn xn outp ph1 ph1b vdd vss tgate wn=1u wp=2u
 
 * differential load in reset
-* an adc opens its sampling switch for conversion during reset, and the unloaded reset loop at gain 4 then
-* crosses over near the internal pole; 500 fF across the outputs adds 1 pF a side for the difference only
-xresetloadp outp loadp ph1 ph1b vdd vss tgate wn=4u wp=8u ; 400 ohm, well below the 3 kohm of the load at crossover
+* an adc opens its sampling switch for conversion during reset, and the unloaded reset loop then crosses
+* over near the internal pole; 1 pF across the outputs adds 2 pF a side for the difference only
+xresetloadp outp loadp ph1 ph1b vdd vss tgate wn=4u wp=8u ; 400 ohm, well below the 1.5 kohm of the load at crossover
 xresetloadn outn loadn ph1 ph1b vdd vss tgate wn=4u wp=8u
-xresetload1 loadp loadn cap_cmim w=9.13u l=9.13u ; 4 units, 500 fF
+xresetload1 loadp loadn cap_cmim w=9.13u l=9.13u ; 8 units, 1 pF
 xresetload2 loadp loadn cap_cmim w=9.13u l=9.13u
 xresetload3 loadp loadn cap_cmim w=9.13u l=9.13u
 xresetload4 loadp loadn cap_cmim w=9.13u l=9.13u
+xresetload5 loadp loadn cap_cmim w=9.13u l=9.13u
+xresetload6 loadp loadn cap_cmim w=9.13u l=9.13u
+xresetload7 loadp loadn cap_cmim w=9.13u l=9.13u
+xresetload8 loadp loadn cap_cmim w=9.13u l=9.13u
 
 * estimated wire loads
 xwph1 ph1 vss cparasitic c=20f ; clock lines along the column, 100 um
@@ -37,5 +46,9 @@ xwph2 ph2 vss cparasitic c=20f
 xwph2b ph2b vss cparasitic c=20f
 xwg4 g4 vss cparasitic c=15f
 xwg4b g4b vss cparasitic c=15f
+xwrl rlhigh vss cparasitic c=10f ; to the rl switches at the core's edge
+xwop outp vss cparasitic c=20f ; ota outputs to the capacitor arrays
+xwon outn vss cparasitic c=20f
+xwc cmc vss cparasitic c=10f ; cmfb to the sink gates
 
 .ends keacolumnamp

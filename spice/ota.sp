@@ -1,34 +1,34 @@
-.subckt ota vdd vss inp inn outp outn cmc nbias ncasc pcasc g4
+.subckt ota vdd vss inp inn outp outn cmc nbias ncasc pcasc rlhigh
 
 * input pair
-xm1 a1 inp tail vss sg13_hv_nmos w=40u l=1u ng=8 ; moderate inversion at 20 uA, 1.6 mV vt sigma per pair
-xm2 a2 inn tail vss sg13_hv_nmos w=40u l=1u ng=8 ; matches xm1
+xm1 a1 inp tail vss sg13_hv_nmos w=80u l=1u ng=8 ; moderate inversion at 20 uA, 1.1 mV vt sigma per pair
+xm2 a2 inn tail vss sg13_hv_nmos w=80u l=1u ng=8 ; matches xm1
 
 * tail, low-voltage cascode
 xmtc tail ncasc t1 vss sg13_hv_nmos w=16u l=0.5u ng=4 ; short cascode keeps headroom for the input common-mode drop
 xmt t1 nbias vss vss sg13_hv_nmos w=16u l=1u ng=4 ; 4 bias units, 40 uA
 
 * loads with resistive local common-mode feedback
-xm3 a1 c vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 ; short l keeps the internal pole high
-xm4 a2 c vdd vdd sg13_hv_pmos w=10u l=0.5u ng=2 ; matches xm3
-xr1a a1 r1 vss rppd w=1u l=23u ; gain-1 segment of rl, 6 kohm
-xr1b r1 c vss rppd w=1u l=19u ; added in gain 4, 11 kohm in all
+xm3 a1 c vdd vdd sg13_hv_pmos w=12u l=0.6u ng=4 ; input-referred share goes as 1/l, l kept short for the pole at a1
+xm4 a2 c vdd vdd sg13_hv_pmos w=12u l=0.6u ng=4 ; matches xm3
+xr1a a1 r1 vss rppd w=1u l=23u ; rl segment of both ranges, 6 kohm
+xr1b r1 c vss rppd w=1u l=19u ; added in gain-4 amplify, 11 kohm in all
 xr2a a2 r2 vss rppd w=1u l=23u ; matches xr1a
 xr2b r2 c vss rppd w=1u l=19u ; matches xr1b
-xms1 r1 g4 c vdd sg13_hv_pmos w=4u l=0.4u ; shorts xr1b in gain 1, ron well under the segment
-xms2 r2 g4 c vdd sg13_hv_pmos w=4u l=0.4u ; matches xms1
+xms1 r1 rlhigh c vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; shorts xr1b outside gain-4 amplify, ron well under the segment
+xms2 r2 rlhigh c vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; matches xms1
 
 * 3:1 output mirrors with cascodes
-xm5 p1 a1 vdd vdd sg13_hv_pmos w=30u l=0.5u ng=6 ; 3x xm3, 60 uA
-xm6 p2 a2 vdd vdd sg13_hv_pmos w=30u l=0.5u ng=6 ; matches xm5
+xm5 p1 a1 vdd vdd sg13_hv_pmos w=36u l=0.6u ng=12 ; 3x xm3, 60 uA
+xm6 p2 a2 vdd vdd sg13_hv_pmos w=36u l=0.6u ng=12 ; matches xm5
 xm5c outp pcasc p1 vdd sg13_hv_pmos w=30u l=0.5u ng=6 ; output resistance for 66 dB
 xm6c outn pcasc p2 vdd sg13_hv_pmos w=30u l=0.5u ng=6 ; matches xm5c
 
 * output sinks driven by the common-mode feedback
 xm7c outp ncasc n1 vss sg13_hv_nmos w=24u l=0.5u ng=6 ; cascode
 xm8c outn ncasc n2 vss sg13_hv_nmos w=24u l=0.5u ng=6 ; matches xm7c
-xm7 n1 cmc vss vss sg13_hv_nmos w=24u l=1u ng=6 ; 6 bias units, 60 uA
-xm8 n2 cmc vss vss sg13_hv_nmos w=24u l=1u ng=6 ; matches xm7
+xm7 n1 cmc vss vss sg13_hv_nmos w=24u l=1u ng=4 ; 6 bias units, 60 uA
+xm8 n2 cmc vss vss sg13_hv_nmos w=24u l=1u ng=4 ; matches xm7
 
 * start-up while the outputs sit low
 * with both outputs near ground the pair is off and the cmfb can only turn the sinks off, so the stage
@@ -39,12 +39,5 @@ xmsu_p kick outp vss vss sg13_hv_nmos w=0.3u l=10u ; weak, so kick falls only on
 xmsu_n kick outn vss vss sg13_hv_nmos w=0.3u l=10u ; matches xmsu_p
 xmsu1 a1 kick vss vss sg13_hv_nmos w=0.5u l=1u ; turns xm5 on, which lifts outp
 xmsu2 a2 kick vss vss sg13_hv_nmos w=0.5u l=1u ; matches xmsu1
-
-* estimated wire loads
-xwa1 a1 vss cparasitic c=10f ; mirror gates, 30 um of metal2
-xwa2 a2 vss cparasitic c=10f
-xwop outp vss cparasitic c=20f ; output routing to the capacitor array
-xwon outn vss cparasitic c=20f
-xwc cmc vss cparasitic c=10f
 
 .ends ota
