@@ -40,11 +40,16 @@ print op_x op_outp op_outn op_cmc
 ac dec 20 1k 3g
 let loop_voltage = v(xdut.xprobe.voltage)
 let loop_current = v(xdut.xprobe.current)
-let a1_gain = abs((v(xdut.xota.a1)-v(xdut.xota.a2))/(v(xdut.xp)-v(xdut.xn)))
-let a1_share = a1_gain/a1_gain[0]
-meas ac pole_a1 when a1_share=0.7071 fall=1
-let pole_a1_mhz = pole_a1/1e6
-print pole_a1_mhz
+
+* the pole at a1 is a differential figure, so the common-mode runs leave it out
+let injected_common = v(xdut.ota_outp)-v(outp)+v(xdut.ota_outn)-v(outn)
+if abs(injected_common[0]) < 0.5
+  let a1_gain = abs((v(xdut.xota.a1)-v(xdut.xota.a2))/(v(xdut.xp)-v(xdut.xn)))
+  let a1_share = a1_gain/a1_gain[0]
+  meas ac pole_a1 when a1_share=0.7071 fall=1
+  let pole_a1_mhz = pole_a1/1e6
+  print pole_a1_mhz
+end
 wrdata probe_voltage.txt loop_voltage loop_current
 alterparam run=2
 reset

@@ -12,10 +12,9 @@ import pya  # noqa: E402
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0),
 }
-PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+PIN = {"Metal2": (10, 2), "Metal3": (30, 2)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
 
 TRACK = 0.3
 TRACK_PITCH = 0.52
@@ -47,6 +46,9 @@ class Block:
             index = self.layout.convert_cell_to_static(proxy.cell_index())
             self.layout.delete_cell(proxy.cell_index())
             cell = self.layout.cell(index)
+            # a pcell that fails prints its traceback and leaves an empty cell behind
+            if cell.bbox().empty():
+                raise SystemExit(f"ota_core: the kit's {kind} pcell drew nothing for {params}")
             cell.name = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items())).replace(".", "p")
             self.devices[key] = cell
         return self.devices[key]
@@ -80,20 +82,11 @@ class Block:
         self.box("Metal2", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
         self.box("Metal3", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
 
-    def via3(self, x, y):
-        half = VIA / 2
-        self.box("Via3", x - half, y - half, x + half, y + half)
-        self.box("Metal3", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
-        self.box("Metal4", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
-
     def metal2(self, y, left, right):
         self.box("Metal2", min(left, right) - 0.15, y - 0.15, max(left, right) + 0.15, y + 0.15)
 
     def metal3(self, x, bottom, top):
         self.box("Metal3", x - 0.15, min(bottom, top) - 0.15, x + 0.15, max(bottom, top) + 0.15)
-
-    def metal4(self, y, left, right):
-        self.box("Metal4", min(left, right) - 0.15, y - 0.15, max(left, right) + 0.15, y + 0.15)
 
     def riser(self, net, x, points):
         """A metal3 line of the net at x through metal2 points, with a via2 at each."""
@@ -276,103 +269,89 @@ def units(pattern, drains, gates, source, dummies=True):
     return strips, fingers
 
 
-def width_of(block, kind, width, length, fingers):
-    finger = block.device(kind, w=f"{width}u", l=f"{length}u", ng=1)
-    metal = sorted(block.shapes_of(finger, "Metal1"), key=lambda shape: shape.left)
-    return (metal[1].left - metal[0].left) * fingers + 1.0
-
-
 def draw(low, high):
+    """Rows of the core and its load resistors, bottom to top: tail and pair, the well, sinks."""
     block = Block("ota")
     rows = block.rows = {}
-
-    # start-up pull-up in its own well, and the detector below the tail
-    block.ties = {"vdd": [well_tie(block, -12.0, 12.0, 0.0)], "vss": []}
-    rows["startup_load"] = Row(block, "pmosHV", 0.3, 10.0, -10.5, 3.0, ["vdd", "su1", "kick"], ["pcasc", "pcasc"], None)
-    block.box("NWell", -12.24, -0.74, 12.24, 3.92)
-    block.box("Metal1", rows["startup_load"].strip_x[0] - 0.08, 0.4, rows["startup_load"].strip_x[0] + 0.08, 2.5)
-    block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, 5.6))
-    rows["startup_detect"] = Row(block, "nmosHV", 0.3, 10.0, -10.5, 8.8, ["vss", "kick", "vss"], ["outp", "outn"], None)
-    for x in rows["startup_detect"].strip_x[0::2]:
-        block.box("Metal1", x - 0.08, 5.7, x + 0.08, 8.4)
-    block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, rows["startup_detect"].gate_top + 1.0))
+    block.ties = {"vdd": [], "vss": []}
 
     # tail, one bias unit cascoded, four units wide
-    y = rows["startup_detect"].gate_top + 2.5
     strips, gates = units("TT", {"T": "t1"}, {"T": "nbias"}, "vss")
-    rows["tail"] = Row(block, "nmosHV", 4, 1.0, -10.0, y, strips, gates, "vss")
-    block.box("Metal1", rows["tail"].left, y - 1.3, rows["tail"].right, y - 0.9)
+    rows["tail"] = Row(block, "nmosHV", 4, 1.0, -10.0, 1.5, strips, gates, "vss")
     strips, gates = units("TT", {"T": "tail"}, {"T": "ncasc"}, "t1")
-    rows["tail_cascode"] = Row(block, "nmosHV", 4, 0.5, 2.0, y, strips, gates, "t1")
+    rows["tail_cascode"] = Row(block, "nmosHV", 4, 0.5, 2.0, 1.5, strips, gates, "t1")
+
+    # one substrate tie between the tail and the pair holds every n+ area below the well within 12 um
+    y = rows["tail"].gate_top + 1.0
+    block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, y))
 
     # input pair, common centroid, and the start-up pull-down on a1 and a2
-    y = rows["tail"].gate_top + 1.6
+    y += 1.6
     strips, gates = units("ABBAABBA", {"A": "a1", "B": "a2"}, {"A": "inp", "B": "inn"}, "tail")
     rows["pair"] = Row(block, "nmosHV", 10, 1.0, -12.4, y, strips, gates, "tail", order=["a1", "a2"])
     rows["startup_pull"] = Row(block, "nmosHV", 0.5, 1.0, -17.6, y + 4.0, ["a1", "vss", "a2"], ["kick", "kick"], None)
 
-    # loads and 3:1 output mirrors, common centroid, in the well
-    block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, rows["pair"].gate_top + 1.0))
-    y = rows["pair"].gate_top + 5.5
+    # loads and 3:1 output mirrors, common centroid
+    y = rows["pair"].gate_top + 4.0
     block.ties["vdd"].append(well_tie(block, -17.0, 17.0, y - 2.0))
+    well_bottom = y - 2.74
     strips, gates = units("5553666446663555", {"3": "a1", "4": "a2", "5": "p1", "6": "p2"},
                           {"3": "c", "4": "c", "5": "a1", "6": "a2"}, "vdd")
     rows["mirror"] = Row(block, "pmosHV", 3, 0.6, -16.6, y, strips, gates, "vdd", order=["a1", "p1", "p2", "a2"])
     block.box("Metal1", rows["mirror"].left, y - 1.6, rows["mirror"].right, y - 0.9)
 
-    # output cascodes
+    # output cascodes, and the start-up pull-up above them
     y = rows["mirror"].gate_top + 1.6
     strips, gates = units("CCC", {"C": "outp"}, {"C": "pcasc"}, "p1")
     rows["cascode_p"] = Row(block, "pmosHV", 5, 0.5, -16.0, y, strips, gates, "p1")
     strips, gates = units("CCC", {"C": "outn"}, {"C": "pcasc"}, "p2")
     rows["cascode_n"] = Row(block, "pmosHV", 5, 0.5, 9.0, y, strips, gates, "p2")
-    well_top = rows["cascode_p"].top + 1.0
-    block.box("NWell", -17.5, rows["mirror"].bottom - 1.8, 17.5, well_top)
+    y = rows["cascode_p"].gate_top + 2.2
+    rows["startup_load"] = Row(block, "pmosHV", 0.3, 10.0, -10.5, y, ["vdd", "su1", "kick"], ["pcasc", "pcasc"], None)
+    block.box("NWell", -17.5, well_bottom, 17.5, rows["startup_load"].top + 0.8)
 
-    # output sinks with their cascodes
-    y = well_top + 3.0
-    block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, y - 2.0))
+    # output sinks with their cascodes, one tie between them, and the start-up detector on top
+    y = rows["startup_load"].gate_top + 2.5
     strips, gates = units("CCC", {"C": "outp"}, {"C": "ncasc"}, "n1")
     rows["sink_cascode_p"] = Row(block, "nmosHV", 4, 0.5, -16.0, y, strips, gates, "n1")
     strips, gates = units("CCC", {"C": "outn"}, {"C": "ncasc"}, "n2")
     rows["sink_cascode_n"] = Row(block, "nmosHV", 4, 0.5, 9.0, y, strips, gates, "n2")
-    y = rows["sink_cascode_p"].gate_top + 1.6
+    y = rows["sink_cascode_p"].gate_top + 1.0
+    block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, y))
+    y += 1.6
     strips, gates = units("ABBA", {"A": "n1", "B": "n2"}, {"A": "cmc", "B": "cmc"}, "vss")
     rows["sink"] = Row(block, "nmosHV", 6, 1.0, -6.9, y, strips, gates, "vss", order=["n1", "n2"])
-    block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, rows["sink"].gate_top + 1.0))
+    y = rows["sink"].gate_top + 1.8
+    rows["startup_detect"] = Row(block, "nmosHV", 0.3, 10.0, -10.5, y, ["vss", "kick", "vss"], ["outp", "outn"], None)
 
-    # load resistors: dummy, r1a, r1b, r2b, r2a, dummy, folded so that r1 and r2 close at the top
+    # load resistors, each side a, b, b folded so that r1, r2 and c close at the top
     bottom = rows["mirror"].rail_y - 0.3
-    column = {"dummy_left": 21.0, "r1a": 23.0, "r1b": 25.0, "r2b": 27.0, "r2a": 29.0, "dummy_right": 31.0}
-    heads = {}
-    for name, x in column.items():
-        length = high if name.endswith("b") or name == "dummy_right" else low
-        heads[name] = resistor(block, length, x, bottom)
-    block.rows["resistors"] = heads
+    column = (("dummy_low", low), ("r1a", low), ("r1b1", high / 2), ("r1b2", high / 2),
+              ("r2b2", high / 2), ("r2b1", high / 2), ("r2a", low), ("dummy_high", high / 2))
+    block.heads = {name: resistor(block, length, 21.0 + 2.0 * k, bottom) for k, (name, length) in enumerate(column)}
     return block
 
 
 def route(block):
-    rows = block.rows
-    heads = rows.pop("resistors")
+    rows, heads = block.rows, block.heads
 
     # start-up
     block.riser("kick", -19.2, [rows["startup_load"].reach("kick", -19.2), rows["startup_detect"].reach("kick", -19.2),
-                        rows["startup_pull"].reach("kick", -19.2, gate=True)])
+                                rows["startup_pull"].reach("kick", -19.2, gate=True)])
 
     # outputs
-    block.riser("outp", -18.4, [rows["startup_detect"].reach("outp", -18.4, gate=True), rows["cascode_p"].reach("outp", -18.4),
-                        rows["sink_cascode_p"].reach("outp", -18.4)])
-    block.riser("outn", 18.6, [rows["startup_detect"].reach("outn", 18.6, gate=True), rows["cascode_n"].reach("outn", 18.6),
-                       rows["sink_cascode_n"].reach("outn", 18.6)])
+    block.riser("outp", -18.4, [rows["cascode_p"].reach("outp", -18.4), rows["sink_cascode_p"].reach("outp", -18.4),
+                                rows["startup_detect"].reach("outp", -18.4, gate=True)])
+    block.riser("outn", 18.6, [rows["cascode_n"].reach("outn", 18.6), rows["sink_cascode_n"].reach("outn", 18.6),
+                               rows["startup_detect"].reach("outn", 18.6, gate=True)])
 
     # cascode gates
     rows["cascode_n"].reach("pcasc", rows["cascode_p"].gate_tracks["pcasc"][0], gate=True)
-    block.riser("pcasc", -19.9, [rows["startup_load"].reach("pcasc", -19.9, gate=True),
-                        rows["cascode_p"].reach("pcasc", -19.9, gate=True)])
+    block.riser("pcasc", -19.9, [rows["cascode_p"].reach("pcasc", -19.9, gate=True),
+                                 rows["startup_load"].reach("pcasc", -19.9, gate=True)])
     rows["sink_cascode_n"].reach("ncasc", rows["sink_cascode_p"].gate_tracks["ncasc"][0], gate=True)
     block.riser("ncasc", 19.4, [rows["tail_cascode"].reach("ncasc", 19.4, gate=True),
-                       rows["sink_cascode_n"].reach("ncasc", 19.4, gate=True)])
+                                rows["sink_cascode_n"].reach("ncasc", 19.4, gate=True)])
 
     # tail
     block.riser("tail", 4.8, [rows["tail_cascode"].reach("tail", 4.8), rows["pair"].reach("tail", 4.8)])
@@ -380,9 +359,9 @@ def route(block):
 
     # mirror gates and drains
     block.riser("a1", -1.4, [rows["pair"].reach("a1", -1.4), rows["startup_pull"].reach("a1", -1.4),
-                       rows["mirror"].reach("a1", -1.4), rows["mirror"].reach("a1", -1.4, gate=True)])
+                             rows["mirror"].reach("a1", -1.4), rows["mirror"].reach("a1", -1.4, gate=True)])
     block.riser("a2", 1.6, [rows["pair"].reach("a2", 1.6), rows["startup_pull"].reach("a2", 1.6),
-                      rows["mirror"].reach("a2", 1.6), rows["mirror"].reach("a2", 1.6, gate=True)])
+                            rows["mirror"].reach("a2", 1.6), rows["mirror"].reach("a2", 1.6, gate=True)])
     block.riser("p1", -12.0, [rows["mirror"].reach("p1", -12.0), rows["cascode_p"].reach("p1", -12.0)])
     block.riser("p2", 12.0, [rows["mirror"].reach("p2", 12.0), rows["cascode_n"].reach("p2", 12.0)])
 
@@ -390,46 +369,52 @@ def route(block):
     block.riser("n1", -9.0, [rows["sink_cascode_p"].reach("n1", -9.0), rows["sink"].reach("n1", -9.0)])
     block.riser("n2", 9.0, [rows["sink_cascode_n"].reach("n2", 9.0), rows["sink"].reach("n2", 9.0)])
 
-    # load resistors to a1, a2 and c
-    for name, net, gate_net in (("r1a", "a1", "a1"), ("r2a", "a2", "a2")):
+    # load resistors, joined head to head on metal1
+    def join(first, second, end, net=None):
+        (x1, y1), (x2, y2) = heads[first][end], heads[second][end]
+        block.box("Metal1", x1, min(y1, y2) - 0.15, x2, max(y1, y2) + 0.15)
+        if net:
+            block.text("Metal1", net, x1, y1)
+
+    join("r1a", "r1b1", 1)
+    join("r1b1", "r1b2", 0, "r1mid")
+    join("r1b2", "r2b2", 1)
+    join("r2b2", "r2b1", 0, "r2mid")
+    join("r2b1", "r2a", 1)
+    for name, net in (("r1a", "a1"), ("r2a", "a2")):
         x, y = heads[name][0]
         block.head(x, y)
-        block.riser(net, x, [rows["mirror"].reach(gate_net, x, gate=True), (x, y)])
-    x1, y1 = heads["r1b"][0]
-    x2, _ = heads["r2b"][0]
-    block.box("Metal1", x1, y1 - 0.15, x2, y1 + 0.15)
-    middle = (x1 + x2) / 2
-    block.head(middle, y1)
-    # dummies on vss, through the tie between the well and the sink cascodes
-    left, right, tie_y = block.ties["vss"][3]
-    for name in ("dummy_left", "dummy_right"):
-        (x, bottom_y), (_, top_y) = heads[name]
-        for y in (bottom_y, top_y):
-            block.head(x, y)
-        block.metal2(tie_y, right, x)
-        block.riser("vss", x, [(x, bottom_y), (x, tie_y), (x, top_y)])
+        block.riser(net, x, [rows["mirror"].reach(net, x, gate=True), (x, y)])
 
     # rl switches side by side in a well of their own above the resistors
     strips, gates = units("12", {"1": "r1", "2": "r2"}, {"1": "rlhigh", "2": "rlhigh"}, "c")
-    top = max(heads[name][1][1] for name in heads)
-    switch = rows["switch"] = Row(block, "pmosHV", 2, 0.4, middle - 2.5, top + 2.8, strips, gates, "c")
+    middle = (heads["r1b2"][1][0] + heads["r2b2"][1][0]) / 2
+    top = max(head[1][1] for head in heads.values())
+    switch = rows["switch"] = Row(block, "pmosHV", 2, 0.4, middle - 2.5, top + 2.4, strips, gates, "c")
     tie = well_tie(block, switch.left - 0.5, switch.right + 0.5, switch.gate_top + 1.4)
     block.ties["vdd"].append(tie)
     block.box("NWell", switch.left - 1.0, switch.bottom - 0.4, switch.right + 1.0, tie[2] + 0.74)
-    block.riser("c", middle, [rows["mirror"].reach("c", middle, gate=True), (middle, y1), switch.reach("c", middle)])
-    for low_name, high_name, net in (("r1a", "r1b", "r1"), ("r2a", "r2b", "r2")):
-        (x_low, y_low), (x_high, y_high) = heads[low_name][1], heads[high_name][1]
-        for x, y in heads[low_name][1], heads[high_name][1]:
-            block.head(x, y)
-        block.riser(net, x_low, [(x_low, y_low), switch.reach(net, x_low)])
-        block.metal3(x_low, y_low, y_high)
-        block.via2(x_high, y_high)
-        block.box("Metal3", min(x_low, x_high) - 0.15, y_high - 0.15, max(x_low, x_high) + 0.15, y_high + 0.15)
+    block.head(middle, heads["r1b2"][1][1])
+    block.riser("c", middle, [rows["mirror"].reach("c", middle, gate=True), (middle, heads["r1b2"][1][1]),
+                              switch.reach("c", middle)])
+    for name, net in (("r1a", "r1"), ("r2a", "r2")):
+        x, y = heads[name][1]
+        block.head(x, y)
+        block.riser(net, x, [(x, y), switch.reach(net, x)])
+
+    # dummies on vss, from the tie below the pair
+    left, right, tie_y = block.ties["vss"][0]
+    block.metal2(tie_y, right, heads["dummy_high"][0][0])
+    for name in ("dummy_low", "dummy_high"):
+        (x, bottom_y), (_, top_y) = heads[name]
+        block.box("Metal1", x - 0.48, bottom_y, x + 0.48, top_y)
+        block.head(x, bottom_y)
+        block.riser("vss", x, [(x, tie_y), (x, bottom_y)])
 
     # supplies
-    for net, x, extra in (("vss", -20.6, [rows["startup_pull"].reach("vss", -20.6), rows["sink"].reach("vss", -20.6)]),
-                          ("vdd", 32.8, [])):
-        points = list(extra)
+    vss_points = [rows["tail"].reach("vss", -20.6), rows["startup_pull"].reach("vss", -20.6),
+                  rows["sink"].reach("vss", -20.6), rows["startup_detect"].reach("vss", -20.6)]
+    for net, x, points in (("vss", -20.6, vss_points), ("vdd", 37.0, [rows["startup_load"].reach("vdd", 37.0)])):
         for left, right, y in block.ties[net]:
             block.metal2(y, min(left, x), max(right, x))
             points.append((x, y))
@@ -452,7 +437,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ota_core.py")
     parser.add_argument("--out", default="build/gds/ota.gds")
     parser.add_argument("--rl-low-um", type=float, default=23.0, help="rl segment used in both ranges")
-    parser.add_argument("--rl-high-um", type=float, default=19.0, help="rl segment added in gain-4 amplify")
+    parser.add_argument("--rl-high-um", type=float, default=45.0, help="rl segment added in gain-4 amplify, drawn as two bars")
     args = parser.parse_args(argv)
     work = os.path.abspath(os.path.join(os.path.dirname(args.out), "pcell"))
     os.makedirs(work, exist_ok=True)

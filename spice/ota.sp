@@ -12,9 +12,11 @@ xmt t1 nbias vss vss sg13_hv_nmos w=16u l=1u ng=4 ; 4 bias units, 40 uA
 xm3 a1 c vdd vdd sg13_hv_pmos w=12u l=0.6u ng=4 ; input-referred share goes as 1/l, l kept short for the pole at a1
 xm4 a2 c vdd vdd sg13_hv_pmos w=12u l=0.6u ng=4 ; matches xm3
 xr1a a1 r1 vss rppd w=1u l=23u ; rl segment of both ranges, 6 kohm
-xr1b r1 c vss rppd w=1u l=19u ; added in gain-4 amplify, 11 kohm in all
+xr1b1 r1 r1mid vss rppd w=1u l=22.5u ; added in gain-4 amplify, 18 kohm in all, from the settling sweep
+xr1b2 r1mid c vss rppd w=1u l=22.5u ; second bar of the gain-4 segment, drawn folded
 xr2a a2 r2 vss rppd w=1u l=23u ; matches xr1a
-xr2b r2 c vss rppd w=1u l=19u ; matches xr1b
+xr2b1 r2 r2mid vss rppd w=1u l=22.5u ; matches xr1b1
+xr2b2 r2mid c vss rppd w=1u l=22.5u ; matches xr1b2
 xms1 r1 rlhigh c vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; shorts xr1b outside gain-4 amplify, ron well under the segment
 xms2 r2 rlhigh c vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; matches xms1
 
