@@ -2,13 +2,17 @@ PYTHON ?= python3
 CONFIG = signoff/keacolumnamp.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test unit gds signoff frame rules crossings lock clean
+.PHONY: setup test unit gds picture signoff frame rules crossings lock clean
 
 # the drawn ota core, from the kit's pcells
 gds: build/gds/ota.gds
 
 build/gds/ota.gds: layout/ota_core.py
 	$(PYTHON) layout/ota_core.py --out $@
+
+# the layout picture committed in doc/, made from the gds that make gds builds
+picture: gds
+	$(PYTHON) layout/picture.py build/gds/ota.gds doc/ota_layout.png --width 560 --height 660
 
 # frame bench at typical, figures printed
 frame: setup gds

@@ -241,6 +241,144 @@ Meeting the row would need switch gates driven from a level held under 3.3 V les
 start-up pull-up split across two devices, and a vcm divider whose upper resistor does not span the
 supply. None has been tried, and the row stays pending.
 
+Reset loop margin
+-----------------
+
+The first cut ran the reset loop of each range on that range's RL. Its review found 51.0 degrees at
+ff_3v6_0c (gain 4, ADC switch open), 47.3 degrees there with wcs passives and 47.9 degrees with 20 fF
+more on each of a1 and a2, which the drawn mirror gate lines and RL bodies add. On the schematic with
+30 fF on each of a1 and a2 (xwa1 and xwa2), stab_reset gave the same 47.9 degrees at ff_3v6_0c.
+
+The RL bypass switches are now driven by rlhigh, the nor of g4b and ph2b from the top cell, so the
+full RL is in place only in gain-4 amplify and the reset loop of both ranges runs on the gain-1 RL.
+With the same 30 fF, pm_reset at ff_3v6_0c rose to 65.4 degrees (gain 4, ADC switch open), and
+offset_g4 went from 0.60 to 0.69 mV (30 seeds at tt_3v3_27c, schematic): the reset stores the offset at
+the gain-1 core gain and amplify reads it at the gain-4 one, so the output mirror and sink mismatch
+reaches the input scaled by the change of 1/(gm1 RA), as the plan's review warned. The gain-1 range
+keeps one RL through reset and amplify, so offset_g1 carries no such term.
+
+Doubling the input pair for offset (below) raised the reset crossover and took pm_reset at ff_3v6_0c
+back to 57.2 degrees; a reset load of 1 pF across the outputs in place of 500 fF gave 67.8 degrees
+(schematic, 30 fF on a1 and a2). On the extracted core pm_reset is 66.1 degrees at ff_3v6_0c, the
+worst CI corner (``signoff sim`` of stab_reset on this tree, gain 4 with the ADC switch open).
+
+Offset
+------
+
+offset_g1 was 2.69 mV on the first cut against 3 mV, from 30 samples whose sigma has a standard error
+of about 13%. With the reset-loop change above the same row gave 3.20 mV on the schematic. The gain-1
+circuit had not changed: the added nor2 hands the later devices other random numbers (see below), so
+the two figures are two draws of one sigma.
+Each device group's share was then run on its own: 30 samples at tt_3v3_27c on the schematic with
+mm_ok=0 on every kit device outside the group (tgate instances through a parameter, the bench's column
+devices included), in copies of the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - offset_g1 sigma
+   * - input pair
+     - xm1, xm2
+     - 1.21 mV
+   * - loads
+     - xm3, xm4
+     - 1.20 mV
+   * - sinks
+     - xm7, xm8
+     - 0.82 mV
+   * - output mirrors
+     - xm5, xm6
+     - 0.80 mV
+   * - sink cascodes, output cascodes, reset switches, capacitor arrays
+     - xm7c, xm8c, xm5c, xm6c, xresetp, xresetn, capbank
+     - 0.03 mV or less each
+   * - tail, rl, rl switches, start-up, reset load, cmfb, bias and vcm, bench column
+     -
+     - under 0.001 mV each
+   * - the whole ota
+     - ota.sp
+     - 2.37 mV
+   * - everything
+     -
+     - 3.20 mV
+
+With mm_ok=0 the kit's Gaussian draws go to the devices that remain, in netlist order, so every group
+ran on the same few random numbers: the pair's and the loads' samples are nearly opposite, sample by
+sample, and the shares do not add up to the whole. Each row is still a 30-sample estimate of that
+group's share. The loads' share goes as 1/l at a fixed current and the pair's as 1/sqrt(W L), and the
+load and output-stage shares fall as gm1 rises. These variants ran on the numbers of the 3.20 mV run
+(the same 30 seeds and the same netlist order), schematic, 30 fF on a1 and a2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - offset_g1
+     - pm_reset at ff_3v6_0c
+   * - reset-loop change alone
+     - 3.20 mV
+     - 65.4 deg
+   * - pair 80/1 um
+     - 2.47 mV
+     - 57.2 deg
+   * - pair 80/1, sinks 48/2, reset load 1 pF
+     - 2.28 mV
+     - 67.8 deg
+   * - pair 80/1, sinks 48/2, reset load 1 pF, loads 12/0.6 and mirrors 36/0.6
+     - 2.01 mV
+     - 64.8 deg
+
+The longer sinks no longer match the 4/1 bias unit of the tail and the bias block, an imbalance that
+the common-mode loop then has to absorb, and with them op_check_reset read 11 mV at ff_3v6_0c on the
+extracted core, through the 1 Gohm static path of cmc and the sinks' four times larger gate leakage (see
+Static operating points). Since the target was met without them, the sinks stayed at 24/1 um. The design keeps the pair at 80/1 um, the loads at 12/0.6 um, the mirrors at
+36/0.6 um and the reset load at 1 pF. The larger pair lowered the pole at a1 from 218 to 178 MHz at
+ff_3v6_0c on the schematic; the reset load restores the reset loop.
+
+With 100 samples at tt_3v3_27c (``signoff sim offset_g1 --samples 100``), the first cut gives 2.98 mV
+on the schematic and this tree 1.79 mV with the extracted core; a sigma from 100 samples has a
+standard error of about 7%.
+
+Drawn core
+----------
+
+layout/ota_core.py places the kit's nmosHV, pmosHV, rppd, ptap1 and ntap1 cells and wires them by
+coordinates. Every transistor is drawn as single fingers abutted so that neighbours share a strip,
+each drain between two fingers of its own device, with a dummy finger at each row end tied to the
+row's source. The pair is common-centroid (ABBAABBA, 10 um fingers), the loads and mirrors share one row
+in the order M5 M5 M5 M3 M6 M6 M6 M4 M4 M6 M6 M6 M3 M5 M5 M5 (2-finger units of 3 um), so that M3, M4, M5
+and M6 have one centroid, and the sinks are interdigitated ABBA. The RL bars stand in one column
+beside the mirror row with a dummy at each end, each side as its gain-1 bar and the two bars of the
+gain-4 segment folded so that r1, r2 and c close at the top; the two RL switches sit side by side in
+a well of their own above them. Drain and strip nets run on metal2 tracks across each row, gates on
+poly bars above it, and rows are joined by metal3 risers; a1 and a2 take the two tracks farthest apart
+over the pair. Ports are labelled on metal2 or metal3 with pins, and the inner nets that benches probe
+(a1, a2, c, kick, n1, n2, p1, p2, r1, r2, r1mid, r2mid, su1, t1, tail) carry text labels.
+
+The first drawing failed the kit's M2.d (minimum metal2 area) in signoff's drc at the resistor heads,
+where a via1 and a via2 stack with no track: those heads now get a 0.6 um metal2 pad. The kit's main
+deck run alone with klayout -b had not reported it. The first floorplan also had a tie
+on both sides of every NMOS band, so that no single tie was needed and leaving one out could not be
+caught. The compacted floorplan puts the start-up devices into the bands and one substrate tie inside
+each NMOS band, between its two rows, which keeps every N+ area within 11.4 um of a tie
+(layout/rules.py), and each tie is then needed.
+
+Static operating points
+-----------------------
+
+With the drawn core and the 80 um pair, op_check_g1 read 13.1 mV at ff_3v6_0c and op_check_reset, cm
+and noise 11.0 to 11.2 mV at ss_3v0_0c. The transient and the static phase agreed on cmc to microvolts;
+the static x and output common mode were off. The gate leakage of the pair and of the sinks, about 10 to
+18 pA, flowed through the 1 Gohm static paths of x and cmc; the output common mode follows cmc with a
+large gain, so 10 mV at cmc's path showed as 10 mV at the outputs. The static paths are now 100 Mohm,
+and the same runs give 2.1 to 2.9 mV.
+
+stab_cm then stopped on its first run: the pole at a1 is read from the differential signal a1 - a2 over
+xp - xn, which a common-mode injection leaves at numerical noise, and the measure found no crossing. The
+deck now reads it only when the injection is differential.
+
 One-off runs
 ------------
 
@@ -343,6 +481,78 @@ The segment sets the gain-4 speed almost one for one and the amplify phase margi
 longer segment was not taken, because it lowers the pole at a1 that the reset loop with the ADC switch
 open already crosses over near (pm_reset 51 degrees at ff_3v6_0c); stab_reset was not run with the
 28 um segment.
+
+Gain-4 load resistor on the drawn core (C4). Once gain-4 reset ran on the gain-1 RL, the gain-4 segment
+no longer touched the reset loop. It was swept on the extracted core, the segment drawn as one bar a
+side of the length given to ``layout/ota_core.py --rl-high-um`` and the schematic changed to match, in
+copies of the tree otherwise as now (pair 80/1, loads 12/0.6, sinks 24/1). stage_settle_g4 is settle_g4
+with the strong column; settle_g4 with the specification's column was run from 60 um on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment
+     - pm_g4, ss_3v0_85c
+     - crossover, ss_3v0_85c
+     - pole at a1, ss_3v0_85c
+     - pm_g4, ff_3v6_0c
+     - stage_settle_g4, ss_3v0_85c
+     - settle_g4, ss_3v0_85c
+   * - 19 um
+     - 102.5 deg
+     - 17.9 MHz
+     - 108 MHz
+     - 93.9 deg
+     - 79.2 ns
+     - not run
+   * - 28 um
+     - 99.7 deg
+     - 22.1 MHz
+     - 89 MHz
+     - 89.9 deg
+     - 63.5 ns
+     - not run
+   * - 38 um
+     - 95.8 deg
+     - 26.5 MHz
+     - 74 MHz
+     - 84.9 deg
+     - 49.7 ns
+     - not run
+   * - 48 um
+     - 91.6 deg
+     - 30.3 MHz
+     - 64 MHz
+     - 80.0 deg
+     - 35.2 ns
+     - not run
+   * - 60 um
+     - 86.7 deg
+     - 34.0 MHz
+     - 55 MHz
+     - 74.7 deg
+     - 40.8 ns
+     - 127.2 ns
+   * - 80 um
+     - 79.5 deg
+     - 38.3 MHz
+     - 44 MHz
+     - 70.7 deg
+     - 48.4 ns
+     - 122.7 ns
+   * - 100 um
+     - 73.8 deg
+     - 41.0 MHz
+     - 37 MHz
+     - 61.3 deg
+     - 55.7 ns
+     - 119.9 ns
+
+The stage settles fastest near 48 um; beyond it the pole at a1 falls towards the crossover and the
+step takes a slow tail, while the specification's column hides most of the gain. The segment is 45 um,
+drawn as two bars of 22.5 um a side, with pm_g4 kept above 80 degrees at ff_3v6_0c; the drawn core then
+gives stage_settle_g4 39.5 ns and settle_g4 132.4 ns at ss_3v0_85c, against 49.3 and 174.7 ns in gain
+1 (``signoff sim`` on this tree).
 
 
 Crossings

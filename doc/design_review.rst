@@ -6,7 +6,9 @@ specification and the plan. The first review (R1 to R13) worked cases by hand fr
 files. The second (S1 to S3) did the same on the revised plan, and its cases were then simulated here
 on the first-cut transistors. Every finding below held for the plan unless its row says otherwise.
 The landed first cut was then read and run, with variants such as a ten times stronger column
-follower, and its findings carry the letter C.
+follower, and its findings carry the letter C. A reading of the plan for the drawn core, the model and
+the faults followed; its findings carry the letter P, and P2 and P4, which concern the model and the
+second circuit fault, are not in this table yet because those parts are not built.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +23,9 @@ follower, and its findings carry the letter C.
      - high
      - A lower load resistor in reset than in amplify stores the offset at one core gain and reads it
        at another, so the output mirror and sink mismatch reaches the input undivided by the gain.
-     - The RL switch follows the range only and is held through reset and amplify. No reset-only
-       state exists.
+     - The first cut held the RL through reset and amplify. Since C1, gain-4 reset runs on the gain-1
+       RL, which gain 1 uses throughout, so the term reaches offset_g4 only; it took offset_g4 from
+       0.60 to 0.69 mV on the schematic.
      - offset_g1 and offset_g4 (30 seeds at tt); stab_reset prints both range states.
    * - R2
      - high
@@ -127,9 +130,29 @@ follower, and its findings carry the letter C.
      - An ADC opens its sampling switch during reset, and the unloaded reset loop at gain 4 then
        crosses over near the internal pole: 38 degrees at tt on the first cut.
      - A 500 fF capacitor switched across the outputs in reset adds 1 pF a side to the differential
-       load of the reset loop only.
+       load of the reset loop only; it is 1 pF since C1 and C2.
      - stab_reset prints both ranges with the ADC switch on and off; the project's row
        function_adc_open runs the frame bench with the ADC switch open in every reset phase.
+   * - C1
+     - high
+     - pm_reset is 51.0 deg at ff_3v6_0c (gain 4, ADC switch open), 47.3 deg there with wcs passives,
+       and 47.9 deg with 20 fF more on each of a1 and a2, which the drawn mirror gate lines and RL
+       bodies add, so extraction would leave the reset loop at its 45 deg limit.
+     - Gain-4 reset runs on the gain-1 RL: rlhigh, the nor of g4b and ph2b, puts the full RL in place
+       in gain-4 amplify only. Its offset cost (R1) is 0.60 to 0.69 mV on offset_g4 on the schematic.
+       The reset load across the outputs is 1 pF, since the larger pair of C2 raised the reset
+       crossover. Sized with 30 fF on a1 and a2 before drawing; a1 and a2 are short metal3 risers.
+     - pm_reset on the extracted core at every corner (66.1 deg at ff_3v6_0c, the worst CI corner),
+       and at the crossings (design notes).
+   * - C2
+     - medium
+     - offset_g1 is 2.69 mV from 30 samples against 3 mV; a 30-sample sigma has a standard error of
+       about 13%, so another seed set can fail it.
+     - Shares by device group were run with mm_ok=0 outside each group (table in the design notes):
+       the pair and the loads lead, then the sinks and the output mirrors. The pair went to 80/1 um and
+       the loads and mirrors to l = 0.6 um.
+     - offset_g1 in CI (30 samples at tt_3v3_27c); 100-sample runs of the first cut and of this tree
+       in the design notes.
    * - C3
      - medium
      - With a ten times stronger column follower (W 20 um, 200 uA) settle_g1 and settle_g4 fall from
@@ -139,8 +162,15 @@ follower, and its findings carry the letter C.
      - The project's rows stage_settle_g1 and stage_settle_g4 (100 ns) run the same benches with
        column_scale=10, a parameter of the fixture that scales the follower, its sink and its current
        together and keeps the pin level. The model comparison with that column is not built yet.
-     - stage_settle_g1 and stage_settle_g4 at every corner, on the schematic until the core is
-       drawn.
+     - stage_settle_g1 and stage_settle_g4 at every corner on the extracted core.
+   * - C4
+     - medium
+     - pm_g4 is 99 to 106 deg and, with the strong column, gain 4 settles 60% slower than gain 1 (93
+       against 58 ns at ss_3v0_85c): the reset loop held the gain-4 RL back.
+     - With C1 the gain-4 segment no longer enters the reset loop. It was swept from 19 to 100 um on
+       the extracted core with the segment length as a parameter of layout/ota_core.py, and is 45 um,
+       near the fastest stage settling, with pm_g4 above 80 deg at ff_3v6_0c.
+     - stage_settle_g4, pm_g4 and pm_reset at every corner; the sweep in the design notes.
    * - C5
      - low
      - device_voltage holds gates too to the 3.3 V that the kit's hv MOS model header gives as the
@@ -152,3 +182,21 @@ follower, and its findings carry the letter C.
        meet it has been made in the circuit.
      - stress bench at every corner with the ADC switch closed and open in reset (device_max_v,
        device_vds_max_v, device_gate_max_v).
+   * - P1
+     - high
+     - Raising the gain-4 RL until pm_reset reads 50 deg on the schematic leaves about 47 deg once
+       drawing adds 20 fF at a1 and a2, and about 43 deg at ff with wcs passives; crossings run on the
+       schematic would not see it.
+     - Sized with 30 fF on a1 and a2; the gain-4 segment was set on the extracted core with the
+       segment lengths as layout parameters; the crossings were run on the extracted core.
+     - pm_reset on the extracted core at every corner; the crossings in the design notes.
+   * - P3
+     - medium
+     - Once the core is drawn, a fault patched into the schematic alone fails LVS and one patched into
+       the layout script alone keeps the clean GDS; benches that probe inner ota nets fail under a
+       layout fault unless those nets are labelled.
+     - Every inner net that a bench reads is labelled in the top cell of the core. The layout fault
+       patches layout/ota_core.py and its build step remakes the GDS in the copy. The circuit faults
+       are not built yet.
+     - The fault substrate_tie_left_out in signoff/ota.toml; the benches' probes of t1, tail, a1, a2
+       and the stress nets run on the extracted core.

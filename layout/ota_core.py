@@ -402,15 +402,6 @@ def route(block):
         block.head(x, y)
         block.riser(net, x, [(x, y), switch.reach(net, x)])
 
-    # dummies on vss, from the tie below the pair
-    left, right, tie_y = block.ties["vss"][0]
-    block.metal2(tie_y, right, heads["dummy_high"][0][0])
-    for name in ("dummy_low", "dummy_high"):
-        (x, bottom_y), (_, top_y) = heads[name]
-        block.box("Metal1", x - 0.48, bottom_y, x + 0.48, top_y)
-        block.head(x, bottom_y)
-        block.riser("vss", x, [(x, tie_y), (x, bottom_y)])
-
     # supplies
     vss_points = [rows["tail"].reach("vss", -20.6), rows["startup_pull"].reach("vss", -20.6),
                   rows["sink"].reach("vss", -20.6), rows["startup_detect"].reach("vss", -20.6)]
@@ -419,6 +410,15 @@ def route(block):
             block.metal2(y, min(left, x), max(right, x))
             points.append((x, y))
         block.riser(net, x, points)
+
+    # dummies on vss, from the tie below the pair
+    left, right, tie_y = block.ties["vss"][0]
+    block.metal2(tie_y, right, heads["dummy_high"][0][0])
+    for name in ("dummy_low", "dummy_high"):
+        (x, bottom_y), (_, top_y) = heads[name]
+        block.box("Metal1", x - 0.48, bottom_y, x + 0.48, top_y)
+        block.head(x, bottom_y)
+        block.riser("vss", x, [(x, tie_y), (x, bottom_y)])
 
     # ports on metal with pins, and the inner nets that benches probe as text alone
     for net in ("vdd", "vss", "outp", "outn", "ncasc", "pcasc"):

@@ -2,15 +2,15 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-This is the first cut: every block is transistors and every row of the specification that concerns transistors has its bench, simulated on the schematic. The OTA core is not drawn yet, and the Verilog-A model and the planted faults are not built (see signoff/pending).
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model, three of the four planted faults and the datasheet are not built yet (see signoff/pending).
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
  inp ─────────┤├──── xp ──┬──[ ota ]──┬──── outn ── 2 pF ADC
  inn ─────────┤├──── xn ──┘   │   │   └──── outp ── 2 pF ADC
-                     reset switches xp-outn, xn-outp, and 500 fF across the outputs (ph1)
+                     reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
  clk ───[noc]──── ph1 ph2 (+ complements) ── reset switches, cmfb, range latch
- range ─[rangelatch]── g4 (master in ph2, slave in ph1) ── Cf group switches, RL select
+ range ─[rangelatch]── g4 (master in ph2, slave in ph1) ── Cf group switches; with ph2, RL select
  ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 ```
 
@@ -42,6 +42,12 @@ The project adds rows of its own: settling with a column follower ten times stro
 
 The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges. The stress bench prints the drain-source and gate figures apart: the largest drain-source voltage of an analog MOS is 3.51 V at ff_3v6_0c (3.19 V at tt_3v3_27c), across the OTA's start-up pull-up, and the largest gate voltage 3.66 V (3.35 V). doc/design_notes.rst gives the kit's voltage figures and the analysis.
 
+## OTA core
+
+![ota core](doc/ota_layout.png)
+
+The core (58 by 65 um, 3767 um2 by signoff's area figure) holds every device of spice/ota.sp and nothing else. From the bottom: the tail and its cascode, one substrate tie, the common-centroid input pair (ABBAABBA) with the start-up pull-down at its left; in the well, the loads and 3:1 mirrors in one common-centroid row, the output cascodes and the start-up pull-up; above the well the sink cascodes, one substrate tie, the interdigitated sinks and the start-up detector. The load resistors stand in a column at the right with a dummy at each end, and the two RL switches sit side by side in a small well above them. Every finger row ends in a dummy finger tied to its source. signoff/ota.toml signs the core off alone: the kit's DRC deck, LVS against spice/ota.sp, extraction of wire capacitance, its open-loop DC gain in both RL states (row dc_gain, 66 dB or more, from benches/ota_gain.sp) and the planted fault that leaves out a substrate tie. The picture is doc/ota_layout.png, made by `make picture`.
+
 ## Ports
 
 | port | direction | function |
@@ -62,15 +68,15 @@ The project needs the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT` (d
 Two commands do all the set-up on a fresh machine:
 
 ```
-make frame    # the frame bench at tt_3v3_27c, with its figures
-make test     # the script tests, then `signoff run signoff/keacolumnamp.toml` whole, then signoff/pending
+make frame    # the drawn core, then the frame bench at tt_3v3_27c, with its figures
+make test     # the script tests, the core and its rules check, signoff run of both configurations, signoff/pending
 ```
 
 `make frame` judges the rows of the frame bench alone (function_tt, function and function_adc_open), all met, so it ends with exit 0 on a working install. The device voltages have a bench of their own, stress, whose row is pending. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
 `make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst.
 
-`make rules` runs layout/rules.py on build/gds/ota.gds (top cell ota), the project's own check of two of the kit's rules beside the kit's deck. It has not run on a drawn core yet and is not part of `make test`.
+`make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS with layout/picture.py; the picture is generated and committed.
 
 | rule | what is measured |
 |---|---|
@@ -88,11 +94,11 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
 | benches/ | one ngspice deck a row; fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
 | measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress), the runner of the ac and noise benches (loopbench), and the table of the crossings (crossings) |
-| layout/ | rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS |
-| tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| layout/ | ota_core.py, which draws the ota core; rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS; picture.py, which draws a GDS as a PNG |
+| tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs; tests/faults/ the planted faults |
+| signoff/ | the configurations of the stage (keacolumnamp.toml) and of the drawn core alone (ota.toml), the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, which includes signoff/keacolumnamp.toml and adds their corners |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the picture of the drawn core |
 
 ## Benches
 
