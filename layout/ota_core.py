@@ -302,20 +302,18 @@ def draw(low, high):
 
     # output cascodes, and the start-up pull-up above them
     y = rows["mirror"].gate_top + 1.6
-    strips, gates = units("CCC", {"C": "outp"}, {"C": "pcasc"}, "p1")
-    rows["cascode_p"] = Row(block, "pmosHV", 5, 0.5, -16.0, y, strips, gates, "p1")
-    strips, gates = units("CCC", {"C": "outn"}, {"C": "pcasc"}, "p2")
-    rows["cascode_n"] = Row(block, "pmosHV", 5, 0.5, 9.0, y, strips, gates, "p2")
+    for side, x, output, source in (("p", -16.0, "outp", "p1"), ("n", 9.0, "outn", "p2")):
+        strips, gates = units("CCC", {"C": output}, {"C": "pcasc"}, source)
+        rows["cascode_" + side] = Row(block, "pmosHV", 5, 0.5, x, y, strips, gates, source)
     y = rows["cascode_p"].gate_top + 2.2
     rows["startup_load"] = Row(block, "pmosHV", 0.3, 10.0, -10.5, y, ["vdd", "su1", "kick"], ["pcasc", "pcasc"], None)
     block.box("NWell", -17.5, well_bottom, 17.5, rows["startup_load"].top + 0.8)
 
     # output sinks with their cascodes, one tie between them, and the start-up detector on top
     y = rows["startup_load"].gate_top + 2.5
-    strips, gates = units("CCC", {"C": "outp"}, {"C": "ncasc"}, "n1")
-    rows["sink_cascode_p"] = Row(block, "nmosHV", 4, 0.5, -16.0, y, strips, gates, "n1")
-    strips, gates = units("CCC", {"C": "outn"}, {"C": "ncasc"}, "n2")
-    rows["sink_cascode_n"] = Row(block, "nmosHV", 4, 0.5, 9.0, y, strips, gates, "n2")
+    for side, x, output, source in (("p", -16.0, "outp", "n1"), ("n", 9.0, "outn", "n2")):
+        strips, gates = units("CCC", {"C": output}, {"C": "ncasc"}, source)
+        rows["sink_cascode_" + side] = Row(block, "nmosHV", 4, 0.5, x, y, strips, gates, source)
     y = rows["sink_cascode_p"].gate_top + 1.0
     block.ties["vss"].append(substrate_tie(block, -16.0, 16.0, y))
     y += 1.6
