@@ -411,12 +411,13 @@ Benches at the crossings
        in each RL state, with the internal pole at a1 printed.
    * - ota
      - stab_reset
-     - The tightest loop of the design (gain-4 RL, unity feedback, ADC switch open), which loses
-       margin as RL rises and the pole at a1 falls, so it is the case that passives against
-       transistors can break. Four states in one command.
+     - The tightest loop of the design (unity feedback, least margin at gain 4 with the ADC switch
+       open), which loses margin as RL rises and the pole at a1 falls, so it is the case that
+       passives against transistors can break. Four states in one command.
    * - ota
      - settle_g1, settle_g4
-     - The only benches where slewing, the internal pole and the column act together (1.9 us each).
+     - The only benches where slewing, the internal pole and the column act together (1.9 us each),
+       with the specification's column and with column_scale=10 (stage_settle_g1, stage_settle_g4).
        settle_g1 also prints the smallest drain-source voltages of the tail devices after the 1 V
        single-sided step.
    * - cmfb
@@ -440,18 +441,26 @@ Benches at the crossings
    * - whole stage
      - frame
      - Four frames in both ranges with a range change (2.4 us), with the ADC switch closed and open
-       in reset. It also gives the largest device voltage.
+       in reset.
 
-noise_g4, startup_slow, offset_g1, offset_g4 and supply were not run at the crossings. The offset
-rows are judged at typical with mismatch and supply at typical only. noise_g4 and startup_slow
-add no block that a shorter bench above does not cover, and their figures at the crossings are not
-known.
+noise_g4, startup_slow, offset_g1, offset_g4, supply and stress were not run at the crossings. The
+offset rows are judged at typical with mismatch and supply at typical only. noise_g4 and
+startup_slow add no block that a shorter bench above does not cover, and their figures at the
+crossings are not known. stress, the bench of device_voltage, is not in the list of ``make
+crossings``, so device_voltage has no figure at the crossings on this tree; it is open at the CI
+corners (signoff/pending).
 
-Results on the schematic
-~~~~~~~~~~~~~~~~~~~~~~~~
+Results on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-One run of ``make crossings`` on the schematic with estimated wire loads (the ota core is not drawn
-yet), tree 3690ced, took 14 minutes on two cores. Every figure is from the schematic.
+An earlier run on the first-cut schematic with estimated wire loads (tree 3690ced) met every row
+but device_voltage and found pm_reset binding, at 47.3 degrees at ff_3v6_0c_wcs.
+
+One run of ``make crossings`` on tree 66e3c1f gave the figures below. The ota core ran extracted
+from build/gds/ota.gds (Magic with wiring capacitance, LVS matched in each crossing's run) and every
+other block as its schematic, which is why signoff prints each row as met or missed "on the
+schematic". The run took 32 minutes with two runs at a time, on a machine that other jobs shared,
+and ended with exit 1 because six rows were not measured at ff_3v0_85c and two at fs_3v0_85c.
 
 .. list-table::
    :header-rows: 1
@@ -464,47 +473,61 @@ yet), tree 3690ced, took 14 minutes on two cores. Every figure is from the schem
      - ss_3v0_85c_bcs
      - ff_3v6_0c_wcs
    * - settle_g1, ns (250 max)
-     - 162.5
-     - 149.9
-     - 166.1
-     - 164.1
-     - 152.6
-     - 158.6
+     - 158.2
+     - 144.8
+     - 160.8
+     - 158.7
+     - 146.4
+     - 154.9
    * - settle_g4, ns (250 max)
-     - 128.7
-     - 137.9
-     - 151.2
-     - 149.9
-     - 148.4
-     - 119.6
-   * - pm_g1, deg (55 min)
-     - 91.5
-     - 94.1
-     - 94.9
-     - 94.5
-     - 95.8
-     - 90.2
-   * - pm_g4, deg (55 min)
-     - 101.0
-     - 102.5
-     - 104.5
-     - 104.1
      - 105.3
-     - 98.3
+     - 107.7
+     - 120.7
+     - 118.8
+     - 114.5
+     - 99.1
+   * - stage_settle_g1, ns (100 max)
+     - 40.4
+     - 50.3
+     - 47.7
+     - 46.5
+     - 44.1
+     - 42.6
+   * - stage_settle_g4, ns (100 max)
+     - 36.1
+     - 38.9
+     - 38.3
+     - 39.7
+     - 44.6
+     - 34.2
+   * - pm_g1, deg (55 min)
+     - 83.8
+     - not measured
+     - 88.8
+     - 88.0
+     - 89.3
+     - 83.1
+   * - pm_g4, deg (55 min)
+     - 82.2
+     - not measured
+     - 90.7
+     - not measured
+     - 94.4
+     - 78.1
    * - pm_reset, deg (45 min)
-     - 51.5
-     - 58.1
-     - 58.8
-     - 59.0
-     - 62.5
-     - 47.3
+     - 65.5
+     - 69.9
+     - 70.9
+     - 69.8
+     - 71.0
+     - 64.7
    * - pm_cm, deg (45 min)
-     - 98.9
-     - 99.4
-     - 102.0
-     - 101.6
-     - 103.4
-     - 96.7
+     - 98.2
+     - not measured
+     - 101.2
+     - 100.9
+     - 102.3
+     - 96.1
    * - startup, frames (25 max)
      - 14
      - 8
@@ -513,26 +536,26 @@ yet), tree 3690ced, took 14 minutes on two cores. Every figure is from the schem
      - 8
      - 15
    * - gain_error_g4, % (1 max)
-     - 0.080
-     - 0.168
-     - 0.140
-     - 0.133
-     - 0.220
-     - 0.069
+     - 0.038
+     - 0.091
+     - 0.073
+     - 0.070
+     - 0.124
+     - 0.033
    * - function, % (2 max)
-     - 0.091
-     - 0.176
-     - 0.160
-     - 0.151
-     - 0.230
-     - 0.076
+     - 0.048
+     - 0.099
+     - 0.089
+     - 0.083
+     - 0.131
+     - 0.048
    * - function_adc_open, % (2 max)
-     - 0.091
-     - 0.176
-     - 0.161
-     - 0.151
-     - 0.230
-     - 0.076
+     - 0.048
+     - 0.099
+     - 0.089
+     - 0.084
+     - 0.130
+     - 0.049
    * - clocking, count (0 max)
      - 0
      - 0
@@ -541,43 +564,52 @@ yet), tree 3690ced, took 14 minutes on two cores. Every figure is from the schem
      - 0
      - 0
    * - op_check_g1, mV (10 max)
-     - 2.57
-     - 2.96
-     - 0.68
-     - 0.81
-     - 0.65
-     - 4.48
+     - 2.14
+     - not measured
+     - 0.69
+     - 1.50
+     - 1.25
+     - 3.14
    * - op_check_g4, mV (10 max)
-     - 0.86
-     - 2.67
-     - 1.54
-     - 1.78
-     - 1.78
-     - 2.35
+     - 2.12
+     - not measured
+     - 1.32
+     - not measured
+     - 1.24
+     - 3.11
    * - op_check_reset, mV (10 max)
-     - 6.32
-     - 1.84
-     - 4.02
-     - 4.10
-     - 4.14
-     - 4.71
+     - 2.60
+     - 1.25
+     - 1.93
+     - 1.94
+     - 1.59
+     - 2.51
    * - op_check_cm, mV (10 max)
-     - 6.14
-     - 2.96
-     - 3.90
-     - 3.97
-     - 4.05
-     - 4.53
+     - 2.41
+     - not measured
+     - 1.81
+     - 1.81
+     - 1.50
+     - 3.14
    * - device_voltage, V (3.3 max)
-     - 3.65 (missed)
-     - 3.58 (missed)
-     - 3.41 (missed)
-     - 3.23
-     - 3.15
-     - 3.65 (missed)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
 
-The stretch rows are printed too: settle_g1_stretch (150 ns) is missed at every crossing except
-ff_3v0_85c, and settle_g4_stretch at sf_3v0_85c (151.2 ns). Figures that no row judges:
+Not measured: at ff_3v0_85c the static operating point of stab_g1, stab_g4 and stab_cm failed, and
+at fs_3v0_85c that of stab_g4. ngspice reported 'Transient op failed, timestep too small' with
+trouble at node xdut.xrange.master, after the switched transient before it had run. So pm_g1,
+pm_g4, pm_cm, op_check_g1, op_check_g4 and op_check_cm have no figure at ff_3v0_85c, nor pm_g4
+and op_check_g4 at fs_3v0_85c; stab_cm stops at its first state, so none of its four states ran at
+ff_3v0_85c. The reset-phase static points of stab_reset converged at both crossings. Each of these
+rows fails there, and the cause is not analysed yet.
+
+The stretch rows are printed too: settle_g1_stretch (150 ns) is missed at ss_3v6_0c (158.2 ns),
+sf_3v0_85c (160.8 ns), fs_3v0_85c (158.7 ns) and ff_3v6_0c_wcs (154.9 ns); settle_g4_stretch is met
+at every crossing. Figures that no row judges:
 
 .. list-table::
    :header-rows: 1
@@ -589,63 +621,128 @@ ff_3v0_85c, and settle_g4_stretch at sf_3v0_85c (151.2 ns). Figures that no row 
      - fs_3v0_85c
      - ss_3v0_85c_bcs
      - ff_3v6_0c_wcs
-   * - reset loop crossover, gain 4, ADC switch open, MHz
-     - 72.2
-     - 61.1
-     - 56.2
-     - 56.1
-     - 52.8
+   * - pole at a1, gain 4, amplify (stab_g4), MHz
+     - 68.7
+     - not measured
+     - 72.1
+     - not measured
      - 80.9
-   * - pole at a1, gain 4, reset, MHz
-     - 155
-     - 184
-     - 165
-     - 169
-     - 190
-     - 149
+     - 67.8
+   * - pin level before the step (settle_g1), V
+     - 1.435
+     - 1.527
+     - 1.432
+     - 1.495
+     - 1.400
+     - 1.561
    * - tail_vds_min_v, settle_g1, V
-     - 0.330
-     - 0.298
-     - 0.306
-     - 0.320
-     - 0.278
-     - 0.351
+     - 0.333
+     - 0.301
+     - 0.309
+     - 0.322
+     - 0.280
+     - 0.355
    * - cascode_vds_min_v, settle_g1, V
-     - 0.304
-     - 0.222
-     - 0.158
-     - 0.182
-     - 0.168
-     - 0.364
-   * - device_max_v, ADC switch open, V
-     - 4.48
-     - 3.75
-     - 3.73
-     - 3.74
-     - 3.72
-     - 4.51
+     - 0.341
+     - 0.262
+     - 0.196
+     - 0.221
+     - 0.208
+     - 0.399
 
-Every row of the specification is met at every crossing. The only misses are of device_voltage,
-which is open at the CI corners already:
+pm_reset in each state, in degrees, with the crossover and the pole at a1 of the lowest state (gain
+4, ADC switch open). The crossings are from the run above; the CI corners are from ``signoff sim
+signoff/keacolumnamp.toml stab_reset --corner tt_3v3_27c,ss_3v0_85c,ss_3v0_0c,ff_3v6_0c`` on the
+same tree, also with the ota core extracted.
 
-- At ss_3v6_0c and ff_3v6_0c_wcs the worst device is the same as at ff_3v6_0c, the g4 gate of a
-  capacitor-array switch driven rail to rail (3.65 V).
-- At ff_3v0_85c (3.58 V) and sf_3v0_85c (3.41 V) the worst device is the start-up pull-up
-  xmsu_load1 of the ota, from its source su1 to its bulk, at 30 to 32 ns in the bench's power-up.
-  At ff_3v0_85c su1 falls to -0.58 V while pcasc comes down from the supply. The same device gives
-  3.11 V at ss_3v0_85c, so at 3.0 V only the crossings miss. The cause is not analysed yet.
-- With the ADC switch open in reset, device_max_v reaches 3.72 to 4.51 V at every crossing, from
-  the drain kick to the bulk of xmsu_load1 at about 106 ns, where kick goes below ground. It is not
-  special to the crossings: ``signoff sim signoff/keacolumnamp.toml frame --corner
-  ss_3v0_85c,ss_3v0_0c,ff_3v6_0c`` on the same tree gave 3.72, 3.75 and 4.51 V. No row judges it,
-  because device_voltage runs the frame bench with the switch closed only.
+.. list-table::
+   :header-rows: 1
 
-pm_reset is lowest at ff_3v6_0c_wcs: 47.3 degrees at gain 4 with the ADC switch open, crossing over
-at 80.9 MHz against the pole at a1 at 149 MHz, where the worst CI corner, ff_3v6_0c, gives 51.0
-degrees (README). It meets the 45
-degrees of the specification and the aim of 45 degrees at a crossing, and it is the binding case of
-pm_reset. The tail cascode keeps the least drain-source voltage at sf_3v0_85c, 0.16 V after the 1 V
-single-sided step at gain 1. The crossings have not been run on the extracted core.
+   * - corner
+     - gain 1, ADC on
+     - gain 1, ADC open
+     - gain 4, ADC on
+     - gain 4, ADC open
+     - crossover, MHz
+     - pole at a1, MHz
+   * - ss_3v6_0c
+     - 77.1
+     - 72.8
+     - 71.9
+     - 65.5
+     - 47.1
+     - 166
+   * - ff_3v0_85c
+     - 79.3
+     - 76.8
+     - 74.8
+     - 69.9
+     - 38.0
+     - 194
+   * - sf_3v0_85c
+     - 81.2
+     - 79.0
+     - 75.2
+     - 70.9
+     - 35.6
+     - 174
+   * - fs_3v0_85c
+     - 80.4
+     - 77.8
+     - 74.3
+     - 69.8
+     - 36.5
+     - 169
+   * - ss_3v0_85c_bcs
+     - 81.5
+     - 79.5
+     - 74.6
+     - 71.0
+     - 35.5
+     - 179
+   * - ff_3v6_0c_wcs
+     - 75.7
+     - 70.8
+     - 72.0
+     - 64.7
+     - 50.1
+     - 176
+   * - tt_3v3_27c (CI)
+     - 77.9
+     - 74.3
+     - 73.0
+     - 67.1
+     - 44.3
+     - 180
+   * - ss_3v0_85c (CI)
+     - 83.0
+     - 80.3
+     - 75.2
+     - 71.7
+     - 34.1
+     - 152
+   * - ss_3v0_0c (CI)
+     - 80.0
+     - 75.6
+     - 72.2
+     - 67.3
+     - 44.9
+     - 155
+   * - ff_3v6_0c (CI)
+     - 75.8
+     - 71.2
+     - 72.9
+     - 66.0
+     - 51.6
+     - 211
+
+pm_reset is lowest at ff_3v6_0c_wcs, 64.7 degrees at gain 4 with the ADC switch open, and the
+lowest CI corner is ff_3v6_0c with 66.0 degrees, so fast, cold transistors at 3.6 V with wcs
+passives remain its worst case; pm_reset_wcs keeps it in CI (below). Gain-4 reset now runs on the
+gain-1 load resistor, and the pole at a1 in reset differs by under 3 MHz between the ranges at every
+corner. The tail cascode keeps the least drain-source voltage at sf_3v0_85c, 0.196 V after the 1 V
+single-sided step at gain 1. stage_settle_g1 is longest at ff_3v0_85c (50.3 ns) and stage_settle_g4
+at ss_3v0_85c_bcs (44.6 ns).
 
 Keeping a crossing in CI
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -655,7 +752,40 @@ there, the locked ones too: with ff_3v6_0c_wcs added, ``signoff sim`` ran stab_g
 and judged pm_g1 on all five. From the cost table in the README that adds about 490 s of CPU time to
 ``signoff run`` for each added corner. The kit's res and cap corners are parameters (rsh_rppd,
 rsh_rhigh, cap_carea, cap_cpara), so a row can reach wcs passives at ff_3v6_0c through ``at``
-instead, and runs one bench once: stab_g1 at ff_3v6_0c with the wcs values set this way gave exactly
-the figures of the ff_3v6_0c_wcs corner (90.193 degrees, pole at a1 238.52 MHz). A pm_reset row kept
-this way would cost one stab_reset run, about 50 s. Such a row copies the kit's wcs values, and its
-header still names the bcs libraries.
+instead, and runs one bench once: on the first-cut schematic, stab_g1 at ff_3v6_0c with the wcs
+values set this way gave exactly the figures of the ff_3v6_0c_wcs corner (90.193 degrees, pole at
+a1 238.52 MHz).
+
+The row pm_reset_wcs does this for pm_reset: stab_reset at ff_3v6_0c only, limit 45 degrees, with
+the kit's res_wcs and cap_wcs values (cornerRES.lib and cornerCAP.lib) set through ``at``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - ff_3v6_0c (bcs)
+     - pm_reset_wcs
+   * - rsh_rhigh
+     - 1020
+     - 1700
+   * - rsh_rppd
+     - 234
+     - 286
+   * - rsh_rsil
+     - 6.02
+     - 7.98
+   * - cap_carea
+     - 1.35e-15
+     - 1.65e-15
+   * - cap_cpara
+     - 0.9
+     - 1.1
+
+``signoff sim signoff/keacolumnamp.toml stab_reset --corner ff_3v6_0c`` with the row, on tree
+66e3c1f with the ota core extracted, judged pm_reset_wcs met at 64.74 degrees, and every printed
+figure of its four states equals that of ff_3v6_0c_wcs in the crossings run; pm_reset gave 66.05
+degrees in the same run. The row adds one stab_reset run, about 50 s, to ``signoff run``. Its deck
+header still names the bcs libraries, with the wcs values set after them. ``signoff sim`` judges a
+row at every corner given with ``--corner``, whatever its corners list (function_tt, kept to
+tt_3v3_27c, was judged at each crossing), so ``make crossings`` will also run pm_reset_wcs at each
+crossing, one more stab_reset run a crossing, with the wcs values over that crossing's libraries.

@@ -38,7 +38,7 @@ Every figure below comes from the schematic with junction areas and estimated wi
 | clocking, sequence violations | 0 | 0 | 0 at every corner | schematic |
 | model_g1, model_g4 | 10 % | not built | | model |
 
-The project adds rows of its own: settling with a column follower ten times stronger (stage_settle_g1 and stage_settle_g4, 100 ns; 54.3 and 72.7 ns at tt_3v3_27c, worst 58.7 and 92.7 ns at ss_3v0_85c), the static operating points of the ac and noise benches against their switched steady state (op_check_*, 10 mV, worst 6.0 mV), start-up after a 10 us ramp (startup_slow, 8 frames worst), the frame sequence with the ADC switch open in every reset phase (function_adc_open, 0.14 % at ss_3v0_85c), and the largest voltage across an analog device after the power-up frame (device_voltage, 3.3 V, from the stress bench), which is missed: 3.66 V at ff_3v6_0c and 3.35 V at tt_3v3_27c.
+The project adds rows of its own: settling with a column follower ten times stronger (stage_settle_g1 and stage_settle_g4, 100 ns; 54.3 and 72.7 ns at tt_3v3_27c, worst 58.7 and 92.7 ns at ss_3v0_85c), the static operating points of the ac and noise benches against their switched steady state (op_check_*, 10 mV, worst 6.0 mV), the reset-loop phase margin at ff_3v6_0c with the kit's wcs resistor and capacitor values (pm_reset_wcs, 45 deg, 64.7 deg on the extracted ota core), start-up after a 10 us ramp (startup_slow, 8 frames worst), the frame sequence with the ADC switch open in every reset phase (function_adc_open, 0.14 % at ss_3v0_85c), and the largest voltage across an analog device after the power-up frame (device_voltage, 3.3 V, from the stress bench), which is missed: 3.66 V at ff_3v6_0c and 3.35 V at tt_3v3_27c.
 
 The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges. The stress bench prints the drain-source and gate figures apart: the largest drain-source voltage of an analog MOS is 3.51 V at ff_3v6_0c (3.19 V at tt_3v3_27c), across the OTA's start-up pull-up, and the largest gate voltage 3.66 V (3.35 V). doc/design_notes.rst gives the kit's voltage figures and the analysis.
 
@@ -68,7 +68,7 @@ make test     # the script tests, then `signoff run signoff/keacolumnamp.toml` w
 
 `make frame` judges the rows of the frame bench alone (function_tt, function and function_adc_open), all met, so it ends with exit 0 on a working install. The device voltages have a bench of their own, stress, whose row is pending. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
-`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst.
+`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree 66e3c1f). Every row it measured is met (the stretch row settle_g1_stretch, printed only, is missed at four crossings), device_voltage is not run there, and at ff_3v0_85c (stab_g1, stab_g4, stab_cm) and fs_3v0_85c (stab_g4) the static operating point of the amplify loop failed, so pm_g1, pm_g4, pm_cm and their op_check rows have no figure there. pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values.
 
 `make rules` runs layout/rules.py on build/gds/ota.gds (top cell ota), the project's own check of two of the kit's rules beside the kit's deck. It has not run on a drawn core yet and is not part of `make test`.
 
@@ -104,7 +104,7 @@ The cost of each bench is the sum of its run times over all corners (and samples
 |---|---|---|---|---|
 | settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | about 190 s, 200 s (estimate) |
 | stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe | 0.9 us | 4 each | 48 s, 49 s |
-| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases) | 4 x 0.9 us | 4 each | 196 s, 178 s |
+| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); stab_reset once more at ff_3v6_0c for pm_reset_wcs | 4 x 0.9 us | 5, 4 | about 245 s (estimate), 178 s |
 | startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 349 s, 328 s |
 | gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 84 s |
 | offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 422 s, 414 s |
