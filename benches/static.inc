@@ -5,3 +5,11 @@
 rxp xdut.xp outn 100meg noisy=0
 rxn xdut.xn outp 100meg noisy=0
 rcmcstatic cmcref xdut.cmc 100meg noisy=0
+
+* the reset load floats in amplify; left to leakage alone its plates stopped the operating point at ff_3v0_85c
+rloadp xdut.loadp outp 100meg noisy=0
+rloadn xdut.loadn outn 100meg noisy=0
+
+* the range latch held at its state, since loopbench leaves the logic without nodesets in a static phase
+rmasterstatic xdut.xrange.master rangestate 10k noisy=0
+rslavestatic xdut.xrange.slave rangestate 10k noisy=0

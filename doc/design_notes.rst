@@ -379,6 +379,18 @@ stab_cm then stopped on its first run: the pole at a1 is read from the different
 xp - xn, which a common-mode injection leaves at numerical noise, and the measure found no crossing. The
 deck now reads it only when the injection is differential.
 
+At the crossings ff_3v0_85c and fs_3v0_85c the static operating point of the amplify phase failed in
+stab_g1, stab_g4 and stab_cm (every node NaN after gmin and source stepping, trouble at the range
+latch's master), while the switched transients before them ran. Two kinds of node float in amplify: the
+plates of the reset load behind its open switch, and the middle nodes of the NAND stacks in the logic
+with both devices off. Both are left to leakage alone, and the nodesets taken from the transient put
+one of the NAND middles at -92 mV. A 100 Mohm path from each reset-load plate to its output mended three
+of the four cases; the fourth passed once the logic's nodes got no nodesets. The range latch, whose
+state the nodesets had fixed, is now held at it through 10 kOhm to the bench's range level in the static
+benches, and measure.loopbench leaves the nodes of the instances given with --free (xdut.xnoc. and
+xdut.xrange.) out of the nodesets. The four runs then gave pm_g1 88.3, pm_g4 89.4 and 90.7 and pm_cm
+98.6 degrees, with op_check at 2.7 mV or less.
+
 One-off runs
 ------------
 

@@ -100,6 +100,13 @@ def node_voltages(path, at):
             if name != "time" and "#" not in name}
 
 
+def nodesets(voltages, free):
+    """Node voltages to start the static phase from, without the nodes below the free prefixes."""
+    if any(not prefix.strip(".") for prefix in free):
+        raise DataError("a --free prefix must name a subcircuit instance")
+    return sorted((name, value) for name, value in voltages.items() if not name.startswith(tuple(free)))
+
+
 def run_ngspice(folder, deck):
     spiceinit = os.path.join(environment("PDK_ROOT"), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
     shutil.copy(spiceinit, os.path.join(folder, ".spiceinit"))
@@ -138,6 +145,8 @@ def main(argv=None):
     parser.add_argument("--keep", action="append", default=[],
                         help="file the ac pass writes, kept as LABEL_FILE")
     parser.add_argument("--loop", action="store_true", help="phase margin from probe_voltage.txt and probe_current.txt")
+    parser.add_argument("--free", action="append", default=[],
+                        help="instance prefix such as xdut.xrange. whose nodes get no nodeset in the static phase")
     args = parser.parse_args(argv)
     try:
         folder = environment("SIGNOFF_DIR")
@@ -146,6 +155,7 @@ def main(argv=None):
         if not args.variant:
             raise DataError("give at least one --variant")
         variants = [parse_variant(text) for text in args.variant]
+        nodesets({}, args.free)
         with open(TOP) as handle:
             top = probed_top(handle.read())
         title, netlist_lines, control = netlist_part(args.bench)
@@ -160,10 +170,11 @@ def main(argv=None):
             run_ngspice(folder, deck)
             voltages = node_voltages(os.path.join(folder, "nodes.txt"), args.at_ns * 1e-9)
 
-            # the static phase starts from it, since ngspice's own homotopy fails on this circuit
+            # the static phase starts from it, since ngspice's own homotopy fails on this circuit; nodesets on
+            # logic whose stacked gates leave floating nodes stopped it at ff_3v0_85c, so those go free
             deck = f"{label}_static.sp"
             write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=0, power_up=0),
-                       netlist_lines, control, sorted(voltages.items()))
+                       netlist_lines, control, nodesets(voltages, args.free))
             output = run_ngspice(folder, deck)
             printed = {}
             for line in output.splitlines():

@@ -96,3 +96,18 @@ def test_main_refuses_before_ngspice(tmp_path, monkeypatch, capsys, no_ngspice, 
     monkeypatch.chdir(ROOT)
     assert loopbench.main(["benches/stab.sp", *variants]) != 0
     assert message in capsys.readouterr().err
+
+
+def test_free_prefixes_leave_their_nodes_out():
+    voltages = {"xdut.xrange.master": 0.0, "xdut.xp": 1.5, "xdut.xnoc.n1": 3.0, "outp": 1.6, "xdut.xrangefinder": 2.0}
+    kept = loopbench.nodesets(voltages, ["xdut.xrange.", "xdut.xnoc."])
+    assert kept == [("outp", 1.6), ("xdut.xp", 1.5), ("xdut.xrangefinder", 2.0)]
+    # the order of the prefixes does not matter
+    assert loopbench.nodesets(voltages, ["xdut.xnoc.", "xdut.xrange."]) == kept
+    assert loopbench.nodesets(voltages, []) == sorted(voltages.items())
+
+
+@pytest.mark.parametrize("free", [[""], ["."], ["xdut.xnoc.", ".."]])
+def test_free_prefix_must_name_an_instance(free):
+    with pytest.raises(DataError, match="must name a subcircuit instance"):
+        loopbench.nodesets({"outp": 1.6}, free)
