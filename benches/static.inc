@@ -10,6 +10,6 @@ rcmcstatic cmcref xdut.cmc 100meg noisy=0
 rloadp xdut.loadp outp 100meg noisy=0
 rloadn xdut.loadn outn 100meg noisy=0
 
-* the range latch held at its state, since loopbench leaves the logic without nodesets in a static phase
+* the range latch held at its state, so that a static phase cannot settle in the other one
 rmasterstatic xdut.xrange.master rangestate 10k noisy=0
 rslavestatic xdut.xrange.slave rangestate 10k noisy=0

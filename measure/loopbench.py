@@ -1,4 +1,5 @@
 import argparse
+import fnmatch
 import os
 import re
 import shutil
@@ -101,10 +102,11 @@ def node_voltages(path, at):
 
 
 def nodesets(voltages, free):
-    """Node voltages to start the static phase from, without the nodes below the free prefixes."""
-    if any(not prefix.strip(".") for prefix in free):
-        raise DataError("a --free prefix must name a subcircuit instance")
-    return sorted((name, value) for name, value in voltages.items() if not name.startswith(tuple(free)))
+    """Node voltages to start the static phase from, without the nodes that match a free pattern."""
+    if any(not pattern.strip("*?.") for pattern in free):
+        raise DataError("a --free pattern must hold a name, not only wildcards and dots")
+    return sorted((name, value) for name, value in voltages.items()
+                  if not any(fnmatch.fnmatchcase(name, pattern) for pattern in free))
 
 
 def run_ngspice(folder, deck):
@@ -146,7 +148,7 @@ def main(argv=None):
                         help="file the ac pass writes, kept as LABEL_FILE")
     parser.add_argument("--loop", action="store_true", help="phase margin from probe_voltage.txt and probe_current.txt")
     parser.add_argument("--free", action="append", default=[],
-                        help="instance prefix such as xdut.xrange. whose nodes get no nodeset in the static phase")
+                        help="pattern such as '*.mid' of nodes that get no nodeset in the static phase")
     args = parser.parse_args(argv)
     try:
         folder = environment("SIGNOFF_DIR")
@@ -170,8 +172,8 @@ def main(argv=None):
             run_ngspice(folder, deck)
             voltages = node_voltages(os.path.join(folder, "nodes.txt"), args.at_ns * 1e-9)
 
-            # the static phase starts from it, since ngspice's own homotopy fails on this circuit; nodesets on
-            # logic whose stacked gates leave floating nodes stopped it at ff_3v0_85c, so those go free
+            # the static phase starts from it, since ngspice's own homotopy fails on this circuit; a nodeset on
+            # the floating middle of a stacked gate can stop it, so such nodes go free
             deck = f"{label}_static.sp"
             write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=0, power_up=0),
                        netlist_lines, control, nodesets(voltages, args.free))

@@ -98,16 +98,18 @@ def test_main_refuses_before_ngspice(tmp_path, monkeypatch, capsys, no_ngspice, 
     assert message in capsys.readouterr().err
 
 
-def test_free_prefixes_leave_their_nodes_out():
-    voltages = {"xdut.xrange.master": 0.0, "xdut.xp": 1.5, "xdut.xnoc.n1": 3.0, "outp": 1.6, "xdut.xrangefinder": 2.0}
-    kept = loopbench.nodesets(voltages, ["xdut.xrange.", "xdut.xnoc."])
-    assert kept == [("outp", 1.6), ("xdut.xp", 1.5), ("xdut.xrangefinder", 2.0)]
-    # the order of the prefixes does not matter
-    assert loopbench.nodesets(voltages, ["xdut.xnoc.", "xdut.xrange."]) == kept
+def test_free_patterns_leave_their_nodes_out():
+    voltages = {"xdut.xrange.xsets.mid": -0.09, "xdut.xp": 1.5, "xdut.xnoc.xgate1.mid": 3.0, "outp": 1.6,
+                "xdut.midpoint": 2.0}
+    kept = loopbench.nodesets(voltages, ["*.mid"])
+    assert kept == [("outp", 1.6), ("xdut.midpoint", 2.0), ("xdut.xp", 1.5)]
+    # the order of the patterns does not matter, and a pattern that matches nothing changes nothing
+    assert loopbench.nodesets(voltages, ["xdut.xp", "*.mid"]) == loopbench.nodesets(voltages, ["*.mid", "xdut.xp"])
+    assert loopbench.nodesets(voltages, ["*.nothing"]) == sorted(voltages.items())
     assert loopbench.nodesets(voltages, []) == sorted(voltages.items())
 
 
-@pytest.mark.parametrize("free", [[""], ["."], ["xdut.xnoc.", ".."]])
-def test_free_prefix_must_name_an_instance(free):
-    with pytest.raises(DataError, match="must name a subcircuit instance"):
+@pytest.mark.parametrize("free", [[""], ["*"], ["*.*"], ["*.mid", "?."]])
+def test_free_pattern_must_name_something(free):
+    with pytest.raises(DataError, match="must hold a name"):
         loopbench.nodesets({"outp": 1.6}, free)
