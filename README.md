@@ -74,7 +74,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make frame` judges the rows of the frame bench alone (function_tt, function and function_adc_open), all met, so it ends with exit 0 on a working install. The device voltages have a bench of their own, stress, whose row is pending. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
-`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree 66e3c1f). Every row it measured is met (the stretch row settle_g1_stretch, printed only, is missed at four crossings), device_voltage is not run there, and at ff_3v0_85c (stab_g1, stab_g4, stab_cm) and fs_3v0_85c (stab_g4) the static operating point of the amplify loop failed, so pm_g1, pm_g4, pm_cm and their op_check rows have no figure there. pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values.
+`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage is not run there. pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
 `make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS with layout/picture.py; the picture is generated and committed.
 
