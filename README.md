@@ -16,31 +16,43 @@ Every block is transistors and every row of the specification that concerns tran
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and estimated wire loads, from `signoff sim` of each bench at each corner on this tree; the clean-clone `signoff run` in .ci/run that closed this cut gave the same worst figures. The stage_settle rows and the stress bench came later and have been run with `signoff sim` only. Offset rows are the sigma of 30 fixed-seed mismatch samples (at each corner in the `signoff sim` runs, at tt_3v3_27c in `signoff run`).
+Every figure below comes from the clean-clone run of .ci/run (`signoff run signoff/keacolumnamp.toml`) on this tree, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.79 mV on this tree (design notes). The noise figure is an estimate from .noise plus sampled kT/C.
 
 | row | limit | tt_3v3_27c | worst corner | source |
 |---|---|---|---|---|
-| settle_g1, settling to 1 mV, gain 1 | 250 ns | 153 ns | 180 ns, ss_3v0_85c | schematic |
-| settle_g4, settling to 1 mV, gain 4 | 250 ns | 128 ns | 164 ns, ss_3v0_85c | schematic |
-| settle_g1_stretch (printed only) | 150 ns | 153 ns | 180 ns, ss_3v0_85c | schematic |
-| settle_g4_stretch (printed only) | 150 ns | 128 ns | 164 ns, ss_3v0_85c | schematic |
-| pm_g1, differential loop, gain 1 | 55 deg min | 92.6 deg | 91.4 deg, ff_3v6_0c | schematic |
-| pm_g4, differential loop, gain 4 | 55 deg min | 101.7 deg | 99.0 deg, ff_3v6_0c | schematic |
-| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 53.7 deg | 51.0 deg, ff_3v6_0c | schematic |
-| pm_cm, common-mode loop, both ranges and phases | 45 deg min | 99.1 deg | 95.9 deg, ff_3v6_0c | schematic |
-| startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | schematic |
-| gain_error_g4 | 1 % | 0.11 % | 0.11 %, ff_3v6_0c | schematic |
-| offset_g1, input-referred sigma | 3 mV | 2.69 mV | 2.79 mV, ff_3v6_0c | schematic |
-| offset_g4, input-referred sigma | 3 mV | 0.60 mV | 0.61 mV, ff_3v6_0c | schematic |
-| noise_g4, input-referred, estimate from .noise | 250 uV | 166 uV | 169 uV, ss_3v0_85c | schematic |
-| supply, with the 10 uA reference | 300 uA | 179 uA | (typical only) | schematic |
-| function_tt and function, frame error | 2 % | 0.11 % | 0.16 %, ss_3v0_85c | schematic |
-| clocking, sequence violations | 0 | 0 | 0 at every corner | schematic |
+| settle_g1, settling to 1 mV, gain 1 | 250 ns | 148.6 ns | 174.7 ns, ss_3v0_85c | extracted core |
+| settle_g4, settling to 1 mV, gain 4 | 250 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core |
+| settle_g1_stretch (printed only) | 150 ns | 148.6 ns | 174.7 ns, ss_3v0_85c, missed | extracted core |
+| settle_g4_stretch (printed only) | 150 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core |
+| pm_g1, differential loop, gain 1 | 55 deg min | 85.7 deg | 84.8 deg, ff_3v6_0c | extracted core |
+| pm_g4, differential loop, gain 4 | 55 deg min | 85.0 deg | 81.4 deg, ff_3v6_0c | extracted core |
+| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 67.1 deg | 66.0 deg, ff_3v6_0c | extracted core |
+| pm_cm, common-mode loop, both ranges and phases | 45 deg min | 98.4 deg | 95.2 deg, ff_3v6_0c | extracted core |
+| startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core |
+| gain_error_g4 | 1 % | 0.055 % | 0.059 %, ff_3v6_0c | extracted core |
+| offset_g1, input-referred sigma | 3 mV | 1.59 mV | (typical only) | extracted core |
+| offset_g4, input-referred sigma | 3 mV | 0.59 mV | (typical only) | extracted core |
+| noise_g4, input-referred, estimate from .noise | 250 uV | 146 uV | 150 uV, ss_3v0_85c | extracted core |
+| supply, with the 10 uA reference | 300 uA | 181 uA | (typical only) | extracted core |
+| function_tt and function, frame error | 2 % | 0.062 % | 0.081 %, ss_3v0_85c | extracted core |
+| clocking, sequence violations | 0 | 0 | 0 at every corner | extracted core |
 | model_g1, model_g4 | 10 % | not built | | model |
 
-The project adds rows of its own: settling with a column follower ten times stronger (stage_settle_g1 and stage_settle_g4, 100 ns; 54.3 and 72.7 ns at tt_3v3_27c, worst 58.7 and 92.7 ns at ss_3v0_85c), the static operating points of the ac and noise benches against their switched steady state (op_check_*, 10 mV, worst 6.0 mV), the reset-loop phase margin at ff_3v6_0c with the kit's wcs resistor and capacitor values (pm_reset_wcs, 45 deg, 64.7 deg on the extracted ota core), start-up after a 10 us ramp (startup_slow, 8 frames worst), the frame sequence with the ADC switch open in every reset phase (function_adc_open, 0.14 % at ss_3v0_85c), and the largest voltage across an analog device after the power-up frame (device_voltage, 3.3 V, from the stress bench), which is missed: 3.66 V at ff_3v6_0c and 3.35 V at tt_3v3_27c.
+The drawn core alone (`signoff run signoff/ota.toml` in the same run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worse of the two RL states) is 71.6 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; it ends in SIGNOFF PASS.
 
-The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges. The stress bench prints the drain-source and gate figures apart: the largest drain-source voltage of an analog MOS is 3.51 V at ff_3v6_0c (3.19 V at tt_3v3_27c), across the OTA's start-up pull-up, and the largest gate voltage 3.66 V (3.35 V). doc/design_notes.rst gives the kit's voltage figures and the analysis.
+The project adds rows of its own, all from the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| stage_settle_g1, stage_settle_g4: settling with a column follower ten times stronger | 100 ns | 49.3 ns, 39.5 ns | ss_3v0_85c |
+| op_check_g1, _g4, _reset, _cm, _noise: static operating points against the switched steady state | 10 mV | 4.8 mV | ff_3v6_0c |
+| op_check_cm_hot: the same at ff_3v6_0c taken to 3.0 V and 85 C (the crossing ff_3v0_85c) | 10 mV | 2.7 mV | |
+| pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | 64.7 deg | |
+| startup_slow: frames after a 10 us ramp | 25 | 8 | ss_3v0_0c |
+| function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.10 % | ss_3v0_85c |
+| device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.66 V, missed (pending) | ff_3v6_0c |
+
+The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures and the analysis. At the six crossings of the specification's ranges every row is met (make crossings, below).
 
 ## OTA core
 
@@ -102,20 +114,21 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the logic's nodes excepted; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm. The loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm. The loop probe sits at the OTA outputs.
 
-The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run that closed this cut, on 8 cores; `signoff run` took 373 s for the spec check and .ci/run 6 min 36 s in all. The stronger-column runs of the settling benches and the stress bench came after that run; in `signoff sim` each of their runs took as long as the run it repeats, so their costs below are estimates scaled from the .ci/run figures, and they add about a minute to `signoff run` on 8 cores. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
+The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run on this tree, on 8 cores, taken from the files of each run folder; `signoff run signoff/keacolumnamp.toml` took 598 s for the spec check, `signoff run signoff/ota.toml` about 15 s, and .ci/run 11 min 4 s in all. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
 | bench | what it runs | simulated time | runs | cost |
 |---|---|---|---|---|
-| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | about 190 s, 200 s (estimate) |
-| stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe | 0.9 us | 4 each | 48 s, 49 s |
-| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); stab_reset once more at ff_3v6_0c for pm_reset_wcs | 4 x 0.9 us | 5, 4 | about 245 s (estimate), 178 s |
-| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 349 s, 328 s |
-| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 84 s |
-| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 422 s, 414 s |
-| noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 80 s |
-| supply | three frames at both gains | 1.6 us | 1 | 19 s |
-| frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 254 s |
-| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | about 254 s (estimate) |
-| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 182 s |
+| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | 284 s, 290 s |
+| stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe | 0.9 us | 4 each | 57 s, 56 s |
+| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); once more at ff_3v6_0c for pm_reset_wcs and op_check_cm_hot | 4 x 0.9 us | 5 each | 269 s, 271 s |
+| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 496 s, 509 s |
+| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 102 s |
+| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 608 s, 679 s |
+| noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 110 s |
+| supply | three frames at both gains | 1.6 us | 1 | 27 s |
+| frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 350 s |
+| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 319 s |
+| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 262 s |
+| ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
