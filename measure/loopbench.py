@@ -157,6 +157,7 @@ def main(argv=None):
         if not args.variant:
             raise DataError("give at least one --variant")
         variants = [parse_variant(text) for text in args.variant]
+        # a bad pattern is refused before any run
         nodesets({}, args.free)
         with open(TOP) as handle:
             top = probed_top(handle.read())
