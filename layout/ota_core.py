@@ -10,7 +10,7 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import pya  # noqa: E402
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
 }
 PIN = {"Metal2": (10, 2), "Metal3": (30, 2)}
@@ -125,7 +125,7 @@ class Row:
         metal = sorted(block.shapes_of(finger, "Metal1"), key=lambda shape: shape.left)
         poly = block.shapes_of(finger, "GatPoly")[0]
         pitch = metal[1].left - metal[0].left
-        self.block, self.width, self.rail = block, width, rail
+        self.block, self.rail = block, rail
         self.top = y + width
         self.strip_x = [x + metal[0].center().x + k * pitch for k in range(len(strips))]
         self.gate_x = [(x + poly.left + k * pitch, x + poly.right + k * pitch) for k in range(len(gates))]
@@ -256,17 +256,13 @@ def resistor(block, length, x, y):
     return (x + 0.5, y - 0.28), (x + 0.5, y + length + 0.28)
 
 
-def units(pattern, drains, gates, source, dummies=True):
-    """Strips and finger gates for two-finger units around their drains, in pattern order."""
-    strips = [source, source] if dummies else [source]
-    fingers = [None] if dummies else []
+def units(pattern, drains, gates, source):
+    """Strips and finger gates for two-finger units around their drains, in pattern order, between dummies."""
+    strips, fingers = [source, source], [None]
     for unit in pattern:
         strips += [drains[unit], source]
         fingers += [gates[unit], gates[unit]]
-    if dummies:
-        strips.append(source)
-        fingers.append(None)
-    return strips, fingers
+    return strips + [source], fingers + [None]
 
 
 def draw(low, high):
