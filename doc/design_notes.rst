@@ -239,7 +239,36 @@ device voltages during the start-up ramps.
 
 Meeting the row would need switch gates driven from a level held under 3.3 V less the overshoot, a
 start-up pull-up split across two devices, and a vcm divider whose upper resistor does not span the
-supply. None has been tried, and the row stays pending.
+supply. Three attempts were made on a scratch branch of the tree, each run with ``signoff sim`` of the
+stress bench on the schematic (the drawn core would have to change for the first), and none landed.
+
+1. The start-up pull-up xmsu_load1 got its gate from ncasc and its bulk from su1, in a well of its own,
+   so that su1 sits about 1 V above ncasc and the two pull-up devices share the supply; the upper rhigh
+   of the vcm divider got its body from vcm (the resistor over an n-well tied to vcm). At ff_3v6_0c
+   device_vds_max_v fell from 3.49 and 3.51 V to 2.93 and 3.06 V (ADC switch closed and open in
+   reset), and xmsu_load1 and the vcm resistor left the list of devices over 3.3 V. device_max_v
+   stayed at 3.664 V: the 34 devices still over 3.3 V are all analog switches, gate against bulk.
+2. On top of the first, the last drivers of ph1, ph1b, ph2, ph2b, g4, g4b and rlhigh ran from two rails
+   of their own: vhigh, fed from vdd through 30 kOhm of rppd and clamped to vss by a stack of five
+   sg13_hv PMOS diodes (20/0.5 um, each in its own well), and vlow, fed from vss the same way and
+   clamped to vdd by a second stack, each with 5 pF of cap_cmim. At ff_3v6_0c device_max_v fell to
+   3.401 V, with vhigh between 3.25 and 3.35 V.
+3. The same with 60 kOhm feeds, for less clamp current, and 10 pF on each rail. device_max_v was
+   3.278 V at ff_3v6_0c and 3.128 V at tt_3v3_27c, both met, but 3.410 V at ss_3v0_0c taken to 3.6 V
+   (the crossing ss_3v6_0c; the design as landed gives 3.665 V there). At ss_3v0_85c the rails sagged
+   on the driver edges (vhigh down to 1.85 V, vlow up to 1.15 V), and the clocking bench counted 8
+   overlaps there against none allowed.
+
+The stack's own spread decides it. Four of those PMOS diodes at 5 uA, run alone at the corners
+(a scratch deck with the kit's hv MOS corner libraries), gave 2.14 V at ff 85 C, 2.51 V at ff 0 C,
+2.62 V at ss 85 C, 2.64 V at tt 27 C and 3.00 V at ss 0 C, about 16% either side of the middle. The
+clamp must stay under about 3.25 V at 3.6 V and should not pull at 3.0 V, a window of about 4% either
+side. A shunt clamp also needs a low feed resistance to carry the drivers' charge and a high one to
+keep its current, and so its voltage, down; no value served both in the third attempt. What remains is
+a gate-drive domain regulated to fractions of the supply set by resistor ratios (two regulators with
+their own loops and start-up, shared by the columns of an array), which this revision does not have.
+The row stays printed as unmet, 3.66 V at ff_3v6_0c, with the three attempts as its out-of-reach
+records.
 
 Reset loop margin
 -----------------
