@@ -2,7 +2,7 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model, three of the four planted faults and the datasheet are not built yet (see signoff/pending).
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model and the datasheet are not built yet (see signoff/pending).
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
@@ -59,6 +59,19 @@ The specification's column follower takes about 100 ns of each settling time, so
 ![ota core](doc/ota_layout.png)
 
 The core (58 by 65 um, 3767 um2 by signoff's area figure) holds every device of spice/ota.sp and nothing else. From the bottom: the tail and its cascode, one substrate tie, the common-centroid input pair (ABBAABBA) with the start-up pull-down at its left; in the well, the loads and 3:1 mirrors in one common-centroid row, the output cascodes and the start-up pull-up; above the well the sink cascodes, one substrate tie, the interdigitated sinks and the start-up detector. The load resistors stand in a column at the right with a dummy at each end, and the two RL switches sit side by side in a small well above them. Every finger row ends in a dummy finger tied to its source. signoff/ota.toml signs the core off alone: the kit's DRC deck, LVS against spice/ota.sp, extraction of wire capacitance, its open-loop DC gain in both RL states (row dc_gain, 66 dB or more, from benches/ota_gain.sp) and the planted fault that leaves out a substrate tie. The picture is doc/ota_layout.png, made by `make picture`.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, followed by its build step; the row or command it names must go from passing to failing there.
+
+| fault | what the patch does | build | caught by |
+|---|---|---|---|
+| substrate_tie_left_out (signoff/ota.toml) | leaves out the substrate tie between the tail and the input pair | make gds | make rules, LU.b |
+| fault_output_mirror | makes the 3:1 output mirrors xm5 and xm6 1:1, in spice/ota.sp and layout/ota_core.py | make gds | stage_settle_g1 |
+| fault_circuit | drives the RL select from g4 alone, so that gain-4 reset runs on the full RL | | pm_reset |
+| fault_logic | gives the phase-1 gate of spice/noc.sp vdd in place of off2 | | clocking |
+
+The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. The faults check itself (`signoff run ... --only faults`) was not run: it also runs the whole spec check on the clean tree, for every row at every corner.
 
 ## Ports
 
