@@ -7,8 +7,7 @@ files. The second (S1 to S3) did the same on the revised plan, and its cases wer
 on the first-cut transistors. Every finding below held for the plan unless its row says otherwise.
 The landed first cut was then read and run, with variants such as a ten times stronger column
 follower, and its findings carry the letter C. A reading of the plan for the drawn core, the model and
-the faults followed; its findings carry the letter P, and P2 and P4, which concern the model and the
-second circuit fault, are not in this table yet because those parts are not built.
+the faults followed; its findings carry the letter P.
 
 .. list-table::
    :header-rows: 1
@@ -190,13 +189,29 @@ second circuit fault, are not in this table yet because those parts are not buil
      - Sized with 30 fF on a1 and a2; the gain-4 segment was set on the extracted core with the
        segment lengths as layout parameters; the crossings were run on the extracted core.
      - pm_reset on the extracted core at every corner; the crossings in the design notes.
+   * - P2
+     - medium
+     - With a gain-1 RL in gain-4 reset, the reset loop keeps about 58 deg at ff without its reset
+       load, so a fault that leaves the reset-load switch open is never caught.
+     - The second circuit fault is chosen for the reset design that is built: the RL select driven by
+       g4 alone (both inputs of its nor2 on g4b), a one-wire slip that puts gain-4 reset back on the
+       full RL. ``signoff sim`` of stab_reset on a patched copy gave pm_reset 32.1 deg at ff_3v6_0c
+       against 66.0 deg clean, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c; at ss_3v0_85c it is
+       48.9 deg and the row is met there. The reset RL state is for gain 4 only: gain 1 keeps one RL
+       through reset and amplify, since a reset state of its own would bring the output mirror and
+       sink mismatch to offset_g1 undivided, which the plan's review put at about double the figure
+       (not simulated here).
+     - fault_circuit in ``signoff run``; offset_g1 and offset_g4 (30 seeds at tt_3v3_27c).
    * - P3
      - medium
      - Once the core is drawn, a fault patched into the schematic alone fails LVS and one patched into
        the layout script alone keeps the clean GDS; benches that probe inner ota nets fail under a
        layout fault unless those nets are labelled.
      - Every inner net that a bench reads is labelled in the top cell of the core. The layout fault
-       patches layout/ota_core.py and its build step remakes the GDS in the copy. The circuit faults
-       are not built yet.
-     - The fault substrate_tie_left_out in signoff/ota.toml; the benches' probes of t1, tail, a1, a2
-       and the stress nets run on the extracted core.
+       patches layout/ota_core.py and its build step remakes the GDS in the copy. fault_output_mirror
+       patches spice/ota.sp and layout/ota_core.py alike and remakes the GDS; the patched core passes
+       signoff/ota.toml (DRC, LVS, dc_gain), and stage_settle_g1 catches it (136 to 170 ns against
+       43 to 49 ns clean, ``signoff sim`` on a patched copy at the four CI corners).
+     - The fault substrate_tie_left_out in signoff/ota.toml and fault_output_mirror in
+       signoff/keacolumnamp.toml; the benches' probes of t1, tail, a1, a2 and the stress nets run on
+       the extracted core.
