@@ -6,7 +6,7 @@ if ! command -v ngspice >/dev/null 2>&1; then
     apt-get update
     apt-get install -y ngspice
 fi
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout matplotlib
 
 missing=0
 if ! command -v signoff >/dev/null 2>&1; then
