@@ -1,0 +1,3 @@
+* run at tt, 3.3 v, 27 c
+.option seed=3 
+.end

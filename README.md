@@ -88,7 +88,9 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage is not run there. pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
-`make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS with layout/picture.py; the picture is generated and committed.
+`make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS through doc/figures.py, which calls layout/picture.py and adds a caption line; the picture is generated and committed.
+
+`make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1 and settle_g4 at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, loop_gain_g1, loop_gain_g4, loop_gain_reset, loop_gain_common_mode, offset, noise_g4 and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
 
 | rule | what is measured |
 |---|---|
@@ -110,7 +112,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 | tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs; tests/faults/ the planted faults |
 | signoff/ | the configurations of the stage (keacolumnamp.toml) and of the drawn core alone (ota.toml), the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossings, which includes signoff/keacolumnamp.toml and adds their corners |
-| doc/ | design notes, the design review and the picture of the drawn core |
+| doc/ | design notes, the design review, the picture of the drawn core and the datasheet's curves; figures.py, which draws them from the runs of make figures |
 
 ## Benches
 
