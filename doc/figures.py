@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -327,6 +328,7 @@ def plot_offsets(offsets, title_caption, path):
         axes.plot(curve, density * len(data.values) * (edges[1] - edges[0]), color="tab:blue", lw=1)
         axes.set_title(f"gain {gain}: sigma {data.sigma:.2f} mV, mean {mean:.2f} mV", fontsize=8)
         axes.set_xlabel("input-referred offset (mV)")
+        axes.yaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
         axes.grid(lw=0.3)
     axes_pair[0].set_ylabel(f"samples of {len(offsets[0][1].values)}")
     figure_object.suptitle("Offset, fixed-seed mismatch samples, tt_3v3_27c", fontsize=10)
@@ -362,13 +364,21 @@ def plot_noise(noise, title_caption, path):
     save(figure_object, path)
 
 
+def git(*args):
+    result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DataError(f"git {args[0]} failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
 def plot_layout(gds, path):
     if not Path(gds).is_file():
         raise DataError(f"no file {gds}")
-    tree = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                          capture_output=True, text=True)
-    if tree.returncode != 0 or not tree.stdout.strip():
-        raise DataError(f"git gives no revision: {tree.stderr.strip()}")
+    revision = git("log", "-1", "--format=%h", "--abbrev=7", "--", "layout/ota_core.py")
+    if not revision:
+        raise DataError("git gives no revision of layout/ota_core.py")
+    if git("status", "--porcelain", "--", "layout/ota_core.py"):
+        revision += "-dirty"
     with tempfile.TemporaryDirectory() as folder:
         drawn = Path(folder) / "layout.png"
         result = subprocess.run([sys.executable, str(ROOT / "layout" / "picture.py"), str(gds), str(drawn),
@@ -381,7 +391,7 @@ def plot_layout(gds, path):
     figure_object = plt.figure(figsize=(width / 100, (height + strip) / 100), dpi=100)
     figure_object.figimage(image, xo=0, yo=strip)
     figure_object.text(0.01, 0.3 * strip / (height + strip),
-                       f"ota core, {gds} from layout/ota_core.py, tree {tree.stdout.strip()}; "
+                       f"ota core, {gds} from layout/ota_core.py of {revision}; "
                        "the core that every run extracts", fontsize=6.5, color="0.3")
     figure_object.savefig(path, dpi=100)
     plt.close(figure_object)
