@@ -346,13 +346,91 @@ LINEARITY
 Curves
 ------
 
-CURVES
+The curves below are drawn by doc/figures.py from the runs of ``make figures`` (tree 28c9aa4, the same
+circuit and layout as the CI run), each a ``signoff sim`` of one bench at one corner with the OTA core
+extracted and the other blocks as schematics. Each picture names its run folders in its caption
+line.
+
+Settling of a full-scale single-sided step in gain 1 and gain 4, at tt_3v3_27c and ss_3v0_85c, with
+the specification's column follower and with the ten times stronger one of the stage_settle rows; the
+lower plot shows the last millivolts and the 1 mV band.
+
+.. image:: settling_g1.png
+   :width: 480
+
+.. image:: settling_g4.png
+   :width: 480
+
+Loop gain and phase of the differential loop of each range in amplify, of the reset loop in both
+ranges with the ADC switch closed and open, and of the common-mode loop in both ranges and phases, all
+at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - loop
+     - crossover
+     - phase margin
+     - picture
+   * - gain 1, amplify
+     - 34.8 MHz
+     - 85.7 deg
+     - loop_gain_g1.png
+   * - gain 4, amplify
+     - 34.0 MHz
+     - 85.0 deg
+     - loop_gain_g4.png
+   * - reset, gain 1, ADC switch closed / open
+     - 28.6 / 44.7 MHz
+     - 77.9 / 74.3 deg
+     - loop_gain_reset.png
+   * - reset, gain 4, ADC switch closed / open
+     - 29.2 / 44.3 MHz
+     - 73.0 / 67.1 deg
+     - loop_gain_reset.png
+   * - common mode, amplify, gain 1 / gain 4
+     - 22.0 / 24.4 MHz
+     - 98.6 / 98.4 deg
+     - loop_gain_common_mode.png
+   * - common mode, reset, gain 1 / gain 4
+     - 23.0 / 23.0 MHz
+     - 101.5 / 102.3 deg
+     - loop_gain_common_mode.png
+
+.. image:: loop_gain_g1.png
+   :width: 480
+
+.. image:: loop_gain_g4.png
+   :width: 480
+
+.. image:: loop_gain_reset.png
+   :width: 480
+
+.. image:: loop_gain_common_mode.png
+   :width: 480
+
+Input-referred offset of the 30 fixed-seed mismatch samples at tt_3v3_27c (seeds 1 to 30): sigma
+1.588 mV and mean -0.39 mV in gain 1, sigma 0.590 mV and mean 0.23 mV in gain 4.
+
+.. image:: offset.png
+   :width: 480
+
+Input-referred noise density of the gain-4 amplify phase at tt_3v3_27c, the output density of .noise
+divided by 4 with the column followers' own noise left out, as the noise row takes it: 63 nV/rtHz at
+10 kHz, 26 at 100 kHz, 16 at 1 MHz and 13 at 10 MHz. The amplify phase alone integrates to 90 uV at
+the input; with the reset phase's noise the row's estimate is 146 uV.
+
+.. image:: noise_g4.png
+   :width: 480
 
 Layout
 ------
 
 .. image:: ota_layout.png
    :width: 360
+
+The picture is drawn by doc/figures.py (``make picture``) from build/gds/ota.gds.
 
 The OTA core (58 by 65 um) is drawn by layout/ota_core.py from the kit's PCells: a common-centroid
 input pair, loads and 3:1 mirrors in one common-centroid row, interdigitated sinks, the load resistors
