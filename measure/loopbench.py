@@ -137,6 +137,49 @@ def parse_variant(text):
     return label, params
 
 
+def static_run(folder, parts, label, params, at_ns, free, keep):
+    """One variant: the switched steady state, then the static phase started from it.
+
+    parts are the title, header, netlist, top cell, netlist lines and control section of the deck. Returns
+    the figures that the static deck printed and its operating-point error against the switched run in mV;
+    the files in keep are renamed LABEL_FILE.
+    """
+    title, header, netlist, top, netlist_lines, control = parts
+    # switched steady state with the clock running, from a discharged circuit
+    deck = f"{label}_switched.sp"
+    write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=1),
+               netlist_lines, settling_control(at_ns + 1))
+    run_ngspice(folder, deck)
+    voltages = node_voltages(os.path.join(folder, "nodes.txt"), at_ns * 1e-9)
+
+    # the static phase starts from it, since ngspice's own homotopy fails on this circuit; a nodeset on
+    # the floating middle of a stacked gate can stop it, so such nodes go free
+    deck = f"{label}_static.sp"
+    write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=0, power_up=0),
+               netlist_lines, control, nodesets(voltages, free))
+    output = run_ngspice(folder, deck)
+    printed = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    checked = {"op_x": "xdut.xp", "op_outp": "outp", "op_outn": "outn", "op_cmc": "xdut.cmc"}
+    missing = [name for name in checked if name not in printed]
+    if missing:
+        raise DataError(f"{deck} printed no {', '.join(missing)}, so its operating point is unchecked")
+    op_error = 1000 * max(abs(printed[name] - voltages[node]) for name, node in checked.items())
+    for name in keep:
+        os.replace(os.path.join(folder, name), os.path.join(folder, f"{label}_{name}"))
+    return printed, op_error
+
+
+def loop_gain(folder, label):
+    """Frequencies and loop gain from the two probe runs that a variant kept."""
+    frequency, v1, i1 = probe_run(os.path.join(folder, f"{label}_probe_voltage.txt"), "loop_voltage", "loop_current")
+    _, v2, i2 = probe_run(os.path.join(folder, f"{label}_probe_current.txt"), "loop_voltage", "loop_current")
+    return frequency, tian_loop_gain((v1, i1), (v2, i2))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.loopbench")
     parser.add_argument("bench", help="deck of a static phase; its own transient with the clock running starts it")
@@ -166,41 +209,15 @@ def main(argv=None):
         worst = None
         worst_op = 0.0
         for label, params in variants:
-            # switched steady state with the clock running, from a discharged circuit
-            deck = f"{label}_switched.sp"
-            write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=1),
-                       netlist_lines, settling_control(args.at_ns + 1))
-            run_ngspice(folder, deck)
-            voltages = node_voltages(os.path.join(folder, "nodes.txt"), args.at_ns * 1e-9)
-
-            # the static phase starts from it, since ngspice's own homotopy fails on this circuit; a nodeset on
-            # the floating middle of a stacked gate can stop it, so such nodes go free
-            deck = f"{label}_static.sp"
-            write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=0, power_up=0),
-                       netlist_lines, control, nodesets(voltages, args.free))
-            output = run_ngspice(folder, deck)
-            printed = {}
-            for line in output.splitlines():
-                match = FIGURE.match(line.strip())
-                if match:
-                    printed[match.group(1)] = float(match.group(2))
-                    emit(f"{match.group(1)}_{label}", float(match.group(2)))
-            checked = {"op_x": "xdut.xp", "op_outp": "outp", "op_outn": "outn", "op_cmc": "xdut.cmc"}
-            missing = [name for name in checked if name not in printed]
-            if missing:
-                raise DataError(f"{deck} printed no {', '.join(missing)}, so its operating point is unchecked")
-            op_error = 1000 * max(abs(printed[name] - voltages[node]) for name, node in checked.items())
+            printed, op_error = static_run(folder, (title, header, netlist, top, netlist_lines, control),
+                                           label, params, args.at_ns, args.free, keep)
+            for name, value in printed.items():
+                emit(f"{name}_{label}", value)
             emit(f"op_error_mv_{label}", op_error)
             worst_op = max(worst_op, op_error)
-
-            for name in keep:
-                os.replace(os.path.join(folder, name), os.path.join(folder, f"{label}_{name}"))
             if args.loop:
-                frequency, v1, i1 = probe_run(os.path.join(folder, f"{label}_probe_voltage.txt"),
-                                              "loop_voltage", "loop_current")
-                _, v2, i2 = probe_run(os.path.join(folder, f"{label}_probe_current.txt"),
-                                      "loop_voltage", "loop_current")
-                phase_margin, crossover, _ = margins(frequency, tian_loop_gain((v1, i1), (v2, i2)))
+                frequency, gain = loop_gain(folder, label)
+                phase_margin, crossover, _ = margins(frequency, gain)
                 emit(f"pm_deg_{label}", phase_margin)
                 emit(f"crossover_mhz_{label}", crossover / 1e6)
                 if worst is None or phase_margin < worst[0]:

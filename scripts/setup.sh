@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# installs what the benches and scripts use; the signoff command and the IHP kit come with the machine
+# installs what the benches and scripts use; the signoff command, openvaf and the IHP kit come with the machine
 set -euo pipefail
 
 if ! command -v ngspice >/dev/null 2>&1; then
@@ -11,6 +11,10 @@ python3 -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 missing=0
 if ! command -v signoff >/dev/null 2>&1; then
     echo "setup: the signoff command is not installed" >&2
+    missing=1
+fi
+if ! command -v openvaf >/dev/null 2>&1; then
+    echo "setup: openvaf, which compiles the Verilog-A model, is not installed" >&2
     missing=1
 fi
 if [ ! -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/ngspice" ]; then

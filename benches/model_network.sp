@@ -1,0 +1,56 @@
+model_network: unit capacitor, wire load scale, switch resistances, adc load and column pin impedance at the corner
+* read by measure.model; each capacitor sits on its own ac source and its current gives its value
+.include benches/fixture.inc
+xunit unit 0 cap_cmim w=9.13u l=9.13u
+xwire wire 0 cparasitic c=100f
+xadc adcnode 0 adc
+vunit unit 0 dc 0 ac 1
+vwire wire 0 dc 0 ac 1
+vadc adcnode 0 dc 0 ac 1
+
+* adc capacitor behind its closed sampling switch, as the stability benches load the outputs
+xadcswitched switched adcon adconb vdd 0 adc_switched
+vswitched switched 0 dc {vdd/2} ac 1
+vadcon adcon 0 {vdd}
+vadconb adconb 0 0
+
+* closed switches of the top cell and capbank at mid-supply, each driven from one end
+xgroup groupa groupb on off vdd 0 tgate wn=1u wp=2u
+xidle idlea idleb on off vdd 0 tgate wn=0.5u wp=1u
+xload loada loadb on off vdd 0 tgate wn=4u wp=8u
+vgroup groupa 0 dc {vdd/2} ac 1
+vidle idlea 0 dc {vdd/2} ac 1
+vload loada 0 dc {vdd/2} ac 1
+vgroupb groupb 0 {vdd/2}
+vidleb idleb 0 {vdd/2}
+vloadb loadb 0 {vdd/2}
+von on 0 {vdd}
+voff off 0 0
+
+* column of the settling benches, gate at its level before the step, with an ac current into one pin
+xfix vdd 0 gate gate inp inn ibias fixture
+vgate gate 0 2.6
+vdd vdd 0 {vdd}
+vibias ibias 0 1
+ipin 0 inp dc 0 ac 1
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let pin_level = v(inp)
+print pin_level
+ac dec 20 1k 3g
+let unit_c = abs(imag(i(vunit)))/(2*pi*frequency)
+let wire_c = abs(imag(i(vwire)))/(2*pi*frequency)
+let adc_c = abs(imag(i(vadc)))/(2*pi*frequency)
+let pin_z = v(inp)
+let switched_y = -i(vswitched)
+let group_g = -real(i(vgroup))
+let idle_g = -real(i(vidle))
+let load_g = -real(i(vload))
+wrdata network.txt unit_c wire_c adc_c pin_z switched_y group_g idle_g load_g
+.endc
+.end

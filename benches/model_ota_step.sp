@@ -1,0 +1,81 @@
+model_ota_step: the ota alone with its outputs held at mid-supply, in both rl states
+* a dc sweep and a large step of the input difference give the output currents of each side, an ac run the
+* input and output capacitances; the sinks run at their quiescent current with cmc at nbias,
+* and an ac run on cmc gives the sinks' transconductance and gate capacitance
+.param rl_state=0 input_ac=1 output_ac=0 cmc_ac=0
+xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rlhigh ota
+xbias vdd 0 ibias nbias ncasc pcasc bias
+iref vdd ibias 10u
+vdd vdd 0 {vdd}
+vrl rlhigh 0 {rl_state*vdd}
+ecmc cmcdrive 0 nbias 0 1
+vcmc cmcdrive cmc dc 0 ac {cmc_ac}
+
+* inputs at mid-supply plus and minus half the difference, each through a current sense
+vdiff diff 0 dc 0 ac {input_ac} pwl(0 0 20n 0 21n 0.5 120n 0.5 121n 0 220n 0 221n -0.5 320n -0.5 321n 0)
+vcommon common 0 {vdd/2}
+einp drivep common diff 0 0.5
+einn driven common diff 0 -0.5
+vsensep drivep inp 0
+vsensen driven inn 0
+
+* outputs held; the current into each source is the current that the ota drives out of that output
+voutp outp 0 dc {vdd/2} ac {output_ac*0.5}
+voutn outn 0 dc {vdd/2} ac {-output_ac*0.5}
+
+.nodeset v(xdut.kick)=0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vdiff -0.6 0.6 2m
+let out_p = i(voutp)
+let out_n = i(voutn)
+wrdata static_low.txt out_p out_n
+ac dec 20 100k 1g
+let in_p = i(vsensep)
+let out_p = i(voutp)
+wrdata input_low.txt in_p out_p
+tran 0.1n 400n
+let out_p = i(voutp)
+let out_n = i(voutn)
+wrdata step_low.txt out_p out_n
+alterparam input_ac=0
+alterparam output_ac=1
+reset
+ac dec 20 100k 1g
+let load_p = -i(voutp)
+wrdata output_low.txt load_p
+alterparam output_ac=0
+alterparam cmc_ac=1
+reset
+ac dec 20 100k 1g
+let cmc_in = i(vcmc)
+let out_p = i(voutp)
+wrdata cmc.txt cmc_in out_p
+alterparam cmc_ac=0
+alterparam rl_state=1
+alterparam input_ac=1
+alterparam output_ac=0
+reset
+dc vdiff -0.6 0.6 2m
+let out_p = i(voutp)
+let out_n = i(voutn)
+wrdata static_high.txt out_p out_n
+ac dec 20 100k 1g
+let in_p = i(vsensep)
+let out_p = i(voutp)
+wrdata input_high.txt in_p out_p
+tran 0.1n 400n
+let out_p = i(voutp)
+let out_n = i(voutn)
+wrdata step_high.txt out_p out_n
+alterparam input_ac=0
+alterparam output_ac=1
+reset
+ac dec 20 100k 1g
+let load_p = -i(voutp)
+wrdata output_high.txt load_p
+.endc
+.end

@@ -1,0 +1,303 @@
+import argparse
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+from measure import loopbench, modelfit
+from measure.loopbench import environment, netlist_part, run_ngspice, write_deck
+from measure.settling import settling_time
+from measure.spicedata import DataError, column, emit, read_table
+from measure.stability import margins
+
+SOURCE = "model/keacolumnamp.va"
+LOOP_BENCH = "benches/stab.sp"
+LOOP_VARIANTS = {"g1": {"range0": "0", "common": "0", "reset_phase": "0", "adc_on": "1"},
+                 "g4": {"range0": "1", "common": "0", "reset_phase": "0", "adc_on": "1"}}
+SETTLE_BENCHES = {"g1": "benches/settle_g1.sp", "g4": "benches/settle_g4.sp"}
+STRONG_COLUMN = 10
+
+# wiring and switch junctions that the model's nodes carry beyond the drawn capacitors: the cparasitic
+# loads of the top cell and capbank scale with the kit's cap_cpara; the junctions are estimates from the
+# switch widths
+X_WIRE, Y_WIRE, OUTPUT_WIRE, CMC_WIRE = 15e-15, 10e-15, 20e-15, 10e-15
+X_JUNCTION, Y_JUNCTION, OUTPUT_JUNCTION = 5e-15, 5e-15, 15e-15
+SPAN = 1.2
+
+
+def subfolder(folder, name):
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    return path
+
+
+def compile_model(folder):
+    target = os.path.join(folder, "keacolumnamp.osdi")
+    try:
+        result = subprocess.run(["openvaf", os.path.abspath(SOURCE), "-o", target], capture_output=True, text=True)
+    except OSError as error:
+        raise DataError(f"openvaf did not start: {error.strerror}") from error
+    with open(os.path.join(folder, "openvaf.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or not os.path.isfile(target):
+        raise DataError(f"openvaf failed on {SOURCE} (exit {result.returncode})")
+    return target
+
+
+def block_run(folder, bench, header, netlist, params=None):
+    """A deck of benches/ with the corner's header and netlist, run in its own folder; its stdout."""
+    title, lines, control = netlist_part(bench)
+    deck = os.path.basename(bench)
+    write_deck(os.path.join(folder, deck), title, header, netlist, "", params or {}, lines, control)
+    return run_ngspice(folder, deck)
+
+
+def near(table, name, frequency):
+    vector = column(table, name)
+    k = int(np.argmin(np.abs(column(table, "frequency").real - frequency)))
+    return complex(vector[k]), float(column(table, "frequency").real[k])
+
+
+def capacitance(table, name, drive, frequency=1e6):
+    value, at = near(table, name, frequency)
+    return value.imag / (2 * np.pi * at * drive)
+
+
+def network_figures(folder):
+    table = read_table(os.path.join(folder, "network.txt"))
+    unit, _ = near(table, "unit_c", 1e6)
+    wire, _ = near(table, "wire_c", 1e6)
+    adc, _ = near(table, "adc_c", 1e6)
+    frequency = column(table, "frequency").real
+    figures = {"unit_c": unit.real, "cpara": wire.real / 100e-15, "adc_c": adc.real,
+               "pin": (frequency, column(table, "pin_z")), "load": (frequency, column(table, "switched_y"))}
+    # the reset switch is the size of the group switch
+    for name, vector in (("group_r", "group_g"), ("idle_r", "idle_g"), ("load_r", "load_g")):
+        conductance, _ = near(table, vector, 1e6)
+        if not 1e-5 < conductance.real < 1e-1:
+            raise DataError(f"switch conductance {vector} {conductance.real:g} S out of reason")
+        figures[name] = 1 / conductance.real
+    figures["reset_r"] = figures["group_r"]
+    if not 100e-15 < figures["unit_c"] < 160e-15 or not 0.5 < figures["cpara"] < 1.5:
+        raise DataError(f"unit capacitor {figures['unit_c']:g} F or wire scale {figures['cpara']:g} out of reason")
+    return figures
+
+
+def ota_figures(folder):
+    """Capacitances, static and slewing currents and dc transfer of the ota alone in each rl state."""
+    figures = {}
+    for state in ("low", "high"):
+        inputs = read_table(os.path.join(folder, f"input_{state}.txt"))
+        outputs = read_table(os.path.join(folder, f"output_{state}.txt"))
+        step = read_table(os.path.join(folder, f"step_{state}.txt"))
+        static = read_table(os.path.join(folder, f"static_{state}.txt"))
+        transfer = read_table(os.path.join(folder, f"transfer_{state}.txt"))
+        rise, fall = modelfit.slew_currents(column(step, "time"), column(step, "out_p"), column(step, "out_n"),
+                                            (80e-9, 119e-9), (280e-9, 319e-9))
+        shape = modelfit.fit_static(column(static, "v-sweep"), column(static, "out_p"), column(static, "out_n"),
+                                    rise, fall)
+        fit = modelfit.fit_transfer(column(transfer, "v-sweep"), column(transfer, "output"), SPAN)
+        frequency = column(inputs, "frequency").real
+        input_fit = modelfit.fit_input(frequency, column(inputs, "in_p") / 0.5)
+        figures[state] = {"input_c": input_fit["high"], "input_extra_c": input_fit["extra"],
+                          "input_pole": input_fit["pole"], "output_c": capacitance(outputs, "load_p", 0.5),
+                          "rise": rise, "fall": fall, "static_gm": shape["gm"], "expansion": shape["expansion"],
+                          "knee": shape["knee"], "h": fit["coefficients"], "dc_gain": fit["dc_gain"],
+                          "offset": fit["offset"]}
+        for name in ("input_c", "output_c"):
+            if not 0 < figures[state][name] < 2e-12:
+                raise DataError(f"ota {name} {figures[state][name]:g} F in rl {state} out of reason")
+    cmc = read_table(os.path.join(folder, "cmc.txt"))
+    sink, _ = near(cmc, "out_p", 1e6)
+    # the ac source sits from the nbias copy to cmc, so cmc moves by minus the drive
+    figures["sink_gm"] = sink.real
+    figures["cmc_c"] = -capacitance(cmc, "cmc_in", 1.0)
+    if figures["sink_gm"] <= 0 or figures["cmc_c"] <= 0:
+        raise DataError("the sinks do not take more current as cmc rises")
+    return figures
+
+
+def network_of(caps, ota, state, gain4):
+    return {"sampling": 8 * caps["unit_c"], "feedback": 2 * caps["unit_c"], "group": 6 * caps["unit_c"],
+            "x": X_WIRE * caps["cpara"] + X_JUNCTION, "y": Y_WIRE * caps["cpara"] + Y_JUNCTION,
+            "input": (ota[state]["input_c"], ota[state]["input_extra_c"], ota[state]["input_pole"]), "output": output_c(caps, ota), "gain4": gain4,
+            "group_r": caps["group_r"], "idle_r": caps["idle_r"], "pin": caps["pin"], "load": caps["load"]}
+
+
+def output_c(caps, ota):
+    # ota output in the low rl state (the rl switch does not reach the outputs), wiring, the cmfb sense
+    # pair (2 units to cmc) and switch junctions
+    return ota["low"]["output_c"] + OUTPUT_WIRE * caps["cpara"] + 2 * caps["unit_c"] + OUTPUT_JUNCTION
+
+
+def model_parameters(caps, ota, loops):
+    sense = 4 * caps["unit_c"]
+    parameters = {"unit_c": caps["unit_c"], "x_c": X_WIRE * caps["cpara"] + X_JUNCTION,
+                  "y_c": Y_WIRE * caps["cpara"] + Y_JUNCTION,
+                  # the sense capacitors couple the output common mode onto cmc against its gate load
+                  "cmfb_g": ota["sink_gm"] * sense / (sense + ota["cmc_c"] + CMC_WIRE * caps["cpara"]),
+                  "output_c": output_c(caps, ota), "span": SPAN,
+                  **{name: caps[name] for name in ("reset_r", "load_r", "group_r", "idle_r")}}
+    for state, loop in (("low", "g1"), ("high", "g4")):
+        figures = ota[state]
+        parameters[f"input_{state}_c"] = figures["input_c"]
+        parameters[f"input_extra_{state}_c"] = figures["input_extra_c"]
+        parameters[f"input_pole_{state}"] = figures["input_pole"]
+        parameters[f"gm_{state}"] = loops[loop]["gm"]
+        parameters[f"pole_{state}"] = loops[loop]["pole"]
+        parameters[f"second_pole_{state}"] = loops[loop]["second_pole"]
+        for name in ("expansion", "rise", "fall", "knee"):
+            parameters[f"{name}_{state}"] = figures[name]
+        for k, value in enumerate(figures["h"], start=1):
+            parameters[f"h{k}_{state}"] = value
+    return parameters
+
+
+def model_card(name, parameters):
+    lines = [f".model {name} keacolumnamp"]
+    lines += [f"+ {key}={value:.8g}" for key, value in parameters.items()]
+    return lines
+
+
+def model_lines(lines, card):
+    """Netlist lines of a settling deck with the model in place of xdut, its ports and fixture kept."""
+    out = []
+    found = 0
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".include"] and words[1].endswith("/spice/keacolumnamp.sp"):
+            continue
+        if words[:1] == [".include"] and words[1].endswith("/benches/preset.inc"):
+            # the power-up pins that reach inside the top cell have nothing to hold in the model
+            with open(words[1]) as handle:
+                out += [kept for kept in handle.read().splitlines() if "xdut." not in kept.lower()]
+            continue
+        if words[:1] == ["xdut"]:
+            if words[-1] != "keacolumnamp" or len(words) != 11:
+                raise DataError(f"the xdut line has an unexpected form: {line}")
+            out.append(" ".join(["ndut", *words[1:-1], "stage"]))
+            found += 1
+            continue
+        out.append(line)
+    if found != 1:
+        raise DataError(f"expected one xdut line in a settling deck, found {found}")
+    return out + card
+
+
+def transient_line(control):
+    found = [line for line in control if line.split()[:1] == ["tran"]]
+    if len(found) != 1:
+        raise DataError("a settling deck must hold one tran line")
+    return found[0]
+
+
+def settle_run(folder, bench, header, netlist, params, osdi=None, card=()):
+    """Settling deck with the transistors, or with the model when osdi is given; the settle.txt table."""
+    title, lines, control = netlist_part(bench)
+    deck = os.path.basename(bench)
+    if osdi is None:
+        write_deck(os.path.join(folder, deck), title, header, netlist, "", params, lines, control)
+        output = run_ngspice(folder, deck)
+        if "step_mv" not in output:
+            raise DataError(f"{bench} printed no step_mv")
+    else:
+        # an osdi file loads before the netlist is read only through pre_osdi in the deck
+        control = [".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                   transient_line(control), "let vout = v(outp)-v(outn)", "wrdata settle.txt vout", ".endc", ".end"]
+        write_deck(os.path.join(folder, deck), title, header, netlist, "", params, model_lines(lines, list(card)),
+                   control)
+        run_ngspice(folder, deck)
+    return read_table(os.path.join(folder, "settle.txt"))
+
+
+def settle_time(table, step, end, band):
+    duration, _ = settling_time(column(table, "time"), column(table, "vout"), step, end, band)
+    return duration
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model")
+    parser.add_argument("--step-ns", type=float, required=True, help="time of the input step of the settling decks")
+    parser.add_argument("--end-ns", type=float, required=True, help="end of their amplify window")
+    parser.add_argument("--band-mv", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    try:
+        folder = environment("SIGNOFF_DIR")
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        osdi = compile_model(folder)
+
+        # blocks at the corner
+        block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist)
+        caps = network_figures(os.path.join(folder, "network"))
+        ota_folder = subfolder(folder, "ota")
+        block_run(ota_folder, "benches/model_ota_dc.sp", header, netlist)
+        block_run(ota_folder, "benches/model_ota_step.sp", header, netlist)
+        ota = ota_figures(ota_folder)
+
+        # loop gain of each range, as the stability benches take it
+        loop_folder = subfolder(folder, "loop")
+        with open(loopbench.TOP) as handle:
+            top = loopbench.probed_top(handle.read())
+        title, lines, control = netlist_part(LOOP_BENCH)
+        loops = {}
+        for label, variant in LOOP_VARIANTS.items():
+            loopbench.static_run(loop_folder, (title, header, netlist, top, lines, control), label, variant, 899,
+                                 ["*.mid"], ["probe_voltage.txt", "probe_current.txt"])
+            frequency, gain = loopbench.loop_gain(loop_folder, label)
+            state = "high" if label == "g4" else "low"
+            loops[label] = modelfit.fit_ota(frequency, gain, network_of(caps, ota, state, label == "g4"))
+            loops[label]["pm"] = margins(frequency, gain)[0]
+
+        parameters = model_parameters(caps, ota, loops)
+        card = model_card("stage", parameters)
+        with open(os.path.join(folder, "model_card.sp"), "w") as handle:
+            handle.write("\n".join(card) + "\n")
+
+        # settling with the transistors and with the model, each with both columns
+        step, end, band = args.step_ns * 1e-9, args.end_ns * 1e-9, args.band_mv * 1e-3
+        times = {}
+        for label, bench in SETTLE_BENCHES.items():
+            for column_name, scale in (("column", 1), ("strong", STRONG_COLUMN)):
+                params = {"column_scale": scale}
+                run = f"{label}_{column_name}"
+                transistors = settle_run(subfolder(folder, f"transistors_{run}"), bench, header, netlist, params)
+                model = settle_run(subfolder(folder, f"model_{run}"), bench, header, netlist, params, osdi, card)
+                times[run] = (settle_time(transistors, step, end, band), settle_time(model, step, end, band))
+
+        for label, loop in loops.items():
+            emit(f"gm_{label}_ms", loop["gm"] * 1e3)
+            emit(f"pole_{label}_mhz", loop["pole"] / 1e6)
+            emit(f"second_pole_{label}_mhz", loop["second_pole"] / 1e6)
+            emit(f"crossover_{label}_mhz", loop["crossover"] / 1e6)
+            emit(f"pm_{label}_deg", loop["pm"])
+            emit(f"loop_fit_error_{label}_pct", 100 * loop["fit_error"])
+        for state in ("low", "high"):
+            figures = ota[state]
+            emit(f"rise_{state}_ua", figures["rise"] * 1e6)
+            emit(f"fall_{state}_ua", figures["fall"] * 1e6)
+            emit(f"dc_gain_{state}_db", 20 * np.log10(figures["dc_gain"]))
+            emit(f"input_{state}_ff", figures["input_c"] * 1e15)
+            emit(f"input_extra_{state}_ff", figures["input_extra_c"] * 1e15)
+            emit(f"input_pole_{state}_mhz", figures["input_pole"] / 1e6)
+            emit(f"knee_{state}", figures["knee"])
+            emit(f"expansion_{state}_v", figures["expansion"])
+        emit("cmfb_ms", parameters["cmfb_g"] * 1e3)
+        emit("unit_ff", caps["unit_c"] * 1e15)
+        emit("group_switch_kohm", caps["group_r"] / 1e3)
+        for run, (transistors, model) in times.items():
+            emit(f"transistor_{run}_ns", transistors * 1e9)
+            emit(f"model_{run}_ns", model * 1e9)
+        for label in SETTLE_BENCHES:
+            for prefix, column_name in (("settle", "column"), ("stage_settle", "strong")):
+                transistors, model = times[f"{label}_{column_name}"]
+                emit(f"{prefix}_error_{label}_pct", 100 * abs(model - transistors) / transistors)
+    except (DataError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

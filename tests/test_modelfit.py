@@ -1,0 +1,181 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from measure import modelfit  # noqa: E402
+from measure.spicedata import DataError  # noqa: E402
+
+FREQUENCY = np.geomspace(1e3, 3e9, 130)
+
+
+def column_network(gain4=False):
+    # a column as a follower conductance beside its line capacitor, and an adc capacitor behind a switch
+    pin = 1 / (1 / 5e3 + 2j * np.pi * FREQUENCY * 1e-12)
+    load = 1 / (500 + 1 / (2j * np.pi * FREQUENCY * 2e-12))
+    return {"sampling": 1e-12, "feedback": 250e-15, "group": 750e-15, "x": 20e-15, "y": 15e-15,
+            "input": (205e-15, 100e-15, 80e6), "output": 330e-15, "gain4": gain4, "group_r": 2e3,
+            "idle_r": 4e3, "pin": (FREQUENCY, pin), "load": (FREQUENCY, load)}
+
+
+def test_unity_feedback_integrator():
+    # all of the output comes back to x: the loop is 2 g / (s C) with C the whole output load
+    network = {"sampling": 0.0, "feedback": 1e-12, "group": 0.0, "x": 0.0, "y": 1e-15, "input": (0.0, 0.0, 1e9),
+               "output": 1e-12, "gain4": True, "group_r": 1e3, "idle_r": 1e3, "pin": (FREQUENCY, 1e3 + 0 * FREQUENCY),
+               "load": (FREQUENCY, 0 * FREQUENCY)}
+    loop = modelfit.half_circuit_loop(FREQUENCY, network, 1e-3)
+    # the feedback capacitor in series with nothing at x adds no load; the loop is 2 g / (s (C_out))
+    expected = 2e-3 / (2j * np.pi * FREQUENCY * 1e-12)
+    assert np.allclose(loop[:100], expected[:100], rtol=1e-3)
+
+
+@pytest.mark.parametrize("gain4", [False, True])
+def test_known_ota_recovered(gain4):
+    network = column_network(gain4)
+    gm, first, second = 0.6e-3, 150e6, 450e6
+    loop = modelfit.half_circuit_loop(FREQUENCY, network, gm, (first, second))
+    fit = modelfit.fit_ota(FREQUENCY, loop, network)
+    assert fit["gm"] == pytest.approx(gm, rel=0.02)
+    assert fit["pole"] == pytest.approx(first, rel=0.03)
+    assert fit["second_pole"] == pytest.approx(second, rel=0.03)
+    assert fit["fit_error"] < 0.01
+
+
+def test_two_pole_response_recovered_from_a_plain_network():
+    # a one-pole ota on an ideal capacitive divider gives a plain two-pole loop response
+    network = column_network()
+    network["pin"] = (FREQUENCY, 1e-3 + 0 * FREQUENCY)
+    network["load"] = (FREQUENCY, 2j * np.pi * FREQUENCY * 2e-12)
+    loop = modelfit.half_circuit_loop(FREQUENCY, network, 1.2e-3, (90e6,))
+    fit = modelfit.fit_ota(FREQUENCY, loop, network)
+    assert fit["gm"] == pytest.approx(1.2e-3, rel=0.03)
+    assert fit["pole"] == pytest.approx(90e6, rel=0.03)
+    assert fit["second_pole"] > 20 * 90e6
+
+
+def test_swapped_sign_fails():
+    network = column_network()
+    loop = modelfit.half_circuit_loop(FREQUENCY, network, 0.6e-3, (150e6, 450e6))
+    with pytest.raises(DataError):
+        modelfit.fit_ota(FREQUENCY, -loop, network)
+
+
+def test_loop_without_crossover_fails():
+    network = column_network()
+    loop = modelfit.half_circuit_loop(FREQUENCY, network, 1e-9, (150e6,))
+    with pytest.raises(DataError, match="crosses unity"):
+        modelfit.fit_ota(FREQUENCY, loop, network)
+
+
+def test_pin_table_must_cover_the_loop():
+    network = column_network()
+    network["pin"] = (FREQUENCY[10:], network["pin"][1][10:])
+    with pytest.raises(DataError, match="pin impedance"):
+        modelfit.half_circuit_loop(FREQUENCY, network, 1e-3)
+
+
+SPAN = 1.2
+
+
+def sweep(coefficients, offset=0.0):
+    output = np.linspace(-2.0, 2.0, 2001)
+    difference = offset + sum(c * output ** (k + 1) for k, c in enumerate(coefficients))
+    return difference, output
+
+
+def test_transfer_polynomial_recovered():
+    coefficients = [2.2e-4, 3e-6, 2.4e-6, 0.0, 1e-6]
+    difference, output = sweep(coefficients, offset=1e-5)
+    fit = modelfit.fit_transfer(difference, output, SPAN)
+    assert fit["coefficients"][0] == pytest.approx(2.2e-4, rel=1e-6)
+    assert fit["coefficients"][2] == pytest.approx(2.4e-6, rel=1e-4)
+    assert fit["dc_gain"] == pytest.approx(1 / 2.2e-4, rel=1e-6)
+    assert fit["offset"] == pytest.approx(1e-5, abs=1e-9)
+
+
+def test_transfer_with_negative_gain_fails():
+    difference, output = sweep([2.2e-4])
+    with pytest.raises(DataError, match="does not rise"):
+        modelfit.fit_transfer(difference, -output, SPAN)
+
+
+def test_transfer_short_of_the_span_fails():
+    difference, output = sweep([2.2e-4])
+    inside = np.abs(output) < 1.0
+    with pytest.raises(DataError, match="not"):
+        modelfit.fit_transfer(difference[inside], output[inside], SPAN)
+
+
+TIME = np.arange(0, 400e-9, 0.1e-9)
+
+
+def step_currents(rise, fall, settle=2e-9):
+    """Output currents of a positive step at 20 ns and a negative one at 220 ns."""
+    up = (TIME > 20e-9) & (TIME < 120e-9)
+    down = (TIME > 220e-9) & (TIME < 320e-9)
+    approach = 1 - np.exp(-np.clip(TIME - 20e-9, 0, None) / settle)
+    back = 1 - np.exp(-np.clip(TIME - 220e-9, 0, None) / settle)
+    out_p = np.where(up, rise * approach, 0.0) - np.where(down, fall * back, 0.0)
+    out_n = -np.where(up, fall * approach, 0.0) + np.where(down, rise * back, 0.0)
+    return out_p, out_n
+
+
+@pytest.mark.parametrize("rise, fall", [(161e-6, 58e-6), (45e-6, 75e-6)])
+def test_slew_currents_in_both_orders(rise, fall):
+    out_p, out_n = step_currents(rise, fall)
+    found = modelfit.slew_currents(TIME, out_p, out_n, (80e-9, 119e-9), (280e-9, 319e-9))
+    assert found == pytest.approx((rise, fall), rel=1e-3)
+
+
+def test_slew_currents_with_swapped_sign_fail():
+    out_p, out_n = step_currents(161e-6, 58e-6)
+    with pytest.raises(DataError, match="against its direction"):
+        modelfit.slew_currents(TIME, -out_p, -out_n, (80e-9, 119e-9), (280e-9, 319e-9))
+
+
+def test_unsettled_step_fails():
+    out_p, out_n = step_currents(161e-6, 58e-6, settle=30e-9)
+    with pytest.raises(DataError, match="not settled"):
+        modelfit.slew_currents(TIME, out_p, out_n, (80e-9, 119e-9), (280e-9, 319e-9))
+
+
+def test_unequal_sides_fail():
+    out_p, out_n = step_currents(161e-6, 58e-6)
+    with pytest.raises(DataError, match="differ"):
+        modelfit.slew_currents(TIME, out_p * 1.2, out_n, (80e-9, 119e-9), (280e-9, 319e-9))
+
+
+def test_static_shape_recovered():
+    difference = np.linspace(-0.6, 0.6, 601)
+    gm, expansion, rise, fall, knee = 1.34e-3, 0.27, 161e-6, 58e-6, 3.25
+    out_p = modelfit.static_current(difference, gm, expansion, rise, fall, knee)
+    out_n = modelfit.static_current(-difference, gm, expansion, rise, fall, knee)
+    fit = modelfit.fit_static(difference, out_p, out_n, rise, fall)
+    assert fit["gm"] == pytest.approx(gm, rel=0.01)
+    assert fit["expansion"] == pytest.approx(expansion, rel=0.1)
+    assert fit["knee"] == pytest.approx(knee, abs=0.2)
+
+
+def test_static_with_falling_current_fails():
+    difference = np.linspace(-0.6, 0.6, 601)
+    out_p = modelfit.static_current(difference, 1e-3, 0.3, 100e-6, 50e-6, 3)
+    out_n = modelfit.static_current(-difference, 1e-3, 0.3, 100e-6, 50e-6, 3)
+    with pytest.raises(DataError, match="falls"):
+        modelfit.fit_static(difference, -out_p, -out_n, 100e-6, 50e-6)
+
+
+def test_input_capacitance_recovered():
+    admittance = 2j * np.pi * FREQUENCY * modelfit.input_capacitance(FREQUENCY, 206e-15, 121e-15, 77e6)
+    fit = modelfit.fit_input(FREQUENCY, admittance)
+    assert fit["high"] == pytest.approx(206e-15, rel=0.02)
+    assert fit["extra"] == pytest.approx(121e-15, rel=0.03)
+    assert fit["pole"] == pytest.approx(77e6, rel=0.03)
+
+
+def test_inductive_input_fails():
+    admittance = 1 / (2j * np.pi * FREQUENCY * 1e-6)
+    with pytest.raises(DataError, match="not capacitive"):
+        modelfit.fit_input(FREQUENCY, admittance)
