@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/keacolumnamp.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test unit gds picture signoff frame rules crossings lock clean
+.PHONY: setup test unit gds picture signoff frame rules crossings linearity lock clean
 
 # the drawn ota core, from the kit's pcells
 gds: build/gds/ota.gds
@@ -46,6 +46,18 @@ crossings: setup gds
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m measure.crossings --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) \
 	    $(CROSSINGS:%=build/crossings/%.log) || status=1; \
 	exit $$status
+
+# transfer of both ranges at typical through the model, fitted as the model bench fits it, checked on the
+# transistors at fewer levels; outside ci, the table goes to build/linearity/
+LINEARITY_RUN = build/linearity/run/spec/linearity/tt_3v3_27c
+
+linearity: setup gds
+	rm -rf build/linearity
+	mkdir -p build/linearity
+	PYTHONDONTWRITEBYTECODE=1 signoff sim linearity/keacolumnamp.toml linearity --corner tt_3v3_27c \
+	    --out build/linearity/run
+	cp $(LINEARITY_RUN)/linearity.csv $(LINEARITY_RUN)/linearity.txt build/linearity/
+	cat build/linearity/linearity.txt
 
 # script tests, the drawn core and its own rules check, then the whole sign-off and the pending list
 test: setup unit rules signoff

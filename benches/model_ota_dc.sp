@@ -24,12 +24,14 @@ set wr_vecnames
 dc vdiff -2m 2m 2u
 let output = v(outp)-v(outn)
 let common = (v(outp)+v(outn))/2
-wrdata transfer_low.txt output common
+let cmc = v(cmc)
+wrdata transfer_low.txt output common cmc
 alterparam rl_state=1
 reset
 dc vdiff -2m 2m 2u
 let output = v(outp)-v(outn)
 let common = (v(outp)+v(outn))/2
-wrdata transfer_high.txt output common
+let cmc = v(cmc)
+wrdata transfer_high.txt output common cmc
 .endc
 .end

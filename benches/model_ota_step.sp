@@ -1,14 +1,15 @@
 model_ota_step: the ota alone with its outputs held at mid-supply, in both rl states
 * a dc sweep and a large step of the input difference give the output currents of each side, an ac run the
-* input and output capacitances; the sinks run at their quiescent current with cmc at nbias,
-* and an ac run on cmc gives the sinks' transconductance and gate capacitance
-.param rl_state=0 input_ac=1 output_ac=0 cmc_ac=0
+* input and output capacitances; cmc sits at the level that the servo of model_ota_dc.sp gives with the
+* outputs at mid-supply, as the cmfb sets the sinks to the mirrors' standing current, and an ac run on cmc
+* gives the sinks' transconductance and gate capacitance
+.param rl_state=0 input_ac=1 output_ac=0 cmc_ac=0 cmc_low=0.8 cmc_high=0.8
 xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rlhigh ota
 xbias vdd 0 ibias nbias ncasc pcasc bias
 iref vdd ibias 10u
 vdd vdd 0 {vdd}
 vrl rlhigh 0 {rl_state*vdd}
-ecmc cmcdrive 0 nbias 0 1
+vcmclevel cmcdrive 0 {rl_state == 1 ? cmc_high : cmc_low}
 vcmc cmcdrive cmc dc 0 ac {cmc_ac}
 
 * inputs at mid-supply plus and minus half the difference, each through a current sense

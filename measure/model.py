@@ -84,6 +84,19 @@ def network_figures(folder):
     return figures
 
 
+def standing_cmc(folder):
+    """cmc of the servo with no input difference in each rl state, the level the cmfb holds."""
+    levels = {}
+    for state in ("low", "high"):
+        table = read_table(os.path.join(folder, f"transfer_{state}.txt"))
+        sweep = column(table, "v-sweep")
+        middle = int(np.argmin(np.abs(sweep)))
+        if abs(sweep[middle]) > 1e-5:
+            raise DataError(f"the dc sweep of rl {state} does not pass through zero input difference")
+        levels[f"cmc_{state}"] = float(column(table, "cmc")[middle])
+    return levels
+
+
 def ota_figures(folder):
     """Capacitances, static and slewing currents and dc transfer of the ota alone in each rl state."""
     figures = {}
@@ -216,6 +229,39 @@ def settle_time(table, step, end, band):
     return duration
 
 
+def fit_model(folder, header, netlist):
+    """Compile the model and fit it from block runs at the corner; the model card goes to model_card.sp."""
+    osdi = compile_model(folder)
+
+    # blocks at the corner
+    block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist)
+    caps = network_figures(os.path.join(folder, "network"))
+    ota_folder = subfolder(folder, "ota")
+    block_run(ota_folder, "benches/model_ota_dc.sp", header, netlist)
+    block_run(ota_folder, "benches/model_ota_step.sp", header, netlist, standing_cmc(ota_folder))
+    ota = ota_figures(ota_folder)
+
+    # loop gain of each range, as the stability benches take it
+    loop_folder = subfolder(folder, "loop")
+    with open(loopbench.TOP) as handle:
+        top = loopbench.probed_top(handle.read())
+    title, lines, control = netlist_part(LOOP_BENCH)
+    loops = {}
+    for label, variant in LOOP_VARIANTS.items():
+        loopbench.static_run(loop_folder, (title, header, netlist, top, lines, control), label, variant, 899,
+                             ["*.mid"], ["probe_voltage.txt", "probe_current.txt"])
+        frequency, gain = loopbench.loop_gain(loop_folder, label)
+        state = "high" if label == "g4" else "low"
+        loops[label] = modelfit.fit_ota(frequency, gain, network_of(caps, ota, state, label == "g4"))
+        loops[label]["pm"] = margins(frequency, gain)[0]
+
+    parameters = model_parameters(caps, ota, loops)
+    card = model_card("stage", parameters)
+    with open(os.path.join(folder, "model_card.sp"), "w") as handle:
+        handle.write("\n".join(card) + "\n")
+    return {"osdi": osdi, "card": card, "caps": caps, "ota": ota, "loops": loops, "parameters": parameters}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.model")
     parser.add_argument("--step-ns", type=float, required=True, help="time of the input step of the settling decks")
@@ -226,34 +272,9 @@ def main(argv=None):
         folder = environment("SIGNOFF_DIR")
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
-        osdi = compile_model(folder)
-
-        # blocks at the corner
-        block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist)
-        caps = network_figures(os.path.join(folder, "network"))
-        ota_folder = subfolder(folder, "ota")
-        block_run(ota_folder, "benches/model_ota_dc.sp", header, netlist)
-        block_run(ota_folder, "benches/model_ota_step.sp", header, netlist)
-        ota = ota_figures(ota_folder)
-
-        # loop gain of each range, as the stability benches take it
-        loop_folder = subfolder(folder, "loop")
-        with open(loopbench.TOP) as handle:
-            top = loopbench.probed_top(handle.read())
-        title, lines, control = netlist_part(LOOP_BENCH)
-        loops = {}
-        for label, variant in LOOP_VARIANTS.items():
-            loopbench.static_run(loop_folder, (title, header, netlist, top, lines, control), label, variant, 899,
-                                 ["*.mid"], ["probe_voltage.txt", "probe_current.txt"])
-            frequency, gain = loopbench.loop_gain(loop_folder, label)
-            state = "high" if label == "g4" else "low"
-            loops[label] = modelfit.fit_ota(frequency, gain, network_of(caps, ota, state, label == "g4"))
-            loops[label]["pm"] = margins(frequency, gain)[0]
-
-        parameters = model_parameters(caps, ota, loops)
-        card = model_card("stage", parameters)
-        with open(os.path.join(folder, "model_card.sp"), "w") as handle:
-            handle.write("\n".join(card) + "\n")
+        fit = fit_model(folder, header, netlist)
+        osdi, card, caps, ota, loops, parameters = (fit[name] for name in
+                                                    ("osdi", "card", "caps", "ota", "loops", "parameters"))
 
         # settling with the transistors and with the model, each with both columns
         step, end, band = args.step_ns * 1e-9, args.end_ns * 1e-9, args.band_mv * 1e-3

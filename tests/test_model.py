@@ -137,7 +137,7 @@ def write_ota(folder, states=("low", "high")):
             "out_n": modelfit.static_current(-difference, 1e-3, 0.3, rise, fall, 3.0)})
         output = np.linspace(-3, 3, 1201)
         write_table(folder / f"transfer_{state}.txt", {"v-sweep": 2e-4 * output + 1e-6 * output ** 3,
-                                                        "output": output})
+                                                        "output": output, "cmc": 0.83 + 0.01 * output})
         admittance = s * modelfit.input_capacitance(FREQUENCY, 206e-15, 120e-15, 80e6)
         write_table(folder / f"input_{state}.txt", {"frequency": FREQUENCY, "in_p": admittance * 0.5,
                                                      "out_p": 1e-3 + 0 * s})
@@ -155,6 +155,20 @@ def test_ota_figures(tmp_path):
     assert ota["low"]["output_c"] == pytest.approx(39e-15)
     assert ota["low"]["dc_gain"] == pytest.approx(5000, rel=1e-3)
     assert ota["sink_gm"] == pytest.approx(4.7e-4) and ota["cmc_c"] == pytest.approx(175e-15)
+
+
+def test_standing_cmc_at_zero_difference(tmp_path):
+    write_ota(tmp_path)
+    assert model.standing_cmc(str(tmp_path)) == pytest.approx({"cmc_low": 0.83, "cmc_high": 0.83}, abs=1e-6)
+
+
+def test_standing_cmc_off_zero_fails(tmp_path):
+    output = np.linspace(0.5, 3, 101)
+    for state in ("low", "high"):
+        write_table(tmp_path / f"transfer_{state}.txt", {"v-sweep": 2e-4 * output, "output": output,
+                                                          "cmc": 0.8 + 0 * output})
+    with pytest.raises(DataError, match="zero input difference"):
+        model.standing_cmc(str(tmp_path))
 
 
 def test_ota_run_file_missing_fails(tmp_path):

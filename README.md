@@ -88,6 +88,8 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage is not run there. pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
+`make linearity` records the transfer of both ranges at tt_3v3_27c, too long a run for CI. It runs the bench linearity of linearity/keacolumnamp.toml, which adds it to the stage's configuration: the bench fits the Verilog-A model model/keacolumnamp.va as the model bench does, on the extracted ota core, then runs 64 frames in each range through the model, each a single-sided falling column step from zero to the full-scale 1.0 V output difference, in an order that jumps across the range, and the same sequence at 9 levels through the model and through the transistors as the check. The input is the change of the pin difference from the end of reset to the end of amplify, the output the difference at the end of amplify. It writes build/linearity/linearity.csv and linearity.txt: for each range and source the gain and the largest deviation from the best straight line, in mV at the output and in % of full scale. It takes about four minutes on one core and is not part of `make test`.
+
 `make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS with layout/picture.py; the picture is generated and committed.
 
 | rule | what is measured |
