@@ -14,14 +14,18 @@ vswitched switched 0 dc {vdd/2} ac 1
 vadcon adcon 0 {vdd}
 vadconb adconb 0 0
 
-* closed switches of the top cell and capbank at mid-supply, each driven from one end
+* closed switches of the top cell and capbank at mid-supply, each driven from one end, and the group
+* switch again 250 mV lower, where the virtual ground sits after a full-scale single-sided step at gain 1
 xgroup groupa groupb on off vdd 0 tgate wn=1u wp=2u
+xgrouplow grouplowa grouplowb on off vdd 0 tgate wn=1u wp=2u
 xidle idlea idleb on off vdd 0 tgate wn=0.5u wp=1u
 xload loada loadb on off vdd 0 tgate wn=4u wp=8u
 vgroup groupa 0 dc {vdd/2} ac 1
 vidle idlea 0 dc {vdd/2} ac 1
 vload loada 0 dc {vdd/2} ac 1
 vgroupb groupb 0 {vdd/2}
+vgrouplow grouplowa 0 dc {vdd/2-0.25} ac 1
+vgrouplowb grouplowb 0 {vdd/2-0.25}
 vidleb idleb 0 {vdd/2}
 vloadb loadb 0 {vdd/2}
 von on 0 {vdd}
@@ -49,8 +53,9 @@ let adc_c = abs(imag(i(vadc)))/(2*pi*frequency)
 let pin_z = v(inp)
 let switched_y = -i(vswitched)
 let group_g = -real(i(vgroup))
+let group_low_g = -real(i(vgrouplow))
 let idle_g = -real(i(vidle))
 let load_g = -real(i(vload))
-wrdata network.txt unit_c wire_c adc_c pin_z switched_y group_g idle_g load_g
+wrdata network.txt unit_c wire_c adc_c pin_z switched_y group_g group_low_g idle_g load_g
 .endc
 .end

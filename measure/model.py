@@ -24,6 +24,7 @@ STRONG_COLUMN = 10
 X_WIRE, Y_WIRE, OUTPUT_WIRE, CMC_WIRE = 15e-15, 10e-15, 20e-15, 10e-15
 X_JUNCTION, Y_JUNCTION, OUTPUT_JUNCTION = 5e-15, 5e-15, 15e-15
 SPAN = 1.2
+GROUP_STEP = 0.25
 
 
 def subfolder(folder, name):
@@ -73,11 +74,14 @@ def network_figures(folder):
     figures = {"unit_c": unit.real, "cpara": wire.real / 100e-15, "adc_c": adc.real,
                "pin": (frequency, column(table, "pin_z")), "load": (frequency, column(table, "switched_y"))}
     # the reset switch is the size of the group switch
-    for name, vector in (("group_r", "group_g"), ("idle_r", "idle_g"), ("load_r", "load_g")):
+    for name, vector in (("group_r", "group_g"), ("group_low_r", "group_low_g"), ("idle_r", "idle_g"),
+                         ("load_r", "load_g")):
         conductance, _ = near(table, vector, 1e6)
         if not 1e-5 < conductance.real < 1e-1:
             raise DataError(f"switch conductance {vector} {conductance.real:g} S out of reason")
         figures[name] = 1 / conductance.real
+    # the group switch's resistance, relative, per volt that its ends sit above mid-supply
+    figures["group_slope"] = (figures["group_r"] - figures["group_low_r"]) / (GROUP_STEP * figures["group_r"])
     figures["reset_r"] = figures["group_r"]
     if not 100e-15 < figures["unit_c"] < 160e-15 or not 0.5 < figures["cpara"] < 1.5:
         raise DataError(f"unit capacitor {figures['unit_c']:g} F or wire scale {figures['cpara']:g} out of reason")
@@ -151,7 +155,7 @@ def model_parameters(caps, ota, loops):
                   # the sense capacitors couple the output common mode onto cmc against its gate load
                   "cmfb_g": ota["sink_gm"] * sense / (sense + ota["cmc_c"] + CMC_WIRE * caps["cpara"]),
                   "output_c": output_c(caps, ota), "span": SPAN,
-                  **{name: caps[name] for name in ("reset_r", "load_r", "group_r", "idle_r")}}
+                  **{name: caps[name] for name in ("reset_r", "load_r", "group_r", "group_slope", "idle_r")}}
     for state, loop in (("low", "g1"), ("high", "g4")):
         figures = ota[state]
         parameters[f"input_{state}_c"] = figures["input_c"]
@@ -307,6 +311,7 @@ def main(argv=None):
         emit("cmfb_ms", parameters["cmfb_g"] * 1e3)
         emit("unit_ff", caps["unit_c"] * 1e15)
         emit("group_switch_kohm", caps["group_r"] / 1e3)
+        emit("group_switch_slope_pct_per_v", 100 * caps["group_slope"])
         for run, (transistors, model) in times.items():
             emit(f"transistor_{run}_ns", transistors * 1e9)
             emit(f"model_{run}_ns", model * 1e9)

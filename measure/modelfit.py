@@ -140,7 +140,8 @@ def fit_ota(frequency, loop, network, decades=0.6):
     f = frequency[inside]
     # rows for the real and imaginary parts, each weighted by |seen| so the residual is relative, over
     # frequencies in units of the crossover so the columns are of one scale
-    weight = np.abs(seen) / np.abs(seen).mean()
+    emphasis = 1 + 10 * np.exp(-(np.log(f / crossover) / 0.15) ** 2)
+    weight = np.abs(seen) / np.abs(seen).mean() * emphasis
     inverse = 1 / seen * np.abs(seen).mean()
     unit = f / crossover
     zero = np.zeros_like(f)
@@ -229,7 +230,9 @@ def slew_currents(time, out_p, out_n, rising_window, falling_window):
 
 
 def shaped(v, gm, expansion):
-    return np.where(v > 0, gm * v * (1 + np.clip(v, 0, None) / expansion), gm * v)
+    # square law of the output mirror, flat beyond its vertex where the mirror is off
+    v = np.maximum(v, -expansion / 2)
+    return gm * v * (1 + v / expansion)
 
 
 def limited(x, rise, fall, knee):
@@ -244,7 +247,12 @@ def static_current(difference, gm, expansion, rise, fall, knee):
 
 
 def fit_static(difference, out_p, out_n, rise, fall):
-    """Slope, mirror expansion and knee order of the static output current against the input difference."""
+    """Slope, mirror expansion and knee order of the static output current against the input difference.
+
+    The shape is fitted where the settling leaves the slewing: the largest relative error of the
+    difference of the two sides' currents is made least over the knee, where that difference runs from
+    5% to 95% of its limit.
+    """
     difference, out_p, out_n = (np.asarray(vector, dtype=float) for vector in (difference, out_p, out_n))
     if not (difference.shape == out_p.shape == out_n.shape) or len(difference) < 20:
         raise DataError("the static sweep must give three vectors of one length")
@@ -254,15 +262,23 @@ def fit_static(difference, out_p, out_n, rise, fall):
     gm = (out_p[middle + 1] - out_p[middle - 1]) / (difference[middle + 1] - difference[middle - 1])
     if gm <= 0:
         raise DataError("the output current falls as its input difference rises")
+    measured = (out_p - out_n) / 2
+    knee_region = (difference > 0) & (measured > 0.05 * (rise + fall) / 2) & (measured < 0.95 * (rise + fall) / 2)
+    if knee_region.sum() < 5:
+        raise DataError("fewer than 5 points of the static sweep lie in the knee")
     best = None
     for expansion in np.geomspace(0.02, 10, 80):
         for knee in np.linspace(1, 8, 57):
-            model_p = static_current(difference, gm, expansion, rise, fall, knee)
-            model_n = static_current(-difference, gm, expansion, rise, fall, knee)
-            error = np.sqrt(np.mean((model_p - out_p) ** 2 + (model_n - out_n) ** 2))
+            model_p = static_current(difference[knee_region], gm, expansion, rise, fall, knee)
+            model_n = static_current(-difference[knee_region], gm, expansion, rise, fall, knee)
+            error = np.max(np.abs((model_p - model_n) / 2 / measured[knee_region] - 1))
             if best is None or error < best[0]:
                 best = (error, expansion, knee)
     error, expansion, knee = best
-    if error > 0.05 * max(rise, fall):
-        raise DataError(f"the static current is missed by {error * 1e6:.3g} uA rms")
+    model_p = static_current(difference, gm, expansion, rise, fall, knee)
+    model_n = static_current(-difference, gm, expansion, rise, fall, knee)
+    spread = np.sqrt(np.mean((model_p - out_p) ** 2 + (model_n - out_n) ** 2))
+    if error > 0.1 or spread > 0.05 * max(rise, fall):
+        raise DataError(f"the static current is missed by {100 * error:.3g}% in the knee and "
+                        f"{spread * 1e6:.3g} uA rms")
     return {"gm": gm, "expansion": expansion, "knee": knee, "error": error}

@@ -23,10 +23,12 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
     parameter real input_pole_low = 190e6 from (0:inf);
     parameter real input_pole_high = 77e6 from (0:inf);
 
-    // switches, on resistance
+    // switches, on resistance at mid-supply; the group switch's changes by group_slope, relative, per volt
+    // that the virtual ground sits above mid-supply
     parameter real reset_r = 2e3 from (0:inf);
     parameter real load_r = 400 from (0:inf);
     parameter real group_r = 2e3 from (0:inf);
+    parameter real group_slope = 0.3;
     parameter real idle_r = 4e3 from (0:inf);
     parameter real off_g = 1e-12 from (0:inf);
 
@@ -84,15 +86,13 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         end
     endfunction
 
-    // mirror current of a side from the mirror gate voltage, expanded on the rising side
+    // mirror current of a side from the mirror gate voltage, square law down to the vertex where it is off
     analog function real shaped;
         input v, gm, expansion;
-        real v, gm, expansion;
+        real v, gm, expansion, w;
         begin
-            if (v > 0)
-                shaped = gm * v * (1 + v / expansion);
-            else
-                shaped = gm * v;
+            w = max(v, -0.5 * expansion);
+            shaped = gm * w * (1 + w / expansion);
         end
     endfunction
 
@@ -153,8 +153,10 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         // switched feedback group, on the virtual ground in gain 1 and tied to its output in gain 4
         I(outn, yp) <+ ddt(6 * unit_c * V(outn, yp));
         I(outp, yn) <+ ddt(6 * unit_c * V(outp, yn));
-        I(yp, xp) <+ ((1 - g4) / group_r + off_g) * V(yp, xp);
-        I(yn, xn) <+ ((1 - g4) / group_r + off_g) * V(yn, xn);
+        I(yp, xp) <+ ((1 - g4) / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))))
+                      + off_g) * V(yp, xp);
+        I(yn, xn) <+ ((1 - g4) / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))))
+                      + off_g) * V(yn, xn);
         I(yp, outn) <+ (g4 / idle_r + off_g) * V(yp, outn);
         I(yn, outp) <+ (g4 / idle_r + off_g) * V(yn, outp);
         I(yp, vss) <+ ddt(y_c * V(yp, vss));

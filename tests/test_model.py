@@ -85,6 +85,7 @@ def write_network(folder, garble=None):
     columns = {"frequency": FREQUENCY, "unit_c": 126.5e-15 + 0 * FREQUENCY, "wire_c": 110e-15 + 0 * FREQUENCY,
                "adc_c": 2e-12 + 0 * FREQUENCY, "pin_z": 1 / (1 / 5e3 + s * 1e-12),
                "switched_y": 1 / (500 + 1 / (s * 2e-12)), "group_g": 1 / 2.5e3 + 0 * FREQUENCY,
+               "group_low_g": 1 / 2.4e3 + 0 * FREQUENCY,
                "idle_g": 1 / 5e3 + 0 * FREQUENCY, "load_g": 1 / 650 + 0 * FREQUENCY}
     write_table(folder / "network.txt", columns)
     if garble:
@@ -98,6 +99,7 @@ def test_network_figures(tmp_path):
     assert caps["cpara"] == pytest.approx(1.1)
     assert caps["group_r"] == pytest.approx(2.5e3) and caps["reset_r"] == pytest.approx(2.5e3)
     assert caps["idle_r"] == pytest.approx(5e3) and caps["load_r"] == pytest.approx(650)
+    assert caps["group_slope"] == pytest.approx(0.16)
 
 
 def test_missing_or_garbled_network_fails(tmp_path):

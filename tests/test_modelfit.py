@@ -179,3 +179,28 @@ def test_inductive_input_fails():
     admittance = 1 / (2j * np.pi * FREQUENCY * 1e-6)
     with pytest.raises(DataError, match="not capacitive"):
         modelfit.fit_input(FREQUENCY, admittance)
+
+
+def transistor_network(gain4):
+    """The network of the model bench at tt_3v3_27c, with the column and adc load tables of its run."""
+    from support import CASES
+    from measure.spicedata import read_table
+    table = read_table(CASES / "model_loop_tt.txt")
+    frequency = table["frequency"].real
+    unit = 126.5e-15
+    network = {"sampling": 8 * unit, "feedback": 2 * unit, "group": 6 * unit, "x": 20e-15, "y": 15e-15,
+               "input": (206.4e-15, 121.1e-15, 76.7e6) if gain4 else (205.4e-15, 59.1e-15, 188.7e6),
+               "output": 47.6e-15 + 20e-15 + 2 * unit + 15e-15, "gain4": gain4, "group_r": 2654.0, "idle_r": 5413.0,
+               "pin": (frequency, table["pin_z"]), "load": (frequency, table["switched_y"])}
+    return frequency, table["loop_g4" if gain4 else "loop_g1"], network
+
+
+@pytest.mark.parametrize("gain4, held", [(False, 0.5883e-3), (True, 1.3430e-3)])
+def test_transistor_loop_gives_the_held_transconductance(gain4, held):
+    # the loop gain of the stability bench at tt_3v3_27c (extracted core) fitted in its network gives the
+    # transconductance that the ota alone shows with its outputs held, measured apart
+    frequency, loop, network = transistor_network(gain4)
+    fit = modelfit.fit_ota(frequency, loop, network)
+    assert fit["gm"] == pytest.approx(held, rel=0.04)
+    assert fit["fit_error"] < 0.05
+    assert fit["crossover"] == pytest.approx(34.8e6 if not gain4 else 34.0e6, rel=0.01)
