@@ -128,8 +128,9 @@ def fit_ota(frequency, loop, network, decades=0.6):
     The measured loop divided by the network's loop for a unit, pole-free ota is the ota as the loop
     sees it, g / ((1 + jf/p1)(1 + jf/p2)). Its inverse is (1 - f^2/(p1 p2) + jf (1/p1 + 1/p2)) / g, linear
     in 1/g, (1/p1 + 1/p2)/g and 1/(g p1 p2), so a weighted linear least-squares fit over the crossover
-    band gives all three; the poles are the roots. A pair that comes out complex is taken as a double
-    pole of the same product, and one that comes out negative fails.
+    band gives all three; the poles are the roots. The weight rises elevenfold at the crossover itself,
+    where the phase margin that sets a settling overshoot is read. A pair that comes out complex is taken
+    as a double pole of the same product, and one that comes out negative fails.
     """
     frequency = np.asarray(frequency, dtype=float)
     loop = np.asarray(loop, dtype=complex)
