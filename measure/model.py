@@ -73,7 +73,6 @@ def network_figures(folder):
     frequency = column(table, "frequency").real
     figures = {"unit_c": unit.real, "cpara": wire.real / 100e-15, "adc_c": adc.real,
                "pin": (frequency, column(table, "pin_z")), "load": (frequency, column(table, "switched_y"))}
-    # the reset switch is the size of the group switch
     for name, vector in (("group_r", "group_g"), ("group_low_r", "group_low_g"), ("idle_r", "idle_g"),
                          ("load_r", "load_g")):
         conductance, _ = near(table, vector, 1e6)
@@ -82,6 +81,7 @@ def network_figures(folder):
         figures[name] = 1 / conductance.real
     # the group switch's resistance, relative, per volt that its ends sit above mid-supply
     figures["group_slope"] = (figures["group_r"] - figures["group_low_r"]) / (GROUP_STEP * figures["group_r"])
+    # the reset switch is the size of the group switch
     figures["reset_r"] = figures["group_r"]
     if not 100e-15 < figures["unit_c"] < 160e-15 or not 0.5 < figures["cpara"] < 1.5:
         raise DataError(f"unit capacitor {figures['unit_c']:g} F or wire scale {figures['cpara']:g} out of reason")
@@ -127,7 +127,7 @@ def ota_figures(folder):
                 raise DataError(f"ota {name} {figures[state][name]:g} F in rl {state} out of reason")
     cmc = read_table(os.path.join(folder, "cmc.txt"))
     sink, _ = near(cmc, "out_p", 1e6)
-    # the ac source sits from the nbias copy to cmc, so cmc moves by minus the drive
+    # the ac source sits between the level source and cmc, so cmc moves by minus the drive
     figures["sink_gm"] = sink.real
     figures["cmc_c"] = -capacitance(cmc, "cmc_in", 1.0)
     if figures["sink_gm"] <= 0 or figures["cmc_c"] <= 0:
@@ -138,8 +138,9 @@ def ota_figures(folder):
 def network_of(caps, ota, state, gain4):
     return {"sampling": 8 * caps["unit_c"], "feedback": 2 * caps["unit_c"], "group": 6 * caps["unit_c"],
             "x": X_WIRE * caps["cpara"] + X_JUNCTION, "y": Y_WIRE * caps["cpara"] + Y_JUNCTION,
-            "input": (ota[state]["input_c"], ota[state]["input_extra_c"], ota[state]["input_pole"]), "output": output_c(caps, ota), "gain4": gain4,
-            "group_r": caps["group_r"], "idle_r": caps["idle_r"], "pin": caps["pin"], "load": caps["load"]}
+            "input": (ota[state]["input_c"], ota[state]["input_extra_c"], ota[state]["input_pole"]),
+            "output": output_c(caps, ota), "gain4": gain4, "group_r": caps["group_r"], "idle_r": caps["idle_r"],
+            "pin": caps["pin"], "load": caps["load"]}
 
 
 def output_c(caps, ota):

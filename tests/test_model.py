@@ -191,7 +191,8 @@ def test_parameters_carry_the_fits(tmp_path):
     write_ota(tmp_path)
     caps = model.network_figures(str(tmp_path))
     ota = model.ota_figures(str(tmp_path))
-    loops = {"g1": {"gm": 6e-4, "pole": 2e8, "second_pole": 3e8}, "g4": {"gm": 1.36e-3, "pole": 8e7, "second_pole": 4e8}}
+    loops = {"g1": {"gm": 6e-4, "pole": 2e8, "second_pole": 3e8},
+             "g4": {"gm": 1.36e-3, "pole": 8e7, "second_pole": 4e8}}
     parameters = model.model_parameters(caps, ota, loops)
     assert parameters["gm_low"] == 6e-4 and parameters["gm_high"] == 1.36e-3
     assert parameters["rise_high"] == pytest.approx(161e-6) and parameters["fall_low"] == pytest.approx(45e-6)
