@@ -336,12 +336,147 @@ ratio, leaves out the column followers' own noise, and refers the sum to the inp
 Model
 -----
 
-MODEL
+model/keacolumnamp.va is one OpenVAF Verilog-A module with the pins of the stage in the same order, so
+that a deck swaps it in for the transistors (``N`` instance, ``.model`` card of type keacolumnamp,
+loaded with ``pre_osdi``). It holds the capacitor array of both ranges, the reset switches, the reset
+load and the group switches as conductances driven smoothly by the clock voltage, the range latch as
+two held nodes, and an OTA with its transconductance, two poles, a Miller part of its input
+capacitance, slew limits apart for the rising and the falling output in each RL state, an open-loop
+gain that is a polynomial of the output difference, and a CMFB that holds the output common mode at
+vdd/2.
+
+The model bench (``model`` in signoff/keacolumnamp.toml, measure/model.py) fits it at each corner from
+runs of the extracted core that it makes itself: the loop gain of each range as the stability benches
+take it, the OTA's DC transfer and a large step in each RL state, and the stage's switches and
+capacitors in a network deck. It then runs settle_g1 and settle_g4 through the same column fixture and
+ADC capacitors with the transistors and with the model, with the specification's column and with the
+ten times stronger one, and prints the difference in settling time. Figures of the CI run, settling
+to 1 mV in ns, transistors / model:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - settle_g1
+     - settle_g4
+     - stage_settle_g1
+     - stage_settle_g4
+   * - tt_3v3_27c
+     - 148.6 / 147.9
+     - 102.4 / 102.1
+     - 43.4 / 43.1
+     - 34.1 / 33.6
+   * - ss_3v0_85c
+     - 174.7 / 173.9
+     - 132.4 / 132.0
+     - 49.3 / 50.0
+     - 39.5 / 39.2
+   * - ss_3v0_0c
+     - 156.6 / 156.0
+     - 105.8 / 105.4
+     - 43.8 / 43.6
+     - 36.8 / 36.4
+   * - ff_3v6_0c
+     - 129.6 / 128.8
+     - 84.8 / 84.4
+     - 43.3 / 43.1
+     - 31.8 / 31.5
+   * - worst error (limit 10%)
+     - 0.60% (model_g1)
+     - 0.39% (model_g4)
+     - 1.57% (model_stage_g1)
+     - 1.45% (model_stage_g4)
+
+Fitted at tt_3v3_27c (model bench, same run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - parameter
+     - gain-1 RL (reset, gain 1)
+     - gain-4 RL (gain-4 amplify)
+   * - transconductance of a side
+     - 0.60 mS
+     - 1.37 mS
+   * - poles of the OTA as the loop sees it
+     - 214 and 312 MHz
+     - 77 and 419 MHz
+   * - open-loop DC gain, outputs at vdd/2
+     - 73.1 dB
+     - 80.3 dB
+   * - output slew current, rising / falling
+     - 75 / 44 uA
+     - 162 / 58 uA
+
+The rising output slews on the overdriven output mirror, the falling one on its CMFB-set sink. In
+gain 4 the transistors overshoot by 1.25 mV after the full-scale step at tt_3v3_27c and the model by
+1.30 mV, both just outside the 1 mV band; a change that moves either peak inside the band would move
+the last exit by about 7 ns.
 
 Transfer linearity
 ------------------
 
-LINEARITY
+The transfer of both ranges is too long a record for CI, so it comes from the model: ``make
+linearity`` (linearity/keacolumnamp.toml, measure/linearity.py) fits the model at tt_3v3_27c as the
+model bench does, runs 64 frames in each range through it, each a single-sided falling column step from
+zero to the full-scale 1.0 V output difference in an order that jumps across the range, and checks the
+same sequence at 9 levels through the model and through the transistors (extracted core). The input
+is the change of the pin difference from the end of reset to the end of amplify, the output the
+difference at the end of amplify. Run on tree 06f1434:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 10 14 17 17
+
+   * - range
+     - source
+     - levels
+     - gain
+     - largest deviation from the best line
+     - % of full scale
+   * - gain 1
+     - model
+     - 64
+     - 0.9995
+     - 0.017 mV
+     - 0.0017
+   * - gain 1
+     - model, check levels
+     - 9
+     - 0.9995
+     - 0.017 mV
+     - 0.0017
+   * - gain 1
+     - transistors, extracted core
+     - 9
+     - 0.9996
+     - 0.009 mV
+     - 0.0009
+   * - gain 4
+     - model
+     - 64
+     - 3.9974
+     - 0.037 mV
+     - 0.0037
+   * - gain 4
+     - model, check levels
+     - 9
+     - 3.9974
+     - 0.038 mV
+     - 0.0038
+   * - gain 4
+     - transistors, extracted core
+     - 9
+     - 3.9981
+     - 0.054 mV
+     - 0.0054
+
+Both ranges are linear to better than 0.01% of full scale on the transistors and on the model. At that
+level the model agrees with the transistors within a factor of two but does not follow their curvature;
+its open-loop gain curve is fitted to the DC sweep of the extracted core, so that the figure is not
+zero by construction. Linearity is characterised at tt_3v3_27c only.
 
 Curves
 ------

@@ -417,8 +417,54 @@ transient put one such middle node at -92 mV. A 100 Mohm path from each reset-lo
 mended three of the four cases. Leaving all the logic's nodes without nodesets mended the fourth but
 stopped stab_reset at ff_3v6_0c_wcs; leaving out only the stack middles mends every case, so
 measure.loopbench takes --free patterns of nodes that get no nodeset and the static benches give it
-'*.mid'. The range latch is also held at its state through 10 kOhm to the bench's range level in the
+``'*.mid'``. The range latch is also held at its state through 10 kOhm to the bench's range level in the
 static benches.
+
+Model
+-----
+
+model/keacolumnamp.va is fitted at each corner by the model bench (measure/model.py) from runs of the
+extracted core: the loop gain of each range from the stability deck, the OTA's DC transfer and a large
+step in each RL state, and the switches and capacitors of the stage measured in a network deck. The
+notes below come from ``signoff sim`` of the model bench, one corner at a time, while the fit was
+built.
+
+- The first loop fit took the output load as a plain 2 pF ADC capacitor, but the stability deck puts
+  the ADC behind its sampling switch, whose resistance adds phase lead: gain 1 at tt_3v3_27c has 86
+  degrees in the stability deck and 74 degrees with the direct ADC capacitor of the settling benches.
+  The fitted pole took up the lead, and stage_settle missed by 15% (gain 1) and 25% (gain 4). The fit
+  now uses the measured admittance of the switched ADC, and the fitted loop gives the direct-ADC
+  margin within 0.4 degrees. The pm rows therefore judge a loop with about 11 degrees more margin than
+  the settling benches run; both are above the 55 degree limit.
+- With a constant OTA input capacitance the model's gain-4 overshoot was 0.4 mV against the
+  transistors' 1.25 mV, and its last exit came 20% early. The input capacitance is 328 fF up to 20 MHz
+  and 209 fF above 200 MHz in the high RL state, the pair's gate-drain capacitance times the swing of
+  the mirror gates; the model has a fixed part and a Miller part behind its own pole, both fitted to the
+  OTA's input admittance.
+- Switch resistances taken from the netlist comments (about 2 kOhm for the group switch) were wrong:
+  the switch measures 2.65 kOhm at tt_3v3_27c and 4.64 kOhm at ss_3v0_85c. The loop fit took the error
+  up as a 1.7 GHz pole, and model_stage_g1 missed at 10.2% at ss_3v0_85c. The network deck now measures
+  every switch at each corner, and the group switch's resistance follows the virtual-ground level,
+  which sits 0.23 V lower after a full-scale gain-1 step (7% lower resistance at ss_3v0_85c); with a
+  fixed value model_stage_g1 was 5.8% off, now 1.6%.
+- A one-pole OTA fit missed by 9 to 13%: the OTA as the loop sees it has delay-like excess phase. Two
+  real poles with the loop's crossover weighted most fit within 2 to 5%.
+- Expanding the output mirror's current on the rising side only overstated the differential current by
+  3 to 7% near the knee, and the model left slewing too early. Both sides now follow a square law,
+  with the knee fitted where the settling leaves slewing.
+- The OTA step bench stopped on the 1:1 mirror fault: with cmc held at nbias the sinks' 60 uA
+  outweighed the mirrors, and the rising current read negative. cmc is now set to the level that the
+  DC servo gives, the standing current that the CMFB would set.
+
+The 1:1 mirror fault, run through the model bench at tt_3v3_27c on the schematic, moved the fitted
+slew currents from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling (gain-1 RL), and 162.1 to 74.9
+and 58.1 to 19.5 uA (gain-4 RL); the model, refitted to the faulty core, still followed the
+transistors within 1%, and the transistors' stage settling went from 43 to 148 ns. The fault entry is
+therefore aimed at stage_settle_g1.
+
+In gain 4 the transistors overshoot by 1.25 mV after the full-scale step at tt_3v3_27c, just outside
+the 1 mV band, and the model by 1.30 mV. If a change moves either peak across the band, the last-exit
+time jumps by about 7 ns, so the gain-4 agreement sits near that edge.
 
 One-off runs
 ------------

@@ -215,3 +215,16 @@ the faults followed; its findings carry the letter P.
      - The fault substrate_tie_left_out in signoff/ota.toml and fault_output_mirror in
        signoff/keacolumnamp.toml; the benches' probes of t1, tail, a1, a2 and the stress nets run on
        the extracted core.
+   * - P4
+     - medium
+     - A model with a constant open-loop gain gives zero nonlinearity by construction, so a linearity
+       figure from it says nothing.
+     - The model's open-loop gain is a polynomial of the output difference, fitted at each corner to a
+       DC sweep of the extracted core in each RL state, and ``make linearity`` runs a 9-level sweep
+       through the transistors beside the model's 64 levels. On tree 06f1434 at tt_3v3_27c the largest
+       deviation from the best straight line was 0.017 mV (model) against 0.009 mV (transistors) in
+       gain 1 and 0.037 mV against 0.054 mV in gain 4, all under 0.006% of the 1 V full scale. The
+       model agrees within a factor of two at that level but does not follow the transistors' curvature
+       there; the datasheet gives both.
+     - ``make linearity`` (outside CI); the model bench prints the fitted DC gain of each RL state at
+       every corner.

@@ -2,7 +2,7 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model and the datasheet are not built yet (see signoff/pending).
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 1.6% at every corner. doc/datasheet.rst is the datasheet. One row is unmet: device_voltage, which three recorded attempts leave out of reach in this revision (signoff/pending).
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
@@ -18,25 +18,25 @@ Every block is transistors and every row of the specification that concerns tran
 
 Every figure below comes from the clean-clone run of .ci/run (`signoff run signoff/keacolumnamp.toml`) on this tree, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.79 mV on this tree (design notes). The noise figure is an estimate from .noise plus sampled kT/C.
 
-| row | limit | tt_3v3_27c | worst corner | source |
-|---|---|---|---|---|
-| settle_g1, settling to 1 mV, gain 1 | 250 ns | 148.6 ns | 174.7 ns, ss_3v0_85c | extracted core |
-| settle_g4, settling to 1 mV, gain 4 | 250 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core |
-| settle_g1_stretch (printed only) | 150 ns | 148.6 ns | 174.7 ns, ss_3v0_85c, missed | extracted core |
-| settle_g4_stretch (printed only) | 150 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core |
-| pm_g1, differential loop, gain 1 | 55 deg min | 85.7 deg | 84.8 deg, ff_3v6_0c | extracted core |
-| pm_g4, differential loop, gain 4 | 55 deg min | 85.0 deg | 81.4 deg, ff_3v6_0c | extracted core |
-| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 67.1 deg | 66.0 deg, ff_3v6_0c | extracted core |
-| pm_cm, common-mode loop, both ranges and phases | 45 deg min | 98.4 deg | 95.2 deg, ff_3v6_0c | extracted core |
-| startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core |
-| gain_error_g4 | 1 % | 0.055 % | 0.059 %, ff_3v6_0c | extracted core |
-| offset_g1, input-referred sigma | 3 mV | 1.59 mV | (typical only) | extracted core |
-| offset_g4, input-referred sigma | 3 mV | 0.59 mV | (typical only) | extracted core |
-| noise_g4, input-referred, estimate from .noise | 250 uV | 146 uV | 150 uV, ss_3v0_85c | extracted core |
-| supply, with the 10 uA reference | 300 uA | 181 uA | (typical only) | extracted core |
-| function_tt and function, frame error | 2 % | 0.062 % | 0.081 %, ss_3v0_85c | extracted core |
-| clocking, sequence violations | 0 | 0 | 0 at every corner | extracted core |
-| model_g1, model_g4 | 10 % | not built | | model |
+| row | limit | tt_3v3_27c | worst corner | source | model at tt_3v3_27c, worst corner |
+|---|---|---|---|---|---|
+| settle_g1, settling to 1 mV, gain 1 | 250 ns | 148.6 ns | 174.7 ns, ss_3v0_85c | extracted core | 147.9 ns, 173.9 ns |
+| settle_g4, settling to 1 mV, gain 4 | 250 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core | 102.1 ns, 132.0 ns |
+| settle_g1_stretch (printed only) | 150 ns | 148.6 ns | 174.7 ns, ss_3v0_85c, missed | extracted core | |
+| settle_g4_stretch (printed only) | 150 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core | |
+| pm_g1, differential loop, gain 1 | 55 deg min | 85.7 deg | 84.8 deg, ff_3v6_0c | extracted core | |
+| pm_g4, differential loop, gain 4 | 55 deg min | 85.0 deg | 81.4 deg, ff_3v6_0c | extracted core | |
+| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 67.1 deg | 66.0 deg, ff_3v6_0c | extracted core | |
+| pm_cm, common-mode loop, both ranges and phases | 45 deg min | 98.4 deg | 95.2 deg, ff_3v6_0c | extracted core | |
+| startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core | |
+| gain_error_g4 | 1 % | 0.055 % | 0.059 %, ff_3v6_0c | extracted core | |
+| offset_g1, input-referred sigma | 3 mV | 1.59 mV | (typical only) | extracted core | |
+| offset_g4, input-referred sigma | 3 mV | 0.59 mV | (typical only) | extracted core | |
+| noise_g4, input-referred, estimate from .noise | 250 uV | 146 uV | 150 uV, ss_3v0_85c | extracted core | |
+| supply, with the 10 uA reference | 300 uA | 181 uA | (typical only) | extracted core | |
+| function_tt and function, frame error | 2 % | 0.062 % | 0.081 %, ss_3v0_85c | extracted core | |
+| clocking, sequence violations | 0 | 0 | 0 at every corner | extracted core | |
+| model_g1, model_g4: model against transistors, settling time | 10 % | 0.49 %, 0.33 % | 0.60 %, ff_3v6_0c; 0.39 %, ff_3v6_0c | model and extracted core | |
 
 The drawn core alone (`signoff run signoff/ota.toml` in the same run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worse of the two RL states) is 71.6 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; it ends in SIGNOFF PASS.
 
@@ -45,14 +45,15 @@ The project adds rows of its own, all from the same run:
 | row | limit | worst | where |
 |---|---|---|---|
 | stage_settle_g1, stage_settle_g4: settling with a column follower ten times stronger | 100 ns | 49.3 ns, 39.5 ns | ss_3v0_85c |
+| model_stage_g1, model_stage_g4: model against transistors with that column | 10 % | 1.57 %, 1.45 % | ss_3v0_85c, tt_3v3_27c |
 | op_check_g1, _g4, _reset, _cm, _noise: static operating points against the switched steady state | 10 mV | 4.8 mV | ff_3v6_0c |
 | op_check_cm_hot: the same at ff_3v6_0c taken to 3.0 V and 85 C (the crossing ff_3v0_85c) | 10 mV | 2.7 mV | |
 | pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | 64.7 deg | |
 | startup_slow: frames after a 10 us ramp | 25 | 8 | ss_3v0_0c |
 | function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.10 % | ss_3v0_85c |
-| device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.66 V, missed (pending) | ff_3v6_0c |
+| device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
-The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures and the analysis. At the six crossings of the specification's ranges every row is met (make crossings, below).
+The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the row carries them as its out-of-reach records. At the six crossings of the specification's ranges every row is met (make crossings, below).
 
 ## OTA core
 
@@ -88,7 +89,7 @@ The column must not move until 5 ns after clk falls, since the reset switch open
 
 ## Tools
 
-The project needs the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, and Python 3 with NumPy, pytest and the klayout module. `signoff` is the project's sign-off: its last line says SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed off. Rows that are not met yet stand in signoff/pending with their reasons.
+The project needs the `signoff` command, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI models, OpenVAF (`openvaf`) for the model, and Python 3 with NumPy, pytest, matplotlib and the klayout module. `signoff` is the project's sign-off: its last line says SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, and only SIGNOFF PASS is signed off. Rows that are not met yet stand in signoff/pending with their reasons.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -121,13 +122,15 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 | path | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
-| benches/ | one ngspice deck a row; fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
-| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress), the runner of the ac and noise benches (loopbench), and the table of the crossings (crossings) |
+| model/ | keacolumnamp.va, the Verilog-A model of the stage |
+| benches/ | one ngspice deck a row, and the model bench's decks of the OTA and the stage network (model_*.sp); fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
+| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), and the table of the crossings (crossings) |
 | layout/ | ota_core.py, which draws the ota core; rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS; picture.py, which draws a GDS as a PNG |
 | tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs; tests/faults/ the planted faults |
 | signoff/ | the configurations of the stage (keacolumnamp.toml) and of the drawn core alone (ota.toml), the copy of the locked limits and the pending list |
+| linearity/ | the configuration of make linearity, which includes signoff/keacolumnamp.toml and adds the linearity bench |
 | crossings/ | the configuration of the crossings, which includes signoff/keacolumnamp.toml and adds their corners |
-| doc/ | design notes, the design review, the picture of the drawn core and the datasheet's curves; figures.py, which draws them from the runs of make figures |
+| doc/ | the datasheet, design notes, the design review, the picture of the drawn core and the datasheet's curves; figures.py, which draws them from the runs of make figures |
 
 ## Benches
 
