@@ -28,13 +28,12 @@ Figures in this sheet come from three sources, each named where it is used:
    * - source
      - what it is
    * - extracted core
-     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) with the OTA core
-       extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its
-       schematic with junction areas and estimated wire loads; the run's tree is named in the
-       results table of the README
+     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) on tree 47c8e14,
+       with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other
+       block as its schematic with junction areas and estimated wire loads
    * - model
      - model/keacolumnamp.va, the Verilog-A model of the stage, fitted at each corner by the ``model``
-       bench of the same CI run, or by ``make linearity`` at tt_3v3_27c
+       bench of the same CI run, or by ``make linearity`` at tt_3v3_27c (tree 06f1434)
    * - schematic
      - one-off ``signoff sim`` runs recorded in doc/design_notes.rst
 

@@ -16,7 +16,7 @@ Every block is transistors and every row of the specification that concerns tran
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run (`signoff run signoff/keacolumnamp.toml`) on this tree, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.79 mV on this tree (design notes). The noise figure is an estimate from .noise plus sampled kT/C.
+Every figure below comes from the clean-clone run of .ci/run (`signoff run signoff/keacolumnamp.toml`) on tree 47c8e14, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.79 mV on this tree (design notes). The noise figure is an estimate from .noise plus sampled kT/C.
 
 | row | limit | tt_3v3_27c | worst corner | source | model at tt_3v3_27c, worst corner |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The project adds rows of its own, all from the same run:
 | function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.10 % | ss_3v0_85c |
 | device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
-The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the row carries them as its out-of-reach records. At the six crossings of the specification's ranges every row is met (make crossings, below).
+The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are written in the row's pending reason. At the six crossings of the specification's ranges every row is met (make crossings, below).
 
 ## OTA core
 
@@ -72,7 +72,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | fault_circuit | drives the RL select from g4 alone, so that gain-4 reset runs on the full RL | | pm_reset |
 | fault_logic | gives the phase-1 gate of spice/noc.sp vdd in place of off2 | | clocking |
 
-The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. The faults check itself (`signoff run ... --only faults`) was not run: it also runs the whole spec check on the clean tree, for every row at every corner.
+The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. In the clean-clone run of .ci/run on tree 47c8e14, `signoff run signoff/keacolumnamp.toml` planted each of the three in a copy and each failed its row (faults: 3 of 3 caught, 107 s). The model bench sees the mirror fault too: on the schematic at tt_3v3_27c its fitted slew currents fell from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling on the gain-1 RL, while the refitted model still followed the faulty transistors within 1%, so the model rows do not catch it and stage_settle_g1 does.
 
 ## Ports
 
@@ -136,19 +136,20 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm. The loop probe sits at the OTA outputs.
 
-The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run on this tree, on 8 cores, taken from the files of each run folder; `signoff run signoff/keacolumnamp.toml` took 598 s for the spec check, `signoff run signoff/ota.toml` about 15 s, and .ci/run 11 min 4 s in all. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
+The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run on tree 47c8e14, on 8 cores, taken from the files of each run folder; `signoff run signoff/keacolumnamp.toml` took 653 s for the spec check and 107 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 13 min 27 s in all. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
 | bench | what it runs | simulated time | runs | cost |
 |---|---|---|---|---|
-| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | 284 s, 290 s |
-| stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe | 0.9 us | 4 each | 57 s, 56 s |
-| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); once more at ff_3v6_0c for pm_reset_wcs and op_check_cm_hot | 4 x 0.9 us | 5 each | 269 s, 271 s |
-| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 496 s, 509 s |
-| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 102 s |
-| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 608 s, 679 s |
-| noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 110 s |
-| supply | three frames at both gains | 1.6 us | 1 | 27 s |
-| frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 350 s |
-| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 319 s |
-| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 262 s |
+| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | 193 s, 194 s |
+| stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe | 0.9 us | 4 each | 47 s, 48 s |
+| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); once more at ff_3v6_0c for pm_reset_wcs and op_check_cm_hot | 4 x 0.9 us | 5 each | 244 s, 244 s |
+| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 529 s, 465 s |
+| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 95 s |
+| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 605 s, 586 s |
+| noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 105 s |
+| supply | three frames at both gains | 1.6 us | 1 | 29 s |
+| frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 338 s |
+| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 350 s |
+| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 249 s |
+| model | the fit runs (network deck, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns, each with the transistors and with the model | 8 x 1.9 us and the fit runs | 4 | 672 s |
 | ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
