@@ -1,0 +1,34 @@
+memory_g4: gain 4, a zero frame after a full-scale frame of 250 mV on each side
+.param range0=1
+.param full_scale=0.298
+.include spice/keacolumnamp.sp
+.include benches/fixture.inc
+.include benches/preset.inc
+xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xfix vdd 0 gatep gaten inp inn ibias fixture
+xadcp outp 0 adc
+xadcn outn 0 adc
+
+vclk clkpattern 0 pulse({vdd} 0 100n 1n 1n 299n 400n)
+rclk clksrc clk 1k
+vrange rangepattern 0 {range0*vdd}
+rrange rangesrc range 1k
+
+* column gates from 2.6 V, full_scale the gate step of a full-scale frame (follower gain about 0.84)
+* frame 2: zero after a zero frame; frame 3: inn falls full scale; frame 4: zero; frame 5: inp falls
+* full scale; frame 6: zero; each gate returns 5 ns into the next reset
+vgatep gatep 0 pwl(0 2.6 2105n 2.6 2107n {2.6-full_scale} 2405n {2.6-full_scale} 2407n 2.6)
+vgaten gaten 0 pwl(0 2.6 1305n 2.6 1307n {2.6-full_scale} 1605n {2.6-full_scale} 1607n 2.6)
+
+.save v(inp) v(inn) v(outp) v(outn)
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.2n 2800n uic
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+wrdata memory.txt vin vout v(outp) v(outn)
+.endc
+.end

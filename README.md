@@ -2,7 +2,7 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 1.6% at every corner. doc/datasheet.rst is the datasheet. One row is unmet: device_voltage, which three recorded attempts leave out of reach in this revision (signoff/pending).
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 1.6% at every corner. doc/datasheet.rst is the datasheet. Four rows are unmet: device_voltage, which three recorded attempts leave out of reach in this revision, and the reset-recovery rows recovery_g4, memory_g1 and memory_g4, which wait for the equalizing switch across the outputs (signoff/pending).
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
@@ -54,6 +54,14 @@ The project adds rows of its own, all from the same run:
 | device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
 The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are written in the row's pending reason. At the six crossings of the specification's ranges every row is met (make crossings, below).
+
+Three rows of reset recovery were added after that run and are pending until reset equalizes the outputs. Each bench runs a frame after a large frame on each side in turn and prints the output's distance from the same frame after a zero frame, the worse side judged (measure/recovery.py). With the ota core extracted, one run at ss_3v0_85c each gave:
+
+| row | limit | ss_3v0_85c, after inn falling, after inp falling |
+|---|---|---|
+| recovery_g4: a +250 mV gain-4 frame after a frame four times full scale | 2 mV | 71.9 mV, 75.6 mV, missed (pending) |
+| memory_g1: a zero gain-1 frame after a 1 V full-scale frame | 1 mV | 1.63 mV, 1.65 mV, missed (pending) |
+| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 2.65 mV, 2.69 mV, missed (pending) |
 
 ## OTA core
 
@@ -124,7 +132,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
 | model/ | keacolumnamp.va, the Verilog-A model of the stage |
 | benches/ | one ngspice deck a row, and the model bench's decks of the OTA and the stage network (model_*.sp); fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
-| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), and the table of the crossings (crossings) |
+| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, recovery, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), and the table of the crossings (crossings) |
 | layout/ | ota_core.py, which draws the ota core; rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS; picture.py, which draws a GDS as a PNG |
 | tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs; tests/faults/ the planted faults |
 | signoff/ | the configurations of the stage (keacolumnamp.toml) and of the drawn core alone (ota.toml), the copy of the locked limits and the pending list |
@@ -151,5 +159,6 @@ The cost of each bench is the sum of its run times over all corners (and samples
 | frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 338 s |
 | stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 350 s |
 | clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 249 s |
+| recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | not in the clean-clone run; 57 s, 63 s and 66 s for one run at ss_3v0_85c |
 | model | the fit runs (network deck, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns, each with the transistors and with the model | 8 x 1.9 us and the fit runs | 4 | 672 s |
 | ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
