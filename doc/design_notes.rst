@@ -267,8 +267,8 @@ side. A shunt clamp also needs a low feed resistance to carry the drivers' charg
 keep its current, and so its voltage, down; no value served both in the third attempt. What remains is
 a gate-drive domain regulated to fractions of the supply set by resistor ratios (two regulators with
 their own loops and start-up, shared by the columns of an array), which this revision does not have.
-The row stays printed as unmet, 3.66 V at ff_3v6_0c, with the three attempts written in its
-pending reason.
+The row stays printed as unmet, 3.66 V at ff_3v6_0c, with the three attempts as its out-of-reach
+records, signoff/records/device_voltage_attempt_1.txt to _3.txt, written from these notes.
 
 Reset loop margin
 -----------------
