@@ -7,7 +7,9 @@ files. The second (S1 to S3) did the same on the revised plan, and its cases wer
 on the first-cut transistors. Every finding below held for the plan unless its row says otherwise.
 The landed first cut was then read and run, with variants such as a ten times stronger column
 follower, and its findings carry the letter C. A reading of the plan for the drawn core, the model and
-the faults followed; its findings carry the letter P.
+the faults followed; its findings carry the letter P. The landed design was then run with frames its
+benches did not have, an overload and a zero frame after a full-scale one, and those findings carry the
+letter D.
 
 .. list-table::
    :header-rows: 1
@@ -228,3 +230,26 @@ the faults followed; its findings carry the letter P.
        there; the datasheet gives both.
      - ``make linearity`` (outside CI); the model bench prints the fitted DC gain of each RL state at
        every corner.
+   * - D1
+     - high
+     - After a gain-4 frame of four times full scale (one pin falls 1 V and the outputs reach the
+       rails), the next +250 mV frame comes out short by 39 mV at tt_3v3_27c, 74 mV at ss_3v0_85c,
+       25 mV at ff_3v6_0c and 24 mV at ss_3v0_0c. The outputs take about 80 ns of the 100 ns reset
+       phase to slew back, the virtual grounds pull the column lines through Cs meanwhile, and the
+       pins are still 8 to 16 mV off when the reset switch opens. Found with plain decks built on
+       benches/fixture.inc and benches/preset.inc, run with ``signoff sim`` on tree d093bd6 with the
+       ota core extracted.
+     - An equalizing switch across outp and outn, a transmission gate whose gate swings rail to rail
+       like the other switches, closed in the first part of the reset phase by a pulse that the
+       non-overlap generator makes. In the same decks an ideal 20 ns pulse on a transmission gate of
+       a 4 um NMOS and an 8 um PMOS (wn=4u, wp=8u) left 1.3 mV.
+     - recovery_g4 at every CI corner with the ota core extracted, with the saturating step on each
+       side; the clocking row, which counts an equalizing pulse that is too narrow or still high when
+       the reset switch opens.
+   * - D2
+     - medium
+     - A zero frame after a full-scale gain-1 frame carries 1.65 mV of output at ss_3v0_85c, and
+       0.3 mV at gain 4, by the mechanism of D1, in the same runs.
+     - The equalizing switch of D1. In the same decks the ideal 20 ns pulse left 0.81 mV.
+     - memory_g1 and memory_g4 at every CI corner with the ota core extracted; the clocking row, as
+       for D1.
