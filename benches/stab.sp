@@ -13,7 +13,8 @@ xadcn outn adcon adconb vdd 0 adc_switched
 vadcon adcon 0 {vdd*adc_on}
 vadconb adconb 0 {vdd*(1-adc_on)}
 
-* a running clock for the switched steady state, then the same phase held static for the loop
+* a running clock for the switched steady state, then the same phase held static for the loop; the
+* equalizing pulse has ended in a static reset phase and never starts in amplify, so eq is low in every run
 vclkamplify clkpattern clkreset pulse(0 {vdd*clocked*(1-reset_phase)} 300n 1n 1n 99n 400n)
 vclkreset clkreset 0 pulse({vdd*reset_phase} {vdd*reset_phase*(1-clocked)} 100n 1n 1n 299n 400n)
 rclk clksrc clk 1k

@@ -1,7 +1,7 @@
 .subckt keacolumnamp vdd vss inp inn outp outn clk range ibias
 
 * clocks and range
-xnoc vdd vss clk ph1 ph1b ph2 ph2b noc
+xnoc vdd vss clk ph1 ph1b ph2 ph2b eq eqb noc
 xrange vdd vss range ph1 ph1b ph2 ph2b g4 g4b rangelatch
 
 * load resistor select
@@ -25,6 +25,11 @@ xcapn inn xn outp g4 g4b vdd vss capbank
 xresetp xp outn ph1 ph1b vdd vss tgate wn=1u wp=2u ; 2 kohm at 3.0 V keeps the reset pole above 200 MHz
 xresetn xn outp ph1 ph1b vdd vss tgate wn=1u wp=2u
 
+* output equalizer, early in reset
+* after a frame beyond full scale the outputs sit at the rails, and slewing them back on the sinks took most
+* of the reset phase while x dragged the column lines; shorting the outputs removes the difference at once
+xequalize outp outn eq eqb vdd vss tgate wn=8u wp=16u ; 250 ohm at 3.0 V, 0.3 ns with the adc capacitors
+
 * differential load in reset
 * an adc opens its sampling switch for conversion during reset, and the unloaded reset loop then crosses
 * over near the internal pole; 1 pF across the outputs adds 2 pF a side for the difference only
@@ -44,6 +49,8 @@ xwph1 ph1 vss cparasitic c=20f ; clock lines along the column, 100 um
 xwph1b ph1b vss cparasitic c=20f
 xwph2 ph2 vss cparasitic c=20f
 xwph2b ph2b vss cparasitic c=20f
+xweq eq vss cparasitic c=10f ; noc to the equalizer beside the outputs
+xweqb eqb vss cparasitic c=10f
 xwg4 g4 vss cparasitic c=15f
 xwg4b g4b vss cparasitic c=15f
 xwrl rlhigh vss cparasitic c=10f ; to the rl switches at the core's edge

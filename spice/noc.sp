@@ -1,4 +1,4 @@
-.subckt noc vdd vss clk ph1 ph1b ph2 ph2b
+.subckt noc vdd vss clk ph1 ph1b ph2 ph2b eq eqb
 * clock input
 xclkb vdd vss clk clkb inv
 xclkd vdd vss clkb clkd inv
@@ -26,6 +26,16 @@ xsense2 vdd vss ph2b ph2bi inv
 xidle2 vdd vss ph2 ph2bi idle2 nor2
 xslow2a vdd vss idle2 wait2 inv wn=0.5u wp=1.2u nlen=2.5u plen=2.5u ; long channel keeps the gap over 1 ns at ff
 xslow2b vdd vss wait2 off2 inv wn=0.5u wp=1.2u nlen=2.5u plen=2.5u ; long channel keeps the gap over 1 ns at ff
+
+* equalizing pulse at the start of phase 1, ended by phase 1 delayed through an rc
+xeqin vdd vss n1 eqstart inv
+xeqr eqstart eqslow vss rhigh w=0.5u l=17u ; 50 kOhm and 200 fF end the pulse after 6 ns at ff_3v6_0c and 12 ns at ss_3v0_0c
+xeqc eqslow vss cap_cmim w=11.5u l=11.5u ; 200 fF
+xeqsense vdd vss eqslow eqlate inv
+xeqdelay vdd vss eqlate eqdone inv
+xeqgate vdd vss n1 eqdone eqpulse nor2
+xeqb vdd vss eqpulse eqb inv
+xeq vdd vss eqb eq inv
 
 * The loop through both gates defeats gmin and source stepping at ff_3v6_0c, so the
 * operating point starts from both phases held off; either clk level then converges.
