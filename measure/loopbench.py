@@ -153,7 +153,8 @@ def static_run(folder, parts, label, params, at_ns, free, keep):
     voltages = node_voltages(os.path.join(folder, "nodes.txt"), at_ns * 1e-9)
 
     # the static phase starts from it, since ngspice's own homotopy fails on this circuit; a nodeset on
-    # the floating middle of a stacked gate can stop it, so such nodes go free
+    # the floating middle of a stacked gate, or on a delay node still settling, can stop it, so such nodes
+    # go free
     deck = f"{label}_static.sp"
     write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=0, power_up=0),
                netlist_lines, control, nodesets(voltages, free))

@@ -28,7 +28,7 @@ xresetn xn outp ph1 ph1b vdd vss tgate wn=1u wp=2u
 * output equalizer, early in reset
 * after a frame beyond full scale the outputs sit at the rails, and slewing them back on the sinks took most
 * of the reset phase while x dragged the column lines; shorting the outputs removes the difference at once
-xequalize outp outn eq eqb vdd vss tgate wn=8u wp=16u ; 250 ohm at 3.0 V, 0.3 ns with the adc capacitors
+xequalize outp outn eq eqb vdd vss tgate wn=8u wp=16u ; 570 ohm at mid-supply at ss_3v0_85c, under 1 ns with the adc capacitors
 
 * differential load in reset
 * an adc opens its sampling switch for conversion during reset, and the unloaded reset loop then crosses
