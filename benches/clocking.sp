@@ -64,6 +64,7 @@ let g4 = v(xdut.g4)
 let g4b = v(xdut.g4b)
 set wr_singlescale
 set wr_vecnames
-wrdata clocking.txt clk range vdd ph1 ph1b ph2 ph2b g4 g4b
+* eq is the equality operator of ngspice expressions, so the equalizer gates keep their node names
+wrdata clocking.txt clk range vdd ph1 ph1b ph2 ph2b g4 g4b v(xdut.eq) v(xdut.eqb)
 .endc
 .end

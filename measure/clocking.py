@@ -15,6 +15,8 @@ VECTORS = {
     "ph2b": "ph2b",
     "g4": "g4",
     "g4b": "g4b",
+    "eq": "v(xdut.eq)",
+    "eqb": "v(xdut.eqb)",
 }
 
 # range timing at the pins, around the rising clk edge
@@ -24,6 +26,9 @@ HOLD_NS = 0.0
 MIN_GAP_NS = 1.0
 MAX_OPEN_NS = 2.5
 G4_WINDOW_NS = 10.0
+
+# at ff_3v6_0c the overloaded outputs come within 100 mV of each other about 3 ns after eq rises
+MIN_EQ_WIDTH_NS = 5.0
 
 # a switch pair counts as conducting once its nmos gate is 10% of vdd above vss
 # or its pmos gate 10% below vdd, well under either threshold
@@ -53,22 +58,22 @@ def between(times, start, stop):
     return times[(times >= start) & (times < stop)]
 
 
-def conducting_runs(time, ph, phb, ph_other, phb_other, vdd):
-    """Intervals where both switch pairs conduct."""
+def conducting_runs(time, vdd, *pairs):
+    """Intervals where every switch pair, given as its nmos and pmos gate, conducts."""
     low = CONDUCTING_SHARE * vdd
     high = (1 - CONDUCTING_SHARE) * vdd
     points = [time]
-    for values, level in ((ph, low), (phb, high), (ph_other, low), (phb_other, high)):
-        points.append(crossings(time, values, level)[0])
+    for gate, gateb in pairs:
+        points += [crossings(time, gate, low)[0], crossings(time, gateb, high)[0]]
     grid = np.unique(np.concatenate(points))
     middle = 0.5 * (grid[1:] + grid[:-1])
 
     def at(values):
         return np.interp(middle, time, values)
 
-    first = (at(ph) > low) | (at(phb) < high)
-    second = (at(ph_other) > low) | (at(phb_other) < high)
-    both = first & second & (grid[1:] > grid[:-1])
+    both = grid[1:] > grid[:-1]
+    for gate, gateb in pairs:
+        both &= (at(gate) > low) | (at(gateb) < high)
     runs = []
     start = None
     for position, flag in enumerate(both):
@@ -122,6 +127,10 @@ def measure(table):
         "g4_glitches": 0,
         "late_openings": 0,
         "wrong_frames": 0,
+        "eq_overlaps": 0,
+        "missing_eq": 0,
+        "narrow_eq": 0,
+        "late_eq_ends": 0,
     }
 
     # one pulse of each line per frame; a phase 2 pulse ends in the next frame, so only its start counts
@@ -143,7 +152,7 @@ def measure(table):
         return any(i is not None and missing[i] for i in (index, before))
 
     # phase hand-overs at both clk edges
-    runs = conducting_runs(time, wave["ph1"], wave["ph1b"], wave["ph2"], wave["ph2b"], vdd)
+    runs = conducting_runs(time, vdd, (wave["ph1"], wave["ph1b"]), (wave["ph2"], wave["ph2b"]))
     attributed = set()
     gaps = []
     openings = []
@@ -220,11 +229,51 @@ def measure(table):
         if gain4 != expected or gain1 == expected:
             failures["wrong_frames"] += 1
 
+    # one equalizing pulse per frame, wide enough, and off before the reset switch starts to open
+    low = CONDUCTING_SHARE * vdd
+    high = (1 - CONDUCTING_SHARE) * vdd
+    ph1_leaving = edges(time, wave["ph1"], high, False)
+    ph1b_leaving = edges(time, wave["ph1b"], low, True)
+    equalizing = conducting_runs(time, vdd, (wave["eq"], wave["eqb"]))
+    eq_lines = (cross("eq", True), cross("eq", False), cross("eqb", False), cross("eqb", True))
+    widths = []
+    leads = []
+    for index, (start, stop) in enumerate(frames):
+        eq_on, eq_off, eqb_on, eqb_off = (between(line, start, stop) for line in eq_lines)
+        if any(len(found) != 1 for found in (eq_on, eq_off, eqb_on, eqb_off)):
+            failures["missing_eq"] += 1
+            continue
+        if eq_off[0] < eq_on[0] or eqb_off[0] < eqb_on[0]:
+            failures["missing_eq"] += 1
+            continue
+        width = min(eq_off[0] - eq_on[0], eqb_off[0] - eqb_on[0])
+        widths.append(width)
+        if width < MIN_EQ_WIDTH_NS * 1e-9:
+            failures["narrow_eq"] += 1
+        if missing[index]:
+            continue
+        closed = between(ph1_rise, start, stop)[0]
+        leaving = {"ph1": between(ph1_leaving, closed, stop), "ph1b": between(ph1b_leaving, closed, stop)}
+        for role, found in leaving.items():
+            if len(found) == 0:
+                raise DataError(f"{role} never reaches its full level in phase 1 of frame {index}")
+        opening = min(found[0] for found in leaving.values())
+        # any conduction in the frame counts, also a pulse that comes after the opening
+        released = max(b for a, b in equalizing if a < stop and b > start)
+        leads.append(opening - released)
+        if released >= opening:
+            failures["late_eq_ends"] += 1
+    failures["eq_overlaps"] = len(conducting_runs(time, vdd, (wave["eq"], wave["eqb"]), (wave["ph2"], wave["ph2b"])))
+    if not widths or not leads:
+        raise DataError("no frame with one complete eq pulse and both phases")
+
     return {
         "failures": sum(failures.values()),
         **failures,
         "gap_ns": 1e9 * min(gaps),
         "reset_open_ns": 1e9 * max(openings),
+        "eq_width_ns": 1e9 * min(widths),
+        "eq_off_to_open_ns": 1e9 * min(leads),
         "setup_ns": SETUP_NS,
         "hold_ns": HOLD_NS,
     }

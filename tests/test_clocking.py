@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from support import run_module
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.3
@@ -13,6 +14,9 @@ FRAME = 400e-9
 RESET = 100e-9
 FRAMES = 6
 NS = 1e-9
+
+# names in the wrdata file where they differ from the role
+VECTORS = {"eq": "v(xdut.eq)", "eqb": "v(xdut.eqb)"}
 
 # synthetic timing after each clk edge, in ns at vdd/2
 TIMING = {
@@ -25,6 +29,10 @@ TIMING = {
     "ph2_rise": 3.1,
     "ph2b_fall": 3.2,
     "g4_move": 0.6,
+    "eq_rise": 3.0,
+    "eqb_fall": 3.1,
+    "eq_fall": 12.0,
+    "eqb_rise": 12.1,
 }
 
 
@@ -73,8 +81,27 @@ def phases(shifts, slopes, missing):
     return lines
 
 
+def equalizer(shifts, missing, extra):
+    """Edge lists of eq and eqb: a pulse after each rising clk edge except in the frames that missing lists,
+    and the extra pulses, each (frame, start, stop) in ns after the rising clk edge."""
+
+    def change(k, name, level):
+        return rise(k) + (TIMING[name] + shifts.get((k, name), 0.0)) * NS, level
+
+    lines = {"eq": [], "eqb": []}
+    for k in range(FRAMES + 1):
+        if k in missing:
+            continue
+        lines["eq"] += [change(k, "eq_rise", VDD), change(k, "eq_fall", 0.0)]
+        lines["eqb"] += [change(k, "eqb_fall", 0.0), change(k, "eqb_rise", VDD)]
+    for k, start, stop in extra:
+        lines["eq"] += [(rise(k) + start * NS, VDD), (rise(k) + stop * NS, 0.0)]
+        lines["eqb"] += [(rise(k) + start * NS, 0.0), (rise(k) + stop * NS, VDD)]
+    return lines
+
+
 def write_case(folder, range_changes, landings, shifts=None, slopes=None, missing=(), g4_start=0.0, pulse=None,
-               drop=None):
+               drop=None, eq_missing=(), eq_extra=()):
     """Write a file as wrdata does; landings lists the frames where g4 moves, or (frame, ns after ph1)."""
     shifts = shifts or {}
     slopes = slopes or {}
@@ -104,13 +131,15 @@ def write_case(folder, range_changes, landings, shifts=None, slopes=None, missin
     for line, changes in phases(shifts, slopes, missing).items():
         start = 0.0 if line in ("ph1", "ph2b") else VDD
         waves[line] = ramp_points(start, changes, 0.4 * NS)
+    for line, changes in equalizer(shifts, eq_missing, eq_extra).items():
+        waves[line] = ramp_points(0.0 if line == "eq" else VDD, changes, 0.4 * NS)
 
     stop = rise(FRAMES) + 5 * NS
     grid = [np.arange(0.0, stop, 1 * NS), [stop]]
     for points in waves.values():
         grid.append([t for t, _ in points if 0 <= t <= stop])
     time = np.unique(np.concatenate(grid))
-    names = ["clk", "range", "vdd", "ph1", "ph1b", "ph2", "ph2b", "g4", "g4b"]
+    names = ["clk", "range", "vdd", "ph1", "ph1b", "ph2", "ph2b", "g4", "g4b", "eq", "eqb"]
     if drop:
         names.remove(drop)
     columns = [time]
@@ -119,7 +148,7 @@ def write_case(folder, range_changes, landings, shifts=None, slopes=None, missin
         columns.append(np.interp(time, [t for t, _ in points], [v for _, v in points]))
     path = Path(folder) / "clocking.txt"
     with open(path, "w") as handle:
-        handle.write(" ".join(["time"] + names) + "\n")
+        handle.write(" ".join(["time"] + [VECTORS.get(name, name) for name in names]) + "\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
     return path
 
@@ -153,6 +182,10 @@ def test_clean_sequence(tmp_path):
     assert figures["failures"] == 0
     assert figures["gap_ns"] == pytest.approx(2.0, abs=0.01)
     assert figures["reset_open_ns"] == pytest.approx(0.9, abs=0.01)
+    assert figures["eq_width_ns"] == pytest.approx(9.0, abs=0.01)
+    assert figures["eq_off_to_open_ns"] == pytest.approx(88.38, abs=0.01)
+    for count in ("eq_overlaps", "missing_eq", "narrow_eq", "late_eq_ends"):
+        assert figures[count] == 0
     assert figures["setup_ns"] == 3.5
     assert figures["hold_ns"] == 0
 
@@ -273,6 +306,105 @@ def test_smallest_gap_and_latest_open_in_either_order(tmp_path, order):
     assert figures["failures"] == 0
     assert figures["gap_ns"] == pytest.approx(1.3, abs=0.01)
     assert figures["reset_open_ns"] == pytest.approx(1.9, abs=0.01)
+
+
+@pytest.mark.parametrize("width, narrow", [(6.0, 0), (3.0, 1)])
+def test_eq_width(tmp_path, width, narrow):
+    shifts = {(2, "eq_fall"): width - 9.0, (2, "eqb_rise"): width - 9.0}
+    write_case(tmp_path, CHANGES, LANDINGS, shifts=shifts)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["eq_width_ns"] == pytest.approx(width, abs=0.01)
+    assert figures["narrow_eq"] == narrow
+    assert figures["failures"] == narrow
+
+
+@pytest.mark.parametrize("after_fall, late, lead", [(-0.5, 0, 0.88), (0.7, 1, -0.32)])
+def test_eq_still_high_when_ph1_starts_to_fall(tmp_path, after_fall, late, lead):
+    shift = RESET / NS + after_fall - TIMING["eq_fall"]
+    write_case(tmp_path, CHANGES, LANDINGS, shifts={(3, "eq_fall"): shift, (3, "eqb_rise"): shift})
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["late_eq_ends"] == late
+    assert figures["failures"] == late
+    assert figures["eq_off_to_open_ns"] == pytest.approx(lead, abs=0.01)
+
+
+def test_eqb_alone_still_conducting(tmp_path):
+    shift = RESET / NS + 0.7 - TIMING["eqb_rise"]
+    write_case(tmp_path, CHANGES, LANDINGS, shifts={(3, "eqb_rise"): shift})
+    code, figures = run(tmp_path)
+    assert figures["late_eq_ends"] == 1
+    assert figures["failures"] == 1
+    assert figures["eq_width_ns"] == pytest.approx(9.0, abs=0.01)
+
+
+def test_eq_overlapping_ph2(tmp_path):
+    shifts = {(3, "eq_rise"): 0.2 - TIMING["eq_rise"], (3, "eqb_fall"): 0.3 - TIMING["eqb_fall"]}
+    write_case(tmp_path, CHANGES, LANDINGS, shifts=shifts)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["eq_overlaps"] == 1
+    assert figures["overlaps"] == 0
+    assert figures["failures"] == 1
+
+
+def test_missing_eq_pulse(tmp_path):
+    write_case(tmp_path, CHANGES, LANDINGS, eq_missing=(3,))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["missing_eq"] == 1
+    assert figures["failures"] == 1
+
+
+def test_double_eq_pulse(tmp_path):
+    write_case(tmp_path, CHANGES, LANDINGS, eq_extra=[(3, 40.0, 46.0)])
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["missing_eq"] == 1
+    assert figures["failures"] == 1
+
+
+@pytest.mark.parametrize("first, second", [("eq", "eqb"), ("eqb", "eq")])
+def test_narrower_of_eq_and_eqb_in_either_order(tmp_path, first, second):
+    closing = {"eq": "eq_fall", "eqb": "eqb_rise"}
+    shifts = {(2, closing[first]): 6.0 - 9.0, (4, closing[second]): 5.5 - 9.0}
+    write_case(tmp_path, CHANGES, LANDINGS, shifts=shifts)
+    code, figures = run(tmp_path)
+    assert figures["failures"] == 0
+    assert figures["eq_width_ns"] == pytest.approx(5.5, abs=0.01)
+
+
+@pytest.mark.parametrize("role, closing", [("eq", "eq_fall"), ("eqb", "eqb_rise")])
+def test_eq_and_eqb_disagree(tmp_path, role, closing):
+    write_case(tmp_path, CHANGES, LANDINGS, shifts={(2, closing): 4.0 - 9.0})
+    code, figures = run(tmp_path)
+    assert figures["narrow_eq"] == 1
+    assert figures["failures"] == 1
+    assert figures["eq_width_ns"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("drop", ["eq", "eqb"])
+def test_missing_eq_vector_fails(tmp_path, drop):
+    write_case(tmp_path, CHANGES, LANDINGS, drop=drop)
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    code, figures, _, error = run_module("measure.clocking", "clocking.txt", env=env)
+    assert code != 0
+    assert figures == {}
+    assert f"missing vector {VECTORS[drop]};" in error
+
+
+def test_swapped_eq_and_eqb_fail(tmp_path):
+    path = write_case(tmp_path, CHANGES, LANDINGS)
+    header, rest = path.read_text().split("\n", 1)
+    swap = {VECTORS["eq"]: VECTORS["eqb"], VECTORS["eqb"]: VECTORS["eq"]}
+    names = [swap.get(name, name) for name in header.split()]
+    path.write_text(" ".join(names) + "\n" + rest)
+    env = {**os.environ, "SIGNOFF_DIR": str(tmp_path)}
+    code, figures, _, error = run_module("measure.clocking", "clocking.txt", env=env)
+    assert code != 0
+    assert figures == {}
+    assert "no frame with one complete eq pulse" in error
 
 
 def test_missing_file_fails(tmp_path):
