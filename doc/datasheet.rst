@@ -132,6 +132,13 @@ sampling instant is the opening of the reset switches after clk falls. Figures f
 A range change during amplify takes effect at the next reset phase; one during reset waits a frame.
 The clocking bench applies range edges at both limits and sweeps them across both clk edges, and
 counts no wrong frame, missing phase, overlap or g4 glitch at any corner (row clocking, 0 failures).
+The same row counts the pulse that shorts the outputs early in each reset phase: a frame without
+exactly one pulse, a pulse narrower than 5 ns between its half-supply crossings (the narrower of eq
+and eqb), a pulse still conducting when the reset switch starts to open, and the pulse conducting
+while phase 2 does. In one ``signoff sim`` run each on tree e98a63b, with the OTA core extracted and
+the other blocks as schematics, the pulse was at least 6.27 ns wide at ff_3v6_0c and 10.93 ns at
+ss_3v0_85c, it ended at least 91.7 ns and 85.3 ns before the reset switch started to open, and none
+was counted.
 
 Operating conditions
 --------------------
