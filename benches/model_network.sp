@@ -1,4 +1,4 @@
-model_network: unit capacitor, wire load scale, switch resistances, adc load and column pin impedance at the corner
+model_network: unit capacitor, wire load scale, switches and equalizer, adc load and column pin impedance at the corner
 * read by measure.model; each capacitor sits on its own ac source and its current gives its value
 .include benches/fixture.inc
 xunit unit 0 cap_cmim w=9.13u l=9.13u
@@ -31,6 +31,15 @@ vloadb loadb 0 {vdd/2}
 von on 0 {vdd}
 voff off 0 0
 
+* the output equalizer, closed at mid-supply driven from one end, and open with its ends driven apart as
+* the amplify phase drives the outputs, which gives its junctions and its coupling across as one capacitance
+xequalizer equalizera equalizerb on off vdd 0 tgate wn=8u wp=16u
+xequalizeropen openp openn off on vdd 0 tgate wn=8u wp=16u
+vequalizer equalizera 0 dc {vdd/2} ac 1
+vequalizerb equalizerb 0 {vdd/2}
+vopenp openp 0 dc {vdd/2} ac 1
+vopenn openn 0 dc {vdd/2} ac 1 180
+
 * column of the settling benches, gate at its level before the step, with an ac current into one pin
 xfix vdd 0 gate gate inp inn ibias fixture
 vgate gate 0 2.6
@@ -56,6 +65,8 @@ let group_g = -real(i(vgroup))
 let group_low_g = -real(i(vgrouplow))
 let idle_g = -real(i(vidle))
 let load_g = -real(i(vload))
-wrdata network.txt unit_c wire_c adc_c pin_z switched_y group_g group_low_g idle_g load_g
+let equalize_g = -real(i(vequalizer))
+let open_c = abs(imag(i(vopenp)))/(2*pi*frequency)
+wrdata network.txt unit_c wire_c adc_c pin_z switched_y group_g group_low_g idle_g load_g equalize_g open_c
 .endc
 .end

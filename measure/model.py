@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure import loopbench, modelfit
+from measure import loopbench, modelfit, recovery
 from measure.loopbench import environment, netlist_part, run_ngspice, write_deck
 from measure.settling import settling_time
 from measure.spicedata import DataError, column, emit, read_table
@@ -17,6 +17,9 @@ LOOP_VARIANTS = {"g1": {"range0": "0", "common": "0", "reset_phase": "0", "adc_o
                  "g4": {"range0": "1", "common": "0", "reset_phase": "0", "adc_on": "1"}}
 SETTLE_BENCHES = {"g1": "benches/settle_g1.sp", "g4": "benches/settle_g4.sp"}
 STRONG_COLUMN = 10
+RECOVERY_BENCH = "benches/recovery_g4.sp"
+# the reference frame of that bench, as its post line in signoff/keacolumnamp.toml gives it
+RECOVERY_FIRST = 800e-9
 
 # wiring and switch junctions that the model's nodes carry beyond the drawn capacitors: the cparasitic
 # loads of the top cell and capbank scale with the kit's cap_cpara; the junctions are estimates from the
@@ -74,7 +77,7 @@ def network_figures(folder):
     figures = {"unit_c": unit.real, "cpara": wire.real / 100e-15, "adc_c": adc.real,
                "pin": (frequency, column(table, "pin_z")), "load": (frequency, column(table, "switched_y"))}
     for name, vector in (("group_r", "group_g"), ("group_low_r", "group_low_g"), ("idle_r", "idle_g"),
-                         ("load_r", "load_g")):
+                         ("load_r", "load_g"), ("equalize_r", "equalize_g")):
         conductance, _ = near(table, vector, 1e6)
         if not 1e-5 < conductance.real < 1e-1:
             raise DataError(f"switch conductance {vector} {conductance.real:g} S out of reason")
@@ -83,9 +86,23 @@ def network_figures(folder):
     figures["group_slope"] = (figures["group_r"] - figures["group_low_r"]) / (GROUP_STEP * figures["group_r"])
     # the reset switch is the size of the group switch
     figures["reset_r"] = figures["group_r"]
+    # the open equalizer, to the outputs' half circuit
+    opened, _ = near(table, "open_c", 1e6)
+    figures["equalize_open_c"] = opened.real
+    if not 0 < figures["equalize_open_c"] < 100e-15:
+        raise DataError(f"open equalizer {figures['equalize_open_c']:g} F out of reason")
     if not 100e-15 < figures["unit_c"] < 160e-15 or not 0.5 < figures["cpara"] < 1.5:
         raise DataError(f"unit capacitor {figures['unit_c']:g} F or wire scale {figures['cpara']:g} out of reason")
     return figures
+
+
+def equalizer_pulse(folder):
+    """Width of the clock generator's equalizing pulse in the second reset phase of its run."""
+    table = read_table(os.path.join(folder, "pulse.txt"))
+    width = modelfit.pulse_width(column(table, "time"), column(table, "pulse"), column(table, "supply"))
+    if not 1e-9 < width < 50e-9:
+        raise DataError(f"equalizing pulse {width * 1e9:.3g} ns out of reason")
+    return width
 
 
 def standing_cmc(folder):
@@ -145,8 +162,9 @@ def network_of(caps, ota, state, gain4):
 
 def output_c(caps, ota):
     # ota output in the low rl state (the rl switch does not reach the outputs), wiring, the cmfb sense
-    # pair (2 units to cmc) and switch junctions
-    return ota["low"]["output_c"] + OUTPUT_WIRE * caps["cpara"] + 2 * caps["unit_c"] + OUTPUT_JUNCTION
+    # pair (2 units to cmc), switch junctions and the open equalizer
+    return (ota["low"]["output_c"] + OUTPUT_WIRE * caps["cpara"] + 2 * caps["unit_c"] + OUTPUT_JUNCTION
+            + caps["equalize_open_c"])
 
 
 def model_parameters(caps, ota, loops):
@@ -156,7 +174,8 @@ def model_parameters(caps, ota, loops):
                   # the sense capacitors couple the output common mode onto cmc against its gate load
                   "cmfb_g": ota["sink_gm"] * sense / (sense + ota["cmc_c"] + CMC_WIRE * caps["cpara"]),
                   "output_c": output_c(caps, ota), "span": SPAN,
-                  **{name: caps[name] for name in ("reset_r", "load_r", "group_r", "group_slope", "idle_r")}}
+                  **{name: caps[name] for name in ("reset_r", "load_r", "group_r", "group_slope", "idle_r",
+                                                   "equalize_r", "equalize_width")}}
     for state, loop in (("low", "g1"), ("high", "g4")):
         figures = ota[state]
         parameters[f"input_{state}_c"] = figures["input_c"]
@@ -229,6 +248,31 @@ def settle_run(folder, bench, header, netlist, params, osdi=None, card=()):
     return read_table(os.path.join(folder, "settle.txt"))
 
 
+def recovery_run(folder, bench, header, netlist, osdi=None, card=()):
+    """Recovery deck with the transistors, or with the model when osdi is given; the worse error in V.
+
+    The deck's own control section is kept, so both runs write recovery.txt as the bench does, and the
+    error is taken as measure.recovery takes it.
+    """
+    title, lines, control = netlist_part(bench)
+    if osdi is not None:
+        # an osdi file loads before the netlist is read only through pre_osdi in the deck
+        lines = model_lines(lines, list(card))
+        control = [control[0], f"pre_osdi {osdi}", *control[1:]]
+    deck = os.path.basename(bench)
+    write_deck(os.path.join(folder, deck), title, header, netlist, "", {}, lines, control)
+    run_ngspice(folder, deck)
+    return recovery_error(os.path.join(folder, "recovery.txt"))
+
+
+def recovery_error(path):
+    table = read_table(path)
+    _, results = recovery.memory(column(table, "time"), column(table, "vin"), column(table, "vout"),
+                                 RECOVERY_FIRST, recovery.PERIOD_NS * 1e-9, recovery.RESET_NS * 1e-9,
+                                 recovery.SAMPLE_NS * 1e-9, recovery.END_GUARD_NS * 1e-9)
+    return max(abs(error) for _, error in results)
+
+
 def settle_time(table, step, end, band):
     duration, _ = settling_time(column(table, "time"), column(table, "vout"), step, end, band)
     return duration
@@ -241,6 +285,8 @@ def fit_model(folder, header, netlist):
     # blocks at the corner
     block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist)
     caps = network_figures(os.path.join(folder, "network"))
+    block_run(subfolder(folder, "equalizer"), "benches/model_equalizer.sp", header, netlist)
+    caps["equalize_width"] = equalizer_pulse(os.path.join(folder, "equalizer"))
     ota_folder = subfolder(folder, "ota")
     block_run(ota_folder, "benches/model_ota_dc.sp", header, netlist)
     block_run(ota_folder, "benches/model_ota_step.sp", header, netlist, standing_cmc(ota_folder))
@@ -292,6 +338,10 @@ def main(argv=None):
                 model = settle_run(subfolder(folder, f"model_{run}"), bench, header, netlist, params, osdi, card)
                 times[run] = (settle_time(transistors, step, end, band), settle_time(model, step, end, band))
 
+        # the frame after an overload frame, with the transistors and with the model
+        recovered = (recovery_run(subfolder(folder, "transistors_recovery"), RECOVERY_BENCH, header, netlist),
+                     recovery_run(subfolder(folder, "model_recovery"), RECOVERY_BENCH, header, netlist, osdi, card))
+
         for label, loop in loops.items():
             emit(f"gm_{label}_ms", loop["gm"] * 1e3)
             emit(f"pole_{label}_mhz", loop["pole"] / 1e6)
@@ -313,6 +363,9 @@ def main(argv=None):
         emit("unit_ff", caps["unit_c"] * 1e15)
         emit("group_switch_kohm", caps["group_r"] / 1e3)
         emit("group_switch_slope_pct_per_v", 100 * caps["group_slope"])
+        emit("equalizer_ohm", caps["equalize_r"])
+        emit("equalizer_open_ff", caps["equalize_open_c"] * 1e15)
+        emit("equalizer_pulse_ns", caps["equalize_width"] * 1e9)
         for run, (transistors, model) in times.items():
             emit(f"transistor_{run}_ns", transistors * 1e9)
             emit(f"model_{run}_ns", model * 1e9)
@@ -320,6 +373,8 @@ def main(argv=None):
             for prefix, column_name in (("settle", "column"), ("stage_settle", "strong")):
                 transistors, model = times[f"{label}_{column_name}"]
                 emit(f"{prefix}_error_{label}_pct", 100 * abs(model - transistors) / transistors)
+        emit("recovery_transistors_mv", recovered[0] * 1e3)
+        emit("recovery_model_mv", recovered[1] * 1e3)
     except (DataError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -283,3 +283,30 @@ def fit_static(difference, out_p, out_n, rise, fall):
         raise DataError(f"the static current is missed by {100 * error:.3g}% in the knee and "
                         f"{spread * 1e6:.3g} uA rms")
     return {"gm": gm, "expansion": expansion, "knee": knee, "error": error}
+
+
+def crossings(time, values, level):
+    """Times at which values cross level upwards and downwards, interpolated between points."""
+    above = values > level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    share = (level[turns] - values[turns]) / (values[turns + 1] - values[turns])
+    at = time[turns] + share * (time[turns + 1] - time[turns])
+    rising = above[turns + 1]
+    return at[rising], at[~rising]
+
+
+def pulse_width(time, pulse, supply):
+    """Width of the last whole pulse of a logic line at half its supply, from its rising to its falling edge."""
+    time, pulse, supply = (np.asarray(vector, dtype=float) for vector in (time, pulse, supply))
+    if not (time.shape == pulse.shape == supply.shape) or time.ndim != 1 or len(time) < 3:
+        raise DataError("time, pulse and supply must be vectors of one length")
+    if not np.all(np.diff(time) > 0):
+        raise DataError("time does not increase")
+    rises, falls = crossings(time, pulse, supply / 2)
+    if len(rises) == 0:
+        raise DataError("the pulse never rises through half the supply")
+    start = rises[-1]
+    ends = falls[falls > start]
+    if len(ends) == 0:
+        raise DataError(f"the pulse that rises at {start * 1e9:.2f} ns does not fall before the run ends")
+    return float(ends[0] - start)

@@ -7,6 +7,8 @@ from measure.spicedata import DataError, column, emit, read_table, run_file
 
 # a falling inn raises the input difference, a falling inp lowers it
 SIDES = (("inn", 1), ("inp", -1))
+# frame timing of the benches, in ns
+PERIOD_NS, RESET_NS, SAMPLE_NS, END_GUARD_NS = 400, 100, 3, 1
 
 
 def sample(time, values, at):
@@ -49,10 +51,10 @@ def main(argv=None):
                                                  "against the same frame after a zero frame")
     parser.add_argument("data", help="wrdata file with time, vin and vout")
     parser.add_argument("--first-ns", type=float, required=True, help="start of the reference frame")
-    parser.add_argument("--period-ns", type=float, default=400)
-    parser.add_argument("--reset-ns", type=float, default=100)
-    parser.add_argument("--sample-ns", type=float, default=3, help="after clk falls, before the column moves")
-    parser.add_argument("--end-guard-ns", type=float, default=1)
+    parser.add_argument("--period-ns", type=float, default=PERIOD_NS)
+    parser.add_argument("--reset-ns", type=float, default=RESET_NS)
+    parser.add_argument("--sample-ns", type=float, default=SAMPLE_NS, help="after clk falls, before the column moves")
+    parser.add_argument("--end-guard-ns", type=float, default=END_GUARD_NS)
     args = parser.parse_args(argv)
     try:
         table = read_table(run_file(args.data))

@@ -6,7 +6,7 @@
 module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
     inout vdd, vss, inp, inn, outp, outn, clk, range, ibias;
     electrical vdd, vss, inp, inn, outp, outn, clk, range, ibias;
-    electrical xp, xn, yp, yn, loadp, loadn, clock, master, slave, mirror, cascode, miller;
+    electrical xp, xn, yp, yn, loadp, loadn, clock, delayed, master, slave, mirror, cascode, miller;
 
     // capacitor array
     parameter real unit_c = 126.5e-15 from (0:inf);
@@ -30,11 +30,13 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
     parameter real group_r = 2e3 from (0:inf);
     parameter real group_slope = 0.3;
     parameter real idle_r = 4e3 from (0:inf);
+    parameter real equalize_r = 250 from (0:inf);
     parameter real off_g = 1e-12 from (0:inf);
 
-    // clock and range latch
+    // clock, equalizing pulse and range latch
     parameter real clock_delay = 0.5e-9 from (0:inf);
     parameter real clock_edge = 0.05 from (0:inf);
+    parameter real equalize_width = 9e-9 from (0:inf);
     parameter real latch_r = 1e3 from (0:inf);
     parameter real latch_c = 20e-15 from (0:inf);
 
@@ -73,7 +75,7 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
 
     parameter real bias_r = 100e3 from (0:inf);
 
-    real supply, ph1, ph2, range_level, master_level, g4, rlhigh;
+    real supply, ph1, ph2, equalize, range_level, master_level, g4, rlhigh;
     real gm, pole, second_pole, expansion, rise, fall, knee, input_c, input_extra_c, input_pole, limit;
     real vod, vc, h_low, h_high, slope_low, slope_high, h, u, v, common, drive_p, drive_n;
     real standing;
@@ -132,6 +134,12 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         ph1 = smooth((V(clock, vss) - 0.7 * supply) / clock_edge);
         ph2 = smooth((0.3 * supply - V(clock, vss)) / clock_edge);
 
+        // equalizing pulse, from ph1 rising until a copy of ph1 delayed through an rc crosses half the
+        // supply, equalize_width later
+        I(delayed, vss) <+ (V(delayed, vss) - supply * ph1) / 1e3
+                           + ddt(equalize_width / `M_LN2 / 1e3 * V(delayed, vss));
+        equalize = ph1 * smooth((0.5 * supply - V(delayed, vss)) / clock_edge);
+
         // range latch, master open in ph2, slave in ph1, each driven to the regenerated level before it
         range_level = supply * smooth((V(range, vss) - 0.5 * supply) / clock_edge);
         master_level = supply * smooth((V(master, vss) - 0.5 * supply) / clock_edge);
@@ -168,6 +176,9 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         I(outp, loadp) <+ (ph1 / load_r + off_g) * V(outp, loadp);
         I(outn, loadn) <+ (ph1 / load_r + off_g) * V(outn, loadn);
         I(loadp, loadn) <+ ddt(8 * unit_c * V(loadp, loadn));
+
+        // equalizer across the outputs
+        I(outp, outn) <+ (equalize / equalize_r + off_g) * V(outp, outn);
 
         // ota state, blended by the rl select
         gm = gm_low + rlhigh * (gm_high - gm_low);

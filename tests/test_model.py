@@ -1,10 +1,15 @@
+import re
+import shlex
 import shutil
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
-from support import CASES, write_table
+from support import CASES, run_module, write_table
+from test_recovery import sequence
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -12,6 +17,8 @@ from measure import model, modelfit  # noqa: E402
 from measure.spicedata import DataError  # noqa: E402
 
 FREQUENCY = np.geomspace(1e3, 3e9, 130)
+# the equalizing pulse of the clock generator at tt_3v3_27c, from tests/cases/model_pulse/pulse.txt
+PULSE_TT = 8.717e-9
 
 
 @pytest.fixture
@@ -86,7 +93,8 @@ def write_network(folder, garble=None):
                "adc_c": 2e-12 + 0 * FREQUENCY, "pin_z": 1 / (1 / 5e3 + s * 1e-12),
                "switched_y": 1 / (500 + 1 / (s * 2e-12)), "group_g": 1 / 2.5e3 + 0 * FREQUENCY,
                "group_low_g": 1 / 2.4e3 + 0 * FREQUENCY,
-               "idle_g": 1 / 5e3 + 0 * FREQUENCY, "load_g": 1 / 650 + 0 * FREQUENCY}
+               "idle_g": 1 / 5e3 + 0 * FREQUENCY, "load_g": 1 / 650 + 0 * FREQUENCY,
+               "equalize_g": 1 / 330 + 0 * FREQUENCY, "open_c": 8.1e-15 + 0 * FREQUENCY}
     write_table(folder / "network.txt", columns)
     if garble:
         shutil.copy(CASES / garble, folder / "network.txt")
@@ -100,6 +108,7 @@ def test_network_figures(tmp_path):
     assert caps["group_r"] == pytest.approx(2.5e3) and caps["reset_r"] == pytest.approx(2.5e3)
     assert caps["idle_r"] == pytest.approx(5e3) and caps["load_r"] == pytest.approx(650)
     assert caps["group_slope"] == pytest.approx(0.16)
+    assert caps["equalize_r"] == pytest.approx(330) and caps["equalize_open_c"] == pytest.approx(8.1e-15)
 
 
 def test_missing_or_garbled_network_fails(tmp_path):
@@ -110,14 +119,26 @@ def test_missing_or_garbled_network_fails(tmp_path):
         model.network_figures(str(tmp_path))
 
 
-def test_network_without_a_switch_fails(tmp_path):
+@pytest.mark.parametrize("vector", ["idle_g", "equalize_g", "open_c"])
+def test_network_without_a_switch_fails(tmp_path, vector):
     write_network(tmp_path)
     text = (tmp_path / "network.txt").read_text().splitlines()
     names = text[0].split()
-    keep = [k for k, name in enumerate(names) if name != "idle_g"]
+    keep = [k for k, name in enumerate(names) if name != vector]
     (tmp_path / "network.txt").write_text(
         "\n".join(" ".join(line.split()[k] for k in keep) for line in text) + "\n")
-    with pytest.raises(DataError, match="idle_g"):
+    with pytest.raises(DataError, match=vector):
+        model.network_figures(str(tmp_path))
+
+
+def test_equalizer_with_its_sign_turned_fails(tmp_path):
+    # the current of the closed equalizer read with the wrong sign gives a negative conductance
+    write_network(tmp_path)
+    table = model.read_table(tmp_path / "network.txt")
+    columns = {name: table[name] for name in table}
+    columns["equalize_g"] = -columns["equalize_g"]
+    write_table(tmp_path / "network.txt", columns)
+    with pytest.raises(DataError, match="equalize_g"):
         model.network_figures(str(tmp_path))
 
 
@@ -190,6 +211,7 @@ def test_parameters_carry_the_fits(tmp_path):
     write_network(tmp_path)
     write_ota(tmp_path)
     caps = model.network_figures(str(tmp_path))
+    caps["equalize_width"] = 8.7e-9
     ota = model.ota_figures(str(tmp_path))
     loops = {"g1": {"gm": 6e-4, "pole": 2e8, "second_pole": 3e8},
              "g4": {"gm": 1.36e-3, "pole": 8e7, "second_pole": 4e8}}
@@ -197,7 +219,164 @@ def test_parameters_carry_the_fits(tmp_path):
     assert parameters["gm_low"] == 6e-4 and parameters["gm_high"] == 1.36e-3
     assert parameters["rise_high"] == pytest.approx(161e-6) and parameters["fall_low"] == pytest.approx(45e-6)
     assert parameters["h1_low"] == pytest.approx(2e-4) and parameters["h3_high"] == pytest.approx(1e-6)
+    assert parameters["equalize_r"] == pytest.approx(330) and parameters["equalize_width"] == 8.7e-9
+    # the open equalizer loads the outputs beside the ota, wiring, cmfb sense pair and junctions
+    assert parameters["output_c"] == pytest.approx(39e-15 + 20e-15 * 1.1 + 2 * 126.5e-15 + 15e-15 + 8.1e-15)
     # every parameter is one that the model declares
     declared = (ROOT / "model" / "keacolumnamp.va").read_text()
     for name in parameters:
         assert f"parameter real {name} " in declared, name
+
+
+def write_pulse(path, width, start=503.6e-9, supply=3.3):
+    time = np.arange(0, 560e-9, 0.05e-9)
+    rise = np.clip((time - start) / 0.3e-9 + 0.5, 0, 1)
+    fall = np.clip((time - start - width) / 0.3e-9 + 0.5, 0, 1)
+    write_table(path, {"time": time, "pulse": supply * (rise - fall), "supply": supply + 0 * time})
+
+
+def test_equalizer_pulse(tmp_path):
+    write_pulse(tmp_path / "pulse.txt", 11.6e-9)
+    assert model.equalizer_pulse(str(tmp_path)) == pytest.approx(11.6e-9, rel=1e-3)
+
+
+def test_equalizer_pulse_of_a_transistor_run():
+    # an excerpt of the clock generator's run at tt_3v3_27c, the second reset phase
+    assert model.equalizer_pulse(str(CASES / "model_pulse")) == pytest.approx(PULSE_TT, abs=0.01e-9)
+
+
+@pytest.mark.parametrize("width", [0.5e-9, 80e-9])
+def test_equalizer_pulse_out_of_reason_fails(tmp_path, width):
+    write_pulse(tmp_path / "pulse.txt", width, start=400e-9)
+    with pytest.raises(DataError, match="out of reason"):
+        model.equalizer_pulse(str(tmp_path))
+
+
+def test_missing_or_garbled_pulse_fails(tmp_path):
+    with pytest.raises(DataError):
+        model.equalizer_pulse(str(tmp_path))
+    shutil.copy(CASES / "model_garbled.txt", tmp_path / "pulse.txt")
+    with pytest.raises(DataError):
+        model.equalizer_pulse(str(tmp_path))
+
+
+def recovery_post():
+    """Arguments of the recovery_g4 bench's post line in the stage's configuration."""
+    with open(ROOT / "signoff" / "keacolumnamp.toml", "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    post = next(bench["post"] for bench in benches if bench["name"] == "recovery_g4")
+    words = shlex.split(post)
+    assert words[:3] == ["python3", "-m", "measure.recovery"]
+    return words[3:]
+
+
+def test_recovery_first_frame_is_the_benches():
+    arguments = recovery_post()
+    assert arguments[0] == "recovery.txt"
+    assert arguments[1:] == ["--first-ns", f"{model.RECOVERY_FIRST * 1e9:g}"]
+
+
+@pytest.mark.parametrize("after_inn, after_inp, worst", [(-0.0032, 0.0011, 3.2), (0.0004, -0.0009, 0.9)])
+def test_recovery_error_as_the_bench_takes_it(tmp_path, after_inn, after_inp, worst):
+    sequence(tmp_path / "recovery.txt", 1.0, after_inn, after_inp)
+    code, figures, _, _ = run_module("measure.recovery", tmp_path / "recovery.txt", *recovery_post()[1:])
+    assert code == 0 and figures["error_mv"] == pytest.approx(worst, abs=1e-6)
+    assert model.recovery_error(str(tmp_path / "recovery.txt")) * 1e3 == pytest.approx(worst, abs=1e-6)
+
+
+def test_recovery_with_the_sides_swapped_fails(tmp_path):
+    sequence(tmp_path / "recovery.txt", 1.0, -0.002, 0.001, sides=(-1, 1))
+    with pytest.raises(DataError, match="inn falling raises it"):
+        model.recovery_error(str(tmp_path / "recovery.txt"))
+
+
+def test_missing_or_garbled_recovery_fails(tmp_path):
+    with pytest.raises(DataError):
+        model.recovery_error(str(tmp_path / "recovery.txt"))
+    shutil.copy(CASES / "recovery_garbled.txt", tmp_path / "recovery.txt")
+    with pytest.raises(DataError):
+        model.recovery_error(str(tmp_path / "recovery.txt"))
+
+
+def test_recovery_deck_gets_the_model(tmp_path, monkeypatch):
+    written = {}
+
+    def ngspice(folder, deck):
+        written["text"] = Path(folder, deck).read_text()
+        sequence(Path(folder) / "recovery.txt", 1.0, -0.0015, 0.0007)
+        return ""
+    monkeypatch.setattr(model, "run_ngspice", ngspice)
+    error = model.recovery_run(str(tmp_path), model.RECOVERY_BENCH, "header.spice", "cells.spice",
+                               "/models/keacolumnamp.osdi", [".model stage keacolumnamp", "+ equalize_r=330"])
+    assert error == pytest.approx(1.5e-3, abs=1e-9)
+    lines = written["text"].splitlines()
+    control = lines.index(".control")
+    assert lines[control + 1] == "pre_osdi /models/keacolumnamp.osdi"
+    assert "ndut vdd 0 inp inn outp outn clk range ibias stage" in lines
+    assert "+ equalize_r=330" in lines and not [line for line in lines if line.startswith("xdut")]
+    # the deck's own transient and output are kept
+    assert "tran 0.2n 2800n uic" in lines and [line for line in lines if line.startswith("wrdata recovery.txt")]
+
+
+def test_recovery_deck_with_the_transistors(tmp_path, monkeypatch):
+    written = {}
+
+    def ngspice(folder, deck):
+        written["text"] = Path(folder, deck).read_text()
+        sequence(Path(folder) / "recovery.txt", 1.0, 0.0002, -0.0004)
+        return ""
+    monkeypatch.setattr(model, "run_ngspice", ngspice)
+    assert model.recovery_run(str(tmp_path), model.RECOVERY_BENCH, "header.spice", "cells.spice") == \
+        pytest.approx(0.4e-3, abs=1e-9)
+    assert "xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp" in written["text"]
+    assert "pre_osdi" not in written["text"]
+
+
+def test_model_has_no_discrete_time_functions():
+    # openvaf compiles these and gives wrong results
+    source = (ROOT / "model" / "keacolumnamp.va").read_text()
+    code = "\n".join(line.split("//")[0] for line in source.splitlines())
+    for name in ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "above"):
+        assert not re.search(rf"\b{name}\s*\(", code), name
+
+
+EQUALIZER_DECK = """model equalizer alone
+.model stage keacolumnamp equalize_r={resistance} equalize_width={width}
+ndut vdd 0 inp inn outp outn clk range ibias stage
+vdd vdd 0 3.3
+vinp inp 0 1.65
+vinn inn 0 1.65
+voutp outp 0 2.15
+voutn outn 0 1.15
+vclk clk 0 pulse(0 3.3 100n 1n 1n 99n 400n)
+vrange range 0 0
+vibias ibias 0 0
+.control
+pre_osdi {osdi}
+set wr_singlescale
+set wr_vecnames
+tran 0.05n 300n
+let current = (i(voutn)-i(voutp))/2
+wrdata equalizer.txt current
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("resistance, width", [(330, 8e-9), (250, 11.6e-9)])
+def test_model_equalizes_for_its_pulse_width(tmp_path, resistance, width):
+    # the outputs held 1 V apart: the current between them steps by 1 V over equalize_r for equalize_width
+    # from the start of ph1, above what the ota drives
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the model's equalizer cannot be checked")
+    osdi = model.compile_model(str(tmp_path))
+    (tmp_path / "deck.sp").write_text(EQUALIZER_DECK.format(resistance=resistance, width=width, osdi=osdi))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    table = model.read_table(tmp_path / "equalizer.txt")
+    time, current = table["time"], table["current"]
+    base = np.interp(200e-9, time, current)
+    step = np.interp(104e-9, time, current) - base
+    assert step == pytest.approx(1 / resistance, rel=0.01)
+    assert model.modelfit.pulse_width(time, current - base, step + 0 * time) == pytest.approx(width, rel=0.02)

@@ -204,3 +204,57 @@ def test_transistor_loop_gives_the_held_transconductance(gain4, held):
     assert fit["gm"] == pytest.approx(held, rel=0.04)
     assert fit["fit_error"] < 0.05
     assert fit["crossover"] == pytest.approx(34.8e6 if not gain4 else 34.0e6, rel=0.01)
+
+
+PULSE_TIME = np.arange(0, 560e-9, 0.05e-9)
+
+
+def logic_pulses(starts, width, supply=3.3, edge=0.3e-9):
+    """A logic line with a pulse of the given width at half supply from each start, with linear edges."""
+    line = np.zeros_like(PULSE_TIME)
+    for start in starts:
+        rise = np.clip((PULSE_TIME - start) / edge + 0.5, 0, 1)
+        fall = np.clip((PULSE_TIME - start - width) / edge + 0.5, 0, 1)
+        line += supply * (rise - fall)
+    return line, supply + 0 * PULSE_TIME
+
+
+def test_pulse_width_of_the_last_pulse():
+    # a shorter pulse at power-up and the pulse of the second reset phase; the last one is read
+    line, supply = logic_pulses([3e-9, 503.6e-9], 8.7e-9)
+    line[:60] = supply[:60] * np.linspace(0.2, 0.0, 60)
+    assert modelfit.pulse_width(PULSE_TIME, line, supply) == pytest.approx(8.7e-9, rel=1e-3)
+
+
+def test_pulse_width_follows_the_supply():
+    # read at half of the supply as it is at each point, not of a fixed level
+    line, supply = logic_pulses([503.6e-9], 11.5e-9, supply=3.0, edge=4e-9)
+    assert modelfit.pulse_width(PULSE_TIME, line, supply) == pytest.approx(11.5e-9, rel=1e-3)
+    # at 1.65 V, 0.55 of this supply, each 4 ns edge crosses 0.2 ns further inside
+    assert modelfit.pulse_width(PULSE_TIME, line, 3.3 + 0 * supply) == pytest.approx(11.1e-9, rel=1e-3)
+
+
+def test_inverted_pulse_fails():
+    # eqb in place of eq: the last rise is the end of the pulse, and nothing falls after it
+    line, supply = logic_pulses([503.6e-9], 8.7e-9)
+    with pytest.raises(DataError, match="does not fall"):
+        modelfit.pulse_width(PULSE_TIME, supply - line, supply)
+
+
+def test_pulse_cut_by_the_end_of_the_run_fails():
+    line, supply = logic_pulses([555e-9], 8.7e-9)
+    with pytest.raises(DataError, match="does not fall"):
+        modelfit.pulse_width(PULSE_TIME, line, supply)
+
+
+def test_line_that_never_rises_fails():
+    with pytest.raises(DataError, match="never rises"):
+        modelfit.pulse_width(PULSE_TIME, 0 * PULSE_TIME, 3.3 + 0 * PULSE_TIME)
+
+
+def test_pulse_with_bad_vectors_fails():
+    line, supply = logic_pulses([503.6e-9], 8.7e-9)
+    with pytest.raises(DataError, match="one length"):
+        modelfit.pulse_width(PULSE_TIME, line[:-1], supply)
+    with pytest.raises(DataError, match="does not increase"):
+        modelfit.pulse_width(PULSE_TIME[::-1], line, supply)
