@@ -338,19 +338,21 @@ Model
 model/keacolumnamp.va is one OpenVAF Verilog-A module with the pins of the stage in the same order, so
 that a deck swaps it in for the transistors (``N`` instance, ``.model`` card of type keacolumnamp,
 loaded with ``pre_osdi``). It holds the capacitor array of both ranges, the reset switches, the reset
-load and the group switches as conductances driven smoothly by the clock voltage, the range latch as
-two held nodes, and an OTA with its transconductance, two poles, a Miller part of its input
+load, the output equalizer and the group switches as conductances driven smoothly by the clock voltage
+(the equalizer's pulse ended by a copy of phase 1 delayed through an RC node), the range latch as two
+held nodes, and an OTA with its transconductance, two poles, a Miller part of its input
 capacitance, slew limits apart for the rising and the falling output in each RL state, an open-loop
 gain that is a polynomial of the output difference, and a CMFB that holds the output common mode at
 vdd/2.
 
 The model bench (``model`` in signoff/keacolumnamp.toml, measure/model.py) fits it at each corner from
 runs of the extracted core that it makes itself: the loop gain of each range as the stability benches
-take it, the OTA's DC transfer and a large step in each RL state, and the stage's switches and
-capacitors in a network deck. It then runs settle_g1 and settle_g4 through the same column fixture and
-ADC capacitors with the transistors and with the model, with the specification's column and with the
-ten times stronger one, and prints the difference in settling time. Figures of the CI run, settling
-to 1 mV in ns, transistors / model:
+take it, the OTA's DC transfer and a large step in each RL state, the stage's switches and capacitors
+in a network deck, and the equalizing pulse of the clock generator alone. It then runs settle_g1 and
+settle_g4 through the same column fixture and ADC capacitors with the transistors and with the model,
+with the specification's column and with the ten times stronger one, and prints the difference in
+settling time. It also runs recovery_g4 with both and prints the two errors side by side, which no row
+reads. Figures of the CI run, settling to 1 mV in ns, transistors / model:
 
 .. list-table::
    :header-rows: 1

@@ -425,9 +425,9 @@ Model
 
 model/keacolumnamp.va is fitted at each corner by the model bench (measure/model.py) from runs of the
 extracted core: the loop gain of each range from the stability deck, the OTA's DC transfer and a large
-step in each RL state, and the switches and capacitors of the stage measured in a network deck. The
-notes below come from ``signoff sim`` of the model bench, one corner at a time, while the fit was
-built.
+step in each RL state, the switches and capacitors of the stage measured in a network deck, and the
+equalizing pulse of the clock generator. The notes below come from ``signoff sim`` of the model bench,
+one corner at a time, while the fit was built.
 
 - The first loop fit took the output load as a plain 2 pF ADC capacitor, but the stability deck puts
   the ADC behind its sampling switch, whose resistance adds phase lead: gain 1 at tt_3v3_27c has 86
@@ -465,6 +465,84 @@ therefore aimed at stage_settle_g1.
 In gain 4 the transistors overshoot by 1.25 mV after the full-scale step at tt_3v3_27c, just outside
 the 1 mV band, and the model by 1.30 mV. If a change moves either peak across the band, the last-exit
 time jumps by about 7 ns, so the gain-4 agreement sits near that edge.
+
+Output equalizer
+~~~~~~~~~~~~~~~~
+
+The equalizer is one more clock-driven conductance across the outputs, 1/equalize_r while its pulse is
+on. The pulse starts with the model's ph1 and ends when a copy of ph1, delayed through an RC node inside
+the module with a time constant of equalize_width / ln 2, crosses half the supply, that is
+equalize_width after ph1 rises. The node stands in for the rhigh and cap_cmim delay of spice/noc.sp,
+since OpenVAF has no timer or delay. The model bench measures the closed equalizer at mid-supply, and
+the open one with its ends driven apart (its junctions and coupling, added to the output capacitance), in
+the network deck, and the width of eq at half the supply in benches/model_equalizer.sp: the clock
+generator alone, with the equalizer and its wires on eq and eqb, read in its second reset phase. The
+bench also runs recovery_g4 through the same column with the transistors and with the model, and takes
+both through measure.recovery as the recovery_g4 bench does. It prints them as recovery_transistors_mv
+and recovery_model_mv, which no row reads.
+
+The figures below come from one ``signoff sim signoff/keacolumnamp.toml model`` run at each of three
+corners, with the ota core extracted and the other blocks as schematics, on the model, benches and
+scripts of commit 936ffce. The first three rows are the transistors' figures that the fit takes, the
+settling rows compare the model with the transistors, and the last row gives both:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ff_3v6_0c
+   * - equalizer on resistance, mid-supply
+     - 329 Ohm
+     - 573 Ohm
+     - 223 Ohm
+   * - open equalizer, to the half circuit
+     - 8.1 fF
+     - 8.4 fF
+     - 7.9 fF
+   * - eq pulse width at half the supply
+     - 8.72 ns
+     - 10.98 ns
+     - 6.31 ns
+   * - model_g1
+     - 0.49%
+     - 0.45%
+     - 0.60%
+   * - model_g4
+     - 0.33%
+     - 0.29%
+     - 0.39%
+   * - model_stage_g1
+     - 0.81%
+     - 1.94%
+     - 0.32%
+   * - model_stage_g4
+     - 1.37%
+     - 0.64%
+     - 0.89%
+   * - recovery_g4 error, transistors / model
+     - 0.449 / 0.514 mV
+     - 2.82 / 3.36 mV
+     - 0.070 / 0.079 mV
+
+The equalizer is open in amplify and adds 8 fF to an output load of about 2.4 pF, so the settling
+agreement hardly moves: the model bench at tt_3v3_27c on df46041, with the equalizer in the transistors
+and not yet in the model, printed 0.49%, 0.34%, 1.00% and 1.18% on the same four rows. ss_3v0_0c was not
+run.
+
+The model's recovery figure is 13 to 19% above the transistors'. Its outputs have no rail limit: in the
+overload frame at tt_3v3_27c they reach 3.65 and -0.35 V, where the transistors' stop at 3.24 and
+0.00 V. In a scratch copy of the model's recovery deck at tt_3v3_27c with diodes (is=1e-9, n=0.3) from
+each output to the rails, the model printed 0.47 mV. The model also equalizes 1.7 to 3.6 ns earlier
+after clk rises than the transistors (half the overload difference gone 1.4 against 3.8 ns after the
+clk source starts to rise at tt_3v3_27c): its ph1 follows clk through the fixed clock_delay of 0.5 ns,
+which the bench does not fit, while in the pulse deck at tt_3v3_27c the transistors' eq crosses half
+the supply 3.6 ns after the clk source starts to rise.
+
+The first pulse deck named its node eq. In an ngspice expression eq is the equality operator, so
+``wrdata v(eq)`` stopped with a syntax error; the deck's nodes are now equalize and equalizeb.
 
 One-off runs
 ------------

@@ -131,7 +131,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 |---|---|
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
 | model/ | keacolumnamp.va, the Verilog-A model of the stage |
-| benches/ | one ngspice deck a row, and the model bench's decks of the OTA and the stage network (model_*.sp); fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
+| benches/ | one ngspice deck a row, and the model bench's decks of the OTA, the stage network and the equalizing pulse (model_*.sp); fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
 | measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, recovery, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), and the table of the crossings (crossings) |
 | layout/ | ota_core.py, which draws the ota core; rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS; picture.py, which draws a GDS as a PNG |
 | tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs; tests/faults/ the planted faults |
@@ -160,5 +160,5 @@ The cost of each bench is the sum of its run times over all corners (and samples
 | stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 350 s |
 | clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 249 s |
 | recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | not in the clean-clone run; 57 s, 63 s and 66 s for one run at ss_3v0_85c |
-| model | the fit runs (network deck, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns, each with the transistors and with the model | 8 x 1.9 us and the fit runs | 4 | 672 s |
+| model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 672 s without the pulse deck and recovery_g4; one signoff sim a corner at tt_3v3_27c, ss_3v0_85c and ff_3v6_0c gave 6 to 8 s for the pulse deck and 55 to 58 s for recovery_g4 with the transistors, 1 to 2 s with the model |
 | ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
