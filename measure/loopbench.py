@@ -12,6 +12,12 @@ from measure.spicedata import DataError, column, emit, read_table
 from measure.stability import margins, probe_run, tian_loop_gain
 
 TOP = "spice/keacolumnamp.sp"
+
+# ngspice's newton from the switched run's node voltages diverges on a few static decks, on no node in
+# particular; such a deck runs once more with the range latch free as well, which static.inc holds at its
+# state anyway, and its operating point is still compared with the switched run
+RETRY_FREE = ("xdut.xrange.*",)
+NO_OPERATING_POINT = "operating point could not be simulated"
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -153,12 +159,23 @@ def static_run(folder, parts, label, params, at_ns, free, keep):
     voltages = node_voltages(os.path.join(folder, "nodes.txt"), at_ns * 1e-9)
 
     # the static phase starts from it, since ngspice's own homotopy fails on this circuit; a nodeset on
-    # the floating middle of a stacked gate, or on a delay node still settling, can stop it, so such nodes
-    # go free
+    # the floating middle of a stacked gate can stop it, so such nodes go free
     deck = f"{label}_static.sp"
-    write_deck(os.path.join(folder, deck), title, header, netlist, top, dict(params, clocked=0, power_up=0),
-               netlist_lines, control, nodesets(voltages, free))
-    output = run_ngspice(folder, deck)
+    static_params = dict(params, clocked=0, power_up=0)
+    write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines, control,
+               nodesets(voltages, free))
+    try:
+        output = run_ngspice(folder, deck)
+    except DataError as error:
+        if NO_OPERATING_POINT not in str(error):
+            raise
+        log = os.path.join(folder, f"{label}_static.log")
+        os.replace(log, os.path.join(folder, f"{label}_static_first.log"))
+        print(f"loopbench: {deck} found no operating point from the switched run; run again with "
+              f"{', '.join(RETRY_FREE)} free", file=sys.stderr)
+        write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines,
+                   control, nodesets(voltages, list(free) + list(RETRY_FREE)))
+        output = run_ngspice(folder, deck)
     printed = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())

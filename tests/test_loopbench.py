@@ -113,3 +113,56 @@ def test_free_patterns_leave_their_nodes_out():
 def test_free_pattern_must_name_something(free):
     with pytest.raises(DataError, match="must hold a name"):
         loopbench.nodesets({"outp": 1.6}, free)
+
+
+def fake_static(monkeypatch, tmp_path, failures):
+    """static_run with ngspice replaced: each static run raises the next of failures, then prints figures."""
+    decks = []
+
+    def run(folder, deck):
+        text = (tmp_path / deck).read_text()
+        decks.append((deck, text))
+        (tmp_path / (deck[:-3] + ".log")).write_text(f"log of run {len(decks)}\n")
+        if deck.endswith("_static.sp") and failures:
+            raise DataError(failures.pop(0))
+        return "op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\n"
+
+    voltages = {"xdut.xp": 1.5, "outp": 1.5, "outn": 1.5, "xdut.cmc": 0.8, "xdut.xrange.master": 3.3,
+                "xdut.xnoc.xgate1.mid": 3.0}
+    monkeypatch.setattr(loopbench, "run_ngspice", run)
+    monkeypatch.setattr(loopbench, "node_voltages", lambda path, at: voltages)
+    parts = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
+    return decks, lambda: loopbench.static_run(str(tmp_path), parts, "g4", {"range0": "1"}, 899, ["*.mid"], [])
+
+
+NO_OP = "ngspice failed on g4_static.sp: ['Error: The operating point could not be simulated successfully.']"
+
+
+def test_static_run_retries_with_the_latch_free(monkeypatch, tmp_path, capsys):
+    decks, run = fake_static(monkeypatch, tmp_path, [NO_OP])
+    printed, op_error = run()
+    assert op_error == 0 and printed["op_cmc"] == 0.8
+    static = [text for deck, text in decks if deck == "g4_static.sp"]
+    assert len(static) == 2
+    assert ".nodeset v(xdut.xrange.master)=3.3" in static[0]
+    assert "xdut.xrange.master" not in static[1] and ".nodeset v(outp)=1.5" in static[1]
+    assert all("xgate1.mid" not in text for text in static)
+    assert (tmp_path / "g4_static_first.log").read_text() == "log of run 2\n"
+    assert "run again with xdut.xrange.* free" in capsys.readouterr().err
+
+
+def test_static_run_needs_no_retry(monkeypatch, tmp_path):
+    decks, run = fake_static(monkeypatch, tmp_path, [])
+    run()
+    assert [deck for deck, _ in decks] == ["g4_switched.sp", "g4_static.sp"]
+    assert not (tmp_path / "g4_static_first.log").exists()
+
+
+@pytest.mark.parametrize("failures", [
+    ["ngspice failed on g4_static.sp: ['Error: unknown subckt: ota']"],
+    [NO_OP, NO_OP],
+])
+def test_static_run_fails_on_other_errors_and_on_a_second_miss(monkeypatch, tmp_path, failures):
+    _, run = fake_static(monkeypatch, tmp_path, failures)
+    with pytest.raises(DataError):
+        run()
