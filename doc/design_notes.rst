@@ -420,6 +420,151 @@ measure.loopbench takes --free patterns of nodes that get no nodeset and the sta
 ``'*.mid'``. The range latch is also held at its state through 10 kOhm to the bench's range level in the
 static benches.
 
+Reset recovery
+--------------
+
+Frames that the benches did not have showed that the stage carried one frame into the next (D1 and D2
+in the design review). The rows recovery_g4, memory_g1 and memory_g4 were written for them first, and
+on tree 50d5318 at ss_3v0_85c they gave 75.6, 1.65 and 2.69 mV. After an overload frame the outputs sat
+at the rails; reset slewed them back on the 60 uA sinks for most of the phase, and the virtual grounds,
+tied to the outputs through the reset switches, dragged the column lines through Cs while the column
+followers were still settling.
+
+The fix is a transmission gate across the outputs (xequalize, 8/16 um) that conducts for the first
+few nanoseconds of every reset phase. Its pulse comes from the clock generator: it starts with phase 1,
+so only after phase 2 is off, and ends when phase 1, delayed through 50 kOhm of rhigh and 200 fF of
+cap_cmim, crosses an inverter threshold. The clocking bench on tree ac19605 measured 6.1 ns at
+ff_3v6_0c, 8.4 ns at tt_3v3_27c, 10.6 ns at ss_3v0_85c and 12.1 ns at ss_3v0_0c, ending at least 84.6 ns
+before the reset switch starts to open. At ff_3v6_0c the overloaded outputs come within 100 mV of each
+other about 3 ns after the pulse starts, and the clocking row fails a pulse under 5 ns.
+
+.. list-table:: signoff sim of the three benches at each corner, ota core extracted, other blocks schematic
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ss_3v0_0c
+     - ff_3v6_0c
+   * - recovery_g4, tree 50d5318, no equalizer
+     - 2 mV
+     -
+     - 75.6 mV
+     -
+     -
+   * - recovery_g4, tree ac19605
+     - 2 mV
+     - 0.48 mV
+     - 3.05 mV
+     - 0.63 mV
+     - 0.07 mV
+   * - memory_g1, tree 50d5318
+     - 1 mV
+     -
+     - 1.65 mV
+     -
+     -
+   * - memory_g1, tree ac19605
+     - 1 mV
+     - 0.11 mV
+     - 0.89 mV
+     - 0.14 mV
+     - 0.02 mV
+   * - memory_g4, tree 50d5318
+     - 1 mV
+     -
+     - 2.69 mV
+     -
+     -
+   * - memory_g4, tree ac19605
+     - 1 mV
+     - 0.17 mV
+     - 1.11 mV
+     - 0.22 mV
+     - 0.03 mV
+
+The pulse width and the switch were swept at ss_3v0_85c by running ngspice on copies of the run decks
+of recovery_g4 and memory_g4 that signoff sim had written, with the equalizer's lines edited. The
+widths are those of the clock generator alone with the same load, so they are approximate.
+
+.. list-table:: ss_3v0_85c, copies of the run decks of tree df46041
+   :header-rows: 1
+
+   * - equalizer
+     - pulse
+     - recovery_g4
+     - memory_g4
+   * - 4/8 um
+     - about 11 ns
+     - 3.22 mV
+     - 1.13 mV
+   * - 8/16 um
+     - about 7.5 ns
+     - 2.81 mV
+     - 1.06 mV
+   * - 8/16 um
+     - about 11 ns
+     - 2.82 mV
+     - 1.06 mV
+   * - 8/16 um
+     - about 13.5 ns
+     - 2.87 mV
+     - 1.08 mV
+   * - 8/16 um
+     - about 16 ns
+     - 2.95 mV
+     - 1.11 mV
+   * - 16/32 um
+     - about 11 ns
+     - 2.74 mV
+     - 1.04 mV
+   * - 8/16 um, reset switches 2/4 um
+     - about 11 ns
+     - 4.17 mV
+     - 1.53 mV
+   * - 8/16 um, a 2/4 um gate across xp and xn as well
+     - about 11 ns
+     - 2.85 mV
+     - 1.08 mV
+
+With signoff sim, a 4/8 um gate with a 20 ns pulse gave 3.44 and 1.25 mV and with a 40 ns pulse 4.55 and
+1.61 mV (memory_g1 1.16 mV, missed). A long pulse keeps the outputs shorted while the column kicks x,
+and the reset loop then has to move x back later in the phase. The 16/32 um gate gained 3% and 2% for
+twice the device and gate load and twice the injected charge, so the 8/16 um gate stays.
+
+recovery_g4 and memory_g4 remain missed at ss_3v0_85c, and the misses come from the column rather than
+the stage. In the measured frame the column line returns by 1 V (or 250 mV) in the reset phase, while
+the reference frame follows a zero frame and its column does not move. A deck of the bench's column
+pair alone (benches/fixture.inc) with Cs to virtual grounds held by ideal sources, run once at the four
+corners, leaves the column 0.67 mV below its level 94 ns after a 1 V return at ss_3v0_85c and 0.30 mV
+after 250 mV, which the gain of 4 makes 2.7 and 1.2 mV at the output; at tt_3v3_27c the same is 0.09 and
+0.04 mV. The follower's tail has a time constant of about 18 ns at ss_3v0_85c (2 pF on about 0.11 mS),
+so no switch in the stage can shorten it. A scratch deck with the column returning 20 ns earlier, at
+the end of the overload frame, gave 1.5 mV. Three recorded attempts (signoff/records/reset_recovery_attempt_1.txt
+to _3.txt: 4/8 um with 20 ns, 8/16 um with 11 ns, 16/32 um) carry both rows as out of reach in
+signoff/pending.
+
+offset_g1 read 2.21 mV and offset_g4 0.594 mV (30 samples at tt_3v3_27c, tree 2c3f212), against 1.59 and
+0.59 mV on tree d093bd6. With the equalizer taken out, or with its gates tied off, offset_g1 read 2.20
+and 2.21 mV, so the equalizer itself does not move it: as in the offset note above, the devices added to
+the clock generator hand the later devices other random numbers, and the two figures are two draws of
+one sigma. OFFSET100
+
+The static operating points of the stability benches failed once the pulse circuit was in (pm_reset_wcs
+at ff_3v6_0c first, then in each full run one or two other decks at random, every node NaN after gmin
+and source stepping). Taking the pulse from n1b and ph1b instead of loading n1, leaving every node of the
+clock generator to its own nodeset (``--free 'xdut.xnoc.*'``), and freeing one node or another each
+mended the failing deck and broke a different one, so the failure is numerical rather than a node. A
+static deck whose operating point fails is now run once more with the range latch's nodes free as well
+(measure.loopbench, RETRY_FREE); its operating point is still compared with the switched run. In the
+four-corner run of the five loop benches on tree ac19605, stab_g4 at ss_3v0_0c took that second run and
+every row was met.
+
+The equalizer's two devices swing gate to bulk like the other switches, 3.63 V at ff_3v6_0c in the stress
+bench, so they are among the devices over 3.3 V but do not raise device_max_v, which stays at 3.66 V on
+the gain-4 group switch.
+
 Model
 -----
 

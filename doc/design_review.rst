@@ -242,7 +242,11 @@ letter D.
      - An equalizing switch across outp and outn, a transmission gate whose gate swings rail to rail
        like the other switches, closed in the first part of the reset phase by a pulse that the
        non-overlap generator makes. In the same decks an ideal 20 ns pulse on a transmission gate of
-       a 4 um NMOS and an 8 um PMOS (wn=4u, wp=8u) left 1.3 mV.
+       a 4 um NMOS and an 8 um PMOS (wn=4u, wp=8u) left 1.3 mV. Built as an 8/16 um gate with a
+       pulse of 6 to 12 ns over the corners (xequalize, spice/noc.sp); recovery_g4 then reads 0.07
+       to 0.63 mV at the other three corners and 3.05 mV at ss_3v0_85c, where the specification's
+       column follower alone is still 0.67 mV from its level at the sampling instant after its 1 V
+       return (2.7 mV at the output). The row stays out of reach there with three recorded attempts.
      - recovery_g4 at every CI corner with the ota core extracted, with the saturating step on each
        side; the clocking row, which counts an equalizing pulse that is too narrow or still high when
        the reset switch opens.
@@ -250,6 +254,10 @@ letter D.
      - medium
      - A zero frame after a full-scale gain-1 frame carries 1.65 mV of output at ss_3v0_85c, and
        0.3 mV at gain 4, by the mechanism of D1, in the same runs.
-     - The equalizing switch of D1. In the same decks the ideal 20 ns pulse left 0.81 mV.
+     - The equalizing switch of D1. In the same decks the ideal 20 ns pulse left 0.81 mV. As built,
+       memory_g1 reads 0.89 mV at ss_3v0_85c and 0.14 mV or less elsewhere; memory_g4 reads 1.11 mV
+       at ss_3v0_85c, where the column alone leaves 1.2 mV at the output after its 250 mV return, and
+       0.22 mV or less elsewhere, so it stays out of reach there with the attempts of D1. The rows'
+       benches, with pixel-like single-sided steps, read 2.69 mV at gain 4 before the fix.
      - memory_g1 and memory_g4 at every CI corner with the ota core extracted; the clocking row, as
        for D1.

@@ -28,7 +28,6 @@ xslow2a vdd vss idle2 wait2 inv wn=0.5u wp=1.2u nlen=2.5u plen=2.5u ; long chann
 xslow2b vdd vss wait2 off2 inv wn=0.5u wp=1.2u nlen=2.5u plen=2.5u ; long channel keeps the gap over 1 ns at ff
 
 * equalizing pulse at the start of phase 1, ended by phase 1 delayed through an rc
-* taken from n1b and ph1b: with a third load on n1 the static operating points at ff_3v6_0c stopped
 xeqr n1b eqslow vss rhigh w=0.5u l=17u ; 50 kOhm and 200 fF end the pulse after 6 ns at ff_3v6_0c and 12 ns at ss_3v0_0c
 xeqc eqslow vss cap_cmim w=11.5u l=11.5u ; 200 fF
 xeqsense vdd vss eqslow eqlate inv
