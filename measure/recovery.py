@@ -3,19 +3,13 @@ import sys
 
 import numpy as np
 
+from measure.frame import sample
 from measure.spicedata import DataError, column, emit, read_table, run_file
 
 # a falling inn raises the input difference, a falling inp lowers it
 SIDES = (("inn", 1), ("inp", -1))
 # frame timing of the benches, in ns
 PERIOD_NS, RESET_NS, SAMPLE_NS, END_GUARD_NS = 400, 100, 3, 1
-
-
-def sample(time, values, at):
-    if at < time[0] or at > time[-1]:
-        raise DataError(f"sample time {at * 1e9:.1f} ns lies outside the run "
-                        f"({time[0] * 1e9:.1f} to {time[-1] * 1e9:.1f} ns)")
-    return float(np.interp(at, time, values))
 
 
 def memory(time, vin, vout, first, period, reset, sample_delay, end_guard):
