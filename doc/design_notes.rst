@@ -549,7 +549,9 @@ offset_g1 read 2.21 mV and offset_g4 0.594 mV (30 samples at tt_3v3_27c, tree 2c
 0.59 mV on tree d093bd6. With the equalizer taken out, or with its gates tied off, offset_g1 read 2.20
 and 2.21 mV, so the equalizer itself does not move it: as in the offset note above, the devices added to
 the clock generator hand the later devices other random numbers, and the two figures are two draws of
-one sigma. OFFSET100
+one sigma.
+``signoff sim offset_g1 --samples 100`` on tree 2c3f212 gave 1.84 mV, against 1.79 mV on the tree
+before the equalizer.
 
 The static operating points of the stability benches failed once the pulse circuit was in (pm_reset_wcs
 at ff_3v6_0c first, then in each full run one or two other decks at random, every node NaN after gmin
