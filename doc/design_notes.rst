@@ -550,7 +550,7 @@ offset_g1 read 2.21 mV and offset_g4 0.594 mV (30 samples at tt_3v3_27c, tree 2c
 and 2.21 mV, so the equalizer itself does not move it: as in the offset note above, the devices added to
 the clock generator hand the later devices other random numbers, and the two figures are two draws of
 one sigma.
-``signoff sim offset_g1 --samples 100`` on tree 2c3f212 gave 1.84 mV, against 1.79 mV on the tree
+``signoff sim offset_g1 --samples 100`` on tree 2c3f212 gave 1.84 mV, against 1.79 mV on tree 47c8e14,
 before the equalizer.
 
 The static operating points of the stability benches failed once the pulse circuit was in (pm_reset_wcs
