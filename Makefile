@@ -52,7 +52,8 @@ crossings: setup gds
 # runs the stage_settle column with the settling benches and the 30 samples of the offset rows
 FIGURE_RUNS = settle_g1:tt_3v3_27c settle_g1:ss_3v0_85c settle_g4:tt_3v3_27c settle_g4:ss_3v0_85c \
     stab_g1:tt_3v3_27c stab_g4:tt_3v3_27c stab_reset:tt_3v3_27c stab_cm:tt_3v3_27c \
-    offset_g1:tt_3v3_27c offset_g4:tt_3v3_27c noise_g4:tt_3v3_27c
+    offset_g1:tt_3v3_27c offset_g4:tt_3v3_27c noise_g4:tt_3v3_27c \
+    recovery_g4:tt_3v3_27c recovery_g4:ss_3v0_85c
 
 figures: setup gds
 	rm -rf build/figures

@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure import recovery  # noqa: E402
 from measure.noise import TOTAL, excluded_names, integrate_power  # noqa: E402
 from measure.settling import settling_time  # noqa: E402
 from measure.spicedata import DataError, column, read_table  # noqa: E402
@@ -39,7 +40,8 @@ LOOPS = {
     "stab_reset": ("loop_gain_reset", "Loop gain, reset loop, both ranges, ADC switch on and open"),
     "stab_cm": ("loop_gain_common_mode", "Loop gain, common-mode loop, both ranges and phases"),
 }
-NAMES = ["settling_g1", "settling_g4", *[name for name, _ in LOOPS.values()], "offset", "noise_g4", "ota_layout"]
+NAMES = ["settling_g1", "settling_g4", *[name for name, _ in LOOPS.values()], "offset", "noise_g4", "recovery",
+         "ota_layout"]
 
 
 @dataclass
@@ -68,6 +70,20 @@ class Offsets:
     values: np.ndarray
     seeds: list
     sigma: float
+
+
+@dataclass
+class Recovery:
+    corner: str
+    time: np.ndarray
+    vout: np.ndarray
+    first: float
+    period: float
+    reset: float
+    sample: float
+    reference: float
+    errors: dict
+    error: float
 
 
 @dataclass
@@ -245,6 +261,47 @@ def read_noise(runs, bench="noise_g4", corner=TYPICAL, phase="amplify"):
                  figure(recorded, "input_uvrms", folder / "command.log"))
 
 
+def read_recovery(runs, bench="recovery_g4", corner=TYPICAL):
+    """The output of a recovery bench, with its errors as measure.recovery takes them from the same data."""
+    folder = run_folder(runs, bench, corner)
+    command_path = folder / "post.log.cmd"
+    command = read_text(command_path)
+    first = option(command, "--first-ns", command_path) * 1e-9
+    period = option(command, "--period-ns", command_path, default=recovery.PERIOD_NS) * 1e-9
+    reset = option(command, "--reset-ns", command_path, default=recovery.RESET_NS) * 1e-9
+    sample = option(command, "--sample-ns", command_path, default=recovery.SAMPLE_NS) * 1e-9
+    end_guard = option(command, "--end-guard-ns", command_path, default=recovery.END_GUARD_NS) * 1e-9
+    data = folder / "recovery.txt"
+    table = read_table(data)
+    time = column(table, "time")
+    vout = column(table, "vout")
+    vin = column(table, "vin")
+    if np.iscomplexobj(time) or np.iscomplexobj(vout) or np.iscomplexobj(vin):
+        raise DataError(f"{data}: a complex vector")
+    try:
+        reference, results = recovery.memory(time, vin, vout, first, period, reset, sample, end_guard)
+    except DataError as error:
+        raise DataError(f"{data}: {error}") from error
+    errors = dict(results)
+    error = max(abs(value) for value in errors.values())
+    recorded = printed(folder / "post.log")
+    agree("reference_mv", reference * 1e3, figure(recorded, "reference_mv", folder / "post.log"), folder)
+    for side, value in errors.items():
+        agree(f"after_{side}_mv", abs(value) * 1e3,
+              figure(recorded, f"after_{side}_mv", folder / "post.log"), folder)
+    agree("error_mv", error * 1e3, figure(recorded, "error_mv", folder / "post.log"), folder)
+    return Recovery(corner, time, vout, first, period, reset, sample, reference, errors, error)
+
+
+def reset_phase(data, start):
+    """The output difference from 10 ns before a reset phase to the sampling instant, in ns from its start."""
+    after = (data.time - start) * 1e9
+    shown = (after >= -10) & (after <= (data.reset + data.sample) * 1e9)
+    if np.count_nonzero(shown) < 2:
+        raise DataError(f"no data in the reset phase at {start * 1e9:.0f} ns")
+    return after[shown], data.vout[shown]
+
+
 def caption(figure_object, text):
     figure_object.text(0.01, 0.01, text, fontsize=6.5, color="0.3", ha="left", va="bottom", wrap=True)
 
@@ -364,6 +421,42 @@ def plot_noise(noise, title_caption, path):
     save(figure_object, path)
 
 
+def plot_recovery(recoveries, title_caption, path):
+    figure_object, (upper, lower) = plt.subplots(2, 1, figsize=(5.6, 5.0),
+                                                 gridspec_kw={"height_ratios": [1, 1.2]})
+    colours = {TYPICAL: "tab:blue", WORST: "tab:red"}
+    side = recovery.SIDES[0][0]
+    for data in recoveries:
+        colour = colours.get(data.corner, "k")
+        # the first large frame falls on inn, one period after the reference; its measured frame follows it
+        after, vout = reset_phase(data, data.first + 2 * data.period)
+        before, quiet = reset_phase(data, data.first)
+        label = f"{data.corner}, after the overload: frame error {abs(data.errors[side]) * 1e3:.2f} mV"
+        upper.plot(after, vout, "-", color=colour, lw=1)
+        upper.plot(before, quiet, "--", color=colour, lw=1)
+        lower.plot(after, vout * 1e3, "-", color=colour, lw=1, label=label)
+        lower.plot(before, quiet * 1e3, "--", color=colour, lw=1, label=f"{data.corner}, after a zero frame")
+    reset_ns = recoveries[0].reset * 1e9
+    end_ns = (recoveries[0].reset + recoveries[0].sample) * 1e9
+    for axes in (upper, lower):
+        axes.axvline(reset_ns, color="k", lw=0.6, ls=":")
+        axes.grid(lw=0.3)
+    upper.set_xlim(-10, end_ns)
+    lower.set_xlim(reset_ns - 40, end_ns)
+    lower.set_ylim(-2, 2)
+    lower.annotate("clk falls", (reset_ns, 1.6), xytext=(-4, 0), textcoords="offset points", ha="right",
+                   fontsize=7)
+    upper.set_ylabel("outp - outn (V)")
+    lower.set_ylabel("outp - outn (mV)")
+    upper.set_xlabel("time from the rising clk edge (ns)", fontsize=8)
+    lower.set_xlabel("time from the rising clk edge (ns), near the sampling instant", fontsize=8)
+    lower.legend(fontsize=6.5, loc="lower left")
+    upper.set_title(f"Reset phase after a gain-4 frame four times full scale ({side} falling)", fontsize=10)
+    figure_object.tight_layout(rect=(0, 0.05, 1, 1))
+    caption(figure_object, title_caption)
+    save(figure_object, path)
+
+
 def git(*args):
     result = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -448,6 +541,17 @@ def main(argv=None):
                     f"amplify {noise.amplify_output_uvrms / noise.gain:.0f} uV rms at the input, "
                     f"row figure with reset {noise.input_uvrms:.0f} uV rms")
             plots.append((plot_noise, (noise, text, out / "noise_g4.png")))
+        if "recovery" in chosen:
+            recoveries = [read_recovery(args.runs, "recovery_g4", corner) for corner in (TYPICAL, WORST)]
+            for data in recoveries:
+                sides = ", ".join(f"after {side} falling {abs(value) * 1e3:.3f} mV"
+                                  for side, value in data.errors.items())
+                print(f"recovery_g4 {data.corner}: {sides}; error {data.error * 1e3:.3f} mV, "
+                      f"reference {data.reference * 1e3:.2f} mV")
+            text = (provenance(args.runs, tree, [f"recovery_g4_{TYPICAL}", f"recovery_g4_{WORST}"]) +
+                    "; frame error: the measured frame's output at its end against the reference frame's "
+                    "(measure.recovery)")
+            plots.append((plot_recovery, (recoveries, text, out / "recovery.png")))
         if "ota_layout" in chosen:
             plots.append((plot_layout, (args.gds, out / "ota_layout.png")))
         out.mkdir(parents=True, exist_ok=True)

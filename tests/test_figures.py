@@ -17,6 +17,7 @@ LOOP = "stab_g1_tt_3v3_27c/spec/stab_g1/tt_3v3_27c"
 SETTLE = "settle_g1_tt_3v3_27c/spec/settle_g1/tt_3v3_27c"
 OFFSET = "offset_g1_tt_3v3_27c/spec/offset_g1"
 NOISE = "noise_g4_tt_3v3_27c/spec/noise_g4/tt_3v3_27c"
+RECOVERY = "recovery_g4_tt_3v3_27c/spec/recovery_g4/tt_3v3_27c"
 
 
 def runs(tmp_path):
@@ -145,6 +146,55 @@ def test_noise_damaged(tmp_path, damage):
         figures.read_noise(copy)
 
 
+def test_recovery_errors_and_reset_phase():
+    data = figures.read_recovery(RUNS)
+    # the reference frame ends at 1.000 V, the frame after inn falls at 1.002 V, the one after inp at 0.997 V
+    assert data.reference == pytest.approx(1.0)
+    assert data.errors["inn"] == pytest.approx(2e-3)
+    assert data.errors["inp"] == pytest.approx(-3e-3)
+    assert data.error == pytest.approx(3e-3)
+    after, vout = figures.reset_phase(data, 1600e-9)
+    assert after == pytest.approx([0, 3, 10, 50, 100])
+    assert vout == pytest.approx([3.0, 3.0, 0.05, -0.002, -0.001])
+    after, vout = figures.reset_phase(data, 800e-9)
+    assert after == pytest.approx([-10, 0, 50, 100])
+    assert vout == pytest.approx([0, 0, 0, 0])
+
+
+def test_recovery_refuses_a_figure_the_run_did_not_print(tmp_path):
+    copy = runs(tmp_path)
+    (copy / RECOVERY / "post.log").write_text("reference_mv = 1000\nafter_inn_mv = 2\nafter_inp_mv = 3\n"
+                                              "error_mv = 2.5\n")
+    with pytest.raises(DataError, match="error_mv"):
+        figures.read_recovery(copy)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "recovery.txt"),
+    ("garbled", "unparsed"),
+    ("no_first", "--first-ns"),
+    ("unprinted", "after_inp_mv"),
+    ("wrong_side", "inn falling raises"),
+])
+def test_recovery_damaged(tmp_path, damage, message):
+    copy = runs(tmp_path)
+    folder = copy / RECOVERY
+    data = folder / "recovery.txt"
+    if damage == "missing":
+        data.unlink()
+    elif damage == "garbled":
+        data.write_text(data.read_text().replace("1.002000000000000e+00", "1.0O2000000000000e+00"))
+    elif damage == "no_first":
+        (folder / "post.log.cmd").write_text("python3 -m measure.recovery recovery.txt\n")
+    elif damage == "unprinted":
+        (folder / "post.log").write_text("reference_mv = 1000\nafter_inn_mv = 2\nerror_mv = 3\n")
+    else:
+        # the first large frame moves the input the other way, as if inp had fallen
+        data.write_text(data.read_text().replace("1.000000000000000e+00 3.0", "-1.000000000000000e+00 3.0"))
+    with pytest.raises(DataError, match=message):
+        figures.read_recovery(copy)
+
+
 def test_main_fails_on_a_missing_run_and_writes_nothing(tmp_path, capsys):
     out = tmp_path / "doc"
     assert figures.main([str(runs(tmp_path)), "--out", str(out), "--only", "settling_g1"]) == 1
@@ -152,15 +202,23 @@ def test_main_fails_on_a_missing_run_and_writes_nothing(tmp_path, capsys):
     assert not out.exists()
 
 
+def test_main_needs_both_recovery_runs(tmp_path, capsys):
+    out = tmp_path / "doc"
+    assert figures.main([str(runs(tmp_path)), "--out", str(out), "--only", "recovery"]) == 1
+    assert "recovery_g4_ss_3v0_85c" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_plots_are_small(tmp_path):
     copy = runs(tmp_path)
     settling = figures.read_settling(copy, "settle_g1", "tt_3v3_27c")
     offsets = figures.read_offsets(copy, "offset_g1")
-    paths = [tmp_path / name for name in ("settling.png", "loop.png", "offset.png", "noise.png")]
+    paths = [tmp_path / name for name in ("settling.png", "loop.png", "offset.png", "noise.png", "recovery.png")]
     figures.plot_settling([settling], 1, "case", paths[0])
     figures.plot_loops(figures.read_loops(copy, "stab_g1"), "loop", "case", paths[1])
     figures.plot_offsets([(1, offsets), (4, offsets)], "case", paths[2])
     figures.plot_noise(figures.read_noise(copy), "case", paths[3])
+    figures.plot_recovery([figures.read_recovery(copy)], "case", paths[4])
     for path in paths:
         assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
         assert path.stat().st_size < 100_000
