@@ -15,11 +15,13 @@ once, not multiplied by the gain.
 
 The amplifier is a one-stage current-mirror OTA whose PMOS loads are self-biased through matched rppd
 resistors (resistive local common-mode feedback) with 3:1 cascoded output mirrors, a switched-capacitor
-common-mode feedback on the output sinks, a non-overlapping clock generator and a range latch. The
-load resistor is switched: gain-4 amplify runs on 18 kOhm a side, reset and gain 1 on 6 kOhm. The
-stage is built from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors only.
+common-mode feedback on the output sinks, a non-overlapping clock generator and a range latch. A
+transmission gate across the outputs equalizes them for the first 6 to 12 ns of each reset phase, so
+that a large frame does not leave the next one to slew back from the rails. The load resistor is
+switched: gain-4 amplify runs on 18 kOhm a side, reset and gain 1 on 6 kOhm. The stage is built from
+sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors only.
 
-Figures in this sheet come from three sources, each named where it is used:
+Figures in this sheet come from four sources, each named where it is used:
 
 .. list-table::
    :header-rows: 1
@@ -34,6 +36,10 @@ Figures in this sheet come from three sources, each named where it is used:
    * - model
      - model/keacolumnamp.va, the Verilog-A model of the stage, fitted at each corner by the ``model``
        bench of the same CI run, or by ``make linearity`` at tt_3v3_27c (tree 06f1434)
+   * - signoff sim
+     - one-off ``signoff sim`` runs of one bench at one corner on a named tree, with the OTA core
+       extracted and the other blocks as schematics: the reset recovery rows, the equalizing pulse and
+       the curves (``make figures``)
    * - schematic
      - one-off ``signoff sim`` runs recorded in doc/design_notes.rst
 
@@ -46,12 +52,14 @@ Block diagram
     inp ─────────┤├──── xp ──┬──[ ota ]──┬──── outn ── 2 pF ADC
     inn ─────────┤├──── xn ──┘   │   │   └──── outp ── 2 pF ADC
                         reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
-    clk ───[noc]──── ph1 ph2 (+ complements) ── reset switches, cmfb, range latch
+                        equalizer outp-outn, 8/16 um transmission gate (eq, start of ph1)
+    clk ───[noc]──── ph1 ph2 eq (+ complements) ── reset switches, equalizer, cmfb, range latch
     range ─[rangelatch]── g4 (master in ph2, slave in ph1) ── Cf group switches; with ph2, RL select
     ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 
 Cu is a 125 fF cap_cmim. The clock generator's phase 1 (ph1) is the reset phase, phase 2 (ph2) the
-amplify phase.
+amplify phase. eq is the equalizing pulse at the start of phase 1, ended through an rhigh and cap_cmim
+delay (50 kOhm, 200 fF).
 
 Pins
 ----
@@ -128,6 +136,16 @@ sampling instant is the opening of the reset switches after clk falls. Figures f
      -
      - 10 ns
      - counted by the bench as a failure past 10 ns; none at any corner
+   * - equalizing pulse width, the narrower of eq and eqb
+     - 6.1 ns
+     - 8.4 ns
+     - 12.1 ns
+     - ff_3v6_0c to ss_3v0_0c; 5 ns required; signoff sim, tree ac19605
+   * - end of the equalizing pulse to reset switches starting to open
+     - 84.6 ns
+     - 88.6 ns
+     - 91.6 ns
+     - ss_3v0_0c to ff_3v6_0c; a pulse still conducting is counted; signoff sim, tree ac19605
 
 A range change during amplify takes effect at the next reset phase; one during reset waits a frame.
 The clocking bench applies range edges at both limits and sweeps them across both clk edges, and
@@ -135,10 +153,9 @@ counts no wrong frame, missing phase, overlap or g4 glitch at any corner (row cl
 The same row counts the pulse that shorts the outputs early in each reset phase: a frame without
 exactly one pulse, a pulse narrower than 5 ns between its half-supply crossings (the narrower of eq
 and eqb), a pulse still conducting when the reset switch starts to open, and the pulse conducting
-while phase 2 does. In one ``signoff sim`` run each on tree e98a63b, with the OTA core extracted and
-the other blocks as schematics, the pulse was at least 6.27 ns wide at ff_3v6_0c and 10.93 ns at
-ss_3v0_85c, it ended at least 91.7 ns and 85.3 ns before the reset switch started to open, and none
-was counted.
+while phase 2 does. The CI run on tree 47c8e14 had no pulse yet; in ``signoff sim`` runs of the
+clocking bench at the four CI corners on tree ac19605, with the OTA core extracted and the other blocks
+as schematics, none was counted, and the pulse's width and end are the last two rows of the table.
 
 Operating conditions
 --------------------
@@ -339,6 +356,102 @@ ngspice has no periodic noise analysis, so the bench integrates .noise of the am
 kHz to 1 GHz, adds the reset-phase noise at the virtual ground carried to the output by the capacitor
 ratio, leaves out the column followers' own noise, and refers the sum to the input.
 
+The figures above are from the CI run on tree 47c8e14, before the output equalizer; the equalizer is
+open in amplify and adds about 8 fF to each output. The reset recovery rows came with it and are in
+the next section.
+
+Reset recovery
+--------------
+
+After a frame that drives the outputs to the rails, the reset phase has the most to undo: the outputs
+must return to the virtual grounds, which the reset switches tie to them and which pull on the column
+lines through Cs while the column settles. The output equalizer (xequalize, a transmission gate of 8 um
+NMOS and 16 um PMOS across outp and outn) shorts the outputs at the start of every reset phase. Its
+pulse comes from the clock generator: it starts with phase 1, so only after phase 2 is off, and ends
+when phase 1, delayed through 50 kOhm of rhigh and 200 fF of cap_cmim, crosses an inverter threshold.
+The clocking bench measured it on tree ac19605 (signoff sim, OTA core extracted, other blocks
+schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - corner
+     - pulse width
+     - pulse end to reset switches starting to open
+   * - ff_3v6_0c
+     - 6.1 ns
+     - 91.6 ns
+   * - tt_3v3_27c
+     - 8.4 ns
+     - 88.6 ns
+   * - ss_3v0_85c
+     - 10.6 ns
+     - 85.2 ns
+   * - ss_3v0_0c
+     - 12.1 ns
+     - 84.6 ns
+
+Three rows judge the recovery. Each bench (benches/recovery_g4.sp, memory_g1.sp, memory_g4.sp) runs
+two frames of pre-roll, a reference frame, then a large frame on each side in turn, inn falling and
+then inp falling, each followed by the measured frame; measure/recovery.py takes the measured frame's
+output at its end against the reference frame's, and the row judges the worse side. Figures from
+``signoff sim`` of the three benches at each corner on tree ac19605, OTA core extracted, other blocks
+schematic; the last column is the first run of the benches, on tree 50d5318, before the equalizer:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 10 12 10 10 22
+
+   * - row
+     - limit
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ss_3v0_0c
+     - ff_3v6_0c
+     - ss_3v0_85c, no equalizer
+   * - recovery_g4: a +250 mV gain-4 frame after a frame four times full scale (1 V falling at one pin)
+     - 2 mV
+     - 0.48 mV
+     - 3.05 mV, missed
+     - 0.63 mV
+     - 0.07 mV
+     - 75.6 mV
+   * - memory_g1: a zero gain-1 frame after a 1 V full-scale frame
+     - 1 mV
+     - 0.11 mV
+     - 0.89 mV
+     - 0.14 mV
+     - 0.02 mV
+     - 1.65 mV
+   * - memory_g4: a zero gain-4 frame after a 250 mV full-scale frame
+     - 1 mV
+     - 0.17 mV
+     - 1.11 mV, missed
+     - 0.22 mV
+     - 0.03 mV
+     - 2.69 mV
+
+recovery_g4 and memory_g4 are missed at ss_3v0_85c on the column's own settling, not the stage's. In
+the measured frame the specification's column follower must itself return by 1 V (or 250 mV) during
+reset, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level
+at the sampling instant at ss_3v0_85c, which gain 4 makes 2.7 mV (1.2 mV) at the output. Both rows stand
+in signoff/pending as out of reach, with three recorded attempts on the equalizer
+(signoff/records/reset_recovery_attempt_1.txt to _3.txt); memory_g1 is met at every corner.
+
+The curve shows the output difference through the reset phase after the inn overload of recovery_g4,
+with the reference frame's reset phase dashed, at tt_3v3_27c and ss_3v0_85c (``make figures``, tree
+de85462, the circuit of ac19605). The equalizer brings the output difference from 3.24 V and 2.93 V
+to within 100 mV 6.5 and 9.5 ns into the phase. The column's return then pulls the virtual grounds
+and the outputs down to -79 and -109 mV, at 19 and 25 ns, and the rest of the phase is the column
+settling: when clk falls the output difference is still 0.04 mV (tt_3v3_27c) and 0.39 mV (ss_3v0_85c)
+from the reference frame's. The column's travel left after the sampling instant reaches the output
+times 4 in amplify, and the frames end 0.48 and 3.03 mV from the reference after inn falling (3.05 mV
+after inp falling, the row's figure at ss_3v0_85c).
+
+.. image:: recovery.png
+   :width: 480
+
 Model
 -----
 
@@ -489,10 +602,12 @@ zero by construction. Linearity is characterised at tt_3v3_27c only.
 Curves
 ------
 
-The curves below are drawn by doc/figures.py from the runs of ``make figures`` (tree 28c9aa4, the same
-circuit and layout as the CI run), each a ``signoff sim`` of one bench at one corner with the OTA core
-extracted and the other blocks as schematics. Each picture names its run folders in its caption
-line.
+The curves below and the recovery curve above are drawn by doc/figures.py from the runs of ``make
+figures`` on tree de85462, each a ``signoff sim`` of one bench at one corner with the OTA core extracted
+and the other blocks as schematics. That tree has the circuit and layout of tree ac19605, with the
+output equalizer, which the CI run on tree 47c8e14 did not have; the settling times and loop figures of
+the two runs agree within 0.2 ns, 0.2 MHz and 0.1 deg, and the noise estimate is 146 uV in both. Each
+picture names its run folders and tree in its caption line.
 
 Settling of a full-scale single-sided step in gain 1 and gain 4, at tt_3v3_27c and ss_3v0_85c, with
 the specification's column follower and with the ten times stronger one of the stage_settle rows; the
@@ -517,28 +632,28 @@ at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
      - phase margin
      - picture
    * - gain 1, amplify
-     - 34.8 MHz
+     - 34.7 MHz
      - 85.7 deg
      - loop_gain_g1.png
    * - gain 4, amplify
-     - 34.0 MHz
+     - 33.8 MHz
      - 85.0 deg
      - loop_gain_g4.png
    * - reset, gain 1, ADC switch closed / open
-     - 28.6 / 44.7 MHz
+     - 28.5 / 44.6 MHz
      - 77.9 / 74.3 deg
      - loop_gain_reset.png
    * - reset, gain 4, ADC switch closed / open
-     - 29.2 / 44.3 MHz
+     - 29.1 / 44.2 MHz
      - 73.0 / 67.1 deg
      - loop_gain_reset.png
    * - common mode, amplify, gain 1 / gain 4
-     - 22.0 / 24.4 MHz
-     - 98.6 / 98.4 deg
+     - 21.9 / 24.3 MHz
+     - 98.6 / 98.3 deg
      - loop_gain_common_mode.png
    * - common mode, reset, gain 1 / gain 4
-     - 23.0 / 23.0 MHz
-     - 101.5 / 102.3 deg
+     - 23.0 / 22.9 MHz
+     - 101.4 / 102.2 deg
      - loop_gain_common_mode.png
 
 .. image:: loop_gain_g1.png
@@ -554,7 +669,11 @@ at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
    :width: 480
 
 Input-referred offset of the 30 fixed-seed mismatch samples at tt_3v3_27c (seeds 1 to 30): sigma
-1.588 mV and mean -0.39 mV in gain 1, sigma 0.590 mV and mean 0.23 mV in gain 4.
+2.112 mV and mean -0.09 mV in gain 1, sigma 0.679 mV and mean -0.11 mV in gain 4, against 1.59 and 0.59
+mV in the CI run on tree 47c8e14. The equalizer does not conduct in amplify, but the devices of its
+pulse sit in the clock generator, which comes before the OTA in the netlist, and hand the OTA's devices
+other random numbers with the same seeds, as the added nor2 did (doc/design_notes.rst, Offset); a sigma
+from 30 samples has a standard error of about 13%.
 
 .. image:: offset.png
    :width: 480
@@ -586,10 +705,16 @@ Limitations
 -----------
 
 - Device voltage: at 3.6 V every analog switch gate swings rail to rail from the sg13_hv logic and
-  overshoots the supply by about 50 mV, so 34 switch devices see up to 3.66 V from gate to bulk at
-  ff_3v6_0c, above the 3.3 V that the kit's hv MOS model states for its fit. The row device_voltage
-  is unmet; three attempts with clamped gate-drive rails, recorded in doc/design_notes.rst, did not
-  meet it over the supply range. It stays in signoff/pending as out of reach.
+  overshoots the supply by about 50 mV, so 38 switch devices, the equalizer's two among them at 3.63 V
+  (stress bench on tree df46041), see up to 3.66 V from gate to bulk at ff_3v6_0c, above the 3.3 V
+  that the kit's hv MOS model states for its fit. The row device_voltage is unmet; three attempts
+  with clamped gate-drive rails, recorded in doc/design_notes.rst, did not meet it over the supply
+  range. It stays in signoff/pending as out of reach.
+- Reset recovery: at ss_3v0_85c a frame after an overload carries a ghost of about 3 mV at gain 4
+  (recovery_g4 3.05 mV against 2 mV, memory_g4 1.11 mV against 1 mV), from the column follower's own
+  settling in the reset phase; a stronger column bias during the row change would reduce it. Both
+  rows are out of reach in this revision; both are met at the other three corners, and memory_g1 at
+  all four.
 - Settling in gain 1 misses the specification's 150 ns stretch figure at ss_3v0_85c (174.7 ns), almost
   all of it the column follower's; the 250 ns limit is met at every corner.
 - Offset and supply current are characterised at tt_3v3_27c only, as the specification judges them.

@@ -2,14 +2,15 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 1.6% at every corner. doc/datasheet.rst is the datasheet. Four rows are unmet: device_voltage, which three recorded attempts leave out of reach in this revision, and the reset-recovery rows recovery_g4, memory_g1 and memory_g4, which wait for the equalizing switch across the outputs (signoff/pending).
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 1.6% at every corner. doc/datasheet.rst is the datasheet. Three rows are unmet: device_voltage, recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
  inp ─────────┤├──── xp ──┬──[ ota ]──┬──── outn ── 2 pF ADC
  inn ─────────┤├──── xn ──┘   │   │   └──── outp ── 2 pF ADC
                      reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
- clk ───[noc]──── ph1 ph2 (+ complements) ── reset switches, cmfb, range latch
+                     equalizer outp-outn, 8/16 um transmission gate (eq, start of ph1)
+ clk ───[noc]──── ph1 ph2 eq (+ complements) ── reset switches, equalizer, cmfb, range latch
  range ─[rangelatch]── g4 (master in ph2, slave in ph1) ── Cf group switches; with ph2, RL select
  ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 ```
@@ -55,13 +56,15 @@ The project adds rows of its own, all from the same run:
 
 The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. At the six crossings of the specification's ranges every row is met (make crossings, below).
 
-Three rows of reset recovery were added after that run and are pending until reset equalizes the outputs. Each bench runs a frame after a large frame on each side in turn and prints the output's distance from the same frame after a zero frame, the worse side judged (measure/recovery.py). With the ota core extracted, one run at ss_3v0_85c each gave:
+The tables above are from the clean-clone run on tree 47c8e14, which had no output equalizer; the next clean-clone run refreshes them. The equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.1 ns at ff_3v6_0c, 8.4 ns at tt_3v3_27c, 10.6 ns at ss_3v0_85c and 12.1 ns at ss_3v0_0c, ending 84.6 ns or more before the reset switch starts to open. Three rows of reset recovery came with it. Each bench runs a frame after a large frame on each side in turn and prints the output's distance from the same frame after a zero frame, the worse side judged (measure/recovery.py). From `signoff sim` of the three benches at each CI corner on tree ac19605, with the ota core extracted and the other blocks as schematics; the last column is the first run of the benches, on tree 50d5318:
 
-| row | limit | ss_3v0_85c, after inn falling, after inp falling |
-|---|---|---|
-| recovery_g4: a +250 mV gain-4 frame after a frame four times full scale | 2 mV | 71.9 mV, 75.6 mV, missed (pending) |
-| memory_g1: a zero gain-1 frame after a 1 V full-scale frame | 1 mV | 1.63 mV, 1.65 mV, missed (pending) |
-| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 2.65 mV, 2.69 mV, missed (pending) |
+| row | limit | tt_3v3_27c | ss_3v0_85c | ss_3v0_0c | ff_3v6_0c | before the equalizer, ss_3v0_85c |
+|---|---|---|---|---|---|---|
+| recovery_g4: a +250 mV gain-4 frame after a frame four times full scale, 1 V falling at one pin | 2 mV | 0.48 mV | 3.05 mV, missed, out of reach (pending) | 0.63 mV | 0.07 mV | 75.6 mV |
+| memory_g1: a zero gain-1 frame after a 1 V full-scale frame | 1 mV | 0.11 mV | 0.89 mV | 0.14 mV | 0.02 mV | 1.65 mV |
+| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.17 mV | 1.11 mV, missed, out of reach (pending) | 0.22 mV | 0.03 mV | 2.69 mV |
+
+recovery_g4 and memory_g4 are missed at ss_3v0_85c on the column's own settling: the specification's column follower must itself return by 1 V (or 250 mV) in the reset phase of the measured frame, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level at the sampling instant, 2.7 mV (1.2 mV) at the output at gain 4. A system that uses the stage at ss_3v0_85c should expect a ghost of about 3 mV at gain 4 after an overload; a stronger column bias during the row change would reduce it. The three attempts on the equalizer are the rows' out-of-reach records in signoff/records/. The datasheet draws the output through the reset phase after the overload (doc/recovery.png).
 
 ## OTA core
 
@@ -119,7 +122,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 | m1_f, m2_f to m5_f (M1.f, Mn.f) | the same beside a line wider than 10 um over more than 10 um, at least 0.6 um |
 | tm2_br (TM2.bR) | the same on TopMetal2 beside a line wider than 5 um over more than 50 um, at least 5 um; lines inside IND are not wide lines |
 
-`make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1 and settle_g4 at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, loop_gain_g1, loop_gain_g4, loop_gain_reset, loop_gain_common_mode, offset, noise_g4 and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
+`make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1 and settle_g4 at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c, and recovery_g4 at tt_3v3_27c and ss_3v0_85c, where its row is missed and printed so. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, loop_gain_g1, loop_gain_g4, loop_gain_reset, loop_gain_common_mode, offset, noise_g4, recovery and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
 
 `make linearity` records the transfer of both ranges at tt_3v3_27c, too long a run for CI. It runs the bench linearity of linearity/keacolumnamp.toml, which adds it to the stage's configuration: the bench fits the Verilog-A model model/keacolumnamp.va as the model bench does, on the extracted ota core, then runs 64 frames in each range through the model, each a single-sided falling column step from zero to the full-scale 1.0 V output difference, in an order that jumps across the range, and the same sequence at 9 levels through the model and through the transistors as the check. The input is the change of the pin difference from the end of reset to the end of amplify, the output the difference at the end of amplify. It writes build/linearity/linearity.csv and linearity.txt: for each range and source the gain and the largest deviation from the best straight line, in mV at the output and in % of full scale. It takes about four minutes on one core and is not part of `make test`.
 
@@ -135,7 +138,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 | measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, recovery, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), and the table of the crossings (crossings) |
 | layout/ | ota_core.py, which draws the ota core; rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS; picture.py, which draws a GDS as a PNG |
 | tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs; tests/faults/ the planted faults |
-| signoff/ | the configurations of the stage (keacolumnamp.toml) and of the drawn core alone (ota.toml), the copy of the locked limits, the pending list, and in records/ the out-of-reach records of device_voltage |
+| signoff/ | the configurations of the stage (keacolumnamp.toml) and of the drawn core alone (ota.toml), the copy of the locked limits, the pending list, and in records/ the out-of-reach records of device_voltage and of recovery_g4 and memory_g4 |
 | linearity/ | the configuration of make linearity, which includes signoff/keacolumnamp.toml and adds the linearity bench |
 | crossings/ | the configuration of the crossings, which includes signoff/keacolumnamp.toml and adds their corners |
 | doc/ | the datasheet, design notes, the design review, the picture of the drawn core and the datasheet's curves; figures.py, which draws them from the runs of make figures |
