@@ -545,11 +545,12 @@ the end of the overload frame, gave 1.5 mV. Three recorded attempts (signoff/rec
 to _3.txt: 4/8 um with 20 ns, 8/16 um with 11 ns, 16/32 um) carry both rows as out of reach in
 signoff/pending.
 
-offset_g1 read 2.21 mV and offset_g4 0.594 mV (30 samples at tt_3v3_27c, tree 2c3f212), against 1.59 and
+offset_g1 read 2.21 mV and offset_g4 0.594 mV (30 samples at tt_3v3_27c, tree df46041), against 1.59 and
 0.59 mV on tree d093bd6. With the equalizer taken out, or with its gates tied off, offset_g1 read 2.20
 and 2.21 mV, so the equalizer itself does not move it: as in the offset note above, the devices added to
 the clock generator hand the later devices other random numbers, and the two figures are two draws of
-one sigma.
+one sigma. Taking the pulse from n1b, one inverter fewer, gave 2.11 and 0.68 mV in the offset runs of
+``make figures`` on tree de85462.
 ``signoff sim offset_g1 --samples 100`` on tree 2c3f212 gave 1.84 mV, against 1.79 mV on tree 47c8e14,
 before the equalizer.
 
