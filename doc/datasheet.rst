@@ -432,7 +432,7 @@ schematic; the last column is the first run of the benches, on tree 50d5318, bef
      - 0.03 mV
      - 2.69 mV
 
-recovery_g4 and memory_g4 are missed at ss_3v0_85c on the column's own settling, not the stage's. In
+recovery_g4 and memory_g4 are missed at ss_3v0_85c mostly on the column's own settling. In
 the measured frame the specification's column follower must itself return by 1 V (or 250 mV) during
 reset, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level
 at the sampling instant at ss_3v0_85c, which gain 4 makes 2.7 mV (1.2 mV) at the output. Both rows stand

@@ -533,17 +533,18 @@ With signoff sim, a 4/8 um gate with a 20 ns pulse gave 3.44 and 1.25 mV and wit
 and the reset loop then has to move x back later in the phase. The 16/32 um gate gained 3% and 2% for
 twice the device and gate load and twice the injected charge, so the 8/16 um gate stays.
 
-recovery_g4 and memory_g4 remain missed at ss_3v0_85c, and the misses come from the column rather than
-the stage. In the measured frame the column line returns by 1 V (or 250 mV) in the reset phase, while
+recovery_g4 and memory_g4 remain missed at ss_3v0_85c, and most of each miss is the column's own
+settling. In the measured frame the column line returns by 1 V (or 250 mV) in the reset phase, while
 the reference frame follows a zero frame and its column does not move. A deck of the bench's column
 pair alone (benches/fixture.inc) with Cs to virtual grounds held by ideal sources, run once at the four
 corners, leaves the column 0.67 mV below its level 94 ns after a 1 V return at ss_3v0_85c and 0.30 mV
 after 250 mV, which the gain of 4 makes 2.7 and 1.2 mV at the output; at tt_3v3_27c the same is 0.09 and
 0.04 mV. The follower's tail has a time constant of about 18 ns at ss_3v0_85c (2 pF on about 0.11 mS),
-so no switch in the stage can shorten it. A scratch deck with the column returning 20 ns earlier, at
-the end of the overload frame, gave 1.5 mV. Three recorded attempts (signoff/records/reset_recovery_attempt_1.txt
-to _3.txt: 4/8 um with 20 ns, 8/16 um with 11 ns, 16/32 um) carry both rows as out of reach in
-signoff/pending.
+so no switch in the stage can shorten it; the stage adds about 0.3 mV to recovery_g4 and takes about
+0.1 mV off memory_g4. A scratch deck with symmetric +250 mV frames and the column returning 20 ns
+earlier, at the end of the overload frame, gave 1.5 mV. Three recorded attempts
+(signoff/records/reset_recovery_attempt_1.txt to _3.txt: 4/8 um with 20 ns, 8/16 um with 11 ns,
+16/32 um) carry both rows as out of reach in signoff/pending.
 
 offset_g1 read 2.21 mV and offset_g4 0.594 mV (30 samples at tt_3v3_27c, tree df46041), against 1.59 and
 0.59 mV on tree d093bd6. With the equalizer taken out, or with its gates tied off, offset_g1 read 2.20
