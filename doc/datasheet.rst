@@ -30,7 +30,7 @@ Figures in this sheet come from four sources, each named where it is used:
    * - source
      - what it is
    * - extracted core
-     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) on tree 47c8e14,
+     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) on tree a7b7fcc,
        with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other
        block as its schematic with junction areas and estimated wire loads
    * - model
@@ -153,9 +153,9 @@ counts no wrong frame, missing phase, overlap or g4 glitch at any corner (row cl
 The same row counts the pulse that shorts the outputs early in each reset phase: a frame without
 exactly one pulse, a pulse narrower than 5 ns between its half-supply crossings (the narrower of eq
 and eqb), a pulse still conducting when the reset switch starts to open, and the pulse conducting
-while phase 2 does. The CI run on tree 47c8e14 had no pulse yet; in ``signoff sim`` runs of the
-clocking bench at the four CI corners on tree ac19605, with the OTA core extracted and the other blocks
-as schematics, none was counted, and the pulse's width and end are the last two rows of the table.
+while phase 2 does. None was counted at any corner in the CI run on tree a7b7fcc; the pulse's width
+and end, from ``signoff sim`` runs of the clocking bench at the four CI corners on tree ac19605, are the
+last two rows of the table.
 
 Operating conditions
 --------------------
@@ -230,36 +230,36 @@ are from the extracted core unless the source column says otherwise.
      - source
    * - settling to 1 mV, gain 1, 1 V step (settle_g1)
      - 129.6 ns
-     - 148.6 ns
-     - 174.7 ns
+     - 148.7 ns
+     - 174.8 ns
      - 250 ns (150 ns stretch)
      - ss_3v0_85c
      - extracted core
    * - settling to 1 mV, gain 4, 1 V output (settle_g4)
      - 84.8 ns
-     - 102.4 ns
-     - 132.4 ns
+     - 102.5 ns
+     - 132.5 ns
      - 250 ns (150 ns stretch)
      - ss_3v0_85c
      - extracted core
    * - settling, gain 1, column ten times stronger (stage_settle_g1)
-     - 43.3 ns
      - 43.4 ns
-     - 49.3 ns
+     - 43.6 ns
+     - 49.1 ns
      - 100 ns
      - ss_3v0_85c
      - extracted core
    * - settling, gain 4, column ten times stronger (stage_settle_g4)
      - 31.8 ns
-     - 34.1 ns
-     - 39.5 ns
+     - 33.9 ns
+     - 39.7 ns
      - 100 ns
      - ss_3v0_85c
      - extracted core
    * - phase margin, gain 1 (pm_g1)
      - 84.8 deg
      - 85.7 deg
-     - 88.9 deg
+     - 88.8 deg
      - 55 deg min
      - ff_3v6_0c
      - extracted core
@@ -271,23 +271,23 @@ are from the extracted core unless the source column says otherwise.
      - ff_3v6_0c
      - extracted core
    * - loop crossover, gain 4
-     - 29.3 MHz
-     - 34.0 MHz
-     - 37.3 MHz
+     - 29.2 MHz
+     - 33.8 MHz
+     - 37.2 MHz
      -
      -
      - extracted core
    * - phase margin, reset loop, both ranges, ADC switch on and off (pm_reset)
-     - 66.0 deg
+     - 66.1 deg
      - 67.1 deg
-     - 71.7 deg
+     - 71.6 deg
      - 45 deg min
      - ff_3v6_0c
      - extracted core
    * - phase margin, common-mode loop, both ranges and phases (pm_cm)
-     - 95.2 deg
-     - 98.4 deg
-     - 103.9 deg
+     - 95.1 deg
+     - 98.3 deg
+     - 103.8 deg
      - 45 deg min
      - ff_3v6_0c
      - extracted core
@@ -299,22 +299,22 @@ are from the extracted core unless the source column says otherwise.
      - ss_3v0_0c
      - extracted core
    * - gain error, gain 4 (gain_error_g4)
-     - 0.045 %
-     - 0.054 %
+     - 0.048 %
      - 0.059 %
+     - 0.065 %
      - 1 %
-     - ff_3v6_0c
+     - ss_3v0_85c
      - extracted core
    * - offset, input-referred sigma, gain 1 (offset_g1)
      -
-     - 1.59 mV
+     - 2.11 mV
      -
      - 3 mV
      - tt_3v3_27c, 30 seeds
      - extracted core
    * - offset, input-referred sigma, gain 4 (offset_g4)
      -
-     - 0.59 mV
+     - 0.68 mV
      -
      - 3 mV
      - tt_3v3_27c, 30 seeds
@@ -328,15 +328,15 @@ are from the extracted core unless the source column says otherwise.
      - extracted core, .noise estimate
    * - supply current with the 10 uA reference (supply)
      -
-     - 181 uA
+     - 185 uA
      -
      - 300 uA
      - tt_3v3_27c
      - extracted core
    * - worst output error over the frame sequence (function)
-     - 0.052 %
-     - 0.062 %
-     - 0.081 %
+     - 0.056 %
+     - 0.067 %
+     - 0.076 %
      - 2 %
      - ss_3v0_85c
      - extracted core
@@ -356,9 +356,10 @@ ngspice has no periodic noise analysis, so the bench integrates .noise of the am
 kHz to 1 GHz, adds the reset-phase noise at the virtual ground carried to the output by the capacitor
 ratio, leaves out the column followers' own noise, and refers the sum to the input.
 
-The figures above are from the CI run on tree 47c8e14, before the output equalizer; the equalizer is
-open in amplify and adds about 8 fF to each output. The reset recovery rows came with it and are in
-the next section.
+The figures above are from the CI run on tree a7b7fcc, with the output equalizer, which is open in
+amplify and adds about 8 fF to each output. offset_g1 read 1.59 mV in the run before the equalizer: the
+devices added to the clock generator hand the later devices other random numbers, and 100 samples gave
+1.79 mV before and 1.84 mV after. The reset recovery rows are in the next section.
 
 Reset recovery
 --------------
@@ -472,7 +473,9 @@ in a network deck, and the equalizing pulse of the clock generator alone. It the
 settle_g4 through the same column fixture and ADC capacitors with the transistors and with the model,
 with the specification's column and with the ten times stronger one, and prints the difference in
 settling time. It also runs recovery_g4 with both and prints the two errors side by side, which no row
-reads. Figures of the CI run, settling to 1 mV in ns, transistors / model:
+reads: 0.48 / 0.51 mV at tt_3v3_27c, 3.05 / 3.36 mV at ss_3v0_85c, 0.63 / 0.70 mV at ss_3v0_0c and
+0.074 / 0.079 mV at ff_3v6_0c (transistors / model), the model high because its outputs have no rail
+limit in the overload frame. Figures of the CI run, settling to 1 mV in ns, transistors / model:
 
 .. list-table::
    :header-rows: 1
@@ -484,30 +487,30 @@ reads. Figures of the CI run, settling to 1 mV in ns, transistors / model:
      - stage_settle_g1
      - stage_settle_g4
    * - tt_3v3_27c
-     - 148.6 / 147.9
-     - 102.4 / 102.1
-     - 43.4 / 43.1
-     - 34.1 / 33.6
+     - 148.7 / 147.9
+     - 102.5 / 102.2
+     - 43.6 / 43.2
+     - 33.9 / 33.5
    * - ss_3v0_85c
-     - 174.7 / 173.9
-     - 132.4 / 132.0
-     - 49.3 / 50.0
-     - 39.5 / 39.2
+     - 174.8 / 174.0
+     - 132.5 / 132.1
+     - 49.1 / 50.0
+     - 39.7 / 39.5
    * - ss_3v0_0c
-     - 156.6 / 156.0
-     - 105.8 / 105.4
-     - 43.8 / 43.6
+     - 156.7 / 156.0
+     - 105.8 / 105.5
+     - 43.9 / 43.7
      - 36.8 / 36.4
    * - ff_3v6_0c
-     - 129.6 / 128.8
-     - 84.8 / 84.4
-     - 43.3 / 43.1
+     - 129.6 / 128.9
+     - 84.8 / 84.5
+     - 43.4 / 43.3
      - 31.8 / 31.5
    * - worst error (limit 10%)
-     - 0.60% (model_g1)
+     - 0.61% (model_g1)
      - 0.39% (model_g4)
-     - 1.57% (model_stage_g1)
-     - 1.45% (model_stage_g4)
+     - 1.94% (model_stage_g1)
+     - 1.37% (model_stage_g4)
 
 Fitted at tt_3v3_27c (model bench, same run):
 
@@ -605,8 +608,8 @@ Curves
 The curves below and the recovery curve above are drawn by doc/figures.py from the runs of ``make
 figures`` on tree de85462, each a ``signoff sim`` of one bench at one corner with the OTA core extracted
 and the other blocks as schematics. That tree has the circuit and layout of tree ac19605, with the
-output equalizer, which the CI run on tree 47c8e14 did not have; the settling times and loop figures of
-the two runs agree within 0.2 ns, 0.2 MHz and 0.1 deg, and the noise estimate is 146 uV in both. Each
+output equalizer, as in the CI run on tree a7b7fcc; the settling times, loop figures, offsets and noise
+estimate of the two runs agree. Each
 picture names its run folders and tree in its caption line.
 
 Settling of a full-scale single-sided step in gain 1 and gain 4, at tt_3v3_27c and ss_3v0_85c, with
@@ -670,7 +673,7 @@ at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
 
 Input-referred offset of the 30 fixed-seed mismatch samples at tt_3v3_27c (seeds 1 to 30): sigma
 2.112 mV and mean -0.09 mV in gain 1, sigma 0.679 mV and mean -0.11 mV in gain 4, against 1.59 and 0.59
-mV in the CI run on tree 47c8e14. The equalizer does not conduct in amplify, but the devices of its
+mV in the CI run on tree 47c8e14, before the equalizer. The equalizer does not conduct in amplify, but the devices of its
 pulse sit in the clock generator, which comes before the OTA in the netlist, and hand the OTA's devices
 other random numbers with the same seeds, as the added nor2 did (doc/design_notes.rst, Offset); a sigma
 from 30 samples has a standard error of about 13%.

@@ -2,7 +2,7 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 1.6% at every corner. doc/datasheet.rst is the datasheet. Three rows are unmet: device_voltage, recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 2% at every corner. doc/datasheet.rst is the datasheet. Three rows are unmet: device_voltage, recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
@@ -17,54 +17,51 @@ Every block is transistors and every row of the specification that concerns tran
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run (`signoff run signoff/keacolumnamp.toml`) on tree 47c8e14, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.79 mV on this tree (design notes). The noise figure is an estimate from .noise plus sampled kT/C.
+Every figure below comes from the clean-clone run of .ci/run (`signoff run signoff/keacolumnamp.toml`) on tree a7b7fcc, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.84 mV on tree 2c3f212, the same circuit (design notes). The noise figure is an estimate from .noise plus sampled kT/C.
 
 | row | limit | tt_3v3_27c | worst corner | source | model at tt_3v3_27c, worst corner |
 |---|---|---|---|---|---|
-| settle_g1, settling to 1 mV, gain 1 | 250 ns | 148.6 ns | 174.7 ns, ss_3v0_85c | extracted core | 147.9 ns, 173.9 ns |
-| settle_g4, settling to 1 mV, gain 4 | 250 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core | 102.1 ns, 132.0 ns |
-| settle_g1_stretch (printed only) | 150 ns | 148.6 ns | 174.7 ns, ss_3v0_85c, missed | extracted core | |
-| settle_g4_stretch (printed only) | 150 ns | 102.4 ns | 132.4 ns, ss_3v0_85c | extracted core | |
+| settle_g1, settling to 1 mV, gain 1 | 250 ns | 148.7 ns | 174.8 ns, ss_3v0_85c | extracted core | 147.9 ns, 174.0 ns |
+| settle_g4, settling to 1 mV, gain 4 | 250 ns | 102.5 ns | 132.5 ns, ss_3v0_85c | extracted core | 102.2 ns, 132.1 ns |
+| settle_g1_stretch (printed only) | 150 ns | 148.7 ns | 174.8 ns, ss_3v0_85c, missed | extracted core | |
+| settle_g4_stretch (printed only) | 150 ns | 102.5 ns | 132.5 ns, ss_3v0_85c | extracted core | |
 | pm_g1, differential loop, gain 1 | 55 deg min | 85.7 deg | 84.8 deg, ff_3v6_0c | extracted core | |
 | pm_g4, differential loop, gain 4 | 55 deg min | 85.0 deg | 81.4 deg, ff_3v6_0c | extracted core | |
-| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 67.1 deg | 66.0 deg, ff_3v6_0c | extracted core | |
-| pm_cm, common-mode loop, both ranges and phases | 45 deg min | 98.4 deg | 95.2 deg, ff_3v6_0c | extracted core | |
+| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 67.1 deg | 66.1 deg, ff_3v6_0c | extracted core | |
+| pm_cm, common-mode loop, both ranges and phases | 45 deg min | 98.3 deg | 95.1 deg, ff_3v6_0c | extracted core | |
 | startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core | |
-| gain_error_g4 | 1 % | 0.055 % | 0.059 %, ff_3v6_0c | extracted core | |
-| offset_g1, input-referred sigma | 3 mV | 1.59 mV | (typical only) | extracted core | |
-| offset_g4, input-referred sigma | 3 mV | 0.59 mV | (typical only) | extracted core | |
+| gain_error_g4 | 1 % | 0.059 % | 0.065 %, ss_3v0_85c | extracted core | |
+| offset_g1, input-referred sigma | 3 mV | 2.11 mV | (typical only) | extracted core | |
+| offset_g4, input-referred sigma | 3 mV | 0.68 mV | (typical only) | extracted core | |
 | noise_g4, input-referred, estimate from .noise | 250 uV | 146 uV | 150 uV, ss_3v0_85c | extracted core | |
-| supply, with the 10 uA reference | 300 uA | 181 uA | (typical only) | extracted core | |
-| function_tt and function, frame error | 2 % | 0.062 % | 0.081 %, ss_3v0_85c | extracted core | |
-| clocking, sequence violations | 0 | 0 | 0 at every corner | extracted core | |
-| model_g1, model_g4: model against transistors, settling time | 10 % | 0.49 %, 0.33 % | 0.60 %, ff_3v6_0c; 0.39 %, ff_3v6_0c | model and extracted core | |
+| supply, with the 10 uA reference | 300 uA | 185 uA | (typical only) | extracted core | |
+| function_tt and function, frame error | 2 % | 0.067 % | 0.076 %, ss_3v0_85c | extracted core | |
+| clocking, sequence violations, equalizing pulse included | 0 | 0 | 0 at every corner | extracted core | |
+| model_g1, model_g4: model against transistors, settling time | 10 % | 0.49 %, 0.34 % | 0.61 %, ff_3v6_0c; 0.39 %, ff_3v6_0c | model and extracted core | |
+
+offset_g1 moved from 1.59 to 2.11 mV between this run and the one before the equalizer, while the 100-sample figure moved from 1.79 to 1.84 mV: the devices added to the clock generator hand the later devices other random numbers, and with the equalizer taken out or its gates tied off the same 30 seeds gave the same figure as with it (design notes, Reset recovery).
 
 The drawn core alone (`signoff run signoff/ota.toml` in the same run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worse of the two RL states) is 71.6 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; it ends in SIGNOFF PASS.
 
 The project adds rows of its own, all from the same run:
 
-| row | limit | worst | where |
-|---|---|---|---|
-| stage_settle_g1, stage_settle_g4: settling with a column follower ten times stronger | 100 ns | 49.3 ns, 39.5 ns | ss_3v0_85c |
-| model_stage_g1, model_stage_g4: model against transistors with that column | 10 % | 1.57 %, 1.45 % | ss_3v0_85c, tt_3v3_27c |
-| op_check_g1, _g4, _reset, _cm, _noise: static operating points against the switched steady state | 10 mV | 4.8 mV | ff_3v6_0c |
-| op_check_cm_hot: the same at ff_3v6_0c taken to 3.0 V and 85 C (the crossing ff_3v0_85c) | 10 mV | 2.7 mV | |
-| pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | 64.7 deg | |
-| startup_slow: frames after a 10 us ramp | 25 | 8 | ss_3v0_0c |
-| function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.10 % | ss_3v0_85c |
-| device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
+| row | limit | tt_3v3_27c | worst | where |
+|---|---|---|---|---|
+| stage_settle_g1, stage_settle_g4: settling with a column follower ten times stronger | 100 ns | 43.6 ns, 33.9 ns | 49.1 ns, 39.7 ns | ss_3v0_85c |
+| model_stage_g1, model_stage_g4: model against transistors with that column | 10 % | 0.80 %, 1.37 % | 1.94 %, 1.37 % | ss_3v0_85c, tt_3v3_27c |
+| op_check_g1, _g4, _reset, _cm, _noise: static operating points against the switched steady state | 10 mV | 2.8 mV | 5.3 mV | ff_3v6_0c |
+| op_check_cm_hot: the same at ff_3v6_0c taken to 3.0 V and 85 C (the crossing ff_3v0_85c) | 10 mV | | 3.0 mV | |
+| pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | | 64.7 deg | |
+| startup_slow: frames after a 10 us ramp | 25 | 7 | 8 | ss_3v0_0c |
+| function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.063 % | 0.080 % | ss_3v0_85c |
+| recovery_g4: a +250 mV gain-4 frame after a frame four times full scale (1 V falling at one pin), against the same frame after a zero frame | 2 mV | 0.48 mV | 3.05 mV, missed, out of reach after three attempts (pending) | ss_3v0_85c |
+| memory_g1: a zero gain-1 frame after a 1 V full-scale frame, against a zero frame after a zero frame | 1 mV | 0.11 mV | 0.89 mV | ss_3v0_85c |
+| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.17 mV | 1.11 mV, missed, out of reach after three attempts (pending) | ss_3v0_85c |
+| device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.36 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
-The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. At the six crossings of the specification's ranges every row is met (make crossings, below).
+The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
 
-The tables above are from the clean-clone run on tree 47c8e14, which had no output equalizer; the next clean-clone run refreshes them. The equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.1 ns at ff_3v6_0c, 8.4 ns at tt_3v3_27c, 10.6 ns at ss_3v0_85c and 12.1 ns at ss_3v0_0c, ending 84.6 ns or more before the reset switch starts to open. Three rows of reset recovery came with it. Each bench runs a frame after a large frame on each side in turn and prints the output's distance from the same frame after a zero frame, the worse side judged (measure/recovery.py). From `signoff sim` of the three benches at each CI corner on tree ac19605, with the ota core extracted and the other blocks as schematics; the last column is the first run of the benches, on tree 50d5318:
-
-| row | limit | tt_3v3_27c | ss_3v0_85c | ss_3v0_0c | ff_3v6_0c | before the equalizer, ss_3v0_85c |
-|---|---|---|---|---|---|---|
-| recovery_g4: a +250 mV gain-4 frame after a frame four times full scale, 1 V falling at one pin | 2 mV | 0.48 mV | 3.05 mV, missed, out of reach (pending) | 0.63 mV | 0.07 mV | 75.6 mV |
-| memory_g1: a zero gain-1 frame after a 1 V full-scale frame | 1 mV | 0.11 mV | 0.89 mV | 0.14 mV | 0.02 mV | 1.65 mV |
-| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.17 mV | 1.11 mV, missed, out of reach (pending) | 0.22 mV | 0.03 mV | 2.69 mV |
-
-recovery_g4 and memory_g4 are missed at ss_3v0_85c on the column's own settling: the specification's column follower must itself return by 1 V (or 250 mV) in the reset phase of the measured frame, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level at the sampling instant, 2.7 mV (1.2 mV) at the output at gain 4. A system that uses the stage at ss_3v0_85c should expect a ghost of about 3 mV at gain 4 after an overload; a stronger column bias during the row change would reduce it. The three attempts on the equalizer are the rows' out-of-reach records in signoff/records/. The datasheet draws the output through the reset phase after the overload (doc/recovery.png).
+The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318). recovery_g4 and memory_g4 are still missed at ss_3v0_85c, mostly on the column's own settling: the specification's column follower must itself return by 1 V (or 250 mV) in the reset phase of the measured frame, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level at the sampling instant, 2.7 mV (1.2 mV) at the output at gain 4. A system that uses the stage at ss_3v0_85c should expect a ghost of about 3 mV at gain 4 after an overload; a stronger column bias during the row change would reduce it. The three attempts on the equalizer are the rows' out-of-reach records in signoff/records/. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.51 against 0.48 mV at tt_3v3_27c and 3.36 against 3.05 mV at ss_3v0_85c, high because the model's outputs have no rail limit in the overload frame. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row was met on the tree before the equalizer (make crossings, below); they were not run again.
 
 ## OTA core
 
@@ -83,7 +80,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | fault_circuit | drives the RL select from g4 alone, so that gain-4 reset runs on the full RL | | pm_reset |
 | fault_logic | gives the phase-1 gate of spice/noc.sp vdd in place of off2 | | clocking |
 
-The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. In the clean-clone run of .ci/run on tree 47c8e14, `signoff run signoff/keacolumnamp.toml` planted each of the three in a copy and each failed its row (faults: 3 of 3 caught, 107 s). The model bench sees the mirror fault too: on the schematic at tt_3v3_27c its fitted slew currents fell from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling on the gain-1 RL, while the refitted model still followed the faulty transistors within 1%, so the model rows do not catch it and stage_settle_g1 does.
+The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. In the clean-clone run of .ci/run on tree a7b7fcc, `signoff run signoff/keacolumnamp.toml` planted each of the three in a copy and each failed its row (faults: 3 of 3 caught, 230 s). The model bench sees the mirror fault too: on the schematic at tt_3v3_27c its fitted slew currents fell from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling on the gain-1 RL, while the refitted model still followed the faulty transistors within 1%, so the model rows do not catch it and stage_settle_g1 does.
 
 ## Ports
 
@@ -145,7 +142,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm. The loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates and the clock generator's nodes excepted (the generator starts from its own nodeset); a static deck that finds no operating point that way runs once more with the range latch's nodes free as well, and its operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm. The loop probe sits at the OTA outputs.
 
 The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run on tree 47c8e14, on 8 cores, taken from the files of each run folder; `signoff run signoff/keacolumnamp.toml` took 653 s for the spec check and 107 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 13 min 27 s in all. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
