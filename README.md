@@ -41,6 +41,14 @@ Every figure below comes from the clean-clone run of .ci/run (`signoff run signo
 
 offset_g1 moved from 1.59 to 2.11 mV between this run and the one before the equalizer, while the 100-sample figure moved from 1.79 to 1.84 mV: the devices added to the clock generator hand the later devices other random numbers, and with the equalizer taken out or its gates tied off the same 30 seeds gave the same figure as with it (design notes, Reset recovery).
 
+`signoff run signoff/keacolumnamp.toml --release`, run in the same clean clone after .ci/run, judged the same figures and ended with exit 0 and the line
+
+```
+SIGNOFF OPEN keacolumnamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+Its open items are device_voltage, recovery_g4 and memory_g4, each printed with its figure and its three out-of-reach records; the planted faults were caught (3 of 3).
+
 The drawn core alone (`signoff run signoff/ota.toml` in the same run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worse of the two RL states) is 71.6 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; it ends in SIGNOFF PASS.
 
 The project adds rows of its own, all from the same run:
@@ -144,21 +152,21 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates and the clock generator's nodes excepted (the generator starts from its own nodeset); a static deck that finds no operating point that way runs once more with the range latch's nodes free as well, and its operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm. The loop probe sits at the OTA outputs.
 
-The cost of each bench is the sum of its run times over all corners (and samples) in the clean-clone run of .ci/run on tree 47c8e14, on 8 cores, taken from the files of each run folder; `signoff run signoff/keacolumnamp.toml` took 653 s for the spec check and 107 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 13 min 27 s in all. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
+The cost of each bench is the sum of its run times over all corners (and samples), taken from the files of each run folder of `signoff run signoff/keacolumnamp.toml --release` in the clean clone of tree a7b7fcc on 8 cores, which ran the same benches right after .ci/run there. In the .ci/run itself `signoff run signoff/keacolumnamp.toml` took 1214 s for the spec check and 230 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 25 min 21 s in all; the run before the equalizer, on tree 47c8e14, took 653 s, 107 s and 13 min 27 s, and each bench costs 1.4 to 2.4 times what it did there (stab_g4 more, with its second static run). The cause was not looked into: the equalizer adds edges to every reset phase, and the two runs may not have had the same machine. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
 | bench | what it runs | simulated time | runs | cost |
 |---|---|---|---|---|
-| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | 193 s, 194 s |
-| stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe | 0.9 us | 4 each | 47 s, 48 s |
-| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); once more at ff_3v6_0c for pm_reset_wcs and op_check_cm_hot | 4 x 0.9 us | 5 each | 244 s, 244 s |
-| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 529 s, 465 s |
-| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 95 s |
-| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 605 s, 586 s |
-| noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 105 s |
-| supply | three frames at both gains | 1.6 us | 1 | 29 s |
-| frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 338 s |
-| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 350 s |
-| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 249 s |
-| recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | not in the clean-clone run; 57 s, 63 s and 66 s for one run at ss_3v0_85c |
-| model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 672 s without the pulse deck and recovery_g4; one signoff sim a corner at tt_3v3_27c, ss_3v0_85c and ff_3v6_0c gave 6 to 8 s for the pulse deck and 55 to 58 s for recovery_g4 with the transistors, 1 to 2 s with the model |
+| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | 347 s, 331 s |
+| stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe; stab_g4 at ss_3v0_0c runs its static deck a second time with the range latch free | 0.9 us | 4 each | 110 s, 306 s |
+| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); once more at ff_3v6_0c for pm_reset_wcs and op_check_cm_hot | 4 x 0.9 us | 5 each | 576 s, 584 s |
+| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 841 s, 707 s |
+| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 165 s |
+| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 916 s, 887 s |
+| noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 192 s |
+| supply | three frames at both gains | 1.6 us | 1 | 41 s |
+| frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 553 s |
+| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 560 s |
+| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 458 s |
+| recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | 297 s, 267 s, 271 s |
+| model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 1504 s |
 | ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
