@@ -179,8 +179,8 @@ letter D.
        3.6 V and the kit's I/O library is characterised at 3.6 V.
      - The stress bench prints the largest drain-source voltage and the largest gate voltage of an
        analog MOS apart, each with its device, over the frames after power-up. The kit's figures and
-       the analysis are in the design notes. The row keeps its limit and stays pending; no attempt to
-       meet it has been made in the circuit.
+       the analysis are in the design notes. The row keeps its limit and stays pending, out of reach
+       after three attempts in the circuit (design notes, Device voltages; signoff/records/).
      - stress bench at every corner with the ADC switch closed and open in reset (device_max_v,
        device_vds_max_v, device_gate_max_v).
    * - P1
