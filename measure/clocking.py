@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from measure.spicedata import DataError, column, emit, read_table, run_file
+from measure.spicedata import DataError, column, crossings, emit, read_table, run_file
 
 # vector names in the wrdata file, by role
 VECTORS = {
@@ -37,16 +37,6 @@ CONDUCTING_SHARE = 0.1
 # a range edge this close to a setup or hold limit is judged as applied at the limit,
 # because the pin crossings are interpolated
 LIMIT_TOLERANCE_NS = 0.05
-
-
-def crossings(time, values, level):
-    """Times where values cross level, and whether each crossing rises."""
-    above = values > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    step = values[index + 1] - values[index]
-    share = (level - values[index]) / step
-    times = time[index] + share * (time[index + 1] - time[index])
-    return times, above[index + 1]
 
 
 def edges(time, values, level, rising):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from measure.spicedata import DataError
+from measure.spicedata import DataError, crossings
 
 
 def interpolated(frequency, table, name):
@@ -285,16 +285,6 @@ def fit_static(difference, out_p, out_n, rise, fall):
     return {"gm": gm, "expansion": expansion, "knee": knee, "error": error}
 
 
-def crossings(time, values, level):
-    """Times at which values cross level upwards and downwards, interpolated between points."""
-    above = values > level
-    turns = np.nonzero(above[1:] != above[:-1])[0]
-    share = (level[turns] - values[turns]) / (values[turns + 1] - values[turns])
-    at = time[turns] + share * (time[turns + 1] - time[turns])
-    rising = above[turns + 1]
-    return at[rising], at[~rising]
-
-
 def pulse_width(time, pulse, supply):
     """Width of the last whole pulse of a logic line at half its supply, from its rising to its falling edge."""
     time, pulse, supply = (np.asarray(vector, dtype=float) for vector in (time, pulse, supply))
@@ -302,7 +292,8 @@ def pulse_width(time, pulse, supply):
         raise DataError("time, pulse and supply must be vectors of one length")
     if not np.all(np.diff(time) > 0):
         raise DataError("time does not increase")
-    rises, falls = crossings(time, pulse, supply / 2)
+    at, rising = crossings(time, pulse, supply / 2)
+    rises, falls = at[rising], at[~rising]
     if len(rises) == 0:
         raise DataError("the pulse never rises through half the supply")
     start = rises[-1]

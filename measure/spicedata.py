@@ -61,3 +61,14 @@ def emit(name, value):
     if value is None or not math.isfinite(value):
         raise DataError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}")
+
+
+def crossings(time, values, level):
+    """Times where values cross level, a number or a vector beside values, and whether each crossing rises."""
+    level = np.broadcast_to(level, np.shape(values))
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    step = values[index + 1] - values[index]
+    share = (level[index] - values[index]) / step
+    times = time[index] + share * (time[index + 1] - time[index])
+    return times, above[index + 1]
