@@ -66,5 +66,6 @@ set wr_singlescale
 set wr_vecnames
 * eq is the equality operator of ngspice expressions, so the equalizer gates keep their node names
 wrdata clocking.txt clk range vdd ph1 ph1b ph2 ph2b g4 g4b v(xdut.eq) v(xdut.eqb)
+rusage all
 .endc
 .end

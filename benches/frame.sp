@@ -41,5 +41,6 @@ wrdata frame.txt vin vout cm g4
 
 * nets of the analog devices, for measure.stress
 wrdata stress.txt v(ibias) v(inn) v(inp) v(outn) v(outp) v(vdd) v(xdut.cmc) v(xdut.eq) v(xdut.eqb) v(xdut.g4) v(xdut.g4b) v(xdut.loadn) v(xdut.loadp) v(xdut.nbias) v(xdut.ncasc) v(xdut.pcasc) v(xdut.rlhigh) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b) v(xdut.vcm) v(xdut.xbias.pdrain) v(xdut.xbias.pgate) v(xdut.xbias.unitdrain) v(xdut.xcapn.y) v(xdut.xcapp.y) v(xdut.xcmfb.bn) v(xdut.xcmfb.bp) v(xdut.xcmfb.tn) v(xdut.xcmfb.tp) v(xdut.xn) v(xdut.xota.a1) v(xdut.xota.a2) v(xdut.xota.c) v(xdut.xota.kick) v(xdut.xota.n1) v(xdut.xota.n2) v(xdut.xota.p1) v(xdut.xota.p2) v(xdut.xota.r1) v(xdut.xota.r1mid) v(xdut.xota.r2) v(xdut.xota.r2mid) v(xdut.xota.su1) v(xdut.xota.t1) v(xdut.xota.tail) v(xdut.xp)
+rusage all
 .endc
 .end

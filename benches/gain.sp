@@ -32,5 +32,6 @@ meas tran vout_end3 find vout at=1599n
 let gain_g4 = (vout_end2 - vout_end3)/((vin_end2 - vin_open2) - (vin_end3 - vin_open3))
 let error_g4_pct = abs(gain_g4/4 - 1)*100
 print gain_g4 error_g4_pct
+rusage all
 .endc
 .end

@@ -30,5 +30,6 @@ tran 0.2n 2800n uic
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 wrdata memory.txt vin vout v(outp) v(outn)
+rusage all
 .endc
 .end

@@ -27,5 +27,6 @@ let supply = v(vdd)
 let pulse = v(equalize)
 let phase = v(ph1)
 wrdata pulse.txt pulse phase supply
+rusage all
 .endc
 .end

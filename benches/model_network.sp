@@ -68,5 +68,6 @@ let load_g = -real(i(vload))
 let equalize_g = -real(i(vequalizer))
 let open_c = abs(imag(i(vopenp)))/(2*pi*frequency)
 wrdata network.txt unit_c wire_c adc_c pin_z switched_y group_g group_low_g idle_g load_g equalize_g open_c
+rusage all
 .endc
 .end

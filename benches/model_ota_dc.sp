@@ -27,11 +27,13 @@ let common = (v(outp)+v(outn))/2
 let cmc = v(cmc)
 wrdata transfer_low.txt output common cmc
 alterparam rl_state=1
+rusage all
 reset
 dc vdiff -2m 2m 2u
 let output = v(outp)-v(outn)
 let common = (v(outp)+v(outn))/2
 let cmc = v(cmc)
 wrdata transfer_high.txt output common cmc
+rusage all
 .endc
 .end

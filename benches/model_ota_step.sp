@@ -44,12 +44,14 @@ let out_n = i(voutn)
 wrdata step_low.txt out_p out_n
 alterparam input_ac=0
 alterparam output_ac=1
+rusage all
 reset
 ac dec 20 100k 1g
 let load_p = -i(voutp)
 wrdata output_low.txt load_p
 alterparam output_ac=0
 alterparam cmc_ac=1
+rusage all
 reset
 ac dec 20 100k 1g
 let cmc_in = i(vcmc)
@@ -59,6 +61,7 @@ alterparam cmc_ac=0
 alterparam rl_state=1
 alterparam input_ac=1
 alterparam output_ac=0
+rusage all
 reset
 dc vdiff -0.6 0.6 2m
 let out_p = i(voutp)
@@ -74,9 +77,11 @@ let out_n = i(voutn)
 wrdata step_high.txt out_p out_n
 alterparam input_ac=0
 alterparam output_ac=1
+rusage all
 reset
 ac dec 20 100k 1g
 let load_p = -i(voutp)
 wrdata output_high.txt load_p
+rusage all
 .endc
 .end

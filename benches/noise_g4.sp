@@ -39,5 +39,6 @@ setplot noise1
 
 * the column devices are written so that the post script can leave them out
 wrdata noise.txt onoise_spectrum onoise_n.xfix.xcolp.xfollower.nsg13_hv_nmos onoise_n.xfix.xcolp.xsink.nsg13_hv_nmos onoise_n.xfix.xcoln.xfollower.nsg13_hv_nmos onoise_n.xfix.xcoln.xsink.nsg13_hv_nmos onoise_n.xfix.xsinkdiode.nsg13_hv_nmos
+rusage all
 .endc
 .end

@@ -23,5 +23,6 @@ let vout = v(outp)-v(outn)
 meas tran vout_end find vout at=1199n
 let input_mv = vout_end/4*1000
 print input_mv
+rusage all
 .endc
 .end

@@ -31,6 +31,7 @@ ac dec 10 1 1g
 let gain = db(v(outp)-v(outn))
 meas ac gain_low_db find gain at=10
 alterparam rl_state=1
+rusage all
 reset
 op
 ac dec 10 1 1g
@@ -38,5 +39,6 @@ let gain = db(v(outp)-v(outn))
 meas ac gain_high_db find gain at=10
 let dc_gain_db = min(ac1.gain_low_db, gain_high_db)
 print dc_gain_db
+rusage all
 .endc
 .end

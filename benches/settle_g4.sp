@@ -35,5 +35,6 @@ meas tran vin_end find vin at=1900n
 let step_mv = vin_end*1000
 print step_mv
 wrdata settle.txt vout
+rusage all
 .endc
 .end

@@ -53,10 +53,12 @@ if abs(injected_common[0]) < 0.5
 end
 wrdata probe_voltage.txt loop_voltage loop_current
 alterparam run=2
+rusage all
 reset
 ac dec 20 1k 3g
 let loop_voltage = v(xdut.xprobe.voltage)
 let loop_current = v(xdut.xprobe.current)
 wrdata probe_current.txt loop_voltage loop_current
+rusage all
 .endc
 .end

@@ -25,5 +25,6 @@ tran 0.5n 14000n uic
 let vout = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2
 wrdata startup.txt vout cm
+rusage all
 .endc
 .end

@@ -26,5 +26,6 @@ let idd = -i(vdd)
 meas tran idd_avg avg idd from=400n to=1600n
 let idd_ua = (idd_avg + 10u)*1e6
 print idd_ua
+rusage all
 .endc
 .end

@@ -107,7 +107,8 @@ def sequence_run(folder, bench, header, netlist, steps, osdi=None, card=()):
         run.append(f"pre_osdi {osdi}")
         lines = model.model_lines(lines, list(card))
     run += ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"tran 0.5n {stop * 1e9:g}n uic",
-            "let vout = v(outp)-v(outn)", "let vin = v(inp)-v(inn)", "wrdata sequence.txt vout vin", ".endc", ".end"]
+            "let vout = v(outp)-v(outn)", "let vin = v(inp)-v(inn)", "wrdata sequence.txt vout vin", "rusage all",
+            ".endc", ".end"]
     deck = os.path.basename(bench)
     write_deck(os.path.join(folder, deck), title, header, netlist, "", {"column_scale": 1}, lines, run)
     run_ngspice(folder, deck)

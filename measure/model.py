@@ -241,7 +241,8 @@ def settle_run(folder, bench, header, netlist, params, osdi=None, card=()):
     else:
         # an osdi file loads before the netlist is read only through pre_osdi in the deck
         control = [".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                   transient_line(control), "let vout = v(outp)-v(outn)", "wrdata settle.txt vout", ".endc", ".end"]
+                   transient_line(control), "let vout = v(outp)-v(outn)", "wrdata settle.txt vout", "rusage all",
+                   ".endc", ".end"]
         write_deck(os.path.join(folder, deck), title, header, netlist, "", params, model_lines(lines, list(card)),
                    control)
         run_ngspice(folder, deck)
