@@ -1,6 +1,6 @@
 noise_g4: output noise in amplify and virtual-ground noise in reset, gain 4
 * measure.loopbench runs it once for each phase (reset_phase 0 and 1) from its switched steady state
-.param range0=1 reset_phase=0 adc_on=1
+.param range0=1 reset_phase=0 adc_on=1 inject=0
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
@@ -18,6 +18,12 @@ vrange rangepattern 0 {vdd}
 rrange rangesrc range 1k
 vgatep gatep 0 dc 2.6 ac 1
 vgaten gaten 0 2.6
+
+* ratio from x to the output, in the transient with the clock running (reset phases from 0, 400, 800 ns)
+* a differential current at the mirror nodes moves x, the ota inputs and the outputs in the reset phase as the
+* ota's own noise does, +inject from 800 ns and -inject from 1200 ns, and stops once the reset switch has opened
+iinject xdut.xota.a2 xdut.xota.a1 pwl(0 0 805n 0 806n {inject} 903n {inject} 904n 0 1205n 0 1206n {-inject}
++ 1303n {-inject} 1304n 0)
 
 * the output differential in amplify, the virtual-ground differential in reset
 enoiseamplify noiseout noisereset outp outn {1-reset_phase}

@@ -191,6 +191,26 @@ def static_run(folder, parts, label, params, at_ns, free, keep):
     return printed, op_error
 
 
+STATIC_PATHS = "benches/static.inc"
+
+
+def transient_run(folder, parts, label, params, stop_ns, save):
+    """A transient of the deck's netlist with params, writing the vectors in save to LABEL_transient.txt."""
+    title, header, netlist, top, netlist_lines, _ = parts
+    if not save.strip():
+        raise DataError("a transient run needs --save with the vectors to write")
+    # the static phase's 100 mohm paths leak charge from x within an amplify phase (1% of a step moved
+    # through x at tt_3v3_27c), so the circuit runs switched without them
+    netlist_lines = [line for line in netlist_lines
+                     if not (line.split()[:1] == [".include"] and line.split()[1].endswith(STATIC_PATHS))]
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               f"tran 0.2n {stop_ns:g}n 0 1n uic", f"wrdata {label}_transient.txt {save}", "rusage all", ".endc",
+               ".end"]
+    deck = f"{label}_transient.sp"
+    write_deck(os.path.join(folder, deck), title, header, netlist, top, params, netlist_lines, control)
+    run_ngspice(folder, deck)
+
+
 def loop_gain(folder, label):
     """Frequencies and loop gain from the two probe runs that a variant kept."""
     frequency, v1, i1 = probe_run(os.path.join(folder, f"{label}_probe_voltage.txt"), "loop_voltage", "loop_current")
@@ -210,6 +230,10 @@ def main(argv=None):
     parser.add_argument("--loop", action="store_true", help="phase margin from probe_voltage.txt and probe_current.txt")
     parser.add_argument("--free", action="append", default=[],
                         help="pattern such as '*.mid' of nodes that get no nodeset in the static phase")
+    parser.add_argument("--transient", action="append", default=[],
+                        help="label:name=value,... parameters of a transient of the same deck, run after the variants")
+    parser.add_argument("--transient-ns", type=float, default=1600, help="length of each transient")
+    parser.add_argument("--save", default="", help="vectors that each transient writes to LABEL_transient.txt")
     args = parser.parse_args(argv)
     try:
         folder = environment("SIGNOFF_DIR")
@@ -218,6 +242,9 @@ def main(argv=None):
         if not args.variant:
             raise DataError("give at least one --variant")
         variants = [parse_variant(text) for text in args.variant]
+        transients = [parse_variant(text) for text in args.transient]
+        if transients and not args.save.strip():
+            raise DataError("--transient needs --save")
         # a bad pattern is refused before any run
         nodesets({}, args.free)
         with open(TOP) as handle:
@@ -240,6 +267,9 @@ def main(argv=None):
                 emit(f"crossover_mhz_{label}", crossover / 1e6)
                 if worst is None or phase_margin < worst[0]:
                     worst = (phase_margin, crossover)
+        for label, params in transients:
+            transient_run(folder, (title, header, netlist, top, netlist_lines, control), label, params,
+                          args.transient_ns, args.save)
         if worst is not None:
             emit("pm_deg", worst[0])
             emit("crossover_mhz", worst[1] / 1e6)

@@ -166,3 +166,27 @@ def test_static_run_fails_on_other_errors_and_on_a_second_miss(monkeypatch, tmp_
     _, run = fake_static(monkeypatch, tmp_path, failures)
     with pytest.raises(DataError):
         run()
+
+
+def test_transient_runs_switched_without_the_static_paths(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(loopbench, "run_ngspice", lambda folder, deck: decks.append((tmp_path / deck).read_text()))
+    lines = [".include /project/benches/fixture.inc", ".include /project/benches/static.inc",
+             "iinject xdut.xota.a2 xdut.xota.a1 pwl(0 0 805n 0 806n {inject})"]
+    parts = ("noise_g4: title", "header.spice", "netlist.spice", "", lines, [".control", "op", ".endc", ".end"])
+    loopbench.transient_run(str(tmp_path), parts, "ratio", {"clocked": "1", "inject": "0.5u"}, 1600,
+                            "v(outp) v(outn)")
+    text = decks[0].splitlines()
+    assert ".include /project/benches/fixture.inc" in text and "static.inc" not in decks[0]
+    assert ".param clocked=1 inject=0.5u" in text
+    assert "tran 0.2n 1600n 0 1n uic" in text and "wrdata ratio_transient.txt v(outp) v(outn)" in text
+    assert "op" not in text
+
+
+def test_transient_needs_its_vectors(tmp_path, monkeypatch, capsys, no_ngspice):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.chdir(ROOT)
+    assert loopbench.main(["benches/noise_g4.sp", "--variant", "reset:reset_phase=1",
+                           "--transient", "ratio:clocked=1"]) != 0
+    assert "--transient needs --save" in capsys.readouterr().err

@@ -116,3 +116,88 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails():
     code, figures, _ = noise(CASES / "noise_garbled.txt", CASES / "noise_garbled.txt", "--gain", 4, "--reset-gain", 2)
     assert code != 0 and not figures
+
+
+def injection_transient(path, ratio, step=2.5e-3, drift=20e-6, names=("v(xdut.xp)", "v(xdut.xn)", "v(outp)", "v(outn)")):
+    """A transient as the noise bench writes it: x moved by +step and -step in the reset phases at 800 and
+    1200 ns, the output by ratio times that in the amplify phases after them, and a slow drift on both."""
+    time = np.arange(0, 1600.05, 0.5) * 1e-9
+    x = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for start, sign in ((800e-9, 1), (1200e-9, -1)):
+        x[(time > start + 5e-9) & (time < start + 103e-9)] = sign * step
+        # the output settles through the amplify phase, so a sample taken early reads another value
+        amplify = (time > start + 103e-9) & (time <= start + 400e-9)
+        out[amplify] = sign * ratio * step * (1 - np.exp(-(time[amplify] - start - 103e-9) / 20e-9))
+    x += drift * time / 1e-6
+    out += drift * time / 1e-6
+    common = 1.65 + 0 * time
+    write_table(path, {"time": time, names[0]: common + x / 2, names[1]: common - x / 2,
+                       names[2]: common + out / 2, names[3]: common - out / 2})
+
+
+def flat_noise(folder, amplify_density=20e-9, reset_density=5e-9):
+    """White spectra from 1 kHz to 1 GHz whose integrals are known."""
+    write_table(folder / "amplify.txt", {"frequency": FREQUENCY, "onoise_spectrum": amplify_density + 0 * FREQUENCY})
+    write_table(folder / "reset.txt", {"frequency": FREQUENCY, "onoise_spectrum": reset_density + 0 * FREQUENCY})
+    band = FREQUENCY[-1] - FREQUENCY[0]
+    return amplify_density * math.sqrt(band), reset_density * math.sqrt(band)
+
+
+@pytest.mark.parametrize("ratio", [4.9, 6.4])
+def test_ratio_measured_from_the_injection_transient(tmp_path, ratio):
+    amplify, reset = flat_noise(tmp_path)
+    injection_transient(tmp_path / "ratio.txt", ratio)
+    code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
+                                  "--reset-transient", tmp_path / "ratio.txt", "--first-ns", 800)
+    assert code == 0, output
+    assert figures["reset_ratio"] == pytest.approx(ratio, rel=2e-3)
+    assert figures["reset_x_step_mv"] == pytest.approx(5.0, rel=0.01)
+    assert figures["reset_output_uvrms"] == pytest.approx(ratio * reset * 1e6, rel=2e-3)
+    assert figures["input_uvrms"] == pytest.approx(math.hypot(amplify, ratio * reset) / 4 * 1e6, rel=2e-3)
+
+
+def test_ratio_from_the_wrong_frames_is_refused(tmp_path):
+    flat_noise(tmp_path)
+    injection_transient(tmp_path / "ratio.txt", 4.9)
+    # a frame earlier, x does not move, so the run has no step to divide by
+    code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
+                                  "--reset-transient", tmp_path / "ratio.txt", "--first-ns", 400)
+    assert code != 0 and not figures
+    assert "x moves by only" in output
+    # a frame later, the second sample lies outside the run
+    code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
+                                  "--reset-transient", tmp_path / "ratio.txt", "--first-ns", 1200)
+    assert code != 0 and not figures
+
+
+def test_output_against_x_fails(tmp_path):
+    flat_noise(tmp_path)
+    injection_transient(tmp_path / "ratio.txt", -4.9)
+    code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
+                                  "--reset-transient", tmp_path / "ratio.txt")
+    assert code != 0 and not figures
+    assert "moves against x" in output
+
+
+def test_transient_without_x_fails(tmp_path):
+    flat_noise(tmp_path)
+    injection_transient(tmp_path / "ratio.txt", 4.9, names=("v(xp)", "v(xn)", "v(outp)", "v(outn)"))
+    code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
+                                  "--reset-transient", tmp_path / "ratio.txt")
+    assert code != 0 and not figures
+    assert "v(xdut.xp)" in output
+
+
+def test_garbled_transient_fails(tmp_path):
+    flat_noise(tmp_path)
+    code, figures, _ = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
+                             "--reset-transient", CASES / "noise_garbled.txt")
+    assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("choice", [[], ["--reset-gain", 4, "--reset-transient", "ratio.txt"]])
+def test_one_source_of_the_ratio(tmp_path, choice):
+    flat_noise(tmp_path)
+    code, figures, _ = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4, *choice)
+    assert code != 0 and not figures
