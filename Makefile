@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG = signoff/keacolumnamp.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup test unit gds picture figures signoff frame rules crossings linearity lock clean
+.PHONY: setup test unit gds picture figures signoff frame rules crossings capacitance linearity lock clean
 
 # the drawn ota core, from the kit's pcells
 gds: build/gds/ota.gds
@@ -70,6 +70,38 @@ figures: setup gds
 	    if [ $$code -eq 1 ]; then echo "figures: a row of $$bench is missed at $$corner (see $$folder.log)"; fi; \
 	done
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) doc/figures.py build/figures --out doc
+
+# the unit capacitor swept on the extracted core, outside ci: each side in um runs in a copy of the tree with the units
+# of capbank.sp scaled, every row that the unit moves at its own corners, the offsets from 30 samples; a missed row
+# is printed and the rest go on, a crashed run fails; the table goes to build/capacitance/table.txt
+CAPACITANCE_SIDES = 6.46 7.21 7.91 8.54 9.13
+CAPACITANCE_BENCHES = settle_g1 settle_g4 recovery_g4 memory_g1 memory_g4 noise_g4 stab_g1 stab_g4 stab_reset \
+    stab_cm gain offset_g1 offset_g4
+# the link from x to the core in the drawn array: 5 um of Metal2 beside the output at 1 um, unshielded where it
+# enters the core, at the 41 aF/um of the kit's sidewall rule for Metal2 (Magic's extraction rules)
+LINK_FF = 0.2
+JOBS ?= 2
+
+capacitance: setup gds
+	rm -rf build/capacitance
+	mkdir -p build/capacitance
+	PYTHONDONTWRITEBYTECODE=1 signoff sim capacitance/keacolumnamp.toml switch_coupling --corner tt_3v3_27c \
+	    --out build/capacitance/switch >build/capacitance/switch.log
+	@for side in $(CAPACITANCE_SIDES); do \
+	    folder=build/capacitance/$$side; \
+	    echo "capacitance: side $$side um"; \
+	    mkdir -p $$folder/tree; \
+	    rsync -a --exclude build --exclude .git ./ $$folder/tree/; \
+	    sed -i "s/cap_cmim w=[0-9.]*u l=[0-9.]*u/cap_cmim w=$${side}u l=$${side}u/" $$folder/tree/spice/capbank.sp; \
+	    (cd $$folder/tree && $(MAKE) -s gds && PYTHONDONTWRITEBYTECODE=1 signoff sim signoff/keacolumnamp.toml \
+	        $(CAPACITANCE_BENCHES) -j $(JOBS) --out ../run) >$$folder.log 2>$$folder.err; \
+	    code=$$?; \
+	    cat $$folder.err >&2; \
+	    if [ $$code -gt 1 ]; then echo "capacitance: side $$side stopped with exit $$code" >&2; exit 1; fi; \
+	done
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m measure.capacitance $(CAPACITANCE_SIDES:%=build/capacitance/%) \
+	    --config signoff/keacolumnamp.toml --switch-log build/capacitance/switch/spec/switch_coupling/tt_3v3_27c/run.log \
+	    --link-ff $(LINK_FF) | tee build/capacitance/table.txt
 
 # transfer of both ranges at typical through the model, fitted as the model bench fits it, checked on the
 # transistors at fewer levels; outside ci, the table goes to build/linearity/
