@@ -38,7 +38,7 @@ LOOPS = {
     "stab_g1": ("loop_gain_g1", "Loop gain, differential loop, gain 1, amplify"),
     "stab_g4": ("loop_gain_g4", "Loop gain, differential loop, gain 4, amplify"),
     "stab_reset": ("loop_gain_reset", "Loop gain, reset loop, both ranges, ADC switch on and open"),
-    "stab_cm": ("loop_gain_common_mode", "Loop gain, common-mode loop, both ranges and phases"),
+    "stab_cm": ("loop_gain_common_mode", "Loop gain, common-mode loop, ADC switch on and open in reset"),
 }
 NAMES = ["settling_g1", "settling_g4", *[name for name, _ in LOOPS.values()], "offset", "noise_g4", "recovery",
          "ota_layout"]
@@ -307,7 +307,7 @@ def caption(figure_object, text):
 
 
 def provenance(runs, tree, folders):
-    return f"make figures, tree {tree}: {', '.join(str(Path(runs) / name) for name in folders)}; {SOURCE}"
+    return f"signoff sim, tree {tree}: {', '.join(str(Path(runs) / name) for name in folders)}; {SOURCE}"
 
 
 def save(figure_object, path):
