@@ -38,8 +38,8 @@ Figures in this sheet come from four sources, each named where it is used:
        bench of the same CI run, or by ``make linearity`` at tt_3v3_27c (tree 06f1434)
    * - signoff sim
      - one-off ``signoff sim`` runs of one bench at one corner on a named tree, with the OTA core
-       extracted and the other blocks as schematics: the reset recovery rows, the equalizing pulse and
-       the curves (``make figures``)
+       extracted and the other blocks as schematics: the reset recovery rows, the equalizing pulse, the
+       common-mode loop's margin and the curves (``make figures``)
    * - schematic
      - one-off ``signoff sim`` runs recorded in doc/design_notes.rst
 
@@ -284,13 +284,13 @@ are from the extracted core unless the source column says otherwise.
      - 45 deg min
      - ff_3v6_0c
      - extracted core
-   * - phase margin, common-mode loop, both ranges and phases (pm_cm)
-     - 95.1 deg
-     - 98.3 deg
-     - 103.8 deg
+   * - phase margin, common-mode loop, both ranges and phases, reset also with the ADC switch open (pm_cm)
+     - 93.2 deg
+     - 94.4 deg
+     - 96.6 deg
      - 45 deg min
      - ff_3v6_0c
-     - extracted core
+     - signoff sim, tree 34baa56
    * - frames to settle after a 2 us supply ramp (startup)
      - 9
      - 11
@@ -357,7 +357,9 @@ kHz to 1 GHz, adds the reset-phase noise at the virtual ground carried to the ou
 ratio, leaves out the column followers' own noise, and refers the sum to the input.
 
 The figures above are from the CI run on tree a7b7fcc, with the output equalizer, which is open in
-amplify and adds about 8 fF to each output. offset_g1 read 1.59 mV in the run before the equalizer: the
+amplify and adds about 8 fF to each output. pm_cm is from ``signoff sim`` of stab_cm at the four CI
+corners on tree 34baa56, which has the same circuit and adds the reset state with the ADC switch open;
+its lowest margin is in that state at every corner. offset_g1 read 1.59 mV in the run before the equalizer: the
 devices added to the clock generator hand the later devices other random numbers, and 100 samples gave
 1.79 mV before and 1.84 mV after. The reset recovery rows are in the next section.
 
@@ -623,8 +625,10 @@ lower plot shows the last millivolts and the 1 mV band.
    :width: 480
 
 Loop gain and phase of the differential loop of each range in amplify, of the reset loop in both
-ranges with the ADC switch closed and open, and of the common-mode loop in both ranges and phases, all
-at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
+ranges with the ADC switch closed and open, and of the common-mode loop in both ranges and phases, in
+reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA outputs with a Tian probe.
+The common-mode picture is redrawn from a ``signoff sim`` run of stab_cm alone on tree 34baa56, the
+others are from the runs of ``make figures`` above:
 
 .. list-table::
    :header-rows: 1
@@ -657,6 +661,10 @@ at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
    * - common mode, reset, gain 1 / gain 4
      - 23.0 / 22.9 MHz
      - 101.4 / 102.2 deg
+     - loop_gain_common_mode.png
+   * - common mode, reset, ADC switch open, gain 1 / gain 4
+     - 90.6 / 105.5 MHz
+     - 94.4 / 99.8 deg
      - loop_gain_common_mode.png
 
 .. image:: loop_gain_g1.png

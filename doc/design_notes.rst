@@ -291,6 +291,80 @@ back to 57.2 degrees; a reset load of 1 pF across the outputs in place of 500 fF
 (schematic, 30 fF on a1 and a2). On the extracted core pm_reset is 66.1 degrees at ff_3v6_0c, the
 worst CI corner (``signoff sim`` of stab_reset on this tree, gain 4 with the ADC switch open).
 
+Common-mode loop with the ADC switch open
+-----------------------------------------
+
+In reset the reset load floats across the outputs and carries no common mode, so with the ADC
+switch open each output's common-mode load is only Cs in series with the column line, the virtual
+ground behind the reset switch, the CMFB capacitors and the wiring. stab_cm ran reset with the ADC
+switch closed only; it now also runs g1_reset_open and g4_reset_open (reset, adc_on=0). ``signoff
+sim`` of stab_cm at each CI corner and at ff_3v6_0c taken to 3.0 V and 85 C (op_check_cm_hot), on
+tree 34baa56 with the ota core extracted and the other blocks as schematics, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ss_3v0_0c
+     - ff_3v6_0c
+     - ff_3v6_0c at 3.0 V, 85 C
+   * - amplify, gain 1
+     - 98.6 deg, 21.9 MHz
+     - 103.8 deg, 18.2 MHz
+     - 102.7 deg, 21.5 MHz
+     - 95.7 deg, 25.0 MHz
+     - 98.8 deg, 21.0 MHz
+   * - amplify, gain 4
+     - 98.3 deg, 24.3 MHz
+     - 104.1 deg, 20.3 MHz
+     - 102.9 deg, 24.0 MHz
+     - 95.1 deg, 27.7 MHz
+     - 98.5 deg, 23.4 MHz
+   * - reset, gain 1, ADC switch closed
+     - 101.4 deg, 23.0 MHz
+     - 105.6 deg, 19.1 MHz
+     - 104.8 deg, 22.5 MHz
+     - 99.5 deg, 26.2 MHz
+     - 101.5 deg, 22.4 MHz
+   * - reset, gain 4, ADC switch closed
+     - 102.2 deg, 22.9 MHz
+     - 107.1 deg, 19.2 MHz
+     - 106.2 deg, 22.6 MHz
+     - 99.1 deg, 26.3 MHz
+     - 102.4 deg, 22.3 MHz
+   * - reset, gain 1, ADC switch open
+     - 94.4 deg, 90.6 MHz
+     - 96.7 deg, 81.1 MHz
+     - 96.6 deg, 94.1 MHz
+     - 99.6 deg, 104.8 MHz
+     - 93.6 deg, 85.0 MHz
+   * - reset, gain 4, ADC switch open
+     - 99.8 deg, 105.5 MHz
+     - 96.0 deg, 101.5 MHz
+     - 97.5 deg, 117.4 MHz
+     - 93.2 deg, 98.4 MHz
+     - 98.5 deg, 99.3 MHz
+   * - op_error_mv, worst state
+     - 2.76
+     - 2.54
+     - 2.22
+     - 5.34
+     - 3.00
+
+Without the 2 pF ADC capacitor the crossover rises about four times, to 81 to 117 MHz, but the
+phase lag stays under 91 degrees up to 200 MHz and under 110 degrees up to 500 MHz, so the margin
+falls by at most 11 degrees, to 93.2 degrees at worst (ff_3v6_0c, gain 4), and the gain margin is 24.7 dB or more. pm_cm
+is now set by this state at every corner, far above its 45 degrees. The four earlier states gave the
+pm_cm figures of the CI run on tree a7b7fcc again (98.3 degrees at tt_3v3_27c, 95.1 at ff_3v6_0c). op_error of the new states is 1.06 to 2.54 mV, and the worst of each
+corner is unchanged but at ss_3v0_85c and ss_3v0_0c, where the new states raise it from 2.37 to 2.54
+and from 2.06 to 2.22 mV. In the static phase the ADC plates behind the open switches have no path but
+leakage and sit at 0.30 V at tt_3v3_27c and 1.25 V at ff_3v6_0c at 3.0 V and 85 C, against 6 mV in
+the switched run, which never closes the switch; they are not among the compared nodes, and a 100 Mohm
+path from each plate to its output moved pm by 0.002 degrees, so the bench is left as it was. One run
+of the six states takes about 140 s on one core.
+
 Offset
 ------
 
@@ -946,7 +1020,8 @@ Benches at the crossings
        single-sided step.
    * - cmfb
      - stab_cm
-     - The only bench of the common-mode loop, in both ranges and both phases.
+     - The only bench of the common-mode loop, in both ranges and both phases, and in reset with the
+       ADC switch open as well (added on tree 34baa56, after the crossings run below).
    * - capbank
      - gain
      - Two gain-4 frames (1.6 us), the shortest bench that measures the closed-loop gain, which the
@@ -1285,7 +1360,8 @@ crossing, one more stab_reset run a crossing, with the wcs values over that cros
 
 op_check_cm_hot keeps ff_3v0_85c in CI the same way: stab_cm at ff_3v6_0c with vdd and temp set to
 3.0 V and 85 C through ``at``, which reproduces that crossing, since it has the bcs passives of
-ff_3v6_0c. Its figure is the largest static-point error over the four states of the common-mode
+ff_3v6_0c. Its figure is the largest static-point error over the six states of the common-mode
 bench, two of which are the amplify phases whose static points failed there; it adds one stab_cm
-run, about 45 s, to ``signoff run``. The failure at fs_3v0_85c (stab_g4) cannot be reached through
+run to ``signoff run``, about 45 s with four states and about 140 s on one core with six (tree
+34baa56, where it read 3.00 mV, in g1_amplify). The failure at fs_3v0_85c (stab_g4) cannot be reached through
 ``at``, since the process of a corner is not a parameter, and is covered by the crossings run only.

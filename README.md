@@ -28,7 +28,7 @@ Every figure below comes from the clean-clone run of .ci/run (`signoff run signo
 | pm_g1, differential loop, gain 1 | 55 deg min | 85.7 deg | 84.8 deg, ff_3v6_0c | extracted core | |
 | pm_g4, differential loop, gain 4 | 55 deg min | 85.0 deg | 81.4 deg, ff_3v6_0c | extracted core | |
 | pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 67.1 deg | 66.1 deg, ff_3v6_0c | extracted core | |
-| pm_cm, common-mode loop, both ranges and phases | 45 deg min | 98.3 deg | 95.1 deg, ff_3v6_0c | extracted core | |
+| pm_cm, common-mode loop, both ranges and phases, reset also with the ADC switch open | 45 deg min | 94.4 deg | 93.2 deg, ff_3v6_0c | extracted core, signoff sim on tree 34baa56 | |
 | startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core | |
 | gain_error_g4 | 1 % | 0.059 % | 0.065 %, ss_3v0_85c | extracted core | |
 | offset_g1, input-referred sigma | 3 mV | 2.11 mV | (typical only) | extracted core | |
@@ -38,6 +38,8 @@ Every figure below comes from the clean-clone run of .ci/run (`signoff run signo
 | function_tt and function, frame error | 2 % | 0.067 % | 0.076 %, ss_3v0_85c | extracted core | |
 | clocking, sequence violations, equalizing pulse included | 0 | 0 | 0 at every corner | extracted core | |
 | model_g1, model_g4: model against transistors, settling time | 10 % | 0.49 %, 0.34 % | 0.61 %, ff_3v6_0c; 0.39 %, ff_3v6_0c | model and extracted core | |
+
+pm_cm comes from `signoff sim` runs of stab_cm at the four CI corners on tree 34baa56, which has the circuit of tree a7b7fcc and adds to the bench the reset state with the ADC switch open in each range. Without that state the clean-clone run gave 98.3 deg at tt_3v3_27c and 95.1 deg at ff_3v6_0c, and the four states it ran gave the same figures again (design notes, Common-mode loop with the ADC switch open).
 
 offset_g1 moved from 1.59 to 2.11 mV between this run and the one before the equalizer, while the 100-sample figure moved from 1.79 to 1.84 mV: the devices added to the clock generator hand the later devices other random numbers, and with the equalizer taken out or its gates tied off the same 30 seeds gave the same figure as with it (design notes, Reset recovery).
 
@@ -150,7 +152,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates and the clock generator's nodes excepted (the generator starts from its own nodeset); a static deck that finds no operating point that way runs once more with the range latch's nodes free as well, and its operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm. The loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates and the clock generator's nodes excepted (the generator starts from its own nodeset); a static deck that finds no operating point that way runs once more with the range latch's nodes free as well, and its operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
 The cost of each bench is the sum of its run times over all corners (and samples), taken from the files of each run folder of `signoff run signoff/keacolumnamp.toml --release` in the clean clone of tree a7b7fcc on 8 cores, which ran the same benches right after .ci/run there. In the .ci/run itself `signoff run signoff/keacolumnamp.toml` took 1214 s for the spec check and 230 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 25 min 21 s in all; the run before the equalizer, on tree 47c8e14, took 653 s, 107 s and 13 min 27 s, and each bench costs 1.4 to 2.4 times what it did there (stab_g4 more, with its second static run). The cause was not looked into: the equalizer adds edges to every reset phase, and the two runs may not have had the same machine. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
@@ -158,7 +160,8 @@ The cost of each bench is the sum of its run times over all corners (and samples
 |---|---|---|---|---|
 | settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | 347 s, 331 s |
 | stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe; stab_g4 at ss_3v0_0c runs its static deck a second time with the range latch free | 0.9 us | 4 each | 110 s, 306 s |
-| stab_reset, stab_cm | the same for 4 states each (both ranges, ADC switch on and off, or both phases); once more at ff_3v6_0c for pm_reset_wcs and op_check_cm_hot | 4 x 0.9 us | 5 each | 576 s, 584 s |
+| stab_reset | the same for 4 states (both ranges, ADC switch on and off); once more at ff_3v6_0c for pm_reset_wcs | 4 x 0.9 us | 5 | 576 s |
+| stab_cm | the same for 6 states (both ranges in amplify, and in reset with the ADC switch on and off); once more at ff_3v6_0c for op_check_cm_hot | 6 x 0.9 us | 5 | 584 s with 4 states; 694 s with 6 on one core (signoff sim, tree 34baa56) |
 | startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 841 s, 707 s |
 | gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 165 s |
 | offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 916 s, 887 s |
