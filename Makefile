@@ -83,13 +83,13 @@ LINK_FF = 0.2
 JOBS ?= 2
 
 capacitance: setup gds
-	rm -rf build/capacitance
 	mkdir -p build/capacitance
 	PYTHONDONTWRITEBYTECODE=1 signoff sim capacitance/keacolumnamp.toml switch_coupling --corner tt_3v3_27c \
 	    --out build/capacitance/switch >build/capacitance/switch.log
 	@for side in $(CAPACITANCE_SIDES); do \
 	    folder=build/capacitance/$$side; \
 	    echo "capacitance: side $$side um"; \
+	    rm -rf $$folder; \
 	    mkdir -p $$folder/tree; \
 	    rsync -a --exclude build --exclude .git ./ $$folder/tree/; \
 	    sed -i "s/cap_cmim w=[0-9.]*u l=[0-9.]*u/cap_cmim w=$${side}u l=$${side}u/" $$folder/tree/spice/capbank.sp; \
