@@ -124,9 +124,11 @@ setup:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the cost of both runs in ngspice's time points and iterations, bench by bench
 signoff: gds
 	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
+	$(PYTHON) -m measure.cost build/signoff/ota build/signoff/keacolumnamp
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

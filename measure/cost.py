@@ -75,27 +75,35 @@ def is_ngspice_log(path):
 def folder_cost(folder):
     """Cost of each bench of a signoff output folder: {bench: [runs, timepoints, iterations, seconds]}.
 
-    Runs lie in spec/BENCH/RUN/ under the folder; a run is one folder, however many ngspice logs it holds.
+    Runs lie in spec/BENCH/RUN/ under the folder, and a planted fault's in faults/FAULT/run/spec/BENCH/RUN/,
+    counted as FAULT:BENCH; a run is one folder, however many ngspice logs it holds.
     """
     spec = Path(folder) / "spec"
     if not spec.is_dir():
         raise DataError(f"{folder}: no spec folder")
+    faults = sorted(Path(folder).glob("faults/*/run/spec"))
+    folders = [("", spec)] + [(f"{path.parents[1].name}:", path) for path in faults]
     costs = {}
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            logs = [path for path in sorted(run.rglob("*.log")) if is_ngspice_log(path)]
-            if not logs:
-                raise DataError(f"{run}: no ngspice log")
-            total = costs.setdefault(bench.name, [0, 0, 0, 0.0])
-            total[0] += 1
-            for log in logs:
-                cost = log_cost(log)
-                total[1] += int(cost["timepoints"])
-                total[2] += int(cost["iterations"])
-                total[3] += cost["seconds"]
+    for prefix, spec in folders:
+        for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+            add_bench(costs, prefix + bench.name, bench)
     if not costs:
         raise DataError(f"{folder}: no run")
     return costs
+
+
+def add_bench(costs, name, bench):
+    for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+        logs = [path for path in sorted(run.rglob("*.log")) if is_ngspice_log(path)]
+        if not logs:
+            raise DataError(f"{run}: no ngspice log")
+        total = costs.setdefault(name, [0, 0, 0, 0.0])
+        total[0] += 1
+        for log in logs:
+            cost = log_cost(log)
+            total[1] += int(cost["timepoints"])
+            total[2] += int(cost["iterations"])
+            total[3] += cost["seconds"]
 
 
 def report(costs):

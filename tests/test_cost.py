@@ -64,3 +64,11 @@ def test_run_without_an_ngspice_log_fails(tmp_path):
 def test_folder_without_runs_fails(tmp_path):
     code, _, _, error = run_module("measure.cost", tmp_path)
     assert code != 0 and "no spec folder" in error
+
+
+def test_fault_runs_count_under_their_fault(tmp_path):
+    folder = tmp_path / "out"
+    write(folder / "spec/clocking/tt_3v3_27c/run.log", ngspice_log(rusage(1000, 400, 2.0)))
+    write(folder / "faults/fault_logic/run/spec/clocking/tt_3v3_27c/run.log", ngspice_log(rusage(900, 300, 1.0)))
+    write(folder / "faults/fault_logic/patch.log", "patching file spice/noc.sp\n")
+    assert cost.folder_cost(folder) == {"clocking": [1, 400, 1000, 2.0], "fault_logic:clocking": [1, 300, 900, 1.0]}
