@@ -15,9 +15,12 @@ TOP = "spice/keacolumnamp.sp"
 
 # ngspice's newton from the switched run's node voltages diverges on a few static decks, on no node in
 # particular; such a deck runs once more with the range latch free as well, which static.inc holds at its
-# state anyway, and its operating point is still compared with the switched run
+# state anyway, and then once more with the nodes named by hold started from the switched run too (the
+# clock generator, whose own nodeset failed at tt_3v3_27c with a smaller Cs); its operating point is
+# still compared with the switched run
 RETRY_FREE = ("xdut.xrange.*",)
 NO_OPERATING_POINT = "operating point could not be simulated"
+ORDINALS = ("first", "second")
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -143,7 +146,7 @@ def parse_variant(text):
     return label, params
 
 
-def static_run(folder, parts, label, params, at_ns, free, keep):
+def static_run(folder, parts, label, params, at_ns, free, keep, hold=()):
     """One variant: the switched steady state, then the static phase started from it.
 
     parts are the title, header, netlist, top cell, netlist lines and control section of the deck. Returns
@@ -164,18 +167,23 @@ def static_run(folder, parts, label, params, at_ns, free, keep):
     static_params = dict(params, clocked=0, power_up=0)
     write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines, control,
                nodesets(voltages, free))
-    try:
-        output = run_ngspice(folder, deck)
-    except DataError as error:
-        if NO_OPERATING_POINT not in str(error):
-            raise
-        log = os.path.join(folder, f"{label}_static.log")
-        os.replace(log, os.path.join(folder, f"{label}_static_first.log"))
-        print(f"loopbench: {deck} found no operating point from the switched run; run again with "
-              f"{', '.join(RETRY_FREE)} free", file=sys.stderr)
-        write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines,
-                   control, nodesets(voltages, list(free) + list(RETRY_FREE)))
-        output = run_ngspice(folder, deck)
+    attempts = [(list(free) + list(RETRY_FREE), f"{', '.join(RETRY_FREE)} free")]
+    if hold:
+        attempts.append(([pattern for pattern in free if pattern not in hold] + list(RETRY_FREE),
+                         f"{', '.join(hold)} from the switched run"))
+    log = os.path.join(folder, f"{label}_static.log")
+    for number, (free_now, change) in enumerate([(free, "")] + attempts):
+        if number:
+            os.replace(log, os.path.join(folder, f"{label}_static_{ORDINALS[number - 1]}.log"))
+            print(f"loopbench: {deck} found no operating point; run again with {change}", file=sys.stderr)
+            write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines,
+                       control, nodesets(voltages, free_now))
+        try:
+            output = run_ngspice(folder, deck)
+            break
+        except DataError as error:
+            if NO_OPERATING_POINT not in str(error) or number == len(attempts):
+                raise
     printed = {}
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
@@ -230,6 +238,8 @@ def main(argv=None):
     parser.add_argument("--loop", action="store_true", help="phase margin from probe_voltage.txt and probe_current.txt")
     parser.add_argument("--free", action="append", default=[],
                         help="pattern such as '*.mid' of nodes that get no nodeset in the static phase")
+    parser.add_argument("--hold", action="append", default=[],
+                        help="a --free pattern whose nodes the last retry starts from the switched run")
     parser.add_argument("--transient", action="append", default=[],
                         help="label:name=value,... parameters of a transient of the same deck, run after the variants")
     parser.add_argument("--transient-ns", type=float, default=1600, help="length of each transient")
@@ -247,6 +257,9 @@ def main(argv=None):
             raise DataError("--transient needs --save")
         # a bad pattern is refused before any run
         nodesets({}, args.free)
+        stray = [pattern for pattern in args.hold if pattern not in args.free]
+        if stray:
+            raise DataError(f"--hold {', '.join(stray)} is not a --free pattern")
         with open(TOP) as handle:
             top = probed_top(handle.read())
         title, netlist_lines, control = netlist_part(args.bench)
@@ -255,7 +268,7 @@ def main(argv=None):
         worst_op = 0.0
         for label, params in variants:
             printed, op_error = static_run(folder, (title, header, netlist, top, netlist_lines, control),
-                                           label, params, args.at_ns, args.free, keep)
+                                           label, params, args.at_ns, args.free, keep, args.hold)
             for name, value in printed.items():
                 emit(f"{name}_{label}", value)
             emit(f"op_error_mv_{label}", op_error)

@@ -301,7 +301,7 @@ def fit_model(folder, header, netlist):
     loops = {}
     for label, variant in LOOP_VARIANTS.items():
         loopbench.static_run(loop_folder, (title, header, netlist, top, lines, control), label, variant, 899,
-                             ["*.mid", "xdut.xnoc.*"], ["probe_voltage.txt", "probe_current.txt"])
+                             ["*.mid", "xdut.xnoc.*"], ["probe_voltage.txt", "probe_current.txt"], ["xdut.xnoc.*"])
         frequency, gain = loopbench.loop_gain(loop_folder, label)
         state = "high" if label == "g4" else "low"
         loops[label] = modelfit.fit_ota(frequency, gain, network_of(caps, ota, state, label == "g4"))

@@ -128,7 +128,7 @@ def fake_static(monkeypatch, tmp_path, failures):
         return "op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\n"
 
     voltages = {"xdut.xp": 1.5, "outp": 1.5, "outn": 1.5, "xdut.cmc": 0.8, "xdut.xrange.master": 3.3,
-                "xdut.xnoc.xgate1.mid": 3.0}
+                "xdut.xnoc.xgate1.mid": 3.0, "xdut.xnoc.clkb": 3.3}
     monkeypatch.setattr(loopbench, "run_ngspice", run)
     monkeypatch.setattr(loopbench, "node_voltages", lambda path, at: voltages)
     parts = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
@@ -190,3 +190,34 @@ def test_transient_needs_its_vectors(tmp_path, monkeypatch, capsys, no_ngspice):
     assert loopbench.main(["benches/noise_g4.sp", "--variant", "reset:reset_phase=1",
                            "--transient", "ratio:clocked=1"]) != 0
     assert "--transient needs --save" in capsys.readouterr().err
+
+
+def test_static_run_holds_the_generator_on_a_third_try(monkeypatch, tmp_path, capsys):
+    decks, _ = fake_static(monkeypatch, tmp_path, [NO_OP, NO_OP])
+    parts = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
+    printed, op_error = loopbench.static_run(str(tmp_path), parts, "g4", {"range0": "1"}, 899,
+                                             ["*.mid", "xdut.xnoc.*"], [], ["xdut.xnoc.*"])
+    assert op_error == 0
+    static = [text for deck, text in decks if deck == "g4_static.sp"]
+    assert len(static) == 3
+    assert "xdut.xnoc.xgate1.mid" not in static[2] and "xdut.xrange.master" not in static[2]
+    assert ".nodeset v(xdut.xnoc.clkb)=3.3" in static[2] and "xnoc.clkb" not in static[0] + static[1]
+    assert (tmp_path / "g4_static_first.log").exists() and (tmp_path / "g4_static_second.log").exists()
+    assert "run again with xdut.xnoc.* from the switched run" in capsys.readouterr().err
+
+
+def test_static_run_fails_after_the_third_try(monkeypatch, tmp_path):
+    _, _ = fake_static(monkeypatch, tmp_path, [NO_OP, NO_OP, NO_OP])
+    parts = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
+    with pytest.raises(DataError):
+        loopbench.static_run(str(tmp_path), parts, "g4", {"range0": "1"}, 899, ["*.mid", "xdut.xnoc.*"], [],
+                             ["xdut.xnoc.*"])
+
+
+def test_hold_must_be_a_free_pattern(tmp_path, monkeypatch, capsys, no_ngspice):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name.lower()))
+    monkeypatch.chdir(ROOT)
+    assert loopbench.main(["benches/stab.sp", "--variant", "g4:range0=1", "--free", "*.mid",
+                           "--hold", "xdut.xnoc.*"]) != 0
+    assert "is not a --free pattern" in capsys.readouterr().err
