@@ -1,27 +1,27 @@
 .subckt capbank in x out g4 g4b vdd vss
 
 * sampling capacitor, 8 units
-xcs1 in x cap_cmim w=9.13u l=9.13u ; unit cu, 125 fF
-xcs2 in x cap_cmim w=9.13u l=9.13u
-xcs3 in x cap_cmim w=9.13u l=9.13u
-xcs4 in x cap_cmim w=9.13u l=9.13u
-xcs5 in x cap_cmim w=9.13u l=9.13u
-xcs6 in x cap_cmim w=9.13u l=9.13u
-xcs7 in x cap_cmim w=9.13u l=9.13u
-xcs8 in x cap_cmim w=9.13u l=9.13u
+xcs1 in x cap_cmim w=7.03u l=7.03u ; unit cu, 75 fF, the smallest that keeps noise_g4 within 210 uV
+xcs2 in x cap_cmim w=7.03u l=7.03u
+xcs3 in x cap_cmim w=7.03u l=7.03u
+xcs4 in x cap_cmim w=7.03u l=7.03u
+xcs5 in x cap_cmim w=7.03u l=7.03u
+xcs6 in x cap_cmim w=7.03u l=7.03u
+xcs7 in x cap_cmim w=7.03u l=7.03u
+xcs8 in x cap_cmim w=7.03u l=7.03u
 
 * fixed feedback pair, gain 4
-xcf1 out x cap_cmim w=9.13u l=9.13u
-xcf2 out x cap_cmim w=9.13u l=9.13u
+xcf1 out x cap_cmim w=7.03u l=7.03u
+xcf2 out x cap_cmim w=7.03u l=7.03u
 
 * switched group, in use in gain 1 only
-xcg1 out y cap_cmim w=9.13u l=9.13u
-xcg2 out y cap_cmim w=9.13u l=9.13u
-xcg3 out y cap_cmim w=9.13u l=9.13u
-xcg4 out y cap_cmim w=9.13u l=9.13u
-xcg5 out y cap_cmim w=9.13u l=9.13u
-xcg6 out y cap_cmim w=9.13u l=9.13u
-xsg_x y x g4b g4 vdd vss tgate wn=1u wp=2u ; in series with 750 fF, pole far above crossover
+xcg1 out y cap_cmim w=7.03u l=7.03u
+xcg2 out y cap_cmim w=7.03u l=7.03u
+xcg3 out y cap_cmim w=7.03u l=7.03u
+xcg4 out y cap_cmim w=7.03u l=7.03u
+xcg5 out y cap_cmim w=7.03u l=7.03u
+xcg6 out y cap_cmim w=7.03u l=7.03u
+xsg_x y x g4b g4 vdd vss tgate wn=1u wp=2u ; in series with 450 fF, pole far above crossover
 xsg_out y out g4 g4b vdd vss tgate wn=0.5u wp=1u ; ties the idle group to its output
 
 * estimated wire loads
