@@ -618,7 +618,9 @@ so no switch in the stage can shorten it; the stage adds about 0.3 mV to recover
 0.1 mV off memory_g4. A scratch deck with symmetric +250 mV frames and the column returning 20 ns
 earlier, at the end of the overload frame, gave 1.5 mV. Three recorded attempts
 (signoff/records/reset_recovery_attempt_1.txt to _3.txt: 4/8 um with 20 ns, 8/16 um with 11 ns,
-16/32 um) carry both rows as out of reach in signoff/pending.
+16/32 um) carried both rows as out of reach in signoff/pending. The smaller unit capacitor of Input
+capacitance lightens the column line, and with it both rows are met at every corner and gate; the
+records stay as the history of the equalizer.
 
 offset_g1 read 2.21 mV and offset_g4 0.594 mV (30 samples at tt_3v3_27c, tree df46041), against 1.59 and
 0.59 mV on tree d093bd6. With the equalizer taken out, or with its gates tied off, offset_g1 read 2.20
@@ -637,11 +639,85 @@ mended the failing deck and broke a different one, so the failure is numerical r
 static deck whose operating point fails is now run once more with the range latch's nodes free as well
 (measure.loopbench, RETRY_FREE); its operating point is still compared with the switched run. In the
 four-corner run of the five loop benches on tree ac19605, stab_g4 at ss_3v0_0c took that second run and
-every row was met.
+every row was met. A third run, with the clock generator's nodes started from the switched run as well,
+followed the unit capacitor sweep (Input capacitance).
 
 The equalizer's two devices swing gate to bulk like the other switches, 3.63 V at ff_3v6_0c in the stress
 bench, so they are among the devices over 3.3 V but do not raise device_max_v, which stays at 3.66 V on
 the gain-4 group switch.
+
+Reset-phase noise
+-----------------
+
+The noise bench carries the noise at the virtual ground in a static reset phase (v(xp) - v(xn)) to the
+output by the ratio from x at the end of reset to the output at the end of the next amplify phase. A
+noise sample at x is frozen on Cs and on everything else at x, Cx (the ota's input pair, the reset and
+group switches and the wiring), and the amplify phase moves all of that charge onto Cf, so the ratio is
+(Cs + Cx)/Cf rather than the Cs/Cf of 4 that the bench used before. The ratio is measured in the circuit
+at each corner. measure.loopbench runs the noise deck once more as a transient with the clock running
+(``--transient``), in which a differential current of 0.5 uA at the ota's mirror nodes a1 and a2 raises x
+in the reset phase from 800 ns and lowers it in the next, and stops 3 ns after the reset switch opens.
+The loop moves x and the ota's gates together, as it does for the ota's own noise, and measure.noise
+takes the ratio as the change of the output at the end of each amplify phase over the change of x at
+the end of the reset phase before it (``--reset-transient``).
+
+A voltage step in series with a reset switch does not measure this ratio, since the reset loop holds x
+and the output follows the step. In a copy of the deck at tt_3v3_27c (126.5 fF unit), 5 mV in series
+with xresetp moved x by 1 uV and the output by 5.0 mV. A step between x and the ota's input would leave
+the ota's gate capacitance out of Cx.
+
+The first transient kept the static paths of benches/static.inc, whose 100 Mohm from x to the opposite
+output leaks part of the frozen charge within an amplify phase. The ratio read 4.877 with them and 4.931
+without them at tt_3v3_27c, so the transient now leaves them out. A 1 ns maximum step and a 0.1 ns one
+gave 4.9310 and 4.9309, and injections of 0.5, 1 and 2 uA 4.9305 to 4.9310.
+
+With the 126.5 fF unit and the extracted core the ratio read 4.93, 4.81 and 5.06 at tt_3v3_27c,
+ss_3v0_85c and ff_3v6_0c, so Cx is about 240 fF, and noise_g4 read 167.7, 168.8 and 167.8 uV against
+the 146 to 150 uV that Cs/Cf had given (signoff sim on tree bc0a391).
+
+Input capacitance
+-----------------
+
+The column line carries its own 1 pF and Cs, so Cs is half of what the column current slews and the
+follower settles. With Cs at 1 pF the follower's tail left settle_g1 at 174.8 ns at ss_3v0_85c against
+the 150 ns stretch, and recovery_g4 and memory_g4 out of reach (Reset recovery). A smaller unit
+shortens the column's settling and costs noise, feedback factor against the fixed Cx, and tolerance of
+the gain-8 ratio to stray coupling. ``make capacitance`` sweeps the unit on the extracted core: each side
+runs in a copy of the tree with the units of capbank.sp scaled, every row that the unit moves runs at
+its own corners with the offsets from 30 samples at tt_3v3_27c, and measure.capacitance prints the worst
+corner of each row. The table below is its output (trees 740da47 to 39f89b9, which differ only in the
+scripts; the 71.3 and 79.1 fF columns were run on 39f89b9, see below). Units are named by the kit's
+typical capacitance, area and edge, so 126.5 fF is the former 9.13 um unit.
+
+CAPACITANCE_TABLE
+
+The gain-8 allowance is the one-sided coupling from x to its own feedback output (the output that its
+Cf reaches, outn for xp) that would move the gain-8 gain by 1% after the finite loop gain has taken its
+part. At gain 8 Cf is one unit, so a coupling c moves the gain by c/Cu; 1/(A beta) at gain 8 is the
+gain-4 error times beta4/beta8 = 2(9 Cu + Cx)/(10 Cu + Cx), which is under 2, so twice gain_error_g4
+stands for it. The estimate beside it is what the drawn array would add between x and that output.
+The off switches there in gain 8 (the reset switch and the two group switches) give 3e-11 fF in the
+kit's models (benches/switch_coupling.sp), since the device models put the capacitance of an off
+switch to its gate and bulk, which are at AC ground, and none between its ends. The link from x to the
+core, shielded in the drawn array, is taken as 5 um of Metal2 at 1 um beside an output where it enters
+the core: 0.2 fF at the 41 aF/um of the kit's Metal2 sidewall rule in Magic's extraction rules. A
+coupling to both outputs cancels in the differential gain, so only the one-sided part counts.
+
+The unit is the smallest of the sweep whose noise_g4 stays within the 210 uV design bound at every
+corner and whose allowance is at least twice the estimate: 7.03 um, 75.3 fF, so Cs is 602 fF. Its noise
+reads 206.4 uV at ss_3v0_85c, where the next smaller unit reads 211.2 uV, and its allowance is 0.58 fF at
+ff_3v6_0c against 0.4 fF. The allowance alone would allow a unit down to about 55 fF, so the noise sets
+the choice. recovery_g4 and memory_g4 are met at every corner with it and gate, and both stretch rows
+are met (settle_g1 143.6 ns, settle_g4 109.7 ns at ss_3v0_85c). The input pair was not resized, since
+the unit chosen by the noise bound met every row. The 1 pF reset load stays, since it is sized for the
+reset loop: pm_reset falls from 66.1 to 63.9 deg at worst. offset_g1 did not move with the unit (the
+same 30 seeds, and gain 1 keeps one RL in both phases), and offset_g4 grew with 1 + Cx/Cs, from 0.68 to
+0.76 mV.
+
+stab_g4 at tt_3v3_27c with the 71.3 and 79.1 fF units found no operating point in its static phase,
+neither from the switched run nor with the range latch free, and gave no phase margin. A third run with
+the clock generator's nodes started from the switched run as well (``--hold 'xdut.xnoc.*'``) converged,
+and its op check read 2.7 mV. Those two columns were run again with it.
 
 Model
 -----

@@ -9,7 +9,9 @@ The landed first cut was then read and run, with variants such as a ten times st
 follower, and its findings carry the letter C. A reading of the plan for the drawn core, the model and
 the faults followed; its findings carry the letter P. The landed design was then run with frames its
 benches did not have, an overload and a zero frame after a full-scale one, and those findings carry the
-letter D.
+letter D. The landing of reset recovery was then run from a fresh clone and in trial copies that scaled
+Cs and the transient step, and one reader worked a smaller Cs through the rest of the design; those
+findings carry the letter K.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +263,52 @@ letter D.
        benches, with pixel-like single-sided steps, read 2.69 mV at gain 4 before the fix.
      - memory_g1 and memory_g4 at every CI corner with the ota core extracted; the clocking row, as
        for D1.
+   * - K1
+     - high
+     - At ss_3v0_85c the column line carries its own 1 pF and Cs = 1 pF, and its follower settles with
+       a tail of about 18 ns: settle_g1 read 174.8 ns against the 150 ns stretch, and recovery_g4 and
+       memory_g4 3.05 and 1.11 mV against 2 and 1 mV, although a ten times stronger column gave 0.12
+       and 0.001 mV. Half of the column's load is the stage's own Cs.
+     - The unit capacitor is chosen for the column as well as for noise and the gain-8 ratio, by a
+       sweep of six units from 63.6 to 126.5 fF on the extracted core (design notes, Input
+       capacitance). The unit is now 75.3 fF (Cs 602 fF): recovery_g4 and memory_g4 read 0.48 and
+       0.18 mV at ss_3v0_85c and gate, and settle_g1 143.6 ns.
+     - make capacitance; recovery_g4, memory_g1 and memory_g4 at every CI corner.
+   * - K2
+     - high
+     - Every transient deck ran ``tran 0.2n T``, which caps ngspice's step at 0.2 ns where nothing
+       moves. A whole run took 2.43 million transient time points on tree d72b764, and CI 25 to 45
+       minutes on 8 cores.
+     - A maximum step for each deck from a step study against a 0.1 ns run (design notes, Transient
+       step), and one run of the frame deck for the frame and device-voltage rows. The cost of each
+       bench is counted in time points and iterations from ngspice's rusage (measure.cost).
+     - The step table in the design notes; the cost table in the README, printed by make signoff.
+   * - K3
+     - high
+     - The noise bench carried the reset-phase noise at x to the output by Cs/Cf, 4, but the charge
+       frozen at x is Cs plus everything else at x (the pair, switches and wiring) times that noise.
+       With about 0.3 pF more at x the row read low, 150 uV where about 178 uV was due.
+     - The ratio from x to the output is measured in the circuit at each corner: a transient of the
+       noise deck with a known differential current at the mirror nodes a1 and a2 in two reset
+       phases (design notes, Reset-phase noise). With the 126.5 fF unit it read 4.81 to 5.06, Cx
+       about 240 fF, and noise_g4 169 uV at ss_3v0_85c.
+     - noise_g4 at every corner; tests/test_noise.py with a transient of known ratio.
+   * - K4
+     - high
+     - At gain 8 Cf is one unit, so each fF from x to its own feedback output moves the gain by
+       100/Cu %; coupling to both outputs cancels in the differential gain, so a check with 1 fF to
+       each output shows nothing.
+     - The sweep writes the one-sided allowance, what is left of 1% after twice the gain-4 error, beside
+       an estimate for the drawn array (the off switches from the kit's models, about 0, and 0.2 fF for
+       the link from x to the core), and the unit keeps the allowance at twice the estimate: 0.58 fF
+       at ff_3v6_0c with the 75.3 fF unit. The check of the gain-8 range is one-sided.
+     - make capacitance (measure.capacitance, benches/switch_coupling.sp); the one-sided run of the
+       gain-8 range and gain_error_g8 when the array is drawn.
+   * - K5
+     - medium
+     - In reset each output carries Cs in series with the column line and the floating reset load
+       gives the common-mode loop nothing; a smaller Cs lightens that loop's load most with the ADC
+       switch open, a state stab_cm did not run.
+     - stab_cm runs the reset phase with the ADC switch open in both ranges (g1_reset_open,
+       g4_reset_open). Its crossover rises to about 100 MHz and the margin stays above 90 deg.
+     - pm_cm and op_check_cm at every corner, op_check_cm_hot.
