@@ -14,7 +14,7 @@ build/gds/ota.gds: layout/ota_core.py
 picture: gds
 	$(PYTHON) doc/figures.py --only ota_layout
 
-# frame bench at typical, figures printed
+# frame bench at typical, figures printed; its pending row device_voltage is missed there, so signoff sim exits 1
 frame: setup gds
 	signoff sim $(CONFIG) frame --corner tt_3v3_27c
 

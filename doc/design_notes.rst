@@ -155,13 +155,14 @@ specification runs every device at up to 3.6 V. The project's row device_voltage
 analog device to 3.3 V across any two terminals, gates included, which is the model header's
 drain-source figure and stricter than the I/O library's use.
 
-The stress bench runs the frame deck and measure.stress over every device below the top cell,
-leaving out the logic (noc, rangelatch, inv, nand2, nor2). It prints the largest voltage across any
-two terminals (device_max_v, judged by the row), the largest drain-source voltage of an analog MOS
-(device_vds_max_v) and the largest voltage from the gate of an analog MOS to its source, drain or bulk
-(device_gate_max_v), each with its device. All three are taken from 400 ns, after the power-up frame,
-in both runs of the bench (ADC switch closed in reset, adc_open=0, and open, adc_open=1). The figures
-below are from ``signoff sim`` of the stress bench on the first-cut schematic:
+The frame bench runs measure.stress after measure.frame, on the same run, over every device below the
+top cell, leaving out the logic (noc, rangelatch, inv, nand2, nor2). It prints the largest voltage
+across any two terminals (device_max_v, judged by the row), the largest drain-source voltage of an
+analog MOS (device_vds_max_v) and the largest voltage from the gate of an analog MOS to its source,
+drain or bulk (device_gate_max_v), each with its device. All three are taken from 400 ns, after the
+power-up frame, in both runs of the bench (ADC switch closed in reset, adc_open=0, and open,
+adc_open=1). Until the step study (Transient step) a bench of their own, stress, ran the frame deck
+again for them; the figures below are from ``signoff sim`` of that bench on the first-cut schematic:
 
 .. list-table::
    :header-rows: 1
@@ -970,9 +971,10 @@ Benches at the crossings
 noise_g4, startup_slow, offset_g1, offset_g4, supply and stress were not run at the crossings. The
 offset rows are judged at typical with mismatch and supply at typical only. noise_g4 and
 startup_slow add no block that a shorter bench above does not cover, and their figures at the
-crossings are not known. stress, the bench of device_voltage, is not in the list of ``make
+crossings are not known. stress, then the bench of device_voltage, was not in the list of ``make
 crossings``, so device_voltage has no figure at the crossings on this tree; it is open at the CI
-corners (signoff/pending).
+corners (signoff/pending). The frame bench now prints the device voltages, so the next run of ``make
+crossings`` judges device_voltage there too.
 
 Results on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -79,10 +79,10 @@ letter D.
    * - R9
      - medium
      - At 3.6 V every off logic device sees 3.6 V, above the 3.3 V that the kit's model states.
-     - The stress bench, which runs the frame deck, prints the largest voltage across any two
-       terminals of an analog device. The switch gates are driven rail to rail by the logic, so the
-       figure exceeds 3.3 V at 3.6 V; this stays open.
-     - Row device_voltage (stress.device_max_v) at every corner.
+     - The frame bench prints, from the same runs, the largest voltage across any two terminals of an
+       analog device. The switch gates are driven rail to rail by the logic, so the figure exceeds
+       3.3 V at 3.6 V; this stays open.
+     - Row device_voltage (frame.device_max_v) at every corner.
    * - R10
      - medium
      - A 200 kOhm vcm divider with 10 pF of decoupling and a slow CMFB charge ratio misses the
@@ -177,11 +177,11 @@ letter D.
      - device_voltage holds gates too to the 3.3 V that the kit's hv MOS model header gives as the
        maximum drain-source voltage of its fit, while the specification runs every device at up to
        3.6 V and the kit's I/O library is characterised at 3.6 V.
-     - The stress bench prints the largest drain-source voltage and the largest gate voltage of an
+     - The frame bench prints the largest drain-source voltage and the largest gate voltage of an
        analog MOS apart, each with its device, over the frames after power-up. The kit's figures and
        the analysis are in the design notes. The row keeps its limit and stays pending, out of reach
        after three attempts in the circuit (design notes, Device voltages; signoff/records/).
-     - stress bench at every corner with the ADC switch closed and open in reset (device_max_v,
+     - frame bench at every corner with the ADC switch closed and open in reset (device_max_v,
        device_vds_max_v, device_gate_max_v).
    * - P1
      - high

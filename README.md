@@ -67,7 +67,7 @@ The project adds rows of its own, all from the same run:
 | memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.17 mV | 1.11 mV, missed, out of reach after three attempts (pending) | ss_3v0_85c |
 | device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.36 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
-The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the stress bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
+The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the frame bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
 
 The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318). recovery_g4 and memory_g4 are still missed at ss_3v0_85c, mostly on the column's own settling: the specification's column follower must itself return by 1 V (or 250 mV) in the reset phase of the measured frame, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level at the sampling instant, 2.7 mV (1.2 mV) at the output at gain 4. A system that uses the stage at ss_3v0_85c should expect a ghost of about 3 mV at gain 4 after an overload; a stronger column bias during the row change would reduce it. The three attempts on the equalizer are the rows' out-of-reach records in signoff/records/. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.51 against 0.48 mV at tt_3v3_27c and 3.36 against 3.05 mV at ss_3v0_85c, high because the model's outputs have no rail limit in the overload frame. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row was met on the tree before the equalizer (make crossings, below); they were not run again.
 
@@ -114,7 +114,7 @@ make frame    # the drawn core, then the frame bench at tt_3v3_27c, with its fig
 make test     # the script tests, the core and its rules check, signoff run of both configurations, signoff/pending
 ```
 
-`make frame` judges the rows of the frame bench alone (function_tt, function and function_adc_open), all met, so it ends with exit 0 on a working install. The device voltages have a bench of their own, stress, whose row is pending. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
+`make frame` judges the rows of the frame bench: function_tt, function and function_adc_open, all met on a working install, and device_voltage from the same runs, which is missed and pending (3.36 V at tt_3v3_27c), so `signoff sim` ends with exit 1 there; a broken install fails the function rows or prints no figure. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
 `make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage is not run there. pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
@@ -164,8 +164,7 @@ The cost of each bench is the sum of its run times over all corners (and samples
 | offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 916 s, 887 s |
 | noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 192 s |
 | supply | three frames at both gains | 1.6 us | 1 | 41 s |
-| frame | four frames in both ranges with a range change, also with the ADC switch open in reset | 2.4 us | 8 | 553 s |
-| stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 560 s |
+| frame | four frames in both ranges with a range change, also with the ADC switch open in reset; the device voltages after the power-up frame from the same runs (on a7b7fcc a stress bench ran the deck again for them, 8 runs, 560 s) | 2.4 us | 8 | 553 s |
 | clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 458 s |
 | recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | 297 s, 267 s, 271 s |
 | model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 1504 s |
