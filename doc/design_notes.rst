@@ -151,9 +151,10 @@ rail to rail from iovdd, and its Liberty views are characterised with iovdd at 3
 (sg13g2_io_slow_1p08V_3p0V_125C and sg13g2_io_slow_1p35V_3p0V_125C), 3.3 V
 (sg13g2_io_typ_1p2V_3p3V_25C and sg13g2_io_typ_1p5V_3p3V_25C) and 3.6 V
 (sg13g2_io_fast_1p32V_3p6V_m40C and sg13g2_io_fast_1p65V_3p6V_m40C), each in its voltage_map. The
-specification runs every device at up to 3.6 V. The project's row device_voltage holds every
-analog device to 3.3 V across any two terminals, gates included, which is the model header's
-drain-source figure and stricter than the I/O library's use.
+specification runs every device at up to 3.6 V. The project's rows device_voltage and
+device_voltage_adc_open (the same with the ADC switch open in reset) hold every analog device to 3.3 V
+across any two terminals, gates included, which is the model header's drain-source figure and
+stricter than the I/O library's use.
 
 The frame bench runs measure.stress after measure.frame, on the same run, over every device below the
 top cell, leaving out the logic (noc, rangelatch, inv, nand2, nor2). It prints the largest voltage
@@ -161,8 +162,9 @@ across any two terminals (device_max_v, judged by the row), the largest drain-so
 analog MOS (device_vds_max_v) and the largest voltage from the gate of an analog MOS to its source,
 drain or bulk (device_gate_max_v), each with its device. All three are taken from 400 ns, after the
 power-up frame, in both runs of the bench (ADC switch closed in reset, adc_open=0, and open,
-adc_open=1). Until the step study (Transient step) a bench of their own, stress, ran the frame deck
-again for them; the figures below are from ``signoff sim`` of that bench on the first-cut schematic:
+adc_open=1), device_voltage judging the first and device_voltage_adc_open the second. Until the step
+study (Transient step) a bench of their own, stress, ran the frame deck again for them, under the one
+row device_voltage; the figures below are from ``signoff sim`` of that bench on the first-cut schematic:
 
 .. list-table::
    :header-rows: 1
@@ -974,7 +976,7 @@ startup_slow add no block that a shorter bench above does not cover, and their f
 crossings are not known. stress, then the bench of device_voltage, was not in the list of ``make
 crossings``, so device_voltage has no figure at the crossings on this tree; it is open at the CI
 corners (signoff/pending). The frame bench now prints the device voltages, so the next run of ``make
-crossings`` judges device_voltage there too.
+crossings`` judges device_voltage and device_voltage_adc_open there too.
 
 Results on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
