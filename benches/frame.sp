@@ -32,7 +32,7 @@ vgaten gaten 0 pwl(0 2.6 905n 2.6 907n 2.451 1205n 2.451 1207n 2.6 1705n 2.6 170
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 2400n uic
+tran 0.2n 2400n 0 2n uic
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2

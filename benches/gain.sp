@@ -20,7 +20,7 @@ vgaten gaten 0 pwl(0 2.6 905n 2.6 907n 2.451 1205n 2.451 1207n 2.6 1305n 2.6 130
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-tran 0.2n 1600n uic
+tran 0.2n 1600n 0 5n uic
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 meas tran vin_open2 find vin at=903n

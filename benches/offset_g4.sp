@@ -18,7 +18,7 @@ vgaten gaten 0 2.6
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-tran 0.2n 1200n uic
+tran 0.2n 1200n 0 5n uic
 let vout = v(outp)-v(outn)
 meas tran vout_end find vout at=1199n
 let input_mv = vout_end/4*1000

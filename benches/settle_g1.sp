@@ -23,7 +23,8 @@ vgaten gaten 0 pwl(0 2.6 905n 2.6 907n 1.41)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 1900n uic
+* a 1 ns maximum step moves stage_settle_g1 by 1.0 ns at ss_3v0_85c, 0.5 ns by 0.3 ns
+tran 0.2n 1900n 0 0.5n uic
 let vout = v(outp)-v(outn)
 let vin = v(inp)-v(inn)
 let tail_vds = v(xdut.xota.t1)

@@ -21,7 +21,7 @@ bgaten gaten 0 v=v(vdd)*2.6/{vdd}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 14000n uic
+tran 0.5n 14000n 0 5n uic
 let vout = v(outp)-v(outn)
 let cm = (v(outp)+v(outn))/2
 wrdata startup.txt vout cm

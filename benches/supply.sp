@@ -21,7 +21,7 @@ vgaten gaten 0 pwl(0 2.6 505n 2.6 507n 2.302 805n 2.302 807n 2.6 1305n 2.6 1307n
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-tran 0.2n 1600n uic
+tran 0.2n 1600n 0 5n uic
 let idd = -i(vdd)
 meas tran idd_avg avg idd from=400n to=1600n
 let idd_ua = (idd_avg + 10u)*1e6
