@@ -94,7 +94,7 @@ def write_deck(path, title, header, netlist, top, params, netlist_lines, control
 
 def settling_control(stop_ns):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran 0.5n {stop_ns:g}n uic", "wrdata nodes.txt all", "rusage all", ".endc", ".end"]
+            f"tran 0.5n {stop_ns:g}n 0 2n uic", "wrdata nodes.txt all", "rusage all", ".endc", ".end"]
 
 
 def node_voltages(path, at):
