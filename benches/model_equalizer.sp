@@ -22,7 +22,7 @@ rclk clksrc clk 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 560n uic
+tran 0.05n 560n 0 1n uic
 let supply = v(vdd)
 let pulse = v(equalize)
 let phase = v(ph1)

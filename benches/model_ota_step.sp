@@ -38,7 +38,7 @@ ac dec 20 100k 1g
 let in_p = i(vsensep)
 let out_p = i(voutp)
 wrdata input_low.txt in_p out_p
-tran 0.1n 400n
+tran 0.1n 400n 0 1n
 let out_p = i(voutp)
 let out_n = i(voutn)
 wrdata step_low.txt out_p out_n
@@ -71,7 +71,7 @@ ac dec 20 100k 1g
 let in_p = i(vsensep)
 let out_p = i(voutp)
 wrdata input_high.txt in_p out_p
-tran 0.1n 400n
+tran 0.1n 400n 0 1n
 let out_p = i(voutp)
 let out_n = i(voutn)
 wrdata step_high.txt out_p out_n
