@@ -23,8 +23,9 @@ vgaten gaten 0 pwl(0 2.6 905n 2.6 907n 1.41)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* a 1 ns maximum step moves stage_settle_g1 by 1.0 ns at ss_3v0_85c, 0.5 ns by 0.3 ns
-tran 0.2n 1900n 0 0.5n uic
+* the model bench compares this run with its model's: a 0.5 ns maximum step moves model_stage_g1 by 0.28
+* points at ss_3v0_85c, 0.3 ns by 0.10
+tran 0.2n 1900n 0 0.3n uic
 let vout = v(outp)-v(outn)
 let vin = v(inp)-v(inn)
 let tail_vds = v(xdut.xota.t1)
