@@ -696,6 +696,1058 @@ the supply 3.6 ns after the clk source starts to rise.
 The first pulse deck named its node eq. In an ngspice expression eq is the equality operator, so
 ``wrdata v(eq)`` stopped with a syntax error; the deck's nodes are now equalize and equalizeb.
 
+Transient step
+--------------
+
+Every transient deck ran ``tran 0.2n T uic``: the start-up decks and the switched run before each static
+phase (measure.loopbench) 0.5 ns, the model's pulse deck 0.05 ns and its ota steps 0.1 ns, and the
+clocking deck, alone, with a maximum step of 5 ns. ngspice takes no step longer than the print step
+unless the fifth field of the line gives a maximum step, so most of each run was spent where nothing
+moved. Each deck now has a maximum step (``tran 0.2n 1900n 0 0.5n uic``) chosen from a study at its
+worst corner: the deck was run at a maximum step of 0.1 ns, at its step of the time, and at some of 0.3,
+0.5, 1, 2 and 5 ns, and the chosen step moves no figure that a row reads from the 0.1 ns run by more than
+1% of its value or 2% of the row's margin, whichever is larger. The print step is kept: ngspice writes every time
+point it takes, so no script reads a grid of the print step, and the ``meas ... at=`` lines interpolate.
+
+The study ran ``signoff sim`` at one corner in copies of tree 9b01859 in which only the transient lines
+were changed, so its figures come from the schematic with the ota core extracted, as ``signoff sim``
+gives them here. The offset decks ran two mismatch samples, the fewest that ``signoff sim`` takes, and
+their rows are the sigma of 30 at tt_3v3_27c. Time points, iterations and CPU seconds are the sums of
+ngspice's ``rusage all`` over the run (CPU seconds on a shared machine, two runs at a time); for the
+loop benches they count the switched runs alone, which are all that the step changes.
+
+The worst corners: ss_3v0_85c for the settling decks (settle_g1 174.8 ns of 250, stage_settle_g1
+49.0 ns of 100), gain, the frame error, recovery and memory (recovery_g4 and memory_g4 are missed there)
+and the model (model_stage_g1 1.94% of 10); tt_3v3_27c for offset and supply, whose rows are judged
+there only; ff_3v6_0c for the device voltages, furthest over their bar, for clocking, whose equalizing
+pulse is narrowest there against its 5 ns floor (6.1 ns), and for the switched run of the loop benches,
+where op_check has the least margin (stab_g1, 5.35 mV of 10); ss_3v0_0c for the start-up decks, which
+take the most frames there.
+
+The chosen steps, with the time points of each deck's run at its worst corner before and after, and the
+figure that moved most against what is allowed (1% of its value or 2% of its row's margin):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - worst corner
+     - step before, ns
+     - chosen, ns
+     - time points before
+     - time points chosen
+     - largest move against 0.1 ns
+   * - settle_g1
+     - ss_3v0_85c
+     - 0.2
+     - 0.3
+     - 10738
+     - 7713
+     - time_ns +0.001 ns, tolerance 1.75 ns
+   * - settle_g1, column_scale=10
+     - ss_3v0_85c
+     - 0.2
+     - 0.3
+     - 10743
+     - 7734
+     - time_ns +0.0963 ns, tolerance 1.02 ns
+   * - settle_g4
+     - ss_3v0_85c
+     - 0.2
+     - 0.5
+     - 10728
+     - 5291
+     - time_ns -0.019 ns, tolerance 2.35 ns
+   * - settle_g4, column_scale=10
+     - ss_3v0_85c
+     - 0.2
+     - 0.5
+     - 10747
+     - 5321
+     - time_ns -0.115 ns, tolerance 1.21 ns
+   * - gain
+     - ss_3v0_85c
+     - 0.2
+     - 5
+     - 9671
+     - 2623
+     - error_g4_pct +0.0029 %, tolerance 0.0187 %
+   * - offset_g1, sample 1
+     - tt_3v3_27c
+     - 0.2
+     - 5
+     - 7350
+     - 2004
+     - input_mv -8.3e-05 mV, tolerance 0.037 mV
+   * - offset_g1, sample 2
+     - tt_3v3_27c
+     - 0.2
+     - 5
+     - 7350
+     - 2033
+     - input_mv +0.000177 mV, tolerance 0.0219 mV
+   * - offset_g4, sample 1
+     - tt_3v3_27c
+     - 0.2
+     - 5
+     - 7350
+     - 2004
+     - input_mv -0.000136 mV, tolerance 0.0425 mV
+   * - offset_g4, sample 2
+     - tt_3v3_27c
+     - 0.2
+     - 5
+     - 7321
+     - 2014
+     - input_mv +0.000215 mV, tolerance 0.0407 mV
+   * - supply
+     - tt_3v3_27c
+     - 0.2
+     - 5
+     - 9940
+     - 2864
+     - idd_ua +0.0035 uA, tolerance 2.31 uA
+   * - frame
+     - ss_3v0_85c
+     - 0.2
+     - 2
+     - 14686
+     - 4741
+     - error3_pct +0.00656 %, tolerance 0.0398 %
+   * - frame, adc_open=1
+     - ss_3v0_85c
+     - 0.2
+     - 2
+     - 14920
+     - 4960
+     - error3_pct +0.00702 %, tolerance 0.0384 %
+   * - frame, device voltages
+     - ff_3v6_0c
+     - 0.2
+     - 2
+     - 15217
+     - 5015
+     - device_max_v -2e-05 V, tolerance 0.0366 V
+   * - frame, device voltages, adc_open=1
+     - ff_3v6_0c
+     - 0.2
+     - 2
+     - 15517
+     - 5383
+     - device_max_v +2e-05 V, tolerance 0.0367 V
+   * - clocking
+     - ff_3v6_0c
+     - 5
+     - 5
+     - 20519
+     - 20519
+     - eq_width_ns -0.00237 ns, tolerance 0.061 ns
+   * - startup
+     - ss_3v0_0c
+     - 0.5
+     - 5
+     - 44951
+     - 22012
+     - frames +0, tolerance 0.24
+   * - startup_slow
+     - ss_3v0_0c
+     - 0.5
+     - 5
+     - 40270
+     - 17640
+     - frames +0, tolerance 0.34
+   * - recovery_g4
+     - ss_3v0_85c
+     - 0.2
+     - 0.5
+     - 17008
+     - 9188
+     - error_mv -0.01 mV, tolerance 0.0306 mV
+   * - memory_g1
+     - ss_3v0_85c
+     - 0.2
+     - 0.5
+     - 16967
+     - 9142
+     - error_mv -0.00476 mV, tolerance 0.00888 mV
+   * - memory_g4
+     - ss_3v0_85c
+     - 0.2
+     - 0.5
+     - 16943
+     - 9117
+     - error_mv -0.00406 mV, tolerance 0.0111 mV
+   * - switched run, stab_g1
+     - ff_3v6_0c
+     - 0.5
+     - 0.5
+     - 3145
+     - 3145
+     - op_error_mv -0.00317 mV, tolerance 0.0931 mV
+   * - switched run, stab_g4
+     - ff_3v6_0c
+     - 0.5
+     - 0.5
+     - 3158
+     - 3158
+     - op_error_mv +0.00325 mV, tolerance 0.0936 mV
+   * - switched runs, stab_reset
+     - ff_3v6_0c
+     - 0.5
+     - 0.5
+     - 12897
+     - 12897
+     - op_error_mv -5e-05 mV, tolerance 0.178 mV
+   * - switched runs, stab_cm
+     - ff_3v6_0c
+     - 0.5
+     - 0.5
+     - 12748
+     - 12748
+     - op_error_mv -0.00317 mV, tolerance 0.0931 mV
+   * - switched runs, noise_g4
+     - ff_3v6_0c
+     - 0.5
+     - 0.5
+     - 6349
+     - 6349
+     - op_error_mv -0.00695 mV, tolerance 0.0952 mV
+   * - model
+     - ss_3v0_85c
+     - each deck's
+     - each deck's
+     - 139178
+     - 71856
+     - stage_settle_error_g1_pct -0.0982 %, tolerance 0.16 %
+
+The choices, from the tables below:
+
+- The recovery and memory figures fall as the step grows, by 1.2 to 2.0% at 1 ns and by 23 to 36% at
+  5 ns, where memory_g4 would read 0.82 mV and meet a row that it misses. Their decks take 0.5 ns, which
+  moves memory_g1, the nearest to its tolerance, by 0.005 mV against 0.009 mV allowed.
+- The settling time with the strong column moves by 1.0 ns at 1 ns (stage_settle_g1, 1.02 ns allowed)
+  and by 2.9 ns at 2 ns; at 0.5 ns it moves by 0.27 ns. The model bench runs the same decks with the
+  transistors and with the model and compares the two times, and there 0.5 ns moved model_stage_g1 by
+  0.28 points against 0.16 allowed (a whole spec run on tree 4dd1452). settle_g1 takes 0.3 ns, which
+  moves it by 0.10 points, and settle_g4 0.5 ns.
+- The per-frame errors of the frame deck move by up to 0.034 points at 5 ns against 0.038 allowed; the
+  deck takes 2 ns, at which they move by 0.007 points and the device voltages by under 1 mV.
+- gain, offset, supply and the two start-up decks take 5 ns: their figures move by a sixth of what is
+  allowed or less, and the start-up decks count the same frames at every step.
+- clocking keeps its 5 ns: shorter steps cost it more time points (28712 at 1 ns against 20519), and a
+  10 ns step stopped two corners on 'timestep too small' (Clock generator and range latch).
+- The switched run before each static phase (measure.loopbench) keeps its 0.5 ns. Its figures allow
+  2 ns at ff_3v6_0c (op_error_mv moves by 0.03 mV against 0.09 mV allowed, 0.18 mV at 5 ns), but in the
+  whole spec run at 2 ns the gain-4 static deck found no operating point at tt_3v3_27c, in stab_g4 and
+  in the model's loop fit, also on the second try with the range latch free; from a run at 0.1 ns the
+  linearity bench's fit failed the same way. The static phase's Newton depends on where the switched
+  run leaves the nodes, and only 0.5 ns has run clean at every CI corner.
+- The model's pulse and ota step decks were run by hand with ngspice on the decks that the model bench
+  wrote at ss_3v0_85c, with only the transient line changed: at 1 ns the equalizing pulse reads
+  10.402 ns against 10.411 ns at 0.1 ns and 10.412 ns at its 0.05 ns, and the slew currents, read over
+  40 ns of steady slewing, move by under 0.001%. Both take 1 ns (1620 and 969 time points against 11527
+  and 8064).
+
+The sparser data is read correctly. Each script was run again on the 0.1 ns data taken at the time points
+of the run at the chosen step: measure.settling gives the same time within 0.01 ns, measure.frame the
+same errors within 0.00003 points, measure.stress device_max_v within 0.4 mV at 2 ns (2.4 mV at 5 ns),
+and measure.recovery and measure.startup the same figures. The moves in the tables come from the
+simulation, not from the reading.
+
+Each deck's figures and cost at 0.1 ns, at its step before the study and at the chosen step. A deck that
+runs at two conditions (column_scale, adc_open) or samples has a line for each run. The loop benches
+count their switched runs alone, and the model bench all its runs, the transistors' and the model's
+settling and recovery runs included. settle_g1's runs at 0.3 ns come from a copy of tree 4dd1452 with
+only the settling decks changed, and the model's run at the chosen steps from tree 3f637b0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - maximum step, ns
+     - figures
+     - time points
+     - iterations
+     - CPU s
+   * - settle_g1
+     - 0.1
+     - time_ns 174.77 ns
+     - 19916
+     - 43522
+     - 55.3
+   * - settle_g1
+     - 0.2 (before)
+     - time_ns 174.78 ns
+     - 10738
+     - 24784
+     - 33.1
+   * - settle_g1
+     - 0.3 (chosen)
+     - time_ns 174.77 ns
+     - 7713
+     - 18641
+     - 24.5
+   * - settle_g1, column_scale=10
+     - 0.1
+     - time_ns 49.038 ns
+     - 19923
+     - 43318
+     - 55.5
+   * - settle_g1, column_scale=10
+     - 0.2 (before)
+     - time_ns 49.078 ns
+     - 10743
+     - 24652
+     - 35.2
+   * - settle_g1, column_scale=10
+     - 0.3 (chosen)
+     - time_ns 49.134 ns
+     - 7734
+     - 18578
+     - 24.5
+   * - settle_g4
+     - 0.1
+     - time_ns 132.53 ns
+     - 19923
+     - 43248
+     - 56.7
+   * - settle_g4
+     - 0.2 (before)
+     - time_ns 132.53 ns
+     - 10728
+     - 24578
+     - 33.6
+   * - settle_g4
+     - 0.5 (chosen)
+     - time_ns 132.51 ns
+     - 5291
+     - 13575
+     - 17.0
+   * - settle_g4, column_scale=10
+     - 0.1
+     - time_ns 39.739 ns
+     - 19941
+     - 43274
+     - 54.0
+   * - settle_g4, column_scale=10
+     - 0.2 (before)
+     - time_ns 39.727 ns
+     - 10747
+     - 24626
+     - 37.0
+   * - settle_g4, column_scale=10
+     - 0.5 (chosen)
+     - time_ns 39.624 ns
+     - 5321
+     - 13680
+     - 16.6
+   * - gain
+     - 0.1
+     - error_g4_pct 0.06506 %
+     - 17250
+     - 38844
+     - 54.2
+   * - gain
+     - 0.2 (before)
+     - error_g4_pct 0.064997 %
+     - 9671
+     - 23466
+     - 33.0
+   * - gain
+     - 5 (chosen)
+     - error_g4_pct 0.067958 %
+     - 2623
+     - 9228
+     - 12.2
+   * - offset_g1, sample 1
+     - 0.1
+     - input_mv 1.1512 mV
+     - 13102
+     - 29531
+     - 37.4
+   * - offset_g1, sample 1
+     - 0.2 (before)
+     - input_mv 1.1512 mV
+     - 7350
+     - 17846
+     - 22.7
+   * - offset_g1, sample 1
+     - 5 (chosen)
+     - input_mv 1.1511 mV
+     - 2004
+     - 7020
+     - 8.6
+   * - offset_g1, sample 2
+     - 0.1
+     - input_mv -2.1898 mV
+     - 13081
+     - 29455
+     - 38.6
+   * - offset_g1, sample 2
+     - 0.2 (before)
+     - input_mv -2.1898 mV
+     - 7350
+     - 17845
+     - 22.4
+   * - offset_g1, sample 2
+     - 5 (chosen)
+     - input_mv -2.1896 mV
+     - 2033
+     - 7124
+     - 9.0
+   * - offset_g4, sample 1
+     - 0.1
+     - input_mv -0.87255 mV
+     - 13106
+     - 29552
+     - 40.5
+   * - offset_g4, sample 1
+     - 0.2 (before)
+     - input_mv -0.87255 mV
+     - 7350
+     - 17850
+     - 22.1
+   * - offset_g4, sample 1
+     - 5 (chosen)
+     - input_mv -0.87269 mV
+     - 2004
+     - 7028
+     - 11.0
+   * - offset_g4, sample 2
+     - 0.1
+     - input_mv 0.9636 mV
+     - 13084
+     - 29476
+     - 37.3
+   * - offset_g4, sample 2
+     - 0.2 (before)
+     - input_mv 0.9636 mV
+     - 7321
+     - 17770
+     - 25.0
+   * - offset_g4, sample 2
+     - 5 (chosen)
+     - input_mv 0.96382 mV
+     - 2014
+     - 7046
+     - 8.5
+   * - supply
+     - 0.1
+     - idd_ua 184.72 uA
+     - 17584
+     - 40432
+     - 53.5
+   * - supply
+     - 0.2 (before)
+     - idd_ua 184.72 uA
+     - 9940
+     - 24680
+     - 31.6
+   * - supply
+     - 5 (chosen)
+     - idd_ua 184.72 uA
+     - 2864
+     - 10153
+     - 13.5
+   * - frame
+     - 0.1
+     - error_pct 0.075964 %; error1_pct 0.055489 %; error3_pct -0.010407 %
+     - 26092
+     - 61812
+     - 83.5
+   * - frame
+     - 0.2 (before)
+     - error_pct 0.075964 %; error1_pct 0.055573 %; error3_pct -0.010295 %
+     - 14686
+     - 37313
+     - 51.2
+   * - frame
+     - 2 (chosen)
+     - error_pct 0.075963 %; error1_pct 0.057169 %; error3_pct -0.003843 %
+     - 4741
+     - 15884
+     - 24.5
+   * - frame, adc_open=1
+     - 0.1
+     - error_pct 0.080156 %; error1_pct 0.0055003 %; error3_pct -0.080156 %
+     - 26256
+     - 62967
+     - 82.4
+   * - frame, adc_open=1
+     - 0.2 (before)
+     - error_pct 0.079992 %; error1_pct 0.0055725 %; error3_pct -0.079992 %
+     - 14920
+     - 38415
+     - 51.5
+   * - frame, adc_open=1
+     - 2 (chosen)
+     - error_pct 0.07751 %; error1_pct 0.008579 %; error3_pct -0.073135 %
+     - 4960
+     - 16630
+     - 23.7
+   * - frame, device voltages
+     - 0.1
+     - device_max_v 3.6647 V
+     - 26732
+     - 62681
+     - 86.1
+   * - frame, device voltages
+     - 0.2 (before)
+     - device_max_v 3.6647 V
+     - 15217
+     - 38415
+     - 51.3
+   * - frame, device voltages
+     - 2 (chosen)
+     - device_max_v 3.6646 V
+     - 5015
+     - 16679
+     - 22.8
+   * - frame, device voltages, adc_open=1
+     - 0.1
+     - device_max_v 3.6652 V
+     - 26998
+     - 64014
+     - 84.5
+   * - frame, device voltages, adc_open=1
+     - 0.2 (before)
+     - device_max_v 3.6643 V
+     - 15517
+     - 39728
+     - 53.9
+   * - frame, device voltages, adc_open=1
+     - 2 (chosen)
+     - device_max_v 3.6653 V
+     - 5383
+     - 17920
+     - 24.1
+   * - clocking
+     - 0.1
+     - failures 0; eq_width_ns 6.0975 ns; gap_ns 1.5512 ns
+     - 125263
+     - 283777
+     - 365.2
+   * - clocking
+     - 5 (before, chosen)
+     - failures 0; eq_width_ns 6.0951 ns; gap_ns 1.5514 ns
+     - 20519
+     - 72151
+     - 92.8
+   * - startup
+     - 0.1
+     - frames 13
+     - 151851
+     - 343276
+     - 442.1
+   * - startup
+     - 0.5 (before)
+     - frames 13
+     - 44951
+     - 124818
+     - 173.0
+   * - startup
+     - 5 (chosen)
+     - frames 13
+     - 22012
+     - 79197
+     - 98.5
+   * - startup_slow
+     - 0.1
+     - frames 8
+     - 147402
+     - 326720
+     - 430.7
+   * - startup_slow
+     - 0.5 (before)
+     - frames 8
+     - 40270
+     - 107689
+     - 147.9
+   * - startup_slow
+     - 5 (chosen)
+     - frames 8
+     - 17640
+     - 63868
+     - 79.7
+   * - recovery_g4
+     - 0.1
+     - error_mv 3.056 mV
+     - 30276
+     - 70009
+     - 89.6
+   * - recovery_g4
+     - 0.2 (before)
+     - error_mv 3.0543 mV
+     - 17008
+     - 42338
+     - 56.4
+   * - recovery_g4
+     - 0.5 (chosen)
+     - error_mv 3.046 mV
+     - 9188
+     - 25872
+     - 35.2
+   * - memory_g1
+     - 0.1
+     - error_mv 0.88796 mV
+     - 30207
+     - 68782
+     - 85.7
+   * - memory_g1
+     - 0.2 (before)
+     - error_mv 0.88714 mV
+     - 16967
+     - 41721
+     - 59.8
+   * - memory_g1
+     - 0.5 (chosen)
+     - error_mv 0.8832 mV
+     - 9142
+     - 25619
+     - 36.2
+   * - memory_g4
+     - 0.1
+     - error_mv 1.1093 mV
+     - 30222
+     - 68200
+     - 84.6
+   * - memory_g4
+     - 0.2 (before)
+     - error_mv 1.1087 mV
+     - 16943
+     - 41140
+     - 56.5
+   * - memory_g4
+     - 0.5 (chosen)
+     - error_mv 1.1053 mV
+     - 9117
+     - 25215
+     - 31.1
+   * - switched run, stab_g1
+     - 0.1
+     - op_error_mv 5.3459 mV; pm_deg 84.805 deg
+     - 9977
+     - 22761
+     - 29.6
+   * - switched run, stab_g1
+     - 0.5 (before, chosen)
+     - op_error_mv 5.3428 mV; pm_deg 84.805 deg
+     - 3145
+     - 8878
+     - 10.8
+   * - switched run, stab_g4
+     - 0.1
+     - op_error_mv 5.3223 mV; pm_deg 81.431 deg
+     - 9993
+     - 22854
+     - 30.6
+   * - switched run, stab_g4
+     - 0.5 (before, chosen)
+     - op_error_mv 5.3256 mV; pm_deg 81.431 deg
+     - 3158
+     - 8932
+     - 11.5
+   * - switched runs, stab_reset
+     - 0.1
+     - op_error_mv 1.0884 mV; pm_deg 66.054 deg
+     - 40133
+     - 92110
+     - 121.4
+   * - switched runs, stab_reset
+     - 0.5 (before, chosen)
+     - op_error_mv 1.0884 mV; pm_deg 66.054 deg
+     - 12897
+     - 36621
+     - 47.5
+   * - switched runs, stab_cm
+     - 0.1
+     - op_error_mv 5.3459 mV; pm_deg 95.131 deg
+     - 40027
+     - 91689
+     - 130.4
+   * - switched runs, stab_cm
+     - 0.5 (before, chosen)
+     - op_error_mv 5.3428 mV; pm_deg 95.131 deg
+     - 12748
+     - 36128
+     - 49.1
+   * - switched runs, noise_g4
+     - 0.1
+     - op_error_mv 5.2422 mV; input_uvrms 143.53 uV
+     - 20037
+     - 45762
+     - 59.7
+   * - switched runs, noise_g4
+     - 0.5 (before, chosen)
+     - op_error_mv 5.2352 mV; input_uvrms 143.53 uV
+     - 6349
+     - 17907
+     - 25.6
+   * - model
+     - 0.1
+     - settle_error_g1_pct 0.46081 %; stage_settle_error_g1_pct 1.9758 %; settle_error_g4_pct 0.29085 %; stage_settle_error_g4_pct 0.6536 %; equalizer_pulse_ns 10.411 ns
+     - 248958
+     - 558172
+     - 428.2
+   * - model
+     - each deck's step before
+     - settle_error_g1_pct 0.45387 %; stage_settle_error_g1_pct 1.9358 %; settle_error_g4_pct 0.28913 %; stage_settle_error_g4_pct 0.65003 %; equalizer_pulse_ns 10.412 ns
+     - 139178
+     - 333508
+     - 254.6
+   * - model
+     - each deck's chosen step
+     - settle_error_g1_pct 0.44486 %; stage_settle_error_g1_pct 1.8776 %; settle_error_g4_pct 0.27333 %; stage_settle_error_g4_pct 0.62757 %; equalizer_pulse_ns 10.402 ns
+     - 71856
+     - 195854
+     - 173.1
+
+The other steps tried. The 2 ns runs of stab_reset, stab_cm and noise_g4, and the model's run with
+settle_g1 at 0.5 ns and the switched runs at 2 ns, come from the whole spec run on tree 4dd1452 below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - maximum step, ns
+     - figures
+     - time points
+   * - settle_g1
+     - 0.5
+     - time_ns 174.76 ns
+     - 5298
+   * - settle_g1
+     - 1
+     - time_ns 174.7 ns
+     - 3522
+   * - settle_g1
+     - 2
+     - time_ns 174.47 ns
+     - 2618
+   * - settle_g1
+     - 5
+     - time_ns 172.46 ns
+     - 2108
+   * - settle_g1, column_scale=10
+     - 0.5
+     - time_ns 49.31 ns
+     - 5324
+   * - settle_g1, column_scale=10
+     - 1
+     - time_ns 49.997 ns
+     - 3521
+   * - settle_g1, column_scale=10
+     - 2
+     - time_ns 51.932 ns
+     - 2642
+   * - settle_g1, column_scale=10
+     - 5
+     - time_ns 54.326 ns
+     - 2151
+   * - settle_g4
+     - 1
+     - time_ns 132.43 ns
+     - 3517
+   * - settle_g4
+     - 2
+     - time_ns 132.08 ns
+     - 2616
+   * - settle_g4
+     - 5
+     - time_ns 129.84 ns
+     - 2110
+   * - settle_g4, column_scale=10
+     - 1
+     - time_ns 39.169 ns
+     - 3538
+   * - settle_g4, column_scale=10
+     - 2
+     - time_ns 36.901 ns
+     - 2638
+   * - settle_g4, column_scale=10
+     - 5
+     - time_ns 34.096 ns
+     - 2134
+   * - gain
+     - 1
+     - error_g4_pct 0.065025 %
+     - 3755
+   * - gain
+     - 2
+     - error_g4_pct 0.065418 %
+     - 3020
+   * - offset_g1, sample 1
+     - 1
+     - input_mv 1.1512 mV
+     - 2874
+   * - offset_g1, sample 1
+     - 2
+     - input_mv 1.1512 mV
+     - 2313
+   * - offset_g1, sample 2
+     - 1
+     - input_mv -2.1898 mV
+     - 2876
+   * - offset_g1, sample 2
+     - 2
+     - input_mv -2.1898 mV
+     - 2316
+   * - offset_g4, sample 1
+     - 1
+     - input_mv -0.87256 mV
+     - 2873
+   * - offset_g4, sample 1
+     - 2
+     - input_mv -0.87257 mV
+     - 2335
+   * - offset_g4, sample 2
+     - 1
+     - input_mv 0.96361 mV
+     - 2852
+   * - offset_g4, sample 2
+     - 2
+     - input_mv 0.96364 mV
+     - 2321
+   * - supply
+     - 1
+     - idd_ua 184.72 uA
+     - 4001
+   * - supply
+     - 2
+     - idd_ua 184.73 uA
+     - 3248
+   * - frame
+     - 1
+     - error_pct 0.075964 %; error1_pct 0.055983 %; error3_pct -0.0086441 %
+     - 5829
+   * - frame
+     - 5
+     - error_pct 0.075961 %; error1_pct 0.065022 %; error3_pct 0.022645 %
+     - 4150
+   * - frame, adc_open=1
+     - 1
+     - error_pct 0.078176 %; error1_pct 0.0063544 %; error3_pct -0.078176 %
+     - 6035
+   * - frame, adc_open=1
+     - 5
+     - error_pct 0.077507 %; error1_pct 0.022797 %; error3_pct -0.045955 %
+     - 4371
+   * - frame, device voltages
+     - 1
+     - device_max_v 3.6646 V
+     - 6144
+   * - frame, device voltages
+     - 5
+     - device_max_v 3.6646 V
+     - 4453
+   * - frame, device voltages, adc_open=1
+     - 1
+     - device_max_v 3.6652 V
+     - 6472
+   * - frame, device voltages, adc_open=1
+     - 5
+     - device_max_v 3.664 V
+     - 4797
+   * - clocking
+     - 1
+     - failures 0; eq_width_ns 6.0945 ns; gap_ns 1.5523 ns
+     - 28712
+   * - clocking
+     - 2
+     - failures 0; eq_width_ns 6.0951 ns; gap_ns 1.5519 ns
+     - 23400
+   * - startup
+     - 1
+     - frames 13
+     - 32110
+   * - startup
+     - 2
+     - frames 13
+     - 25678
+   * - startup_slow
+     - 1
+     - frames 8
+     - 27536
+   * - startup_slow
+     - 2
+     - frames 8
+     - 21213
+   * - recovery_g4
+     - 1
+     - error_mv 3.02 mV
+     - 6644
+   * - recovery_g4
+     - 2
+     - error_mv 2.911 mV
+     - 5353
+   * - recovery_g4
+     - 5
+     - error_mv 2.3582 mV
+     - 4692
+   * - memory_g1
+     - 1
+     - error_mv 0.87066 mV
+     - 6578
+   * - memory_g1
+     - 2
+     - error_mv 0.82332 mV
+     - 5309
+   * - memory_g1
+     - 5
+     - error_mv 0.56793 mV
+     - 4609
+   * - memory_g4
+     - 1
+     - error_mv 1.0946 mV
+     - 6592
+   * - memory_g4
+     - 2
+     - error_mv 1.0557 mV
+     - 5321
+   * - memory_g4
+     - 5
+     - error_mv 0.8179 mV
+     - 4593
+   * - switched run, stab_g1
+     - 1
+     - op_error_mv 5.3547 mV; pm_deg 84.805 deg
+     - 2299
+   * - switched run, stab_g1
+     - 2
+     - op_error_mv 5.3778 mV; pm_deg 84.805 deg
+     - 1903
+   * - switched run, stab_g1
+     - 5
+     - op_error_mv 5.521 mV; pm_deg 84.805 deg
+     - 1694
+   * - switched run, stab_g4
+     - 1
+     - op_error_mv 5.315 mV; pm_deg 81.431 deg
+     - 2309
+   * - switched run, stab_g4
+     - 2
+     - op_error_mv 5.3499 mV; pm_deg 81.431 deg
+     - 1917
+   * - switched run, stab_g4
+     - 5
+     - op_error_mv 5.499 mV; pm_deg 81.431 deg
+     - 1705
+   * - switched runs, stab_reset
+     - 2
+     - op_error_mv 1.0512 mV; pm_deg 66.054 deg
+     - 7937
+   * - switched runs, stab_cm
+     - 2
+     - op_error_mv 5.3778 mV; pm_deg 95.131 deg
+     - 7799
+   * - switched runs, noise_g4
+     - 2
+     - op_error_mv 5.2633 mV; input_uvrms 143.53 uV
+     - 3865
+   * - model
+     - settle_g1 at 0.5, switched runs at 2 (whole run)
+     - settle_error_g1_pct 0.44329 %; stage_settle_error_g1_pct 1.6985 %; settle_error_g4_pct 0.27333 %; stage_settle_error_g4_pct 0.62757 %; equalizer_pulse_ns 10.402 ns
+     - 59671
+
+The model's own decks, run by hand from the model bench's decks at ss_3v0_85c (the ota step deck's
+time points and iterations count all its analyses; its transient steps alone change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - maximum step, ns
+     - figures
+     - time points
+     - iterations
+     - CPU s
+   * - model_equalizer
+     - 0.1
+     - equalizing pulse 10.411 ns
+     - 6206
+     - 14618
+     - 4.0
+   * - model_equalizer
+     - 0.05 (today)
+     - equalizing pulse 10.412 ns
+     - 11527
+     - 25292
+     - 7.0
+   * - model_equalizer
+     - 1 (chosen)
+     - equalizing pulse 10.402 ns
+     - 1620
+     - 5154
+     - 1.6
+   * - model_ota_step
+     - 0.1 (today)
+     - slew currents 78.877 and 45.233 uA (RL low), 159.883 and 57.998 uA (RL high)
+     - 8064
+     - 20342
+     - 14.7
+   * - model_ota_step
+     - 1 (chosen)
+     - slew currents 78.877 and 45.233 uA (RL low), 159.883 and 57.998 uA (RL high)
+     - 969
+     - 5716
+     - 3.5
+
+measure/linearity.py's sequence runs (``make linearity``, outside CI) keep their 0.5 ns. Its deviations
+from the best straight line are a few microvolts, and at 2 ns they fall by 5 to 8%, while at 0.5 ns they
+are within 0.6% of a 0.1 ns run; the gains do not move. The 0.1 ns run is on tree 9b01859 with only the
+linearity line changed (at 0.1 ns in every deck the fit's gain-4 static deck found no operating point),
+the 0.5 and 2 ns runs on tree 3f637b0, at tt_3v3_27c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step, ns
+     - deviation, gain 1, model / transistors, uV
+     - deviation, gain 4, model / transistors, uV
+     - gain 1, gain 4, transistors
+     - time points
+     - iterations
+     - CPU s
+   * - 0.1
+     - 7.89 / 4.64
+     - 16.73 / 18.12
+     - 0.99960, 3.99819
+     - 838256
+     - 1887270
+     - 606.7
+   * - 0.5 (before, kept)
+     - 7.84 / 4.61
+     - 16.69 / 18.04
+     - 0.99960, 3.99819
+     - 293363
+     - 761738
+     - 368.0
+   * - 2
+     - 7.41 / 4.29
+     - 16.34 / 17.17
+     - 0.99960, 3.99819
+     - 219362
+     - 612210
+     - 328.4
+
+The chosen steps were first run together in ``signoff run signoff/keacolumnamp.toml --only spec`` on tree
+4dd1452, two runs at a time, with settle_g1 at 0.5 ns and the switched runs at 2 ns: 139 runs, 906144
+transient time points, 3587760 iterations and 4813 CPU seconds. The frame bench ran the frame deck twice
+a corner, with the ADC switch closed and open, and judged function_tt, function, function_adc_open,
+device_voltage and device_voltage_adc_open from those eight runs. Every other row met or missed as in the
+README's table, but stab_g4 and the model bench found no static operating point of the gain-4 loop at
+tt_3v3_27c, so that pm_g4, op_check_g4 and the four model rows had no figure there, and model_stage_g1
+moved by 0.28 points at ss_3v0_85c. Tree 3f637b0 puts the switched runs back at 0.5 ns and settle_g1
+at 0.3 ns. On it ``signoff sim`` ran stab_g4 at tt_3v3_27c (84.98 deg, 2.74 mV), settle_g1 with both
+columns at tt_3v3_27c, ss_3v0_0c and ff_3v6_0c (ss_3v0_85c is in the tables, from the same deck), and
+the model bench at every corner, all clean; the model's figures at ss_3v0_85c in the tables are from
+that run. The other benches run the same decks in both trees. The whole spec check was not run again on
+tree 3f637b0, nor before the study in this work, and the planted faults and the crossings were not run
+at the new steps. Counting each deck's run at its worst corner once for every run that ``signoff run``
+makes of it (30 samples for each offset row, the stress bench's eight runs before), the spec check's
+transient time points fall from about 2.26 million to about 1.09 million, 48%; the static and ac runs
+of the loop benches are left out of both.
+
 One-off runs
 ------------
 

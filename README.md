@@ -116,7 +116,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make frame` judges the rows of the frame bench: function_tt, function and function_adc_open, all met on a working install, and device_voltage and device_voltage_adc_open from the same runs, which are missed and pending (3.36 V at tt_3v3_27c), so `signoff sim` ends with exit 1 there; a broken install fails the function rows or prints no figure. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
-`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage is not run there. pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
+`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage was not run there (the frame bench now prints the device voltages, so the next run judges device_voltage and device_voltage_adc_open at the crossings too). pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
 `make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS through doc/figures.py, which calls layout/picture.py and adds a caption line; the picture is generated and committed.
 
@@ -169,3 +169,5 @@ The cost of each bench is the sum of its run times over all corners (and samples
 | recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | 297 s, 267 s, 271 s |
 | model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 1504 s |
 | ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
+
+These costs are from before each transient deck got a maximum step of its own (doc/design_notes.rst, Transient step, which tables each deck's step, its time points before and after and its figures against a 0.1 ns step). Estimated from each deck's run at its worst corner, the steps take the spec check's transient time points to about 48% of what they were; the whole check has not been run before and after on one tree.
