@@ -340,7 +340,7 @@ are from the extracted core unless the source column says otherwise.
      - 2 %
      - ss_3v0_85c
      - extracted core
-   * - largest voltage across an analog device (device_voltage, device_voltage_adc_open)
+   * - largest voltage across an analog device (device_voltage)
      - 3.06 V
      - 3.36 V
      - 3.66 V

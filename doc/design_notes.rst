@@ -151,10 +151,9 @@ rail to rail from iovdd, and its Liberty views are characterised with iovdd at 3
 (sg13g2_io_slow_1p08V_3p0V_125C and sg13g2_io_slow_1p35V_3p0V_125C), 3.3 V
 (sg13g2_io_typ_1p2V_3p3V_25C and sg13g2_io_typ_1p5V_3p3V_25C) and 3.6 V
 (sg13g2_io_fast_1p32V_3p6V_m40C and sg13g2_io_fast_1p65V_3p6V_m40C), each in its voltage_map. The
-specification runs every device at up to 3.6 V. The project's rows device_voltage and
-device_voltage_adc_open (the same with the ADC switch open in reset) hold every analog device to 3.3 V
-across any two terminals, gates included, which is the model header's drain-source figure and
-stricter than the I/O library's use.
+specification runs every device at up to 3.6 V. The project's row device_voltage holds every
+analog device to 3.3 V across any two terminals, gates included, which is the model header's
+drain-source figure and stricter than the I/O library's use.
 
 The frame bench runs measure.stress after measure.frame, on the same run, over every device below the
 top cell, leaving out the logic (noc, rangelatch, inv, nand2, nor2). It prints the largest voltage
@@ -162,9 +161,8 @@ across any two terminals (device_max_v, judged by the row), the largest drain-so
 analog MOS (device_vds_max_v) and the largest voltage from the gate of an analog MOS to its source,
 drain or bulk (device_gate_max_v), each with its device. All three are taken from 400 ns, after the
 power-up frame, in both runs of the bench (ADC switch closed in reset, adc_open=0, and open,
-adc_open=1), device_voltage judging the first and device_voltage_adc_open the second. Until the step
-study (Transient step) a bench of their own, stress, ran the frame deck again for them, under the one
-row device_voltage; the figures below are from ``signoff sim`` of that bench on the first-cut schematic:
+adc_open=1). Until the step study (Transient step) a bench of their own, stress, ran the frame deck
+again for them; the figures below are from ``signoff sim`` of that bench on the first-cut schematic:
 
 .. list-table::
    :header-rows: 1
@@ -1734,7 +1732,10 @@ The chosen steps were first run together in ``signoff run signoff/keacolumnamp.t
 4dd1452, two runs at a time, with settle_g1 at 0.5 ns and the switched runs at 2 ns: 139 runs, 906144
 transient time points, 3587760 iterations and 4813 CPU seconds. The frame bench ran the frame deck twice
 a corner, with the ADC switch closed and open, and judged function_tt, function, function_adc_open,
-device_voltage and device_voltage_adc_open from those eight runs. Every other row met or missed as in the
+and device_voltage, then split in two rows, from those eight runs. device_voltage is one row again, at
+adc_open 0 and 1, so that it stays the release's only open row; signoff keys a run by the settings of its
+row, so the frame deck now runs three times a corner, once for function's plain run and once for each
+ADC state. Every other row met or missed as in the
 README's table, but stab_g4 and the model bench found no static operating point of the gain-4 loop at
 tt_3v3_27c, so that pm_g4, op_check_g4 and the four model rows had no figure there, and model_stage_g1
 moved by 0.28 points at ss_3v0_85c. Tree 3f637b0 puts the switched runs back at 0.5 ns and settle_g1
@@ -2028,7 +2029,7 @@ startup_slow add no block that a shorter bench above does not cover, and their f
 crossings are not known. stress, then the bench of device_voltage, was not in the list of ``make
 crossings``, so device_voltage has no figure at the crossings on this tree; it is open at the CI
 corners (signoff/pending). The frame bench now prints the device voltages, so the next run of ``make
-crossings`` judges device_voltage and device_voltage_adc_open there too.
+crossings`` judges device_voltage there too.
 
 Results on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -82,8 +82,7 @@ letter D.
      - The frame bench prints, from the same runs, the largest voltage across any two terminals of an
        analog device. The switch gates are driven rail to rail by the logic, so the figure exceeds
        3.3 V at 3.6 V; this stays open.
-     - Rows device_voltage and device_voltage_adc_open (frame.device_max_v, ADC switch closed and open
-       in reset) at every corner.
+     - Row device_voltage (frame.device_max_v) at every corner.
    * - R10
      - medium
      - A 200 kOhm vcm divider with 10 pF of decoupling and a slow CMFB charge ratio misses the

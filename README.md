@@ -2,7 +2,7 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 2% at every corner. doc/datasheet.rst is the datasheet. Four rows are unmet: device_voltage and device_voltage_adc_open (the same figure with the ADC switch closed and open in reset), recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 2% at every corner. doc/datasheet.rst is the datasheet. Three rows are unmet: device_voltage, recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
@@ -65,7 +65,7 @@ The project adds rows of its own, all from the same run:
 | recovery_g4: a +250 mV gain-4 frame after a frame four times full scale (1 V falling at one pin), against the same frame after a zero frame | 2 mV | 0.48 mV | 3.05 mV, missed, out of reach after three attempts (pending) | ss_3v0_85c |
 | memory_g1: a zero gain-1 frame after a 1 V full-scale frame, against a zero frame after a zero frame | 1 mV | 0.11 mV | 0.89 mV | ss_3v0_85c |
 | memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.17 mV | 1.11 mV, missed, out of reach after three attempts (pending) | ss_3v0_85c |
-| device_voltage, device_voltage_adc_open: largest voltage across an analog device after the power-up frame, ADC switch closed or open in reset (one row until tree 9b01859) | 3.3 V | 3.36 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
+| device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.36 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
 The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the frame bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
 
@@ -114,9 +114,9 @@ make frame    # the drawn core, then the frame bench at tt_3v3_27c, with its fig
 make test     # the script tests, the core and its rules check, signoff run of both configurations, signoff/pending
 ```
 
-`make frame` judges the rows of the frame bench: function_tt, function and function_adc_open, all met on a working install, and device_voltage and device_voltage_adc_open from the same runs, which are missed and pending (3.36 V at tt_3v3_27c), so `signoff sim` ends with exit 1 there; a broken install fails the function rows or prints no figure. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
+`make frame` judges the rows of the frame bench: function_tt, function and function_adc_open, all met on a working install, and device_voltage from the same runs, which is missed and pending (3.36 V at tt_3v3_27c), so `signoff sim` ends with exit 1 there; a broken install fails the function rows or prints no figure. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
-`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage was not run there (the frame bench now prints the device voltages, so the next run judges device_voltage and device_voltage_adc_open at the crossings too). pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
+`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage was not run there (the frame bench now prints the device voltages, so the next run judges device_voltage at the crossings too). pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
 `make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS through doc/figures.py, which calls layout/picture.py and adds a caption line; the picture is generated and committed.
 
