@@ -26,6 +26,13 @@ RECOVERY_FIRST = 800e-9
 # switch widths
 X_WIRE, Y_WIRE, OUTPUT_WIRE, CMC_WIRE = 15e-15, 10e-15, 20e-15, 10e-15
 X_JUNCTION, Y_JUNCTION, OUTPUT_JUNCTION = 5e-15, 5e-15, 15e-15
+# the fit takes the capacitors as the network deck measures them from the cells; the units they are drawn
+# in (spice/capbank.sp, spice/cmfb.sp) and the ranges of a unit only judge those figures
+SAMPLING_UNITS, SENSE_UNITS = 8, 4
+ARRAY_UNIT_RANGE = (50e-15, 160e-15)
+CMFB_UNIT_RANGE = (100e-15, 160e-15)
+RESET_LOAD_RANGE = (0.8e-12, 1.3e-12)
+GAIN_TOLERANCE = 0.02
 SPAN = 1.2
 GROUP_STEP = 0.25
 
@@ -49,11 +56,11 @@ def compile_model(folder):
     return target
 
 
-def block_run(folder, bench, header, netlist, params=None):
-    """A deck of benches/ with the corner's header and netlist, run in its own folder; its stdout."""
+def block_run(folder, bench, header, netlist, params=None, cells=""):
+    """A deck of benches/ with the corner's header and netlist and any cells of its own, run apart; its stdout."""
     title, lines, control = netlist_part(bench)
     deck = os.path.basename(bench)
-    write_deck(os.path.join(folder, deck), title, header, netlist, "", params or {}, lines, control)
+    write_deck(os.path.join(folder, deck), title, header, netlist, cells, params or {}, lines, control)
     return run_ngspice(folder, deck)
 
 
@@ -68,14 +75,31 @@ def capacitance(table, name, drive, frequency=1e6):
     return value.imag / (2 * np.pi * at * drive)
 
 
+def reset_load_cell(top=loopbench.TOP):
+    """The top cell's capacitors across loadp and loadn as a cell reset_load of those two ports."""
+    with open(top) as handle:
+        text = handle.read().replace("\n+", " ")
+    found = []
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if len(words) >= 4 and {words[1], words[2]} == {"loadp", "loadn"}:
+            found.append(" ".join(words))
+    if not found:
+        raise DataError(f"{top} has nothing across loadp and loadn")
+    return "\n".join([".subckt reset_load loadp loadn", *found, ".ends reset_load"]) + "\n"
+
+
 def network_figures(folder):
     table = read_table(os.path.join(folder, "network.txt"))
-    unit, _ = near(table, "unit_c", 1e6)
+    figures = {}
+    for name in ("sampling_c", "feedback_c", "feedback_group_c", "sense_c", "reset_load_c", "adc_c"):
+        value, _ = near(table, name, 1e6)
+        figures[name] = value.real
+    figures["group_c"] = figures.pop("feedback_group_c") - figures["feedback_c"]
     wire, _ = near(table, "wire_c", 1e6)
-    adc, _ = near(table, "adc_c", 1e6)
     frequency = column(table, "frequency").real
-    figures = {"unit_c": unit.real, "cpara": wire.real / 100e-15, "adc_c": adc.real,
-               "pin": (frequency, column(table, "pin_z")), "load": (frequency, column(table, "switched_y"))}
+    figures.update({"cpara": wire.real / 100e-15, "pin": (frequency, column(table, "pin_z")),
+                    "load": (frequency, column(table, "switched_y"))})
     for name, vector in (("group_r", "group_g"), ("group_low_r", "group_low_g"), ("idle_r", "idle_g"),
                          ("load_r", "load_g"), ("equalize_r", "equalize_g")):
         conductance, _ = near(table, vector, 1e6)
@@ -91,9 +115,27 @@ def network_figures(folder):
     figures["equalize_open_c"] = opened.real
     if not 0 < figures["equalize_open_c"] < 100e-15:
         raise DataError(f"open equalizer {figures['equalize_open_c']:g} F out of reason")
-    if not 100e-15 < figures["unit_c"] < 160e-15 or not 0.5 < figures["cpara"] < 1.5:
-        raise DataError(f"unit capacitor {figures['unit_c']:g} F or wire scale {figures['cpara']:g} out of reason")
+    if not 0.5 < figures["cpara"] < 1.5:
+        raise DataError(f"wire scale {figures['cpara']:g} out of reason")
+    check_capacitors(figures)
     return figures
+
+
+def check_capacitors(figures):
+    """The array's ratios must give the two gains, and each unit must be of the size it is drawn."""
+    sampling, feedback, group = (figures[name] for name in ("sampling_c", "feedback_c", "group_c"))
+    for name, value in (("sampling", sampling), ("feedback", feedback), ("switched group", group)):
+        if not value > 0:
+            raise DataError(f"{name} capacitor {value:g} F out of reason")
+    for gain, ratio in ((4, sampling / feedback), (1, sampling / (feedback + group))):
+        if abs(ratio / gain - 1) > GAIN_TOLERANCE:
+            raise DataError(f"the capacitor array gives gain {ratio:.4g}, not {gain}")
+    checks = (("array unit", sampling / SAMPLING_UNITS, ARRAY_UNIT_RANGE),
+              ("cmfb unit", figures["sense_c"] / SENSE_UNITS, CMFB_UNIT_RANGE),
+              ("reset load", figures["reset_load_c"], RESET_LOAD_RANGE))
+    for name, value, (low, high) in checks:
+        if not low < value < high:
+            raise DataError(f"{name} {value * 1e15:.4g} fF out of reason ({low * 1e15:g} to {high * 1e15:g} fF)")
 
 
 def equalizer_pulse(folder):
@@ -153,7 +195,7 @@ def ota_figures(folder):
 
 
 def network_of(caps, ota, state, gain4):
-    return {"sampling": 8 * caps["unit_c"], "feedback": 2 * caps["unit_c"], "group": 6 * caps["unit_c"],
+    return {"sampling": caps["sampling_c"], "feedback": caps["feedback_c"], "group": caps["group_c"],
             "x": X_WIRE * caps["cpara"] + X_JUNCTION, "y": Y_WIRE * caps["cpara"] + Y_JUNCTION,
             "input": (ota[state]["input_c"], ota[state]["input_extra_c"], ota[state]["input_pole"]),
             "output": output_c(caps, ota), "gain4": gain4, "group_r": caps["group_r"], "idle_r": caps["idle_r"],
@@ -162,14 +204,15 @@ def network_of(caps, ota, state, gain4):
 
 def output_c(caps, ota):
     # ota output in the low rl state (the rl switch does not reach the outputs), wiring, the cmfb sense
-    # pair (2 units to cmc), switch junctions and the open equalizer
-    return (ota["low"]["output_c"] + OUTPUT_WIRE * caps["cpara"] + 2 * caps["unit_c"] + OUTPUT_JUNCTION
+    # pair of one output, switch junctions and the open equalizer
+    return (ota["low"]["output_c"] + OUTPUT_WIRE * caps["cpara"] + caps["sense_c"] / 2 + OUTPUT_JUNCTION
             + caps["equalize_open_c"])
 
 
 def model_parameters(caps, ota, loops):
-    sense = 4 * caps["unit_c"]
-    parameters = {"unit_c": caps["unit_c"], "x_c": X_WIRE * caps["cpara"] + X_JUNCTION,
+    sense = caps["sense_c"]
+    parameters = {**{name: caps[name] for name in ("sampling_c", "feedback_c", "group_c", "reset_load_c")},
+                  "x_c": X_WIRE * caps["cpara"] + X_JUNCTION,
                   "y_c": Y_WIRE * caps["cpara"] + Y_JUNCTION,
                   # the sense capacitors couple the output common mode onto cmc against its gate load
                   "cmfb_g": ota["sink_gm"] * sense / (sense + ota["cmc_c"] + CMC_WIRE * caps["cpara"]),
@@ -284,7 +327,7 @@ def fit_model(folder, header, netlist):
     osdi = compile_model(folder)
 
     # blocks at the corner
-    block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist)
+    block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist, cells=reset_load_cell())
     caps = network_figures(os.path.join(folder, "network"))
     block_run(subfolder(folder, "equalizer"), "benches/model_equalizer.sp", header, netlist)
     caps["equalize_width"] = equalizer_pulse(os.path.join(folder, "equalizer"))
@@ -361,7 +404,10 @@ def main(argv=None):
             emit(f"knee_{state}", figures["knee"])
             emit(f"expansion_{state}_v", figures["expansion"])
         emit("cmfb_ms", parameters["cmfb_g"] * 1e3)
-        emit("unit_ff", caps["unit_c"] * 1e15)
+        for name in ("sampling_c", "feedback_c", "group_c", "sense_c", "reset_load_c"):
+            emit(f"{name[:-2]}_ff", caps[name] * 1e15)
+        emit("array_unit_ff", caps["sampling_c"] / SAMPLING_UNITS * 1e15)
+        emit("cmfb_unit_ff", caps["sense_c"] / SENSE_UNITS * 1e15)
         emit("group_switch_kohm", caps["group_r"] / 1e3)
         emit("group_switch_slope_pct_per_v", 100 * caps["group_slope"])
         emit("equalizer_ohm", caps["equalize_r"])

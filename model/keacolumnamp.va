@@ -8,8 +8,11 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
     electrical vdd, vss, inp, inn, outp, outn, clk, range, ibias;
     electrical xp, xn, yp, yn, loadp, loadn, clock, delayed, master, slave, mirror, cascode, miller;
 
-    // capacitor array
-    parameter real unit_c = 126.5e-15 from (0:inf);
+    // capacitor array of a side, and the reset load across the outputs
+    parameter real sampling_c = 602e-15 from (0:inf);
+    parameter real feedback_c = 150.5e-15 from (0:inf);
+    parameter real group_c = 451.6e-15 from (0:inf);
+    parameter real reset_load_c = 1.012e-12 from (0:inf);
     parameter real x_c = 20e-15 from [0:inf);
     parameter real y_c = 12e-15 from [0:inf);
     parameter real output_c = 320e-15 from [0:inf);
@@ -151,16 +154,16 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         rlhigh = g4 * ph2;
 
         // sampling and feedback capacitors, crossed
-        I(inp, xp) <+ ddt(8 * unit_c * V(inp, xp));
-        I(inn, xn) <+ ddt(8 * unit_c * V(inn, xn));
-        I(outn, xp) <+ ddt(2 * unit_c * V(outn, xp));
-        I(outp, xn) <+ ddt(2 * unit_c * V(outp, xn));
+        I(inp, xp) <+ ddt(sampling_c * V(inp, xp));
+        I(inn, xn) <+ ddt(sampling_c * V(inn, xn));
+        I(outn, xp) <+ ddt(feedback_c * V(outn, xp));
+        I(outp, xn) <+ ddt(feedback_c * V(outp, xn));
         I(xp, vss) <+ ddt(x_c * V(xp, vss));
         I(xn, vss) <+ ddt(x_c * V(xn, vss));
 
         // switched feedback group, on the virtual ground in gain 1 and tied to its output in gain 4
-        I(outn, yp) <+ ddt(6 * unit_c * V(outn, yp));
-        I(outp, yn) <+ ddt(6 * unit_c * V(outp, yn));
+        I(outn, yp) <+ ddt(group_c * V(outn, yp));
+        I(outp, yn) <+ ddt(group_c * V(outp, yn));
         I(yp, xp) <+ ((1 - g4) / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))))
                       + off_g) * V(yp, xp);
         I(yn, xn) <+ ((1 - g4) / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))))
@@ -175,7 +178,7 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         I(xn, outp) <+ (ph1 / reset_r + off_g) * V(xn, outp);
         I(outp, loadp) <+ (ph1 / load_r + off_g) * V(outp, loadp);
         I(outn, loadn) <+ (ph1 / load_r + off_g) * V(outn, loadn);
-        I(loadp, loadn) <+ ddt(8 * unit_c * V(loadp, loadn));
+        I(loadp, loadn) <+ ddt(reset_load_c * V(loadp, loadn));
 
         // equalizer across the outputs
         I(outp, outn) <+ (equalize / equalize_r + off_g) * V(outp, outn);

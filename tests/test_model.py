@@ -87,9 +87,15 @@ def test_main_without_run_folder(monkeypatch, capsys, no_ngspice):
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-def write_network(folder, garble=None):
+# the arrays of 75.3 fF units, the cmfb's sense pairs and the reset load of 126.5 fF units
+ARRAY = {"sampling_c": 602e-15, "feedback_c": 150.5e-15, "feedback_group_c": 602e-15, "sense_c": 506e-15,
+         "reset_load_c": 1.012e-12}
+
+
+def write_network(folder, garble=None, **changed):
     s = 2j * np.pi * FREQUENCY
-    columns = {"frequency": FREQUENCY, "unit_c": 126.5e-15 + 0 * FREQUENCY, "wire_c": 110e-15 + 0 * FREQUENCY,
+    capacitors = {name: (changed.get(name, value) + 0 * FREQUENCY) for name, value in ARRAY.items()}
+    columns = {"frequency": FREQUENCY, **capacitors, "wire_c": 110e-15 + 0 * FREQUENCY,
                "adc_c": 2e-12 + 0 * FREQUENCY, "pin_z": 1 / (1 / 5e3 + s * 1e-12),
                "switched_y": 1 / (500 + 1 / (s * 2e-12)), "group_g": 1 / 2.5e3 + 0 * FREQUENCY,
                "group_low_g": 1 / 2.4e3 + 0 * FREQUENCY,
@@ -103,7 +109,9 @@ def write_network(folder, garble=None):
 def test_network_figures(tmp_path):
     write_network(tmp_path)
     caps = model.network_figures(str(tmp_path))
-    assert caps["unit_c"] == pytest.approx(126.5e-15)
+    assert caps["sampling_c"] == pytest.approx(602e-15) and caps["feedback_c"] == pytest.approx(150.5e-15)
+    assert caps["group_c"] == pytest.approx(451.5e-15)
+    assert caps["sense_c"] == pytest.approx(506e-15) and caps["reset_load_c"] == pytest.approx(1.012e-12)
     assert caps["cpara"] == pytest.approx(1.1)
     assert caps["group_r"] == pytest.approx(2.5e3) and caps["reset_r"] == pytest.approx(2.5e3)
     assert caps["idle_r"] == pytest.approx(5e3) and caps["load_r"] == pytest.approx(650)
@@ -119,8 +127,8 @@ def test_missing_or_garbled_network_fails(tmp_path):
         model.network_figures(str(tmp_path))
 
 
-@pytest.mark.parametrize("vector", ["idle_g", "equalize_g", "open_c"])
-def test_network_without_a_switch_fails(tmp_path, vector):
+@pytest.mark.parametrize("vector", ["idle_g", "equalize_g", "open_c", *ARRAY])
+def test_network_without_a_switch_or_capacitor_fails(tmp_path, vector):
     write_network(tmp_path)
     text = (tmp_path / "network.txt").read_text().splitlines()
     names = text[0].split()
@@ -129,6 +137,84 @@ def test_network_without_a_switch_fails(tmp_path, vector):
         "\n".join(" ".join(line.split()[k] for k in keep) for line in text) + "\n")
     with pytest.raises(DataError, match=vector):
         model.network_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("changed, message", [
+    ({"feedback_c": 301e-15}, "gain 2"),
+    ({"feedback_group_c": 301e-15}, "gain 2"),
+    ({"feedback_group_c": 150.5e-15}, "switched group"),
+    ({"sampling_c": 301e-15, "feedback_c": 75.25e-15, "feedback_group_c": 301e-15}, "array unit 37.6"),
+    ({"sampling_c": 1360e-15, "feedback_c": 340e-15, "feedback_group_c": 1360e-15}, "array unit 170"),
+    # the cmfb read in units of the array
+    ({"sense_c": 301e-15}, "cmfb unit 75.25"),
+    ({"sense_c": 1012e-15}, "cmfb unit 253"),
+    ({"reset_load_c": 602e-15}, "reset load 602"),
+    ({"reset_load_c": 2.024e-12}, "reset load 2024")])
+def test_capacitors_out_of_reason_fail(tmp_path, changed, message):
+    write_network(tmp_path, **changed)
+    with pytest.raises(DataError, match=message):
+        model.network_figures(str(tmp_path))
+
+
+def test_array_unit_range_holds_the_sweep():
+    # the sweep of make capacitance runs units of 6.46 to 9.13 um, and a corner moves the area by 10%
+    from measure.capacitance import unit_capacitance
+    low, high = model.ARRAY_UNIT_RANGE
+    assert low < 0.9 * unit_capacitance(6.46) * 1e-15 and 1.1 * unit_capacitance(9.13) * 1e-15 < high
+
+
+def test_reset_load_cell_of_the_top_cell():
+    cell = model.reset_load_cell().splitlines()
+    assert cell[0] == ".subckt reset_load loadp loadn" and cell[-1] == ".ends reset_load"
+    assert cell[1:-1] == [f"xresetload{k} loadp loadn cap_cmim w=9.13u l=9.13u" for k in range(1, 9)]
+
+
+def test_reset_load_cell_joins_continued_lines(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top outp outn\nxswitch outp loadp on off vdd vss tgate\n"
+                   "xload loadn loadp cap_cmim\n+ w=20u l=20u ; one piece\n.ends top\n")
+    assert model.reset_load_cell(str(top)).splitlines()[1:-1] == ["xload loadn loadp cap_cmim w=20u l=20u"]
+
+
+def test_top_cell_without_reset_load_fails(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top outp outn\nxswitch outp loadp on off vdd vss tgate\n.ends top\n")
+    with pytest.raises(DataError, match="loadp and loadn"):
+        model.reset_load_cell(str(top))
+
+
+def drawn_side(path, instance):
+    """Side in um of the cap_cmim units of a cell file whose instance names start with a prefix."""
+    sides = {re.search(r"w=([0-9.]+)u", line).group(1) for line in (ROOT / path).read_text().splitlines()
+             if line.startswith(instance) and "cap_cmim" in line}
+    assert len(sides) == 1, sides
+    return float(sides.pop())
+
+
+def test_network_deck_measures_the_cells_as_drawn(tmp_path, monkeypatch):
+    # the deck at tt_3v3_27c on the project's own cells gives each capacitor as the kit's formula gives its
+    # units, the array's and the cmfb's each from their own file
+    from measure.capacitance import unit_capacitance
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the network deck cannot be checked")
+    models = Path(model.environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = tmp_path / "header.spice"
+    header.write_text("".join(f".lib {models / name} {section}\n" for name, section in (
+        ("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+        ("cornerCAP.lib", "cap_typ"))) + ".temp 27\n.param vdd=3.3\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "spice" / name).read_text() for name in ("capbank.sp", "cmfb.sp", "tgate.sp")))
+    monkeypatch.chdir(ROOT)
+    model.block_run(str(tmp_path), "benches/model_network.sp", str(header), str(cells), cells=model.reset_load_cell())
+    caps = model.network_figures(str(tmp_path))
+    array = unit_capacitance(drawn_side("spice/capbank.sp", "xcs")) * 1e-15
+    sense = unit_capacitance(drawn_side("spice/cmfb.sp", "xcc")) * 1e-15
+    load = unit_capacitance(drawn_side("spice/keacolumnamp.sp", "xresetload")) * 1e-15
+    assert caps["sampling_c"] == pytest.approx(8 * array, rel=2e-3)
+    assert caps["feedback_c"] == pytest.approx(2 * array, rel=2e-3)
+    assert caps["group_c"] == pytest.approx(6 * array, rel=2e-3)
+    assert caps["sense_c"] == pytest.approx(4 * sense, rel=2e-3)
+    assert caps["reset_load_c"] == pytest.approx(8 * load, rel=2e-3)
 
 
 def test_equalizer_with_its_sign_turned_fails(tmp_path):
@@ -220,8 +306,16 @@ def test_parameters_carry_the_fits(tmp_path):
     assert parameters["rise_high"] == pytest.approx(161e-6) and parameters["fall_low"] == pytest.approx(45e-6)
     assert parameters["h1_low"] == pytest.approx(2e-4) and parameters["h3_high"] == pytest.approx(1e-6)
     assert parameters["equalize_r"] == pytest.approx(330) and parameters["equalize_width"] == 8.7e-9
-    # the open equalizer loads the outputs beside the ota, wiring, cmfb sense pair and junctions
-    assert parameters["output_c"] == pytest.approx(39e-15 + 20e-15 * 1.1 + 2 * 126.5e-15 + 15e-15 + 8.1e-15)
+    # the open equalizer loads the outputs beside the ota, wiring, one output's cmfb sense pair and junctions
+    assert parameters["output_c"] == pytest.approx(39e-15 + 20e-15 * 1.1 + 253e-15 + 15e-15 + 8.1e-15)
+    # the array and the reset load as measured, each of its own unit
+    assert parameters["sampling_c"] == pytest.approx(602e-15) and parameters["feedback_c"] == pytest.approx(150.5e-15)
+    assert parameters["group_c"] == pytest.approx(451.5e-15) and parameters["reset_load_c"] == pytest.approx(1.012e-12)
+    # the sense capacitance, 506 fF against 175 fF at cmc and 11 fF of wire, scales the sinks' 0.47 mS
+    assert parameters["cmfb_g"] == pytest.approx(4.7e-4 * 506 / (506 + 175 + 11))
+    network = model.network_of(caps, ota, "high", True)
+    assert (network["sampling"], network["feedback"], network["group"]) == pytest.approx((602e-15, 150.5e-15,
+                                                                                         451.5e-15))
     # every parameter is one that the model declares
     declared = (ROOT / "model" / "keacolumnamp.va").read_text()
     for name in parameters:

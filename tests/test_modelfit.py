@@ -182,7 +182,10 @@ def test_inductive_input_fails():
 
 
 def transistor_network(gain4):
-    """The network of the model bench at tt_3v3_27c, with the column and adc load tables of its run."""
+    """The network of the model bench at tt_3v3_27c, with the column and adc load tables of its run.
+
+    The case was run on the 126.5 fF unit that the arrays had before the 75.3 fF one.
+    """
     from support import CASES
     from measure.spicedata import read_table
     table = read_table(CASES / "model_loop_tt.txt")
