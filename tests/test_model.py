@@ -166,7 +166,12 @@ def test_array_unit_range_holds_the_sweep():
 def test_reset_load_cell_of_the_top_cell():
     cell = model.reset_load_cell().splitlines()
     assert cell[0] == ".subckt reset_load loadp loadn" and cell[-1] == ".ends reset_load"
-    assert cell[1:-1] == [f"xresetload{k} loadp loadn cap_cmim w=9.13u l=9.13u" for k in range(1, 9)]
+    # the capacitors without their comments, and not the switches that connect them to the outputs
+    top = (ROOT / "spice" / "keacolumnamp.sp").read_text().splitlines()
+    drawn = [" ".join(line.split(";")[0].split()) for line in top
+             if line.startswith("xresetload") and "cap_cmim" in line]
+    assert len(drawn) == 8 and cell[1:-1] == drawn
+    assert not [line for line in cell if "tgate" in line or ";" in line]
 
 
 def test_reset_load_cell_joins_continued_lines(tmp_path):
