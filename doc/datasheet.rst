@@ -35,7 +35,8 @@ Figures in this sheet come from four sources, each named where it is used:
        block as its schematic with junction areas and estimated wire loads
    * - model
      - model/keacolumnamp.va, the Verilog-A model of the stage, fitted at each corner by the ``model``
-       bench of the same CI run, or by ``make linearity`` at tt_3v3_27c (tree 06f1434)
+       bench of the same CI run, by ``signoff sim`` of the ``model`` bench at the four CI corners on
+       tree 3ec947e (section Model), or by ``make linearity`` at tt_3v3_27c (tree 89bcc5f)
    * - signoff sim
      - one-off ``signoff sim`` runs of one bench at one corner on a named tree, with the OTA core
        extracted and the other blocks as schematics: the reset recovery rows, the equalizing pulse, the
@@ -466,18 +467,45 @@ load, the output equalizer and the group switches as conductances driven smoothl
 held nodes, and an OTA with its transconductance, two poles, a Miller part of its input
 capacitance, slew limits apart for the rising and the falling output in each RL state, an open-loop
 gain that is a polynomial of the output difference, and a CMFB that holds the output common mode at
-vdd/2.
+vdd/2. The sampling, feedback and switched group capacitors of a side and the reset load are
+parameters of their own, not multiples of one unit, since the arrays are built of 75 fF units and the
+CMFB's capacitors and the reset load of 126.5 fF units.
 
 The model bench (``model`` in signoff/keacolumnamp.toml, measure/model.py) fits it at each corner from
 runs of the extracted core that it makes itself: the loop gain of each range as the stability benches
-take it, the OTA's DC transfer and a large step in each RL state, the stage's switches and capacitors
-in a network deck, and the equalizing pulse of the clock generator alone. It then runs settle_g1 and
-settle_g4 through the same column fixture and ADC capacitors with the transistors and with the model,
-with the specification's column and with the ten times stronger one, and prints the difference in
-settling time. It also runs recovery_g4 with both and prints the two errors side by side, which no row
-reads: 0.48 / 0.51 mV at tt_3v3_27c, 3.05 / 3.36 mV at ss_3v0_85c, 0.63 / 0.70 mV at ss_3v0_0c and
-0.074 / 0.079 mV at ff_3v6_0c (transistors / model), the model high because its outputs have no rail
-limit in the overload frame. Figures of the CI run, settling to 1 mV in ns, transistors / model:
+take it, the OTA's DC transfer and a large step in each RL state, the stage's switches in a network
+deck, and the equalizing pulse of the clock generator alone. The same network deck measures the
+capacitors from the circuit rather than from copies of their sizes: the sampling capacitor, the gain-4
+feedback capacitor and the gain-1 feedback with the switched group from instances of capbank, the
+CMFB's sense capacitance from an instance of cmfb in amplify, and the reset load from its capacitor
+lines in spice/keacolumnamp.sp, which measure.model copies into the deck. It stops if the array's
+ratios miss gain 4 or gain 1 by more than 2%, or if a unit is out of its range:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - capacitor
+     - drawn
+     - range the bench accepts
+   * - array unit (Cs / 8)
+     - cap_cmim 7.03 um, 75.3 fF
+     - 50 to 160 fF
+   * - CMFB unit (sense capacitance / 4)
+     - cap_cmim 9.13 um, 126.5 fF
+     - 100 to 160 fF
+   * - reset load
+     - 8 units of 9.13 um, 1.01 pF
+     - 0.8 to 1.3 pF
+
+It then runs settle_g1 and settle_g4 through the same column fixture and ADC capacitors with the
+transistors and with the model, with the specification's column and with the ten times stronger one,
+and prints the difference in settling time. It also runs recovery_g4 with both and prints the two
+errors side by side, which no row reads.
+
+The figures below come from ``signoff sim signoff/keacolumnamp.toml model`` at each CI corner, one
+corner at a time, on tree 3ec947e: the model against the extracted ota core, with the other blocks as
+schematics with junction areas and estimated wire loads. Settling to 1 mV in ns, transistors / model:
 
 .. list-table::
    :header-rows: 1
@@ -489,32 +517,78 @@ limit in the overload frame. Figures of the CI run, settling to 1 mV in ns, tran
      - stage_settle_g1
      - stage_settle_g4
    * - tt_3v3_27c
-     - 148.7 / 147.9
-     - 102.5 / 102.2
-     - 43.6 / 43.2
-     - 33.9 / 33.5
+     - 122.3 / 121.6
+     - 85.1 / 84.7
+     - 42.5 / 42.3
+     - 30.1 / 30.1
    * - ss_3v0_85c
-     - 174.8 / 174.0
-     - 132.5 / 132.1
-     - 49.1 / 50.0
-     - 39.7 / 39.5
+     - 143.6 / 142.9
+     - 109.7 / 109.3
+     - 44.5 / 43.7
+     - 43.0 / 42.9
    * - ss_3v0_0c
-     - 156.7 / 156.0
-     - 105.8 / 105.5
-     - 43.9 / 43.7
-     - 36.8 / 36.4
+     - 128.7 / 128.1
+     - 87.3 / 87.0
+     - 34.5 / 33.8
+     - 37.3 / 37.0
    * - ff_3v6_0c
-     - 129.6 / 128.9
-     - 84.8 / 84.5
-     - 43.4 / 43.3
-     - 31.8 / 31.5
+     - 106.9 / 106.2
+     - 70.8 / 70.5
+     - 41.4 / 41.3
+     - 25.8 / 25.8
    * - worst error (limit 10%)
-     - 0.61% (model_g1)
-     - 0.39% (model_g4)
-     - 1.94% (model_stage_g1)
-     - 1.37% (model_stage_g4)
+     - 0.64% (model_g1), ff_3v6_0c
+     - 0.43% (model_g4), ff_3v6_0c
+     - 2.01% (model_stage_g1), ss_3v0_0c
+     - 0.81% (model_stage_g4), ss_3v0_0c
 
-Fitted at tt_3v3_27c (model bench, same run):
+recovery_g4 through the transistors and through the model, same runs: 0.043 / 0.043 mV at
+tt_3v3_27c, 0.48 / 0.50 mV at ss_3v0_85c, 0.065 / 0.068 mV at ss_3v0_0c and 0.0037 / 0.0038 mV at
+ff_3v6_0c.
+
+Capacitors measured in the same runs (the corner's cap setting moves every cap_cmim alike):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - capacitor
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ss_3v0_0c
+     - ff_3v6_0c
+   * - sampling, Cs
+     - 602.0 fF
+     - 661.5 fF
+     - 661.3 fF
+     - 542.7 fF
+   * - feedback, gain 4
+     - 150.5 fF
+     - 165.4 fF
+     - 165.3 fF
+     - 135.7 fF
+   * - switched group
+     - 451.5 fF
+     - 496.0 fF
+     - 495.9 fF
+     - 407.0 fF
+   * - CMFB sense, both outputs to cmc
+     - 506.0 fF
+     - 556.1 fF
+     - 556.0 fF
+     - 455.9 fF
+   * - reset load
+     - 1012 fF
+     - 1112 fF
+     - 1112 fF
+     - 912 fF
+   * - array unit / CMFB unit
+     - 75.3 / 126.5 fF
+     - 82.7 / 139.0 fF
+     - 82.7 / 139.0 fF
+     - 67.8 / 114.0 fF
+
+Fitted at tt_3v3_27c (same run):
 
 .. list-table::
    :header-rows: 1
@@ -527,8 +601,11 @@ Fitted at tt_3v3_27c (model bench, same run):
      - 0.60 mS
      - 1.37 mS
    * - poles of the OTA as the loop sees it
-     - 214 and 312 MHz
-     - 77 and 419 MHz
+     - 216 and 309 MHz
+     - 77 and 416 MHz
+   * - loop crossover, phase margin
+     - 31.6 MHz, 86.9 deg
+     - 26.6 MHz, 86.0 deg
    * - open-loop DC gain, outputs at vdd/2
      - 73.1 dB
      - 80.3 dB
@@ -536,10 +613,12 @@ Fitted at tt_3v3_27c (model bench, same run):
      - 75 / 44 uA
      - 162 / 58 uA
 
-The rising output slews on the overdriven output mirror, the falling one on its CMFB-set sink. In
-gain 4 the transistors overshoot by 1.25 mV after the full-scale step at tt_3v3_27c and the model by
-1.30 mV, both just outside the 1 mV band; a change that moves either peak inside the band would move
-the last exit by about 7 ns.
+The rising output slews on the overdriven output mirror, the falling one on its CMFB-set sink. With
+the ten times stronger column the transistors overshoot the full-scale gain-4 step by 0.36 mV at
+tt_3v3_27c and the model by 0.33 mV, inside the 1 mV band, and by 2.57 and 2.40 mV at ss_3v0_0c, where
+the gain-1 step overshoots by 0.40 and 0.50 mV. At every corner the two peaks of a run lie on the same
+side of the band; a peak that crossed it would move the last exit, so the stage_settle agreement rests
+on that.
 
 Transfer linearity
 ------------------
@@ -550,7 +629,8 @@ model bench does, runs 64 frames in each range through it, each a single-sided f
 zero to the full-scale 1.0 V output difference in an order that jumps across the range, and checks the
 same sequence at 9 levels through the model and through the transistors (extracted core). The input
 is the change of the pin difference from the end of reset to the end of amplify, the output the
-difference at the end of amplify. Run on tree 06f1434:
+difference at the end of amplify. Run on tree 89bcc5f, with the 75 fF array unit and the model fitted
+from the measured capacitors:
 
 .. list-table::
    :header-rows: 1
@@ -566,43 +646,46 @@ difference at the end of amplify. Run on tree 06f1434:
      - model
      - 64
      - 0.9995
-     - 0.017 mV
-     - 0.0017
+     - 0.0028 mV
+     - 0.00028
    * - gain 1
      - model, check levels
      - 9
      - 0.9995
-     - 0.017 mV
-     - 0.0017
+     - 0.0024 mV
+     - 0.00024
    * - gain 1
      - transistors, extracted core
      - 9
      - 0.9996
-     - 0.009 mV
-     - 0.0009
+     - 0.0025 mV
+     - 0.00025
    * - gain 4
      - model
      - 64
-     - 3.9974
-     - 0.037 mV
-     - 0.0037
+     - 3.9971
+     - 0.0050 mV
+     - 0.00050
    * - gain 4
      - model, check levels
      - 9
-     - 3.9974
-     - 0.038 mV
-     - 0.0038
+     - 3.9971
+     - 0.0043 mV
+     - 0.00043
    * - gain 4
      - transistors, extracted core
      - 9
-     - 3.9981
-     - 0.054 mV
-     - 0.0054
+     - 3.9983
+     - 0.0049 mV
+     - 0.00049
 
-Both ranges are linear to better than 0.01% of full scale on the transistors and on the model. At that
-level the model agrees with the transistors within a factor of two but does not follow their curvature;
-its open-loop gain curve is fitted to the DC sweep of the extracted core, so that the figure is not
-zero by construction. Linearity is characterised at tt_3v3_27c only.
+Both ranges are linear to better than 0.001% of full scale on the transistors and on the model. At the
+9 check levels the model's deviation from its best line follows the transistors' bow level by level
+within 0.6 uV; its open-loop gain curve is fitted to the DC sweep of the extracted core, so the figure
+is not zero by construction. The record on tree 06f1434, before the output equalizer and with the
+126.5 fF unit, gave 0.009 and 0.054 mV on the transistors and 0.017 and 0.037 mV on the model (gain 1,
+gain 4); which of the two changes lowered the deviations was not run apart. Linearity is characterised
+at tt_3v3_27c only.
 
 Curves
 ------

@@ -650,7 +650,7 @@ model/keacolumnamp.va is fitted at each corner by the model bench (measure/model
 extracted core: the loop gain of each range from the stability deck, the OTA's DC transfer and a large
 step in each RL state, the switches and capacitors of the stage measured in a network deck, and the
 equalizing pulse of the clock generator. The notes below come from ``signoff sim`` of the model bench,
-one corner at a time, while the fit was built.
+one corner at a time, while the fit was built, or since.
 
 - The first loop fit took the output load as a plain 2 pF ADC capacitor, but the stability deck puts
   the ADC behind its sampling switch, whose resistance adds phase lead: gain 1 at tt_3v3_27c has 86
@@ -678,6 +678,24 @@ one corner at a time, while the fit was built.
 - The OTA step bench stopped on the 1:1 mirror fault: with cmc held at nbias the sinks' 60 uA
   outweighed the mirrors, and the rising current read negative. cmc is now set to the level that the
   DC servo gives, the standing current that the CMFB would set.
+- Tree 467a19a took the arrays' unit from cap_cmim 9.13 um (126.5 fF) to 7.03 um (75.3 fF) and left
+  the CMFB's capacitors and the reset load at 9.13 um. The network deck measured one unit from a
+  literal 9.13 um cap_cmim and built the arrays, the CMFB's sense capacitance and the reset load from
+  it, so it still read 126.5 fF, inside its 100 to 160 fF check, and gave the model a Cs of 1012 fF
+  against the circuit's 602 fF. On that tree at tt_3v3_27c the loop fits missed by 8.4% (gain 1) and
+  11.1% (gain 4), and model_g1, model_g4, model_stage_g1 and model_stage_g4 read 22.3, 25.0, 10.4 and
+  34.7%. The deck now measures each capacitor from the circuit: Cs, the gain-4 feedback capacitor and
+  the gain-1 feedback with the switched group from three instances of capbank, x held and its current
+  read; the sense capacitance from an instance of cmfb in amplify, both outputs driven and cmc held; and
+  the reset load from its own capacitor lines, which measure.model copies from spice/keacolumnamp.sp
+  into the deck, since the top cell is not one of the bench's cells and has no operating point of its
+  own. Instances measure what the cells hold, count and kit model included, so no copied size is left
+  to go stale. The model takes sampling_c, feedback_c, group_c and reset_load_c in place of unit_c. The
+  bench stops if the arrays' ratios miss gain 4 or gain 1 by more than 2%, or if the array unit (Cs / 8)
+  lies outside 50 to 160 fF, which holds the sweep of make capacitance at every corner, the CMFB unit
+  outside 100 to 160 fF or the reset load outside 0.8 to 1.3 pF. On tree 3ec947e the loop fits are
+  within 1.4 to 3.4% and the four rows within 2.0% at the four CI corners (datasheet, Model), and the
+  model's recovery_g4 figure is 2 to 4% above the transistors'.
 
 The 1:1 mirror fault, run through the model bench at tt_3v3_27c on the schematic, moved the fitted
 slew currents from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling (gain-1 RL), and 162.1 to 74.9
@@ -685,9 +703,11 @@ and 58.1 to 19.5 uA (gain-4 RL); the model, refitted to the faulty core, still f
 transistors within 1%, and the transistors' stage settling went from 43 to 148 ns. The fault entry is
 therefore aimed at stage_settle_g1.
 
-In gain 4 the transistors overshoot by 1.25 mV after the full-scale step at tt_3v3_27c, just outside
-the 1 mV band, and the model by 1.30 mV. If a change moves either peak across the band, the last-exit
-time jumps by about 7 ns, so the gain-4 agreement sits near that edge.
+With the 126.5 fF unit the transistors overshot the full-scale gain-4 step with the stronger column by
+1.25 mV at tt_3v3_27c, just outside the 1 mV band, and the model by 1.30 mV; a peak that crossed the
+band moved the last exit by about 7 ns. With the 75.3 fF unit the peaks are 0.36 and 0.33 mV at
+tt_3v3_27c and 2.57 and 2.40 mV at ss_3v0_0c, and at every CI corner both peaks of a run lie on the same
+side of the band, gain 1 included (0.40 and 0.50 mV at ss_3v0_0c).
 
 Output equalizer
 ~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core and agrees with the transistors on settling time within 2% at every corner. doc/datasheet.rst is the datasheet. Three rows are unmet: device_voltage, recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core, with every capacitor measured from the cells that hold it, and agrees with the transistors on settling time within 2.1% at every CI corner (doc/datasheet.rst, Model). doc/datasheet.rst is the datasheet. Three rows are unmet: device_voltage, recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
 
 ```
             Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
@@ -171,5 +171,5 @@ The cost of each bench is the sum of its run times over all corners (and samples
 | stress | the frame deck again, for the device voltages after the power-up frame, ADC switch closed and open in reset | 2.4 us | 8 | 560 s |
 | clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 458 s |
 | recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | 297 s, 267 s, 271 s |
-| model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 1504 s |
+| model | the fit runs (network deck, which measures the capacitor arrays from capbank instances, the CMFB's sense capacitors from a cmfb instance and the reset load from the top cell's lines; equalizing pulse; ota dc sweep and steps in both RL states; the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 1504 s |
 | ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
