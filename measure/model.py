@@ -122,7 +122,7 @@ def network_figures(folder):
 
 
 def check_capacitors(figures):
-    """The array's ratios must give the two gains, and each unit must be of the size it is drawn."""
+    """The array's ratios must give the two gains, and each unit must lie in its range."""
     sampling, feedback, group = (figures[name] for name in ("sampling_c", "feedback_c", "group_c"))
     for name, value in (("sampling", sampling), ("feedback", feedback), ("switched group", group)):
         if not value > 0:
