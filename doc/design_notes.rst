@@ -686,11 +686,35 @@ shortens the column's settling and costs noise, feedback factor against the fixe
 the gain-8 ratio to stray coupling. ``make capacitance`` sweeps the unit on the extracted core: each side
 runs in a copy of the tree with the units of capbank.sp scaled, every row that the unit moves runs at
 its own corners with the offsets from 30 samples at tt_3v3_27c, and measure.capacitance prints the worst
-corner of each row. The table below is its output (trees 740da47 to 39f89b9, which differ only in the
-scripts; the 71.3 and 79.1 fF columns were run on 39f89b9, see below). Units are named by the kit's
-typical capacitance, area and edge, so 126.5 fF is the former 9.13 um unit.
+corner of each row. The table below is its output, with the unit's side in um as 6.46, 6.84, 7.03, 7.21,
+7.91 and 9.13 (trees 740da47 to 467a19a, which differ only in the scripts and the unit; the 71.3 and
+79.1 fF columns were run again on 467a19a, see below). Units are named by the kit's typical
+capacitance, area and edge, so 126.5 fF is the former 9.13 um unit. Each column is the worst corner of
+every row, with its figure.
 
-CAPACITANCE_TABLE
+=============================  ==================  ==================  ==================  ==================  ==================  =======================
+figure                         Cu 63.6 fF          Cu 71.3 fF          Cu 75.3 fF          Cu 79.1 fF          Cu 95.1 fF          Cu 126.5 fF
+=============================  ==================  ==================  ==================  ==================  ==================  =======================
+settle_g1 (max 250)            136.7 ss_3v0_85c    141.2 ss_3v0_85c    143.6 ss_3v0_85c    145.9 ss_3v0_85c    155.6 ss_3v0_85c    174.8 ss_3v0_85c
+settle_g4 (max 250)            104.9 ss_3v0_85c    108 ss_3v0_85c      109.7 ss_3v0_85c    111.3 ss_3v0_85c    118.4 ss_3v0_85c    132.5 ss_3v0_85c
+stage_settle_g1 (max 100)      45.8 ss_3v0_85c     44.91 ss_3v0_85c    44.49 ss_3v0_85c    44.12 ss_3v0_85c    42.91 ss_3v0_85c    49.08 ss_3v0_85c
+stage_settle_g4 (max 100)      45.8 ss_3v0_85c     43.84 ss_3v0_85c    43.02 ss_3v0_85c    42.34 ss_3v0_85c    40.49 ss_3v0_85c    39.73 ss_3v0_85c
+recovery_g4 (max 2)            0.2832 ss_3v0_85c   0.4044 ss_3v0_85c   0.4825 ss_3v0_85c   0.5697 ss_3v0_85c   1.074 ss_3v0_85c    3.054 ss_3v0_85c missed
+memory_g1 (max 1)              0.06215 ss_3v0_85c  0.08952 ss_3v0_85c  0.107 ss_3v0_85c    0.1265 ss_3v0_85c   0.2434 ss_3v0_85c   0.8871 ss_3v0_85c
+memory_g4 (max 1)              0.1091 ss_3v0_85c   0.1547 ss_3v0_85c   0.1839 ss_3v0_85c   0.2163 ss_3v0_85c   0.4019 ss_3v0_85c   1.109 ss_3v0_85c missed
+noise_g4 (max 250)             222.1 ss_3v0_85c    211.2 ss_3v0_85c    206.4 ss_3v0_85c    202.1 ss_3v0_85c    187.7 ss_3v0_85c    168.8 ss_3v0_85c
+pm_g1 (min 55)                 85.69 ff_3v6_0c     85.57 ff_3v6_0c     85.5 ff_3v6_0c      85.43 ff_3v6_0c     85.2 ff_3v6_0c      84.8 ff_3v6_0c
+pm_g4 (min 55)                 82.84 ff_3v6_0c     82.71 ff_3v6_0c     82.66 ff_3v6_0c     82.6 ff_3v6_0c      82.28 ff_3v6_0c     81.43 ff_3v6_0c
+pm_reset (min 45)              63.2 ss_3v0_0c      63.62 ss_3v0_0c     63.85 ss_3v0_0c     64.09 ss_3v0_0c     65.02 ff_3v6_0c     66.05 ff_3v6_0c
+pm_cm (min 45)                 90.36 ff_3v6_0c     90.75 ff_3v6_0c     90.95 ff_3v6_0c     91.13 ff_3v6_0c     91.85 ff_3v6_0c     93.21 ff_3v6_0c
+gain_error_g4 (max 1)          0.0902 ss_3v0_85c   0.08669 ss_3v0_85c  0.08501 ss_3v0_85c  0.08357 ss_3v0_85c  0.07779 ss_3v0_85c  0.065 ss_3v0_85c
+offset_g1 (max 3)              2.108 tt_3v3_27c    2.109 tt_3v3_27c    2.109 tt_3v3_27c    2.11 tt_3v3_27c     2.111 tt_3v3_27c    2.112 tt_3v3_27c
+offset_g4 (max 3)              0.8025 tt_3v3_27c   0.7752 tt_3v3_27c   0.7633 tt_3v3_27c   0.7529 tt_3v3_27c   0.7193 tt_3v3_27c   0.6789 tt_3v3_27c
+reset ratio, largest           6.116 ff_3v6_0c     5.889 ff_3v6_0c     5.789 ff_3v6_0c     5.702 ff_3v6_0c     5.415 ff_3v6_0c     5.064 ff_3v6_0c
+Cx in fF, largest              243 ff_3v6_0c       243 ff_3v6_0c       243 ff_3v6_0c       243 ff_3v6_0c       243 ff_3v6_0c       243 ff_3v6_0c
+gain-8 allowance in fF, least  0.487 ff_3v6_0c     0.550 ff_3v6_0c     0.582 ff_3v6_0c     0.614 ff_3v6_0c     0.745 ff_3v6_0c     1.002 ff_3v6_0c
+coupling estimate in fF        0.200               0.200               0.200               0.200               0.200               0.200
+=============================  ==================  ==================  ==================  ==================  ==================  =======================
 
 The gain-8 allowance is the one-sided coupling from x to its own feedback output (the output that its
 Cf reaches, outn for xp) that would move the gain-8 gain by 1% after the finite loop gain has taken its
