@@ -171,22 +171,17 @@ def test_ratio_from_the_wrong_frames_is_refused(tmp_path):
     assert code != 0 and not figures
 
 
-def test_output_against_x_fails(tmp_path):
+@pytest.mark.parametrize("ratio, names, message", [
+    (-4.9, ("v(xdut.xp)", "v(xdut.xn)", "v(outp)", "v(outn)"), "moves against x"),
+    (4.9, ("v(xp)", "v(xn)", "v(outp)", "v(outn)"), "v(xdut.xp)"),
+])
+def test_transient_against_x_or_without_it_fails(tmp_path, ratio, names, message):
     flat_noise(tmp_path)
-    injection_transient(tmp_path / "ratio.txt", -4.9)
+    injection_transient(tmp_path / "ratio.txt", ratio, names=names)
     code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
                                   "--reset-transient", tmp_path / "ratio.txt")
     assert code != 0 and not figures
-    assert "moves against x" in output
-
-
-def test_transient_without_x_fails(tmp_path):
-    flat_noise(tmp_path)
-    injection_transient(tmp_path / "ratio.txt", 4.9, names=("v(xp)", "v(xn)", "v(outp)", "v(outn)"))
-    code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4,
-                                  "--reset-transient", tmp_path / "ratio.txt")
-    assert code != 0 and not figures
-    assert "v(xdut.xp)" in output
+    assert message in output
 
 
 def test_garbled_transient_fails(tmp_path):
