@@ -26,8 +26,8 @@ vgaten gaten 0 pwl(0 2.6 1305n 2.6 1307n {2.6-full_scale} 1605n {2.6-full_scale}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the figures fall as the step grows: memory_g1 by 2.0% at a 1 ns maximum step and 36% at 5 ns (ss_3v0_85c)
-tran 0.2n 2800n 0 0.5n uic
+* the figures fall as the step grows: memory_g1 by 2.9% at this 1 ns step and a quarter or more at 5 ns (ss_3v0_85c)
+tran 0.2n 2800n 0 1n uic
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 wrdata memory.txt vin vout v(outp) v(outn)

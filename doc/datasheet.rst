@@ -58,7 +58,9 @@ Block diagram
     range ─[rangelatch]── g4 (master in ph2, slave in ph1) ── Cf group switches; with ph2, RL select
     ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 
-Cu is a 125 fF cap_cmim. The clock generator's phase 1 (ph1) is the reset phase, phase 2 (ph2) the
+Cu is a 75 fF cap_cmim (7.03 um), so Cs is 602 fF and Cf 150 fF in gain 4 and 602 fF in gain 1; the
+unit was chosen for the column line as well as for noise (doc/design_notes.rst, Input capacitance). The
+clock generator's phase 1 (ph1) is the reset phase, phase 2 (ph2) the
 amplify phase. eq is the equalizing pulse at the start of phase 1, ended through an rhigh and cap_cmim
 delay (50 kOhm, 200 fF).
 
@@ -77,7 +79,7 @@ Pins
      - 3.0 to 3.6 V
    * - inp, inn
      - input
-     - column lines, each through Cs (1 pF) to the OTA input; driven by a source follower
+     - column lines, each through Cs (602 fF) to the OTA input; driven by a source follower
    * - outp, outn
      - output
      - to the ADC sampling capacitors, 2 pF each; common mode vdd/2
@@ -354,8 +356,11 @@ at the end of a 1 us amplify window. The specification's column follower takes a
 settling time; the stage_settle rows run the same benches with the follower and its current ten times
 larger at the same pin level, so that they measure the amplifier. The noise figure is an estimate:
 ngspice has no periodic noise analysis, so the bench integrates .noise of the amplify circuit from 1
-kHz to 1 GHz, adds the reset-phase noise at the virtual ground carried to the output by the capacitor
-ratio, leaves out the column followers' own noise, and refers the sum to the input.
+kHz to 1 GHz, adds the reset-phase noise at the virtual ground carried to the output by the ratio from
+x to the output, leaves out the column followers' own noise, and refers the sum to the input. The
+ratio is measured at each corner in a transient of the same deck, in which a known current at the
+OTA's mirror nodes moves x in two reset phases; it counts the OTA's input pair, the switches and the
+wiring at x beside Cs, (Cs + Cx)/Cf, 5.4 to 5.8 with the 75 fF unit against the 4 of Cs/Cf.
 
 The figures above are from the CI run on tree a7b7fcc, with the output equalizer, which is open in
 amplify and adds about 8 fF to each output. pm_cm is from ``signoff sim`` of stab_cm at the four CI
@@ -804,13 +809,9 @@ Limitations
   that the kit's hv MOS model states for its fit. The row device_voltage is unmet; three attempts
   with clamped gate-drive rails, recorded in doc/design_notes.rst, did not meet it over the supply
   range. It stays in signoff/pending as out of reach.
-- Reset recovery: at ss_3v0_85c a frame after an overload carries a ghost of about 3 mV at gain 4
-  (recovery_g4 3.05 mV against 2 mV, memory_g4 1.11 mV against 1 mV), from the column follower's own
-  settling in the reset phase; a stronger column bias during the row change would reduce it. Both
-  rows are out of reach in this revision; both are met at the other three corners, and memory_g1 at
-  all four.
-- Settling in gain 1 misses the specification's 150 ns stretch figure at ss_3v0_85c (174.7 ns), almost
-  all of it the column follower's; the 250 ns limit is met at every corner.
+- Noise: the figure is an estimate from .noise of the static amplify and reset phases, since ngspice
+  has no periodic noise analysis. The 75 fF unit keeps it within 210 uV at every corner, 17% under
+  the 250 uV limit; a smaller unit trades noise for column settling.
 - Offset and supply current are characterised at tt_3v3_27c only, as the specification judges them.
 - Only the OTA core is drawn; every other block is simulated as its schematic with estimated wire
   loads.

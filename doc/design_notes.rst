@@ -1115,8 +1115,9 @@ figure that moved most against what is allowed (1% of its value or 2% of its row
 The choices, from the tables below:
 
 - The recovery and memory figures fall as the step grows, by 1.2 to 2.0% at 1 ns and by 23 to 36% at
-  5 ns, where memory_g4 would read 0.82 mV and meet a row that it misses. Their decks take 0.5 ns, which
-  moves memory_g1, the nearest to its tolerance, by 0.005 mV against 0.009 mV allowed.
+  5 ns, where memory_g4 would read 0.82 mV and meet a row that it misses. Their decks took 0.5 ns, which
+  moved memory_g1, the nearest to its tolerance, by 0.005 mV against 0.009 mV allowed; with the 75 fF
+  unit they take 1 ns (below).
 - The settling time with the strong column moves by 1.0 ns at 1 ns (stage_settle_g1, 1.02 ns allowed)
   and by 2.9 ns at 2 ns; at 0.5 ns it moves by 0.27 ns. The model bench runs the same decks with the
   transistors and with the model and compares the two times, and there 0.5 ns moved model_stage_g1 by
@@ -1133,12 +1134,55 @@ The choices, from the tables below:
   whole spec run at 2 ns the gain-4 static deck found no operating point at tt_3v3_27c, in stab_g4 and
   in the model's loop fit, also on the second try with the range latch free; from a run at 0.1 ns the
   linearity bench's fit failed the same way. The static phase's Newton depends on where the switched
-  run leaves the nodes, and only 0.5 ns has run clean at every CI corner.
+  run leaves the nodes, and only 0.5 ns had run clean at every CI corner. With the third start of the
+  static phase it takes 2 ns (below).
 - The model's pulse and ota step decks were run by hand with ngspice on the decks that the model bench
   wrote at ss_3v0_85c, with only the transient line changed: at 1 ns the equalizing pulse reads
   10.402 ns against 10.411 ns at 0.1 ns and 10.412 ns at its 0.05 ns, and the slew currents, read over
   40 ns of steady slewing, move by under 0.001%. Both take 1 ns (1620 and 969 time points against 11527
   and 8064).
+
+With the 75 fF unit (Input capacitance) the whole run on tree c76d675 (the clean-clone CI run of Results
+on the extracted core) counted 1313365 transient time points against 2431919 on tree d72b764 before
+the steps, 54%. Two decks were studied again on that unit. The recovery and memory decks ran at
+ss_3v0_85c at 0.1, 0.2, 0.5 and 1 ns; 1 ns moves each figure by less than 2% of its row's margin, and
+their runs take 6600 time points against 9150 at 0.5 ns and 30250 at 0.1 ns:
+
+.. list-table:: ss_3v0_85c, 75 fF unit, copies of tree c76d675 with the transient lines changed
+   :header-rows: 1
+
+   * - row
+     - 0.1 ns
+     - 0.2 ns
+     - 0.5 ns
+     - 1 ns, chosen
+     - allowed move
+   * - recovery_g4
+     - 0.4829 mV
+     - 0.4825 mV
+     - 0.4799 mV
+     - 0.4713 mV
+     - 0.030 mV
+   * - memory_g1
+     - 0.1072 mV
+     - 0.1070 mV
+     - 0.1063 mV
+     - 0.1040 mV
+     - 0.018 mV
+   * - memory_g4
+     - 0.1840 mV
+     - 0.1839 mV
+     - 0.1829 mV
+     - 0.1796 mV
+     - 0.016 mV
+
+The loop benches and noise_g4 ran with the switched run at 2 ns at the four CI corners. Every static
+deck found its operating point; stab_g4 at tt_3v3_27c took the third start, with the clock generator's
+nodes from the switched run (measure.loopbench, ``--hold``), and at ss_3v0_0c the second. Every phase
+margin and noise_g4 came out as at 0.5 ns to the printed digits, and the op_check rows moved by 0.02 to
+0.05 mV against the 0.09 mV that 2% of their least margin allows (op_check_g1 5.39 against 5.35 mV at
+ff_3v6_0c). The switched runs take 40% fewer time points, 140549 for the five benches against 220823.
+The switched run now takes 2 ns.
 
 The sparser data is read correctly. Each script was run again on the 0.1 ns data taken at the time points
 of the run at the chosen step: measure.settling gives the same time within 0.01 ns, measure.frame the

@@ -95,11 +95,11 @@ def write_deck(path, title, header, netlist, top, params, netlist_lines, control
         deck.write("\n".join(control) + "\n")
 
 
-# the static phase's newton is sensitive to where this run leaves the nodes: from a run at a 2 ns (or a
-# 0.1 ns) maximum step the gain-4 static deck found no operating point at tt_3v3_27c, so the step stays
+# the static phase's newton is sensitive to where this run leaves the nodes: from a run at a 2 ns maximum
+# step the gain-4 static deck at tt_3v3_27c needs the third start of static_run, which holds the generator
 def settling_control(stop_ns):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            f"tran 0.5n {stop_ns:g}n uic", "wrdata nodes.txt all", "rusage all", ".endc", ".end"]
+            f"tran 0.5n {stop_ns:g}n 0 2n uic", "wrdata nodes.txt all", "rusage all", ".endc", ".end"]
 
 
 def node_voltages(path, at):

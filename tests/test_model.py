@@ -414,7 +414,7 @@ def test_recovery_deck_gets_the_model(tmp_path, monkeypatch):
     assert "ndut vdd 0 inp inn outp outn clk range ibias stage" in lines
     assert "+ equalize_r=330" in lines and not [line for line in lines if line.startswith("xdut")]
     # the deck's own transient and output are kept
-    assert "tran 0.2n 2800n 0 0.5n uic" in lines and [line for line in lines if line.startswith("wrdata recovery.txt")]
+    assert "tran 0.2n 2800n 0 1n uic" in lines and [line for line in lines if line.startswith("wrdata recovery.txt")]
 
 
 def test_recovery_deck_with_the_transistors(tmp_path, monkeypatch):

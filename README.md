@@ -2,10 +2,10 @@
 
 keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core, with every capacitor measured from the cells that hold it, and agrees with the transistors on settling time within 2.1% at every CI corner (doc/datasheet.rst, Model). doc/datasheet.rst is the datasheet. Three rows are unmet: device_voltage, recovery_g4 and memory_g4 are out of reach in this revision, with three recorded attempts each (signoff/pending, signoff/records/); memory_g1 is met.
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core, with every capacitor measured from the cells that hold it, and agrees with the transistors on settling time within 2.1% at every CI corner (doc/datasheet.rst, Model). doc/datasheet.rst is the datasheet. The unit capacitor Cu is 75 fF (cap_cmim 7.03 um), the smallest of a sweep on the extracted core whose noise, counted with everything at the virtual ground, stays within a 210 uV design bound at every corner; the lighter column line it gives meets the reset recovery rows and the 150 ns settling stretch at every corner (doc/design_notes.rst, Input capacitance). One row is unmet: device_voltage is out of reach in this revision, with three recorded attempts (signoff/pending, signoff/records/).
 
 ```
-            Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
+            Cs = 8 Cu, Cu = 75 fF        Cf = 2 Cu + 6 Cu (gain 1 only)
  inp ─────────┤├──── xp ──┬──[ ota ]──┬──── outn ── 2 pF ADC
  inn ─────────┤├──── xn ──┘   │   │   └──── outp ── 2 pF ADC
                      reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
@@ -120,6 +120,8 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage was not run there (the frame bench now prints the device voltages, so the next run judges device_voltage at the crossings too). pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
+`make capacitance` sweeps the unit capacitor Cu outside CI, for the record in doc/design_notes.rst (Input capacitance). Each side in um of CAPACITANCE_SIDES runs in a copy of the tree under build/capacitance/SIDE, with every unit of spice/capbank.sp scaled, and `signoff sim` runs there every row that the unit moves at its own corners (settling with both columns, recovery and memory, noise, the four loop benches, gain and the 30 offset samples), JOBS runs at a time. measure.capacitance then prints, for each unit, the worst corner of each row, the largest ratio at x and Cx, and the one-sided coupling from x to its own feedback output that would move a gain-8 gain by 1% after twice the gain-4 error, beside an estimate of that coupling in a drawn array: the off switches at x from the kit's models (benches/switch_coupling.sp, in capacitance/keacolumnamp.toml) and LINK_FF for the link to the core. It names the smallest unit whose noise_g4 stays within 210 uV and whose allowance is twice the estimate at every corner. A missed row is printed and the sweep goes on; a crashed run, a missing figure or a line it cannot read fails. The six units of the record took about 40 minutes each at two runs at a time on 8 cores.
+
 `make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS through doc/figures.py, which calls layout/picture.py and adds a caption line; the picture is generated and committed.
 
 | rule | what is measured |
@@ -129,7 +131,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 | m1_f, m2_f to m5_f (M1.f, Mn.f) | the same beside a line wider than 10 um over more than 10 um, at least 0.6 um |
 | tm2_br (TM2.bR) | the same on TopMetal2 beside a line wider than 5 um over more than 50 um, at least 5 um; lines inside IND are not wide lines |
 
-`make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1 and settle_g4 at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c, and recovery_g4 at tt_3v3_27c and ss_3v0_85c, where its row is missed and printed so. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, loop_gain_g1, loop_gain_g4, loop_gain_reset, loop_gain_common_mode, offset, noise_g4, recovery and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
+`make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1 and settle_g4 at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c, and recovery_g4 at tt_3v3_27c and ss_3v0_85c. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, loop_gain_g1, loop_gain_g4, loop_gain_reset, loop_gain_common_mode, offset, noise_g4, recovery and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
 
 `make linearity` records the transfer of both ranges at tt_3v3_27c, too long a run for CI. It runs the bench linearity of linearity/keacolumnamp.toml, which adds it to the stage's configuration: the bench fits the Verilog-A model model/keacolumnamp.va as the model bench does, on the extracted ota core, then runs 64 frames in each range through the model, each a single-sided falling column step from zero to the full-scale 1.0 V output difference, in an order that jumps across the range, and the same sequence at 9 levels through the model and through the transistors as the check. The input is the change of the pin difference from the end of reset to the end of amplify, the output the difference at the end of amplify. It writes build/linearity/linearity.csv and linearity.txt: for each range and source the gain and the largest deviation from the best straight line, in mV at the output and in % of full scale. It takes about four minutes on one core and is not part of `make test`.
 
@@ -141,18 +143,19 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 |---|---|
 | spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
 | model/ | keacolumnamp.va, the Verilog-A model of the stage |
-| benches/ | one ngspice deck a row, and the model bench's decks of the OTA, the stage network and the equalizing pulse (model_*.sp); fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe |
-| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, recovery, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), and the table of the crossings (crossings) |
+| benches/ | one ngspice deck a row, and the model bench's decks of the OTA, the stage network and the equalizing pulse (model_*.sp); fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe; switch_coupling.sp the off switches at x, for make capacitance |
+| measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, recovery, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), the table of the crossings (crossings), the table of the unit capacitor sweep (capacitance), and the cost of a run in ngspice's time points (cost) |
 | layout/ | ota_core.py, which draws the ota core; rules.py, the project's own check of the kit's LU.b and wide-line spacing rules on a GDS; picture.py, which draws a GDS as a PNG |
 | tests/ | tests of the measurement scripts and of layout/rules.py; tests/cases/ holds their inputs; tests/faults/ the planted faults |
 | signoff/ | the configurations of the stage (keacolumnamp.toml) and of the drawn core alone (ota.toml), the copy of the locked limits, the pending list, and in records/ the out-of-reach records of device_voltage and of recovery_g4 and memory_g4 |
 | linearity/ | the configuration of make linearity, which includes signoff/keacolumnamp.toml and adds the linearity bench |
 | crossings/ | the configuration of the crossings, which includes signoff/keacolumnamp.toml and adds their corners |
+| capacitance/ | the configuration of make capacitance, which includes signoff/keacolumnamp.toml and adds the switch_coupling bench |
 | doc/ | the datasheet, design notes, the design review, the picture of the drawn core and the datasheet's curves; figures.py, which draws them from the runs of make figures |
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates and the clock generator's nodes excepted (the generator starts from its own nodeset); a static deck that finds no operating point that way runs once more with the range latch's nodes free as well, and its operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates and the clock generator's nodes excepted (the generator starts from its own nodeset); a static deck that finds no operating point that way runs once more with the range latch's nodes free as well, and a third time with the clock generator's nodes started from the switched run too (`--hold`), and its operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
 The cost of each bench is the sum of its run times over all corners (and samples), taken from the files of each run folder of `signoff run signoff/keacolumnamp.toml --release` in the clean clone of tree a7b7fcc on 8 cores, which ran the same benches right after .ci/run there. In the .ci/run itself `signoff run signoff/keacolumnamp.toml` took 1214 s for the spec check and 230 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 25 min 21 s in all; the run before the equalizer, on tree 47c8e14, took 653 s, 107 s and 13 min 27 s, and each bench costs 1.4 to 2.4 times what it did there (stab_g4 more, with its second static run). The cause was not looked into: the equalizer adds edges to every reset phase, and the two runs may not have had the same machine. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
