@@ -39,7 +39,10 @@ let op_x = v(xdut.xp)
 let op_outp = v(outp)
 let op_outn = v(outn)
 let op_cmc = v(xdut.cmc)
-print op_x op_outp op_outn op_cmc
+let op_g4 = v(xdut.g4)
+let op_ph1 = v(xdut.ph1)
+let op_ph2 = v(xdut.ph2)
+print op_x op_outp op_outn op_cmc op_g4 op_ph1 op_ph2
 noise v(noiseout) vgatep dec 20 1k 1g 1
 setplot noise1
 

@@ -441,22 +441,19 @@ schematic; the last column is the first run of the benches, on tree 50d5318, bef
      - 0.03 mV
      - 2.69 mV
 
-recovery_g4 and memory_g4 are missed at ss_3v0_85c mostly on the column's own settling. In
-the measured frame the specification's column follower must itself return by 1 V (or 250 mV) during
-reset, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level
-at the sampling instant at ss_3v0_85c, which gain 4 makes 2.7 mV (1.2 mV) at the output. Both rows stand
-in signoff/pending as out of reach, with three recorded attempts on the equalizer
-(signoff/records/reset_recovery_attempt_1.txt to _3.txt); memory_g1 is met at every corner.
+The column's own settling sets what is left. In the measured frame the column line returns by 1 V (or
+250 mV) during reset, and its follower settles with a tail of about 18 ns at ss_3v0_85c on its 1 pF
+line and Cs. With Cs at 1 pF that left 3.05 and 1.11 mV at ss_3v0_85c and both rows out of reach; the
+75 fF unit (Cs 602 fF) meets both at every corner, and they gate. memory_g1 is met at every corner.
 
 The curve shows the output difference through the reset phase after the inn overload of recovery_g4,
 with the reference frame's reset phase dashed, at tt_3v3_27c and ss_3v0_85c (``make figures``, tree
-de85462, the circuit of ac19605). The equalizer brings the output difference from 3.24 V and 2.93 V
-to within 100 mV 6.5 and 9.5 ns into the phase. The column's return then pulls the virtual grounds
-and the outputs down to -79 and -109 mV, at 19 and 25 ns, and the rest of the phase is the column
-settling: when clk falls the output difference is still 0.04 mV (tt_3v3_27c) and 0.39 mV (ss_3v0_85c)
-from the reference frame's. The column's travel left after the sampling instant reaches the output
-times 4 in amplify, and the frames end 0.48 and 3.03 mV from the reference after inn falling (3.05 mV
-after inp falling, the row's figure at ss_3v0_85c).
+99a6f8d). The equalizer brings the output difference from 3.24 V and 2.93 V to within 100 mV 6.2 and
+8.6 ns into the phase. The column's return then pulls the virtual grounds and the outputs down to -62
+and -85 mV, at 17 and 23 ns, and the rest of the phase is the column settling: when clk falls the
+output difference is 0.003 mV (tt_3v3_27c) and 0.05 mV (ss_3v0_85c) from the reference frame's. The
+column's travel left after the sampling instant reaches the output times 4 in amplify, and the frames
+end 0.04 and 0.48 mV from the reference.
 
 .. image:: recovery.png
    :width: 480

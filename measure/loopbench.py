@@ -14,13 +14,18 @@ from measure.stability import margins, probe_run, tian_loop_gain
 TOP = "spice/keacolumnamp.sp"
 
 # ngspice's newton from the switched run's node voltages diverges on a few static decks, on no node in
-# particular; such a deck runs once more with the range latch free as well, which static.inc holds at its
-# state anyway, and then once more with the nodes named by hold started from the switched run too (the
-# clock generator, whose own nodeset failed at tt_3v3_27c with a smaller Cs); its operating point is
-# still compared with the switched run
+# particular, and on others it settles with the range latch in the other state, which the 10 kohm of
+# static.inc does not overcome (g4 low in gain-4 reset at ff_3v6_0c, so that noise_g4 read 3% low).
+# The first start takes every node from the switched run but the free ones, with the nodes named by hold
+# as well; a start that finds no operating point, or one whose latch or phases differ from the switched
+# run, is followed by one with the held nodes left to their own nodesets and then by one with the range
+# latch free too; the analog operating point is compared with the switched run as before
 RETRY_FREE = ("xdut.xrange.*",)
 NO_OPERATING_POINT = "operating point could not be simulated"
+OTHER_STATE = "settled in another logic state"
 ORDINALS = ("first", "second")
+ANALOG = {"op_x": "xdut.xp", "op_outp": "outp", "op_outn": "outn", "op_cmc": "xdut.cmc"}
+LOGIC = {"op_g4": "xdut.g4", "op_ph1": "xdut.ph1", "op_ph2": "xdut.ph2"}
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -167,35 +172,31 @@ def static_run(folder, parts, label, params, at_ns, free, keep, hold=()):
     # the floating middle of a stacked gate can stop it, so such nodes go free
     deck = f"{label}_static.sp"
     static_params = dict(params, clocked=0, power_up=0)
-    write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines, control,
-               nodesets(voltages, free))
-    attempts = [(list(free) + list(RETRY_FREE), f"{', '.join(RETRY_FREE)} free")]
+    held = [pattern for pattern in free if pattern not in hold]
+    starts = [(held, "")]
     if hold:
-        attempts.append(([pattern for pattern in free if pattern not in hold] + list(RETRY_FREE),
-                         f"{', '.join(hold)} from the switched run"))
+        starts.append((list(free), f"{', '.join(hold)} on their own nodesets"))
+    starts.append((list(free) + list(RETRY_FREE), f"{', '.join(RETRY_FREE)} free as well"))
     log = os.path.join(folder, f"{label}_static.log")
-    for number, (free_now, change) in enumerate([(free, "")] + attempts):
+    for number, (free_now, change) in enumerate(starts):
         if number:
             os.replace(log, os.path.join(folder, f"{label}_static_{ORDINALS[number - 1]}.log"))
-            print(f"loopbench: {deck} found no operating point; run again with {change}", file=sys.stderr)
-            write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines,
-                       control, nodesets(voltages, free_now))
+            print(f"loopbench: {deck} {failure}; run again with {change}", file=sys.stderr)
+        write_deck(os.path.join(folder, deck), title, header, netlist, top, static_params, netlist_lines, control,
+                   nodesets(voltages, free_now))
         try:
-            output = run_ngspice(folder, deck)
-            break
+            printed = figures_of(run_ngspice(folder, deck), deck)
+            failure = other_state(printed, voltages)
         except DataError as error:
-            if NO_OPERATING_POINT not in str(error) or number == len(attempts):
+            if NO_OPERATING_POINT not in str(error) or number == len(starts) - 1:
                 raise
-    printed = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            printed[match.group(1)] = float(match.group(2))
-    checked = {"op_x": "xdut.xp", "op_outp": "outp", "op_outn": "outn", "op_cmc": "xdut.cmc"}
-    missing = [name for name in checked if name not in printed]
-    if missing:
-        raise DataError(f"{deck} printed no {', '.join(missing)}, so its operating point is unchecked")
-    op_error = 1000 * max(abs(printed[name] - voltages[node]) for name, node in checked.items())
+            failure = "found no operating point"
+            continue
+        if not failure:
+            break
+        if number == len(starts) - 1:
+            raise DataError(f"{deck} {failure} at every start")
+    op_error = 1000 * max(abs(printed[name] - voltages[node]) for name, node in ANALOG.items())
     for name in keep:
         os.replace(os.path.join(folder, name), os.path.join(folder, f"{label}_{name}"))
     return printed, op_error
@@ -219,6 +220,30 @@ def transient_run(folder, parts, label, params, stop_ns, save):
     deck = f"{label}_transient.sp"
     write_deck(os.path.join(folder, deck), title, header, netlist, top, params, netlist_lines, control)
     run_ngspice(folder, deck)
+
+
+def figures_of(output, deck):
+    printed = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            printed[match.group(1)] = float(match.group(2))
+    missing = [name for name in [*ANALOG, *LOGIC] if name not in printed]
+    if missing:
+        raise DataError(f"{deck} printed no {', '.join(missing)}, so its operating point is unchecked")
+    return printed
+
+
+def other_state(printed, voltages):
+    """A description of the latch output or phase that settled on the other side of mid-supply, or ''."""
+    supply = voltages.get("vdd")
+    if supply is None:
+        raise DataError("the switched run has no vdd")
+    for name, node in LOGIC.items():
+        if (printed[name] > supply / 2) != (voltages[node] > supply / 2):
+            return (f"settled in another logic state ({node} {printed[name]:.2f} V against "
+                    f"{voltages[node]:.2f} V in the switched run)")
+    return ""
 
 
 def loop_gain(folder, label):

@@ -115,8 +115,14 @@ def test_free_pattern_must_name_something(free):
         loopbench.nodesets({"outp": 1.6}, free)
 
 
+SETTLED = "op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\nop_g4 = 3.3\nop_ph1 = 0\nop_ph2 = 3.3\n"
+# the range latch settled low in a gain-4 static phase
+OTHER_LATCH = SETTLED.replace("op_g4 = 3.3", "op_g4 = 0.01")
+
+
 def fake_static(monkeypatch, tmp_path, failures):
-    """static_run with ngspice replaced: each static run raises the next of failures, then prints figures."""
+    """static_run with ngspice replaced: each static run takes the next of failures, an error to raise or
+    printed figures, then prints the switched run's state."""
     decks = []
 
     def run(folder, deck):
@@ -124,11 +130,15 @@ def fake_static(monkeypatch, tmp_path, failures):
         decks.append((deck, text))
         (tmp_path / (deck[:-3] + ".log")).write_text(f"log of run {len(decks)}\n")
         if deck.endswith("_static.sp") and failures:
-            raise DataError(failures.pop(0))
-        return "op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\n"
+            failure = failures.pop(0)
+            if failure.startswith("op_x"):
+                return failure
+            raise DataError(failure)
+        return SETTLED
 
     voltages = {"xdut.xp": 1.5, "outp": 1.5, "outn": 1.5, "xdut.cmc": 0.8, "xdut.xrange.master": 3.3,
-                "xdut.xnoc.xgate1.mid": 3.0, "xdut.xnoc.clkb": 3.3}
+                "xdut.xnoc.xgate1.mid": 3.0, "xdut.xnoc.clkb": 3.3, "vdd": 3.3, "xdut.g4": 3.3,
+                "xdut.ph1": 0.0, "xdut.ph2": 3.3}
     monkeypatch.setattr(loopbench, "run_ngspice", run)
     monkeypatch.setattr(loopbench, "node_voltages", lambda path, at: voltages)
     parts = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
@@ -192,26 +202,47 @@ def test_transient_needs_its_vectors(tmp_path, monkeypatch, capsys, no_ngspice):
     assert "--transient needs --save" in capsys.readouterr().err
 
 
-def test_static_run_holds_the_generator_on_a_third_try(monkeypatch, tmp_path, capsys):
+HELD = (["*.mid", "xdut.xnoc.*"], [], ["xdut.xnoc.*"])
+PARTS = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
+
+
+def test_static_run_starts_with_the_generator_held(monkeypatch, tmp_path, capsys):
     decks, _ = fake_static(monkeypatch, tmp_path, [NO_OP, NO_OP])
-    parts = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
-    printed, op_error = loopbench.static_run(str(tmp_path), parts, "g4", {"range0": "1"}, 899,
-                                             ["*.mid", "xdut.xnoc.*"], [], ["xdut.xnoc.*"])
+    printed, op_error = loopbench.static_run(str(tmp_path), PARTS, "g4", {"range0": "1"}, 899, *HELD)
     assert op_error == 0
     static = [text for deck, text in decks if deck == "g4_static.sp"]
     assert len(static) == 3
-    assert "xdut.xnoc.xgate1.mid" not in static[2] and "xdut.xrange.master" not in static[2]
-    assert ".nodeset v(xdut.xnoc.clkb)=3.3" in static[2] and "xnoc.clkb" not in static[0] + static[1]
+    assert ".nodeset v(xdut.xnoc.clkb)=3.3" in static[0] and "xnoc.clkb" not in static[1] + static[2]
+    assert ".nodeset v(xdut.xrange.master)=3.3" in static[1] and "xdut.xrange.master" not in static[2]
+    assert all("xgate1.mid" not in text for text in static)
     assert (tmp_path / "g4_static_first.log").exists() and (tmp_path / "g4_static_second.log").exists()
-    assert "run again with xdut.xnoc.* from the switched run" in capsys.readouterr().err
+    assert "run again with xdut.xnoc.* on their own nodesets" in capsys.readouterr().err
 
 
-def test_static_run_fails_after_the_third_try(monkeypatch, tmp_path):
-    _, _ = fake_static(monkeypatch, tmp_path, [NO_OP, NO_OP, NO_OP])
-    parts = ("title", "header.spice", "netlist.spice", "", [], [".control", "op", ".endc", ".end"])
+def test_static_run_fails_after_the_last_start(monkeypatch, tmp_path):
+    fake_static(monkeypatch, tmp_path, [NO_OP, NO_OP, NO_OP])
     with pytest.raises(DataError):
-        loopbench.static_run(str(tmp_path), parts, "g4", {"range0": "1"}, 899, ["*.mid", "xdut.xnoc.*"], [],
-                             ["xdut.xnoc.*"])
+        loopbench.static_run(str(tmp_path), PARTS, "g4", {"range0": "1"}, 899, *HELD)
+
+
+def test_static_run_in_the_other_latch_state_starts_again(monkeypatch, tmp_path, capsys):
+    decks, _ = fake_static(monkeypatch, tmp_path, [OTHER_LATCH])
+    printed, op_error = loopbench.static_run(str(tmp_path), PARTS, "g4", {"range0": "1"}, 899, *HELD)
+    assert printed["op_g4"] == 3.3 and op_error == 0
+    assert len([deck for deck, _ in decks if deck == "g4_static.sp"]) == 2
+    assert "settled in another logic state (xdut.g4 0.01 V against 3.30 V" in capsys.readouterr().err
+
+
+def test_static_run_in_the_other_state_at_every_start_fails(monkeypatch, tmp_path):
+    fake_static(monkeypatch, tmp_path, [OTHER_LATCH, NO_OP, SETTLED.replace("op_ph2 = 3.3", "op_ph2 = 0.2")])
+    with pytest.raises(DataError, match="another logic state .xdut.ph2 0.20 V"):
+        loopbench.static_run(str(tmp_path), PARTS, "g4", {"range0": "1"}, 899, *HELD)
+
+
+def test_static_run_without_the_logic_figures_fails(monkeypatch, tmp_path):
+    fake_static(monkeypatch, tmp_path, ["op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\n"])
+    with pytest.raises(DataError, match="printed no op_g4, op_ph1, op_ph2"):
+        loopbench.static_run(str(tmp_path), PARTS, "g4", {"range0": "1"}, 899, *HELD)
 
 
 def test_hold_must_be_a_free_pattern(tmp_path, monkeypatch, capsys, no_ngspice):
