@@ -10,6 +10,7 @@ rcmcstatic cmcref xdut.cmc 100meg noisy=0
 rloadp xdut.loadp outp 100meg noisy=0
 rloadn xdut.loadn outn 100meg noisy=0
 
-* the range latch held at its state, so that a static phase cannot settle in the other one
-rmasterstatic xdut.xrange.master rangestate 10k noisy=0
-rslavestatic xdut.xrange.slave rangestate 10k noisy=0
+* the range latch held at its state, so that a static phase cannot settle in the other one; through 10 kohm
+* the latch's own gates held it in the other state at ff_3v6_0c, with the master node at 0.8 V
+rmasterstatic xdut.xrange.master rangestate 100 noisy=0
+rslavestatic xdut.xrange.slave rangestate 100 noisy=0

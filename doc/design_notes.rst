@@ -643,6 +643,20 @@ four-corner run of the five loop benches on tree ac19605, stab_g4 at ss_3v0_0c t
 every row was met. A third run, with the clock generator's nodes started from the switched run as well,
 followed the unit capacitor sweep (Input capacitance).
 
+With the switched run at a 2 ns step, noise_g4 at ff_3v6_0c read 203.0 uV in one run and 209.9 uV in
+another with the starts in another order, with the same x, outputs and cmc. The first run's gain-4 reset
+phase had settled with the range latch low (g4 0 V, the master node at 0.80 V against the 10 kOhm of
+static.inc pulling it to 3.6 V), so its reset noise came from the gain-1 network; the op check, which
+compared only x, the outputs and cmc, did not see it, and the runs before had the same state there. The
+static decks now print g4, ph1 and ph2, and a start whose latch output or phases lie on the other side of
+mid-supply from the switched run counts as failed and is followed by the next one. At ff_3v6_0c with the
+95.1 fF unit the gain-4 reset decks with the ADC switch open settled with g4 low at every start, so the
+latch is now held through 100 Ohm, which its gates cannot hold against; in the right state no current
+flows in it, and noise_g4, pm_g4 and the op checks at ff_3v6_0c and ss_3v0_85c read as before. The first start now
+takes the clock generator's nodes from the switched run as well (``--hold 'xdut.xnoc.*'``), which found
+the operating point at once in every loop and noise deck but stab_g4 at ss_3v0_85c; the next start
+leaves the generator to its own nodeset, and the last frees the range latch too.
+
 The equalizer's two devices swing gate to bulk like the other switches, 3.63 V at ff_3v6_0c in the stress
 bench, so they are among the devices over 3.3 V but do not raise device_max_v, which stays at 3.66 V on
 the gain-4 group switch.
@@ -742,7 +756,11 @@ same 30 seeds, and gain 1 keeps one RL in both phases), and offset_g4 grew with 
 stab_g4 at tt_3v3_27c with the 71.3 and 79.1 fF units found no operating point in its static phase,
 neither from the switched run nor with the range latch free, and gave no phase margin. A third run with
 the clock generator's nodes started from the switched run as well (``--hold 'xdut.xnoc.*'``) converged,
-and its op check read 2.7 mV. Those two columns were run again with it.
+and its op check read 2.7 mV. Those two columns were run again with it. The noise figure at ff_3v6_0c
+then turned out to come from a static reset phase with the range latch in the gain-1 state (Static
+operating points), so the loop and noise benches of every unit were run again with the check of the
+logic state, on tree 34e2da7 with the switched run at 2 ns; their rows in the table are from those runs
+and the other rows, whose decks the change does not touch, from the first.
 
 Model
 -----

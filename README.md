@@ -155,7 +155,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates and the clock generator's nodes excepted (the generator starts from its own nodeset); a static deck that finds no operating point that way runs once more with the range latch's nodes free as well, and a third time with the clock generator's nodes started from the switched run too (`--hold`), and its operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 10 kOhm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
 The cost of each bench is the sum of its run times over all corners (and samples), taken from the files of each run folder of `signoff run signoff/keacolumnamp.toml --release` in the clean clone of tree a7b7fcc on 8 cores, which ran the same benches right after .ci/run there. In the .ci/run itself `signoff run signoff/keacolumnamp.toml` took 1214 s for the spec check and 230 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 25 min 21 s in all; the run before the equalizer, on tree 47c8e14, took 653 s, 107 s and 13 min 27 s, and each bench costs 1.4 to 2.4 times what it did there (stab_g4 more, with its second static run). The cause was not looked into: the equalizer adds edges to every reset phase, and the two runs may not have had the same machine. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
