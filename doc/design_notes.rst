@@ -493,7 +493,7 @@ mended three of the four cases. Leaving all the logic's nodes without nodesets m
 stopped stab_reset at ff_3v6_0c_wcs; leaving out only the stack middles mends every case, so
 measure.loopbench takes --free patterns of nodes that get no nodeset and the static benches give it
 ``'*.mid'``. The range latch is also held at its state through 10 kOhm to the bench's range level in the
-static benches.
+static benches (100 Ohm since the sweep of the unit capacitor, see below).
 
 Reset recovery
 --------------
