@@ -807,7 +807,7 @@ Limitations
   with clamped gate-drive rails, recorded in doc/design_notes.rst, did not meet it over the supply
   range. It stays in signoff/pending as out of reach.
 - Noise: the figure is an estimate from .noise of the static amplify and reset phases, since ngspice
-  has no periodic noise analysis. The 75 fF unit keeps it within 210 uV at every corner, 17% under
+  has no periodic noise analysis. The 75 fF unit keeps it within 210 uV at every corner, 16% under
   the 250 uV limit; a smaller unit trades noise for column settling.
 - Offset and supply current are characterised at tt_3v3_27c only, as the specification judges them.
 - Only the OTA core is drawn; every other block is simulated as its schematic with estimated wire

@@ -687,8 +687,10 @@ without them at tt_3v3_27c, so the transient now leaves them out. A 1 ns maximum
 gave 4.9310 and 4.9309, and injections of 0.5, 1 and 2 uA 4.9305 to 4.9310.
 
 With the 126.5 fF unit and the extracted core the ratio read 4.93, 4.81 and 5.06 at tt_3v3_27c,
-ss_3v0_85c and ff_3v6_0c, so Cx is about 240 fF, and noise_g4 read 167.7, 168.8 and 167.8 uV against
-the 146 to 150 uV that Cs/Cf had given (signoff sim on tree bc0a391).
+ss_3v0_85c and ff_3v6_0c, so Cx is about 240 fF, and noise_g4 read 167.7 and 168.8 uV at tt_3v3_27c and
+ss_3v0_85c against the 146 to 150 uV that Cs/Cf had given (signoff sim on tree bc0a391). Its 167.8 uV at
+ff_3v6_0c came from a static reset phase with the range latch in the other state (Static operating
+points); with the check of the logic state the same unit reads 171.3 uV there.
 
 Input capacitance
 -----------------
@@ -701,10 +703,10 @@ the gain-8 ratio to stray coupling. ``make capacitance`` sweeps the unit on the 
 runs in a copy of the tree with the units of capbank.sp scaled, every row that the unit moves runs at
 its own corners with the offsets from 30 samples at tt_3v3_27c, and measure.capacitance prints the worst
 corner of each row. The table below is its output, with the unit's side in um as 6.46, 6.84, 7.03, 7.21,
-7.91 and 9.13 (trees 740da47 to 467a19a, which differ only in the scripts and the unit; the 71.3 and
-79.1 fF columns were run again on 467a19a, see below). Units are named by the kit's typical
-capacitance, area and edge, so 126.5 fF is the former 9.13 um unit. Each column is the worst corner of
-every row, with its figure.
+7.91 and 9.13: the settling, recovery, memory, gain and offset rows from runs on trees 740da47 to
+467a19a, which differ only in the scripts and the unit, and the loop and noise rows from runs again on
+tree 34e2da7 (see below). Units are named by the kit's typical capacitance, area and edge, so 126.5 fF
+is the former 9.13 um unit. Each column is the worst corner of every row, with its figure.
 
 =============================  ==================  ==================  ==================  ==================  ==================  =======================
 figure                         Cu 63.6 fF          Cu 71.3 fF          Cu 75.3 fF          Cu 79.1 fF          Cu 95.1 fF          Cu 126.5 fF
@@ -716,11 +718,11 @@ stage_settle_g4 (max 100)      45.8 ss_3v0_85c     43.84 ss_3v0_85c    43.02 ss_
 recovery_g4 (max 2)            0.2832 ss_3v0_85c   0.4044 ss_3v0_85c   0.4825 ss_3v0_85c   0.5697 ss_3v0_85c   1.074 ss_3v0_85c    3.054 ss_3v0_85c missed
 memory_g1 (max 1)              0.06215 ss_3v0_85c  0.08952 ss_3v0_85c  0.107 ss_3v0_85c    0.1265 ss_3v0_85c   0.2434 ss_3v0_85c   0.8871 ss_3v0_85c
 memory_g4 (max 1)              0.1091 ss_3v0_85c   0.1547 ss_3v0_85c   0.1839 ss_3v0_85c   0.2163 ss_3v0_85c   0.4019 ss_3v0_85c   1.109 ss_3v0_85c missed
-noise_g4 (max 250)             222.1 ss_3v0_85c    211.2 ss_3v0_85c    206.4 ss_3v0_85c    202.1 ss_3v0_85c    187.7 ss_3v0_85c    168.8 ss_3v0_85c
+noise_g4 (max 250)             226.1 ff_3v6_0c     214.9 ff_3v6_0c     209.9 ff_3v6_0c     205.4 ff_3v6_0c     190.6 ff_3v6_0c     171.3 ff_3v6_0c
 pm_g1 (min 55)                 85.69 ff_3v6_0c     85.57 ff_3v6_0c     85.5 ff_3v6_0c      85.43 ff_3v6_0c     85.2 ff_3v6_0c      84.8 ff_3v6_0c
 pm_g4 (min 55)                 82.84 ff_3v6_0c     82.71 ff_3v6_0c     82.66 ff_3v6_0c     82.6 ff_3v6_0c      82.28 ff_3v6_0c     81.43 ff_3v6_0c
 pm_reset (min 45)              63.2 ss_3v0_0c      63.62 ss_3v0_0c     63.85 ss_3v0_0c     64.09 ss_3v0_0c     65.02 ff_3v6_0c     66.05 ff_3v6_0c
-pm_cm (min 45)                 90.36 ff_3v6_0c     90.75 ff_3v6_0c     90.95 ff_3v6_0c     91.13 ff_3v6_0c     91.85 ff_3v6_0c     93.21 ff_3v6_0c
+pm_cm (min 45)                 90.34 ff_3v6_0c     90.73 ff_3v6_0c     90.92 ff_3v6_0c     91.1 ff_3v6_0c      91.8 ff_3v6_0c      93.14 ff_3v6_0c
 gain_error_g4 (max 1)          0.0902 ss_3v0_85c   0.08669 ss_3v0_85c  0.08501 ss_3v0_85c  0.08357 ss_3v0_85c  0.07779 ss_3v0_85c  0.065 ss_3v0_85c
 offset_g1 (max 3)              2.108 tt_3v3_27c    2.109 tt_3v3_27c    2.109 tt_3v3_27c    2.11 tt_3v3_27c     2.111 tt_3v3_27c    2.112 tt_3v3_27c
 offset_g4 (max 3)              0.8025 tt_3v3_27c   0.7752 tt_3v3_27c   0.7633 tt_3v3_27c   0.7529 tt_3v3_27c   0.7193 tt_3v3_27c   0.6789 tt_3v3_27c
@@ -744,8 +746,8 @@ coupling to both outputs cancels in the differential gain, so only the one-sided
 
 The unit is the smallest of the sweep whose noise_g4 stays within the 210 uV design bound at every
 corner and whose allowance is at least twice the estimate: 7.03 um, 75.3 fF, so Cs is 602 fF. Its noise
-reads 206.4 uV at ss_3v0_85c, where the next smaller unit reads 211.2 uV, and its allowance is 0.58 fF at
-ff_3v6_0c against 0.4 fF. The allowance alone would allow a unit down to about 55 fF, so the noise sets
+reads 209.9 uV at ff_3v6_0c, at the bound and 16% under the 250 uV limit, where the next smaller unit
+reads 214.9 uV, and its allowance is 0.58 fF at ff_3v6_0c against 0.4 fF. The allowance alone would allow a unit down to about 55 fF, so the noise sets
 the choice. recovery_g4 and memory_g4 are met at every corner with it and gate, and both stretch rows
 are met (settle_g1 143.6 ns, settle_g4 109.7 ns at ss_3v0_85c). The input pair was not resized, since
 the unit chosen by the noise bound met every row. The 1 pF reset load stays, since it is sized for the
@@ -760,7 +762,10 @@ and its op check read 2.7 mV. Those two columns were run again with it. The nois
 then turned out to come from a static reset phase with the range latch in the gain-1 state (Static
 operating points), so the loop and noise benches of every unit were run again with the check of the
 logic state, on tree 34e2da7 with the switched run at 2 ns; their rows in the table are from those runs
-and the other rows, whose decks the change does not touch, from the first.
+and the other rows, whose decks the change does not touch, from the first. With the 95.1 fF unit the
+gain-4 reset decks with the ADC switch open still settled in the other state at ff_3v6_0c at every
+start, and its stab_reset and stab_cm ran once more on tree 57e542b, which holds the range latch
+through 100 Ohm.
 
 Model
 -----

@@ -291,7 +291,7 @@ findings carry the letter K.
      - The ratio from x to the output is measured in the circuit at each corner: a transient of the
        noise deck with a known differential current at the mirror nodes a1 and a2 in two reset
        phases (design notes, Reset-phase noise). With the 126.5 fF unit it read 4.81 to 5.06, Cx
-       about 240 fF, and noise_g4 169 uV at ss_3v0_85c.
+       about 240 fF, and noise_g4 171 uV at ff_3v6_0c, its worst corner.
      - noise_g4 at every corner; tests/test_noise.py with a transient of known ratio.
    * - K4
      - high
