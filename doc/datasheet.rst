@@ -30,7 +30,7 @@ Figures in this sheet come from four sources, each named where it is used:
    * - source
      - what it is
    * - extracted core
-     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) on tree a7b7fcc,
+     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) on tree b225f1f,
        with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other
        block as its schematic with junction areas and estimated wire loads
    * - model
@@ -39,8 +39,8 @@ Figures in this sheet come from four sources, each named where it is used:
        tree 3ec947e (section Model), or by ``make linearity`` at tt_3v3_27c (tree 89bcc5f)
    * - signoff sim
      - one-off ``signoff sim`` runs of one bench at one corner on a named tree, with the OTA core
-       extracted and the other blocks as schematics: the reset recovery rows, the equalizing pulse, the
-       common-mode loop's margin and the curves (``make figures``)
+       extracted and the other blocks as schematics: the equalizing pulse and the curves (``make
+       figures``)
    * - schematic
      - one-off ``signoff sim`` runs recorded in doc/design_notes.rst
 
@@ -156,7 +156,7 @@ counts no wrong frame, missing phase, overlap or g4 glitch at any corner (row cl
 The same row counts the pulse that shorts the outputs early in each reset phase: a frame without
 exactly one pulse, a pulse narrower than 5 ns between its half-supply crossings (the narrower of eq
 and eqb), a pulse still conducting when the reset switch starts to open, and the pulse conducting
-while phase 2 does. None was counted at any corner in the CI run on tree a7b7fcc; the pulse's width
+while phase 2 does. None was counted at any corner in the CI run on tree b225f1f; the pulse's width
 and end, from ``signoff sim`` runs of the clocking bench at the four CI corners on tree ac19605, are the
 last two rows of the table.
 
@@ -232,68 +232,68 @@ are from the extracted core unless the source column says otherwise.
      - worst corner
      - source
    * - settling to 1 mV, gain 1, 1 V step (settle_g1)
-     - 129.6 ns
-     - 148.7 ns
-     - 174.8 ns
+     - 106.9 ns
+     - 122.3 ns
+     - 143.6 ns
      - 250 ns (150 ns stretch)
      - ss_3v0_85c
      - extracted core
    * - settling to 1 mV, gain 4, 1 V output (settle_g4)
-     - 84.8 ns
-     - 102.5 ns
-     - 132.5 ns
+     - 70.8 ns
+     - 85.0 ns
+     - 109.7 ns
      - 250 ns (150 ns stretch)
      - ss_3v0_85c
      - extracted core
    * - settling, gain 1, column ten times stronger (stage_settle_g1)
-     - 43.4 ns
-     - 43.6 ns
-     - 49.1 ns
+     - 34.5 ns
+     - 42.5 ns
+     - 44.5 ns
      - 100 ns
      - ss_3v0_85c
      - extracted core
    * - settling, gain 4, column ten times stronger (stage_settle_g4)
-     - 31.8 ns
-     - 33.9 ns
-     - 39.7 ns
+     - 25.6 ns
+     - 30.0 ns
+     - 42.9 ns
      - 100 ns
      - ss_3v0_85c
      - extracted core
    * - phase margin, gain 1 (pm_g1)
-     - 84.8 deg
-     - 85.7 deg
-     - 88.8 deg
+     - 85.5 deg
+     - 86.9 deg
+     - 90.6 deg
      - 55 deg min
      - ff_3v6_0c
      - extracted core
    * - phase margin, gain 4 (pm_g4)
-     - 81.4 deg
-     - 85.0 deg
-     - 92.8 deg
+     - 82.7 deg
+     - 86.0 deg
+     - 93.0 deg
      - 55 deg min
      - ff_3v6_0c
      - extracted core
    * - loop crossover, gain 4
-     - 29.2 MHz
-     - 33.8 MHz
-     - 37.2 MHz
+     - 22.5 MHz
+     - 26.6 MHz
+     - 29.0 MHz
      -
      -
      - extracted core
    * - phase margin, reset loop, both ranges, ADC switch on and off (pm_reset)
-     - 66.1 deg
-     - 67.1 deg
-     - 71.6 deg
+     - 63.9 deg
+     - 65.2 deg
+     - 68.6 deg
+     - 45 deg min
+     - ss_3v0_0c
+     - extracted core
+   * - phase margin, common-mode loop, both ranges and phases, reset also with the ADC switch open (pm_cm)
+     - 90.9 deg
+     - 91.9 deg
+     - 94.4 deg
      - 45 deg min
      - ff_3v6_0c
      - extracted core
-   * - phase margin, common-mode loop, both ranges and phases, reset also with the ADC switch open (pm_cm)
-     - 93.2 deg
-     - 94.4 deg
-     - 96.6 deg
-     - 45 deg min
-     - ff_3v6_0c
-     - signoff sim, tree 34baa56
    * - frames to settle after a 2 us supply ramp (startup)
      - 9
      - 11
@@ -302,9 +302,9 @@ are from the extracted core unless the source column says otherwise.
      - ss_3v0_0c
      - extracted core
    * - gain error, gain 4 (gain_error_g4)
-     - 0.048 %
      - 0.059 %
-     - 0.065 %
+     - 0.071 %
+     - 0.085 %
      - 1 %
      - ss_3v0_85c
      - extracted core
@@ -317,17 +317,17 @@ are from the extracted core unless the source column says otherwise.
      - extracted core
    * - offset, input-referred sigma, gain 4 (offset_g4)
      -
-     - 0.68 mV
+     - 0.76 mV
      -
      - 3 mV
      - tt_3v3_27c, 30 seeds
      - extracted core
    * - input-referred noise, gain 4, estimate (noise_g4)
-     - 134 uV
-     - 146 uV
-     - 150 uV
+     - 186 uV
+     - 205 uV
+     - 210 uV
      - 250 uV
-     - ss_3v0_85c
+     - ff_3v6_0c
      - extracted core, .noise estimate
    * - supply current with the 10 uA reference (supply)
      -
@@ -337,9 +337,9 @@ are from the extracted core unless the source column says otherwise.
      - tt_3v3_27c
      - extracted core
    * - worst output error over the frame sequence (function)
-     - 0.056 %
-     - 0.067 %
-     - 0.076 %
+     - 0.083 %
+     - 0.097 %
+     - 0.108 %
      - 2 %
      - ss_3v0_85c
      - extracted core
@@ -362,12 +362,11 @@ ratio is measured at each corner in a transient of the same deck, in which a kno
 OTA's mirror nodes moves x in two reset phases; it counts the OTA's input pair, the switches and the
 wiring at x beside Cs, (Cs + Cx)/Cf, 5.4 to 5.8 with the 75 fF unit against the 4 of Cs/Cf.
 
-The figures above are from the CI run on tree a7b7fcc, with the output equalizer, which is open in
-amplify and adds about 8 fF to each output. pm_cm is from ``signoff sim`` of stab_cm at the four CI
-corners on tree 34baa56, which has the same circuit and adds the reset state with the ADC switch open;
-its lowest margin is in that state at every corner. offset_g1 read 1.59 mV in the run before the equalizer: the
-devices added to the clock generator hand the later devices other random numbers, and 100 samples gave
-1.79 mV before and 1.84 mV after. The reset recovery rows are in the next section.
+The figures above are from the CI run on tree b225f1f, with the 75 fF unit capacitor and the output
+equalizer, which is open in amplify and adds about 8 fF to each output. pm_cm's lowest margin is in the
+reset state with the ADC switch open at every corner. offset_g1 does not follow the unit (2.11 mV with
+the 126.5 fF unit as well); 100 samples gave 1.84 mV on tree 290b59e. The reset recovery rows are in
+the next section.
 
 Reset recovery
 --------------
@@ -404,13 +403,13 @@ schematic):
 Three rows judge the recovery. Each bench (benches/recovery_g4.sp, memory_g1.sp, memory_g4.sp) runs
 two frames of pre-roll, a reference frame, then a large frame on each side in turn, inn falling and
 then inp falling, each followed by the measured frame; measure/recovery.py takes the measured frame's
-output at its end against the reference frame's, and the row judges the worse side. Figures from
-``signoff sim`` of the three benches at each corner on tree ac19605, OTA core extracted, other blocks
-schematic; the last column is the first run of the benches, on tree 50d5318, before the equalizer:
+output at its end against the reference frame's, and the row judges the worse side. Figures from the
+CI run on tree b225f1f (extracted core, 75 fF unit); the last two columns are ss_3v0_85c with the
+126.5 fF unit (``signoff sim`` on tree ac19605) and before the equalizer (tree 50d5318):
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 8 10 12 10 10 22
+   :widths: 28 8 9 9 9 9 14 14
 
    * - row
      - limit
@@ -418,27 +417,31 @@ schematic; the last column is the first run of the benches, on tree 50d5318, bef
      - ss_3v0_85c
      - ss_3v0_0c
      - ff_3v6_0c
+     - ss_3v0_85c, 126.5 fF unit
      - ss_3v0_85c, no equalizer
    * - recovery_g4: a +250 mV gain-4 frame after a frame four times full scale (1 V falling at one pin)
      - 2 mV
-     - 0.48 mV
+     - 0.040 mV
+     - 0.47 mV
+     - 0.062 mV
+     - 0.003 mV
      - 3.05 mV, missed
-     - 0.63 mV
-     - 0.07 mV
      - 75.6 mV
    * - memory_g1: a zero gain-1 frame after a 1 V full-scale frame
      - 1 mV
-     - 0.11 mV
+     - 0.009 mV
+     - 0.10 mV
+     - 0.013 mV
+     - 0.001 mV
      - 0.89 mV
-     - 0.14 mV
-     - 0.02 mV
      - 1.65 mV
    * - memory_g4: a zero gain-4 frame after a 250 mV full-scale frame
      - 1 mV
-     - 0.17 mV
+     - 0.016 mV
+     - 0.18 mV
+     - 0.024 mV
+     - 0.001 mV
      - 1.11 mV, missed
-     - 0.22 mV
-     - 0.03 mV
      - 2.69 mV
 
 The column's own settling sets what is left. In the measured frame the column line returns by 1 V (or
@@ -693,11 +696,12 @@ Curves
 ------
 
 The curves below and the recovery curve above are drawn by doc/figures.py from the runs of ``make
-figures`` on tree de85462, each a ``signoff sim`` of one bench at one corner with the OTA core extracted
-and the other blocks as schematics. That tree has the circuit and layout of tree ac19605, with the
-output equalizer, as in the CI run on tree a7b7fcc; the settling times, loop figures, offsets and noise
-estimate of the two runs agree. Each
-picture names its run folders and tree in its caption line.
+figures`` on tree 99a6f8d, each a ``signoff sim`` of one bench at one corner with the OTA core extracted
+and the other blocks as schematics. That tree has the circuit and layout of the CI run on tree b225f1f,
+with the 75 fF unit; its loop benches' switched runs took 0.5 ns steps and its recovery deck 0.5 ns
+where the CI run took 2 and 1 ns, and the settling times, loop figures, offsets and noise estimate of
+the two runs agree to the digits given here. Each picture names its run folders and tree in its
+caption line.
 
 Settling of a full-scale single-sided step in gain 1 and gain 4, at tt_3v3_27c and ss_3v0_85c, with
 the specification's column follower and with the ten times stronger one of the stage_settle rows; the
@@ -711,9 +715,7 @@ lower plot shows the last millivolts and the 1 mV band.
 
 Loop gain and phase of the differential loop of each range in amplify, of the reset loop in both
 ranges with the ADC switch closed and open, and of the common-mode loop in both ranges and phases, in
-reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA outputs with a Tian probe.
-The common-mode picture is redrawn from a ``signoff sim`` run of stab_cm alone on tree 34baa56, the
-others are from the runs of ``make figures`` above:
+reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
 
 .. list-table::
    :header-rows: 1
@@ -724,32 +726,32 @@ others are from the runs of ``make figures`` above:
      - phase margin
      - picture
    * - gain 1, amplify
-     - 34.7 MHz
-     - 85.7 deg
+     - 31.6 MHz
+     - 86.9 deg
      - loop_gain_g1.png
    * - gain 4, amplify
-     - 33.8 MHz
-     - 85.0 deg
+     - 26.6 MHz
+     - 86.0 deg
      - loop_gain_g4.png
    * - reset, gain 1, ADC switch closed / open
-     - 28.5 / 44.6 MHz
-     - 77.9 / 74.3 deg
+     - 30.7 / 47.6 MHz
+     - 75.6 / 71.0 deg
      - loop_gain_reset.png
    * - reset, gain 4, ADC switch closed / open
-     - 29.1 / 44.2 MHz
-     - 73.0 / 67.1 deg
+     - 31.7 / 48.9 MHz
+     - 72.6 / 65.2 deg
      - loop_gain_reset.png
    * - common mode, amplify, gain 1 / gain 4
-     - 21.9 / 24.3 MHz
-     - 98.6 / 98.3 deg
+     - 23.2 / 25.1 MHz
+     - 98.1 / 98.7 deg
      - loop_gain_common_mode.png
    * - common mode, reset, gain 1 / gain 4
-     - 23.0 / 22.9 MHz
-     - 101.4 / 102.2 deg
+     - 24.1 / 24.0 MHz
+     - 99.6 / 99.9 deg
      - loop_gain_common_mode.png
    * - common mode, reset, ADC switch open, gain 1 / gain 4
-     - 90.6 / 105.5 MHz
-     - 94.4 / 99.8 deg
+     - 102.7 / 111.7 MHz
+     - 91.9 / 99.3 deg
      - loop_gain_common_mode.png
 
 .. image:: loop_gain_g1.png
@@ -765,19 +767,18 @@ others are from the runs of ``make figures`` above:
    :width: 480
 
 Input-referred offset of the 30 fixed-seed mismatch samples at tt_3v3_27c (seeds 1 to 30): sigma
-2.112 mV and mean -0.09 mV in gain 1, sigma 0.679 mV and mean -0.11 mV in gain 4, against 1.59 and 0.59
-mV in the CI run on tree 47c8e14, before the equalizer. The equalizer does not conduct in amplify, but the devices of its
-pulse sit in the clock generator, which comes before the OTA in the netlist, and hand the OTA's devices
-other random numbers with the same seeds, as the added nor2 did (doc/design_notes.rst, Offset); a sigma
-from 30 samples has a standard error of about 13%.
+2.109 mV and mean -0.09 mV in gain 1, sigma 0.763 mV and mean -0.12 mV in gain 4. The gain-4 offset grew
+from 0.68 mV with the 126.5 fF unit, as 1 + Cx/Cs, and the gain-1 offset did not move; a sigma from 30
+samples has a standard error of about 13%.
 
 .. image:: offset.png
    :width: 480
 
 Input-referred noise density of the gain-4 amplify phase at tt_3v3_27c, the output density of .noise
-divided by 4 with the column followers' own noise left out, as the noise row takes it: 63 nV/rtHz at
-10 kHz, 26 at 100 kHz, 16 at 1 MHz and 13 at 10 MHz. The amplify phase alone integrates to 90 uV at
-the input; with the reset phase's noise the row's estimate is 146 uV.
+divided by 4 with the column followers' own noise left out, as the noise row takes it: 57 nV/rtHz at
+10 kHz, 29 at 100 kHz, 18 at 1 MHz and 15 at 10 MHz. The amplify phase alone integrates to 100 uV at
+the input; with the reset phase's noise, carried by the ratio measured at x, the row's estimate is
+205 uV.
 
 .. image:: noise_g4.png
    :width: 480

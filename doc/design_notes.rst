@@ -2010,6 +2010,11 @@ makes of it (30 samples for each offset row, the stress bench's eight runs befor
 transient time points fall from about 2.26 million to about 1.09 million, 48%; the static and ac runs
 of the loop benches are left out of both.
 
+The offset rows still run two decks of 30 samples each. One run with the range changed between frames
+would print both figures, but the locked rows read them as offset_g1.input_mv and offset_g4.input_mv,
+figures of two benches, and signoff's benches share no results, so no one run can serve both rows. The
+two decks were not merged and no merged run was made.
+
 One-off runs
 ------------
 

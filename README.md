@@ -17,61 +17,59 @@ Every block is transistors and every row of the specification that concerns tran
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run (`signoff run signoff/keacolumnamp.toml`) on tree a7b7fcc, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block as its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.84 mV on tree 2c3f212, the same circuit (design notes). The noise figure is an estimate from .noise plus sampled kT/C.
+Every figure below comes from the clean-clone run of .ci/run on tree b225f1f and from `signoff run signoff/keacolumnamp.toml --release` in the same clone right after it, which ran every bench again and counted the same transient time points and iterations run by run (1151939 and 3874979), so its figures are the CI run's. The OTA core is extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block is its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.84 mV on tree 290b59e, the same circuit (design notes). The noise figure is an estimate from .noise plus sampled kT/C, with the reset-phase noise at x carried to the output by the ratio measured in the circuit, 5.37 to 5.79 over the corners.
 
 | row | limit | tt_3v3_27c | worst corner | source | model at tt_3v3_27c, worst corner |
 |---|---|---|---|---|---|
-| settle_g1, settling to 1 mV, gain 1 | 250 ns | 148.7 ns | 174.8 ns, ss_3v0_85c | extracted core | 147.9 ns, 174.0 ns |
-| settle_g4, settling to 1 mV, gain 4 | 250 ns | 102.5 ns | 132.5 ns, ss_3v0_85c | extracted core | 102.2 ns, 132.1 ns |
-| settle_g1_stretch (printed only) | 150 ns | 148.7 ns | 174.8 ns, ss_3v0_85c, missed | extracted core | |
-| settle_g4_stretch (printed only) | 150 ns | 102.5 ns | 132.5 ns, ss_3v0_85c | extracted core | |
-| pm_g1, differential loop, gain 1 | 55 deg min | 85.7 deg | 84.8 deg, ff_3v6_0c | extracted core | |
-| pm_g4, differential loop, gain 4 | 55 deg min | 85.0 deg | 81.4 deg, ff_3v6_0c | extracted core | |
-| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 67.1 deg | 66.1 deg, ff_3v6_0c | extracted core | |
-| pm_cm, common-mode loop, both ranges and phases, reset also with the ADC switch open | 45 deg min | 94.4 deg | 93.2 deg, ff_3v6_0c | extracted core, signoff sim on tree 34baa56 | |
+| settle_g1, settling to 1 mV, gain 1 | 250 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | 121.6 ns, 142.9 ns |
+| settle_g4, settling to 1 mV, gain 4 | 250 ns | 85.0 ns | 109.7 ns, ss_3v0_85c | extracted core | 84.7 ns, 109.3 ns |
+| settle_g1_stretch (printed only) | 150 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | |
+| settle_g4_stretch (printed only) | 150 ns | 85.0 ns | 109.7 ns, ss_3v0_85c | extracted core | |
+| pm_g1, differential loop, gain 1 | 55 deg min | 86.9 deg | 85.5 deg, ff_3v6_0c | extracted core | |
+| pm_g4, differential loop, gain 4 | 55 deg min | 86.0 deg | 82.7 deg, ff_3v6_0c | extracted core | |
+| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 65.2 deg | 63.9 deg, ss_3v0_0c | extracted core | |
+| pm_cm, common-mode loop, both ranges and phases, reset also with the ADC switch open | 45 deg min | 91.9 deg | 90.9 deg, ff_3v6_0c | extracted core | |
 | startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core | |
-| gain_error_g4 | 1 % | 0.059 % | 0.065 %, ss_3v0_85c | extracted core | |
+| gain_error_g4 | 1 % | 0.071 % | 0.085 %, ss_3v0_85c | extracted core | |
 | offset_g1, input-referred sigma | 3 mV | 2.11 mV | (typical only) | extracted core | |
-| offset_g4, input-referred sigma | 3 mV | 0.68 mV | (typical only) | extracted core | |
-| noise_g4, input-referred, estimate from .noise | 250 uV | 146 uV | 150 uV, ss_3v0_85c | extracted core | |
+| offset_g4, input-referred sigma | 3 mV | 0.76 mV | (typical only) | extracted core | |
+| noise_g4, input-referred, estimate from .noise | 250 uV | 205 uV | 210 uV, ff_3v6_0c | extracted core | |
 | supply, with the 10 uA reference | 300 uA | 185 uA | (typical only) | extracted core | |
-| function_tt and function, frame error | 2 % | 0.067 % | 0.076 %, ss_3v0_85c | extracted core | |
+| function_tt and function, frame error | 2 % | 0.097 % | 0.108 %, ss_3v0_85c | extracted core | |
 | clocking, sequence violations, equalizing pulse included | 0 | 0 | 0 at every corner | extracted core | |
-| model_g1, model_g4: model against transistors, settling time | 10 % | 0.49 %, 0.34 % | 0.61 %, ff_3v6_0c; 0.39 %, ff_3v6_0c | model and extracted core | |
+| model_g1, model_g4: model against transistors, settling time | 10 % | 0.51 %, 0.35 % | 0.66 %, ff_3v6_0c; 0.42 %, ff_3v6_0c | model and extracted core | |
 
-pm_cm comes from `signoff sim` runs of stab_cm at the four CI corners on tree 34baa56, which has the circuit of tree a7b7fcc and adds to the bench the reset state with the ADC switch open in each range. Without that state the clean-clone run gave 98.3 deg at tt_3v3_27c and 95.1 deg at ff_3v6_0c, and the four states it ran gave the same figures again (design notes, Common-mode loop with the ADC switch open).
+The unit capacitor is 75 fF since this revision (126.5 fF before), which lightens the column line: settle_g1 fell from 174.8 to 143.6 ns at ss_3v0_85c and meets the stretch, recovery_g4 and memory_g4 from 3.05 and 1.11 mV to 0.47 and 0.18 mV. The costs are the noise, 210 uV at ff_3v6_0c against 171 uV with the old unit counted the same way, offset_g4 (0.68 to 0.76 mV) and gain_error_g4 (0.065 to 0.085 %), through the smaller feedback factor (doc/design_notes.rst, Input capacitance). The noise figures of earlier revisions carried the reset-phase noise by Cs/Cf and read 12 to 15% low (design notes, Reset-phase noise).
 
-offset_g1 moved from 1.59 to 2.11 mV between this run and the one before the equalizer, while the 100-sample figure moved from 1.79 to 1.84 mV: the devices added to the clock generator hand the later devices other random numbers, and with the equalizer taken out or its gates tied off the same 30 seeds gave the same figure as with it (design notes, Reset recovery).
-
-`signoff run signoff/keacolumnamp.toml --release`, run in the same clean clone after .ci/run, judged the same figures and ended with exit 0 and the line
+`signoff run signoff/keacolumnamp.toml --release` ended with exit 0 and the line
 
 ```
 SIGNOFF OPEN keacolumnamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
-Its open items are device_voltage, recovery_g4 and memory_g4, each printed with its figure and its three out-of-reach records; the planted faults were caught (3 of 3).
+Its one open item is device_voltage, printed with its figure and its three out-of-reach records; the planted faults were caught (3 of 3).
 
-The drawn core alone (`signoff run signoff/ota.toml` in the same run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worse of the two RL states) is 71.6 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; it ends in SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/ota.toml` in the same CI run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worse of the two RL states) is 71.6 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; it ends in SIGNOFF PASS.
 
 The project adds rows of its own, all from the same run:
 
 | row | limit | tt_3v3_27c | worst | where |
 |---|---|---|---|---|
-| stage_settle_g1, stage_settle_g4: settling with a column follower ten times stronger | 100 ns | 43.6 ns, 33.9 ns | 49.1 ns, 39.7 ns | ss_3v0_85c |
-| model_stage_g1, model_stage_g4: model against transistors with that column | 10 % | 0.80 %, 1.37 % | 1.94 %, 1.37 % | ss_3v0_85c, tt_3v3_27c |
-| op_check_g1, _g4, _reset, _cm, _noise: static operating points against the switched steady state | 10 mV | 2.8 mV | 5.3 mV | ff_3v6_0c |
+| stage_settle_g1, stage_settle_g4: settling with a column follower ten times stronger | 100 ns | 42.5 ns, 30.0 ns | 44.5 ns, 42.9 ns | ss_3v0_85c |
+| model_stage_g1, model_stage_g4: model against transistors with that column | 10 % | 0.52 %, 0.03 % | 1.99 %, 0.80 % | ss_3v0_0c |
+| op_check_g1, _g4, _reset, _cm, _noise: static operating points against the switched steady state | 10 mV | 2.8 mV | 5.4 mV | ff_3v6_0c |
 | op_check_cm_hot: the same at ff_3v6_0c taken to 3.0 V and 85 C (the crossing ff_3v0_85c) | 10 mV | | 3.0 mV | |
-| pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | | 64.7 deg | |
+| pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | | 63.2 deg | |
 | startup_slow: frames after a 10 us ramp | 25 | 7 | 8 | ss_3v0_0c |
-| function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.063 % | 0.080 % | ss_3v0_85c |
-| recovery_g4: a +250 mV gain-4 frame after a frame four times full scale (1 V falling at one pin), against the same frame after a zero frame | 2 mV | 0.48 mV | 3.05 mV, missed, out of reach after three attempts (pending) | ss_3v0_85c |
-| memory_g1: a zero gain-1 frame after a 1 V full-scale frame, against a zero frame after a zero frame | 1 mV | 0.11 mV | 0.89 mV | ss_3v0_85c |
-| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.17 mV | 1.11 mV, missed, out of reach after three attempts (pending) | ss_3v0_85c |
-| device_voltage: largest voltage across an analog device after the power-up frame | 3.3 V | 3.36 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
+| function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.096 % | 0.096 % | ss_3v0_85c |
+| recovery_g4: a +250 mV gain-4 frame after a frame four times full scale (1 V falling at one pin), against the same frame after a zero frame | 2 mV | 0.040 mV | 0.47 mV | ss_3v0_85c |
+| memory_g1: a zero gain-1 frame after a 1 V full-scale frame, against a zero frame after a zero frame | 1 mV | 0.009 mV | 0.10 mV | ss_3v0_85c |
+| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.016 mV | 0.18 mV | ss_3v0_85c |
+| device_voltage: largest voltage across an analog device after the power-up frame, ADC switch closed and open in reset | 3.3 V | 3.36 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
-The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the frame bench prints the drain-source and gate figures apart (3.52 V and 3.66 V at ff_3v6_0c), and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
+The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the frame bench prints the drain-source and gate figures apart, and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
 
-The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318). recovery_g4 and memory_g4 are still missed at ss_3v0_85c, mostly on the column's own settling: the specification's column follower must itself return by 1 V (or 250 mV) in the reset phase of the measured frame, and with the virtual grounds held by ideal sources it is still 0.67 mV (0.30 mV) from its level at the sampling instant, 2.7 mV (1.2 mV) at the output at gain 4. A system that uses the stage at ss_3v0_85c should expect a ghost of about 3 mV at gain 4 after an overload; a stronger column bias during the row change would reduce it. The three attempts on the equalizer are the rows' out-of-reach records in signoff/records/. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.51 against 0.48 mV at tt_3v3_27c and 3.36 against 3.05 mV at ss_3v0_85c, high because the model's outputs have no rail limit in the overload frame. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row was met on the tree before the equalizer (make crossings, below); they were not run again.
+The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318); with it and the 126.5 fF unit, 3.05, 0.89 and 1.11 mV, bound by the column's own settling, and the three attempts on the equalizer stay in signoff/records/ as the history of the rows. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.041 against 0.040 mV at tt_3v3_27c and 0.49 against 0.47 mV at ss_3v0_85c. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row was met on the tree before the equalizer (make crossings, below); they were not run again on this revision.
 
 ## OTA core
 
@@ -90,7 +88,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 | fault_circuit | drives the RL select from g4 alone, so that gain-4 reset runs on the full RL | | pm_reset |
 | fault_logic | gives the phase-1 gate of spice/noc.sp vdd in place of off2 | | clocking |
 
-The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. In the clean-clone run of .ci/run on tree a7b7fcc, `signoff run signoff/keacolumnamp.toml` planted each of the three in a copy and each failed its row (faults: 3 of 3 caught, 230 s). The model bench sees the mirror fault too: on the schematic at tt_3v3_27c its fitted slew currents fell from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling on the gain-1 RL, while the refitted model still followed the faulty transistors within 1%, so the model rows do not catch it and stage_settle_g1 does.
+The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. In the clean-clone run of .ci/run on tree b225f1f, with the 75 fF unit, `signoff run signoff/keacolumnamp.toml` planted each of the three in a copy and each failed its row at all four corners (faults: 3 of 3 caught, 158 s): stage_settle_g1 130 to 163 ns, pm_reset 29.7 to 42.8 deg, clocking 28 at every corner. The model bench sees the mirror fault too: on the schematic at tt_3v3_27c its fitted slew currents fell from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling on the gain-1 RL, while the refitted model still followed the faulty transistors within 1%, so the model rows do not catch it and stage_settle_g1 does.
 
 ## Ports
 
@@ -157,23 +155,25 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
-The cost of each bench is the sum of its run times over all corners (and samples), taken from the files of each run folder of `signoff run signoff/keacolumnamp.toml --release` in the clean clone of tree a7b7fcc on 8 cores, which ran the same benches right after .ci/run there. In the .ci/run itself `signoff run signoff/keacolumnamp.toml` took 1214 s for the spec check and 230 s for the three planted faults, `signoff run signoff/ota.toml` about 15 s, and .ci/run 25 min 21 s in all; the run before the equalizer, on tree 47c8e14, took 653 s, 107 s and 13 min 27 s, and each bench costs 1.4 to 2.4 times what it did there (stab_g4 more, with its second static run). The cause was not looked into: the equalizer adds edges to every reset phase, and the two runs may not have had the same machine. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
+The cost of a run is counted in ngspice's transient time points and iterations, which `rusage all` prints at the end of every deck and before each reset and which do not depend on the machine, with ngspice's own analysis seconds beside them (one thread a run, 8 cores shared). `make signoff` prints them bench by bench after the whole run (measure.cost, which reads every ngspice log of the run folders, the planted faults' included). Before is the whole `signoff run` of both configurations on tree d72b764 with only the rusage lines added (9b01859), four runs at a time; after is the clean-clone .ci/run on tree b225f1f. Each deck's maximum step comes from the step study in doc/design_notes.rst (Transient step); the stress bench, which ran the frame deck again for the device voltages, is gone, and the frame bench prints them from its own runs. The whole run takes 1151939 time points against 2431919, 47%, 3.89 against 6.79 million iterations, and 4658 against 8525 analysis seconds. .ci/run took 802 s in all (582 s for the spec check and 158 s for the three planted faults), against 25 min 21 s for the clean clone of tree a7b7fcc on an 8-core machine and 45 min on another. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
-| bench | what it runs | simulated time | runs | cost |
-|---|---|---|---|---|
-| settle_g1, settle_g4 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 8 each | 347 s, 331 s |
-| stab_g1, stab_g4 | a 900 ns transient, then two ac sweeps of the Tian probe; stab_g4 at ss_3v0_0c runs its static deck a second time with the range latch free | 0.9 us | 4 each | 110 s, 306 s |
-| stab_reset | the same for 4 states (both ranges, ADC switch on and off); once more at ff_3v6_0c for pm_reset_wcs | 4 x 0.9 us | 5 | 576 s |
-| stab_cm | the same for 6 states (both ranges in amplify, and in reset with the ADC switch on and off); once more at ff_3v6_0c for op_check_cm_hot | 6 x 0.9 us | 5 | 584 s with 4 states; 694 s with 6 on one core (signoff sim, tree 34baa56) |
-| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 4 each | 841 s, 707 s |
-| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 4 | 165 s |
-| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 30 each | 916 s, 887 s |
-| noise_g4 | amplify and reset, each a 900 ns transient then .noise | 2 x 0.9 us | 4 | 192 s |
-| supply | three frames at both gains | 1.6 us | 1 | 41 s |
-| frame | four frames in both ranges with a range change, also with the ADC switch open in reset; the device voltages after the power-up frame from the same runs (on a7b7fcc a stress bench ran the deck again for them, 8 runs, 560 s) | 2.4 us | 8 | 553 s |
-| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 4 | 458 s |
-| recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 4 each | 297 s, 267 s, 271 s |
-| model | the fit runs (network deck, which measures the capacitor arrays from capbank instances, the CMFB's sense capacitors from a cmfb instance and the reset load from the top cell's lines; equalizing pulse; ota dc sweep and steps in both RL states; the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | 4 | 1504 s |
-| ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | 4 | 4 s |
+| bench | what it runs | simulated time | maximum step | runs | time points, before and after | iterations, before and after | analysis s, before and after |
+|---|---|---|---|---|---|---|---|
+| settle_g1 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 0.3 ns | 8 | 86811, 62501 | 200355, 150861 | 269, 189 |
+| settle_g4 | the same in gain 4 | 1.9 us | 0.5 ns | 8 | 86773, 43020 | 199506, 110771 | 282, 139 |
+| stab_g1, stab_g4 | a 900 ns switched transient, then the static phase, its op check and two ac sweeps of the Tian probe | 0.9 us | 2 ns, the switched run | 4 each | 12248, 7357; 12281, 7339 | 53819, 24804; 170045, 147570 | 81, 34; 228, 187 |
+| stab_reset | the same for 4 states (both ranges, ADC switch on and off); once more at ff_3v6_0c for pm_reset_wcs | 4 x 0.9 us | 2 ns | 5 | 63199, 38893 | 253464, 132878 | 376, 194 |
+| stab_cm | the same for 6 states (both ranges in amplify, and in reset with the ADC switch on and off; 4 states before); once more at ff_3v6_0c for op_check_cm_hot | 6 x 0.9 us | 2 ns | 5 | 61760, 56270 | 255002, 190734 | 378, 280 |
+| noise_g4 | amplify and reset, each a switched transient then .noise, and the 1.6 us injection transient for the ratio at x (new) | 2 x 0.9 us, 1.6 us | 2 ns, 1 ns | 4 | 24772, 30553 | 90283, 97994 | 125, 127 |
+| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 5 ns | 4 each | 181200, 89233; 162979, 72128 | 503963, 317026; 437507, 258443 | 702, 417; 566, 323 |
+| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 5 ns | 4 | 39253, 10839 | 95830, 38078 | 132, 48 |
+| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 5 ns | 30 each | 220240, 60471; 220238, 60518 | 534633, 211902; 535143, 212772 | 836, 278; 706, 277 |
+| supply | three frames at both gains | 1.6 us | 5 ns | 1 | 9940, 2861 | 24680, 10135 | 34, 13 |
+| frame | four frames in both ranges with a range change, with the ADC switch closed and open in reset, and the device voltages after the power-up frame from the same runs (8 runs before, and 8 of the stress bench) | 2.4 us | 2 ns | 12 | 241126, 59672 | 615000, 199809 | 824, 259 |
+| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 5 ns (as before) | 4 | 78533, 78491 | 278798, 278629 | 357, 337 |
+| recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 1 ns | 4 each | 69110, 27143; 68912, 26967; 68862, 26961 | 172569, 83858; 170103, 83085; 168056, 82727 | 234, 106; 228, 108; 217, 105 |
+| model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | each deck's | 4 | 560907, 259721 | 1467176, 816382 | 1223, 687 |
+| planted faults | fault_circuit (stab_reset), fault_logic (clocking), fault_output_mirror (settle_g1), each at the four corners | | as their benches | 12 | 162775, 131001 | 548098, 426521 | 721, 542 |
+| ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | | 4 | 0, 0 | 12044, 12044 | 7, 7 |
 
-These costs are from before each transient deck got a maximum step of its own (doc/design_notes.rst, Transient step, which tables each deck's step, its time points before and after and its figures against a 0.1 ns step). Estimated from each deck's run at its worst corner, the steps take the spec check's transient time points to about 48% of what they were; the whole check has not been run before and after on one tree.
+The loop benches pay for the starts of the static phase that find no operating point or settle in another logic state: each such start costs about 50 s of analysis and 40000 iterations and no time point, and stab_g4 and the model's gain-4 loop run each took one at ss_3v0_85c in this run. The rusage lines of tree 9b01859 only print, so its decks simulate as those of tree d72b764.
