@@ -14,8 +14,8 @@ from measure.stability import margins, probe_run, tian_loop_gain
 TOP = "spice/keacolumnamp.sp"
 
 # ngspice's newton from the switched run's node voltages diverges on a few static decks, on no node in
-# particular, and on others it settles with the range latch in the other state, which the 10 kohm of
-# static.inc does not overcome (g4 low in gain-4 reset at ff_3v6_0c, so that noise_g4 read 3% low).
+# particular, and on others it settled with the range latch in the other state (g4 low in gain-4 reset at
+# ff_3v6_0c, so that noise_g4 read 3% low) while static.inc held the latch through 10 kohm.
 # The first start takes every node from the switched run but the free ones, with the nodes named by hold
 # as well; a start that finds no operating point, or one whose latch or phases differ from the switched
 # run, is followed by one with the held nodes left to their own nodesets and then by one with the range
@@ -101,7 +101,7 @@ def write_deck(path, title, header, netlist, top, params, netlist_lines, control
 
 
 # the static phase's newton is sensitive to where this run leaves the nodes: from a run at a 2 ns maximum
-# step the gain-4 static deck at tt_3v3_27c needs the third start of static_run, which holds the generator
+# step the gain-4 static deck at tt_3v3_27c needs the clock generator held at its switched levels (--hold)
 def settling_control(stop_ns):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
             f"tran 0.5n {stop_ns:g}n 0 2n uic", "wrdata nodes.txt all", "rusage all", ".endc", ".end"]
@@ -241,7 +241,7 @@ def other_state(printed, voltages):
         raise DataError("the switched run has no vdd")
     for name, node in LOGIC.items():
         if (printed[name] > supply / 2) != (voltages[node] > supply / 2):
-            return (f"settled in another logic state ({node} {printed[name]:.2f} V against "
+            return (f"{OTHER_STATE} ({node} {printed[name]:.2f} V against "
                     f"{voltages[node]:.2f} V in the switched run)")
     return ""
 
@@ -266,7 +266,7 @@ def main(argv=None):
     parser.add_argument("--free", action="append", default=[],
                         help="pattern such as '*.mid' of nodes that get no nodeset in the static phase")
     parser.add_argument("--hold", action="append", default=[],
-                        help="a --free pattern whose nodes the last retry starts from the switched run")
+                        help="a --free pattern whose nodes the first start takes from the switched run")
     parser.add_argument("--transient", action="append", default=[],
                         help="label:name=value,... parameters of a transient of the same deck, run after the variants")
     parser.add_argument("--transient-ns", type=float, default=1600, help="length of each transient")
