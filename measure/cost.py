@@ -48,28 +48,31 @@ def blocks(text, name):
     return found
 
 
-def log_cost(path):
+def read_log(path):
+    try:
+        return Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror}") from error
+
+
+def text_cost(text, name):
     """Time points, iterations and analysis seconds of one ngspice log.
 
     The decks print rusage before every reset and at the end of their control section, and ngspice's
     counters restart at a reset, so each block closes a segment of the run and the blocks add up.
     """
-    try:
-        text = Path(path).read_text(errors="replace")
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror}") from error
-    found = blocks(text, path)
+    found = blocks(text, name)
     if not found:
-        raise DataError(f"{path}: an ngspice log without rusage")
+        raise DataError(f"{name}: an ngspice log without rusage")
     return {key: sum(block[key] for block in found) for key in COUNTS}
 
 
-def is_ngspice_log(path):
-    try:
-        with open(path, errors="replace") as handle:
-            return any(line.startswith(CIRCUIT) for line in handle)
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror}") from error
+def log_cost(path):
+    return text_cost(read_log(path), path)
+
+
+def is_ngspice_log(text):
+    return any(line.startswith(CIRCUIT) for line in text.splitlines())
 
 
 def folder_cost(folder):
@@ -94,13 +97,17 @@ def folder_cost(folder):
 
 def add_bench(costs, name, bench):
     for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-        logs = [path for path in sorted(run.rglob("*.log")) if is_ngspice_log(path)]
+        logs = []
+        for path in sorted(run.rglob("*.log")):
+            text = read_log(path)
+            if is_ngspice_log(text):
+                logs.append((path, text))
         if not logs:
             raise DataError(f"{run}: no ngspice log")
         total = costs.setdefault(name, [0, 0, 0, 0.0])
         total[0] += 1
-        for log in logs:
-            cost = log_cost(log)
+        for path, text in logs:
+            cost = text_cost(text, path)
             total[1] += int(cost["timepoints"])
             total[2] += int(cost["iterations"])
             total[3] += cost["seconds"]
