@@ -68,6 +68,11 @@ def read_values(path):
     return table
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where', which may add the run's settings after it."""
+    return where.split(",")[0].split()[0]
+
+
 def worst(values, bound):
     """The worst value of a row over its runs and where it lies."""
     kind, _ = bound
@@ -122,14 +127,11 @@ def sweep_point(folder, bounds, caps):
     if missing:
         raise DataError(f"{folder}: no figure for {', '.join(missing)}")
     figures = {row: worst(values[row], bounds[row]) for row in ROWS}
-    corners = {where.split(",")[0].split()[0] for where in values["gain_error_g4"]}
-    unknown = corners - set(caps)
+    errors = {corner_of(where): error for where, error in values["gain_error_g4"].items()}
+    unknown = set(errors) - set(caps)
     if unknown:
         raise DataError(f"{folder}: unknown corner {', '.join(sorted(unknown))}")
-    allowances = {}
-    for where, error in values["gain_error_g4"].items():
-        corner = where.split()[0]
-        allowances[corner] = allowance(side, caps[corner], error)
+    allowances = {corner: allowance(side, caps[corner], error) for corner, error in errors.items()}
     ratios = reset_ratios(folder / "run")
     stray = {}
     for corner, ratio in ratios.items():
@@ -159,7 +161,7 @@ def table(points, bounds, estimate):
         for point in points:
             value, where = point["figures"][row]
             met = value >= limit if kind == "min" else value <= limit
-            cells.append(f"{value:.4g} {where.split(',')[0].split()[0]}" + ("" if met else " missed"))
+            cells.append(f"{value:.4g} {corner_of(where)}" + ("" if met else " missed"))
         lines.append(cells)
     lines.append(["reset ratio, largest", *(f"{p['ratio'][0]:.4g} {p['ratio'][1]}" for p in points)])
     lines.append(["Cx in fF, largest", *(f"{p['stray'][0]:.0f} {p['stray'][1]}" for p in points)])
