@@ -74,7 +74,7 @@ figures: setup gds
 # the unit capacitor swept on the extracted core, outside ci: each side in um runs in a copy of the tree with the units
 # of capbank.sp scaled, every row that the unit moves at its own corners, the offsets from 30 samples; a missed row
 # is printed and the rest go on, a crashed run fails; the table goes to build/capacitance/table.txt
-CAPACITANCE_SIDES = 6.46 7.21 7.91 8.54 9.13
+CAPACITANCE_SIDES = 6.46 6.84 7.03 7.21 7.91 9.13
 CAPACITANCE_BENCHES = settle_g1 settle_g4 recovery_g4 memory_g1 memory_g4 noise_g4 stab_g1 stab_g4 stab_reset \
     stab_cm gain offset_g1 offset_g4
 # the link from x to the core in the drawn array: 5 um of Metal2 beside the output at 1 um, unshielded where it
