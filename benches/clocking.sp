@@ -1,5 +1,5 @@
 clocking: non-overlap clock generator and range latch through a range sequence
-.param first=400n frame=400n reset_time=100n range0=0
+.param first=400n frame=400n reset_time=100n range0=0 range1=0
 * range setup and hold at the pins, as in measure/clocking.py
 .param setup_time=3.5n hold_time=0
 .func edge(k, offset) {first + k*frame + offset}
@@ -8,7 +8,7 @@ clocking: non-overlap clock generator and range latch through a range sequence
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp 0 adc
 xadcn outn 0 adc
@@ -18,10 +18,12 @@ vgaten gaten 0 2.6
 * clock and range pins
 vclock clkpattern 0 pulse(0 {vdd} {first-0.5n} 1n 1n {reset_time-1n} {frame})
 rclock clksrc clk 1k
-rrange rangesrc range 1k
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 
 * range edges, each a 1 ns ramp centred on its time
-vrange rangepattern 0 pwl(0 0
+vrange0 range0pattern 0 pwl(0 0
 * at the setup and hold limits
 + {edge(2,-setup_time)-0.5n} 0 {edge(2,-setup_time)+0.5n} {vdd}
 + {edge(3,hold_time)-0.5n} {vdd} {edge(3,hold_time)+0.5n} 0
@@ -60,12 +62,12 @@ let ph1 = v(xdut.ph1)
 let ph1b = v(xdut.ph1b)
 let ph2 = v(xdut.ph2)
 let ph2b = v(xdut.ph2b)
-let g4 = v(xdut.g4)
-let g4b = v(xdut.g4b)
+let g4 = v(xdut.g1b)
+let g4b = v(xdut.g1)
 set wr_singlescale
 set wr_vecnames
 * eq is the equality operator of ngspice expressions, so the equalizer gates keep their node names
-wrdata clocking.txt clk range vdd ph1 ph1b ph2 ph2b g4 g4b v(xdut.eq) v(xdut.eqb)
+wrdata clocking.txt clk range0 vdd ph1 ph1b ph2 ph2b g4 g4b v(xdut.eq) v(xdut.eqb)
 rusage all
 .endc
 .end

@@ -1,9 +1,9 @@
 frame: four frames in both ranges with a range change
-.param range0=1 adc_open=0
+.param range0=1 range1=0 adc_open=0
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp adcon adconb vdd 0 adc_switched
 xadcn outn adcon adconb vdd 0 adc_switched
@@ -19,8 +19,10 @@ vclk clkpattern 0 pulse({vdd} 0 100n 1n 1n 299n 400n)
 rclk clksrc clk 1k
 
 * gain 4 until the middle of the fourth amplify phase
-vrange rangepattern 0 pwl(0 {vdd} 1400n {vdd} 1401n 0)
-rrange rangesrc range 1k
+vrange0 range0pattern 0 pwl(0 {vdd} 1400n {vdd} 1401n 0)
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 
 * column gates, follower gain about 0.84
 * frame 2: +250 mV, symmetric; frame 3: -125 mV on inp; frame 4: +1 V from inn falling; frame 5: -0.5 V, symmetric

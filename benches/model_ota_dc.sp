@@ -1,11 +1,12 @@
 model_ota_dc: dc transfer of the ota alone in both rl states, from a sweep of the input difference
 * the circuit of ota_gain.sp, with the inputs driven at mid-supply and the output common mode held by the servo
 .param rl_state=0
-xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rlhigh ota
+xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rl4 rl8 ota
 xbias vdd 0 ibias nbias ncasc pcasc bias
 iref vdd ibias 10u
 vdd vdd 0 {vdd}
-vrl rlhigh 0 {rl_state*vdd}
+vrl4 rl4 0 {min(rl_state, 1)*vdd}
+vrl8 rl8 0 {max(rl_state-1, 0)*vdd}
 
 * inputs at mid-supply plus and minus half the difference
 vdiff diff 0 0

@@ -4,11 +4,12 @@ model_ota_step: the ota alone with its outputs held at mid-supply, in both rl st
 * outputs at mid-supply, as the cmfb sets the sinks to the mirrors' standing current, and an ac run on cmc
 * gives the sinks' transconductance and gate capacitance
 .param rl_state=0 input_ac=1 output_ac=0 cmc_ac=0 cmc_low=0.8 cmc_high=0.8
-xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rlhigh ota
+xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rl4 rl8 ota
 xbias vdd 0 ibias nbias ncasc pcasc bias
 iref vdd ibias 10u
 vdd vdd 0 {vdd}
-vrl rlhigh 0 {rl_state*vdd}
+vrl4 rl4 0 {min(rl_state, 1)*vdd}
+vrl8 rl8 0 {max(rl_state-1, 0)*vdd}
 vcmclevel cmcdrive 0 {rl_state == 1 ? cmc_high : cmc_low}
 vcmc cmcdrive cmc dc 0 ac {cmc_ac}
 

@@ -1,11 +1,11 @@
 noise_g4: output noise in amplify and virtual-ground noise in reset, gain 4
 * measure.loopbench runs it once for each phase (reset_phase 0 and 1) from its switched steady state
-.param range0=1 reset_phase=0 adc_on=1 inject=0
+.param range0=1 range1=0 reset_phase=0 adc_on=1 inject=0
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
 .include benches/static.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp 0 adc
 xadcn outn 0 adc
@@ -14,8 +14,10 @@ xadcn outn 0 adc
 vclkamplify clkpattern clkreset pulse(0 {vdd*clocked*(1-reset_phase)} 300n 1n 1n 99n 400n)
 vclkreset clkreset 0 pulse({vdd*reset_phase} {vdd*reset_phase*(1-clocked)} 100n 1n 1n 299n 400n)
 rclk clksrc clk 1k
-vrange rangepattern 0 {vdd}
-rrange rangesrc range 1k
+vrange0 range0pattern 0 {range0*vdd}
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 vgatep gatep 0 dc 2.6 ac 1
 vgaten gaten 0 2.6
 
@@ -39,10 +41,11 @@ let op_x = v(xdut.xp)
 let op_outp = v(outp)
 let op_outn = v(outn)
 let op_cmc = v(xdut.cmc)
-let op_g4 = v(xdut.g4)
+let op_g1 = v(xdut.g1)
+let op_g8 = v(xdut.g8)
 let op_ph1 = v(xdut.ph1)
 let op_ph2 = v(xdut.ph2)
-print op_x op_outp op_outn op_cmc op_g4 op_ph1 op_ph2
+print op_x op_outp op_outn op_cmc op_g1 op_g8 op_ph1 op_ph2
 noise v(noiseout) vgatep dec 20 1k 1g 1
 setplot noise1
 

@@ -1,17 +1,19 @@
 offset_g1: output with no input step after two frames, referred to the input
-.param range0=0
+.param range0=0 range1=0
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp 0 adc
 xadcn outn 0 adc
 
 vclk clkpattern 0 pulse({vdd} 0 100n 1n 1n 299n 400n)
 rclk clksrc clk 1k
-vrange rangepattern 0 0
-rrange rangesrc range 1k
+vrange0 range0pattern 0 {range0*vdd}
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 vgatep gatep 0 2.6
 vgaten gaten 0 2.6
 

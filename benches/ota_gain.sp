@@ -1,11 +1,12 @@
-ota_gain: open-loop dc gain of the ota alone in both rl states
+ota_gain: open-loop dc gain of the ota alone in its three rl states
 .param rl_state=0
 .include spice/bias.sp
-xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rlhigh ota
+xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rl4 rl8 ota
 xbias vdd 0 ibias nbias ncasc pcasc bias
 iref vdd ibias 10u
 vdd vdd 0 {vdd}
-vrl rlhigh 0 {rl_state*vdd}
+vrl4 rl4 0 {min(rl_state, 1)*vdd}
+vrl8 rl8 0 {max(rl_state-1, 0)*vdd}
 
 * dc feedback through 1 gohm, crossed as in the stage, open above a fraction of a hertz
 rfeedbackp inp outn 1g
@@ -36,8 +37,15 @@ reset
 op
 ac dec 10 1 1g
 let gain = db(v(outp)-v(outn))
+meas ac gain_mid_db find gain at=10
+alterparam rl_state=2
+rusage all
+reset
+op
+ac dec 10 1 1g
+let gain = db(v(outp)-v(outn))
 meas ac gain_high_db find gain at=10
-let dc_gain_db = min(ac1.gain_low_db, gain_high_db)
+let dc_gain_db = min(min(ac1.gain_low_db, ac2.gain_mid_db), gain_high_db)
 print dc_gain_db
 rusage all
 .endc

@@ -1,18 +1,20 @@
 recovery_g4: gain 4, a +250 mV frame after a frame four times full scale on each side
-.param range0=1
+.param range0=1 range1=0
 .param full_scale=0.298
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp 0 adc
 xadcn outn 0 adc
 
 vclk clkpattern 0 pulse({vdd} 0 100n 1n 1n 299n 400n)
 rclk clksrc clk 1k
-vrange rangepattern 0 {range0*vdd}
-rrange rangesrc range 1k
+vrange0 range0pattern 0 {range0*vdd}
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 
 * column gates from 2.6 V, full_scale the gate step of a full-scale frame (follower gain about 0.84)
 * frame 2: +full scale after a zero frame; frame 3: inn falls four times full scale; frame 4: +full scale;

@@ -1,9 +1,9 @@
 settle_g1: gain 1, 1 V output from inn falling 1 V at the pin
-.param range0=0
+.param range0=0 range1=0
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp 0 adc
 xadcn outn 0 adc
@@ -11,8 +11,10 @@ xadcn outn 0 adc
 * two frames of pre-roll, then a 1 us amplify window
 vclk clkpattern 0 pwl(0 {vdd} 100n {vdd} 101n 0 400n 0 401n {vdd} 500n {vdd} 501n 0 800n 0 801n {vdd} 900n {vdd} 901n 0)
 rclk clksrc clk 1k
-vrange rangepattern 0 0
-rrange rangesrc range 1k
+vrange0 range0pattern 0 {range0*vdd}
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 
 * single-sided falling step 5 ns after clk falls
 vgatep gatep 0 2.6

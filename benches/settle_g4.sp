@@ -1,9 +1,9 @@
-settle_g4: gain 4, 1 V output from inn falling 250 mV at the pin
-.param range0=1
+settle_g4: gain 4, 1 V output from inn falling a full scale at the pin, 250 mV; gain 8 with range1=1 and 125 mV
+.param range0=1 range1=0 full_scale=0.298
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp 0 adc
 xadcn outn 0 adc
@@ -11,12 +11,15 @@ xadcn outn 0 adc
 * two frames of pre-roll, then a 1 us amplify window
 vclk clkpattern 0 pwl(0 {vdd} 100n {vdd} 101n 0 400n 0 401n {vdd} 500n {vdd} 501n 0 800n 0 801n {vdd} 900n {vdd} 901n 0)
 rclk clksrc clk 1k
-vrange rangepattern 0 {vdd}
-rrange rangesrc range 1k
+vrange0 range0pattern 0 {range0*vdd}
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 
 * single-sided falling step 5 ns after clk falls
 vgatep gatep 0 2.6
-vgaten gaten 0 pwl(0 2.6 905n 2.6 907n 2.302)
+* full_scale is the gate step, follower gain about 0.84
+vgaten gaten 0 pwl(0 2.6 905n 2.6 907n {2.6-full_scale})
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control

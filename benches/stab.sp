@@ -1,12 +1,12 @@
 stab: loop gain broken at the ota outputs
 * measure.loopbench supplies keacolumnamp_probed, the top cell with the probe at the ota outputs,
 * and the parameters range0, common, reset_phase and adc_on of each run
-.param run=1
+.param run=1 range1=0
 .include benches/fixture.inc
 .include benches/preset.inc
 .include benches/static.inc
 .include benches/probe.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp_probed
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp_probed
 xfix vdd 0 gatep gaten inp inn ibias fixture
 xadcp outp adcon adconb vdd 0 adc_switched
 xadcn outn adcon adconb vdd 0 adc_switched
@@ -18,8 +18,10 @@ vadconb adconb 0 {vdd*(1-adc_on)}
 vclkamplify clkpattern clkreset pulse(0 {vdd*clocked*(1-reset_phase)} 300n 1n 1n 99n 400n)
 vclkreset clkreset 0 pulse({vdd*reset_phase} {vdd*reset_phase*(1-clocked)} 100n 1n 1n 299n 400n)
 rclk clksrc clk 1k
-vrange rangepattern 0 {vdd*range0}
-rrange rangesrc range 1k
+vrange0 range0pattern 0 {range0*vdd}
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 vgatep gatep 0 2.6
 vgaten gaten 0 2.6
 
@@ -35,10 +37,11 @@ let op_x = v(xdut.xp)
 let op_outp = v(outp)
 let op_outn = v(outn)
 let op_cmc = v(xdut.cmc)
-let op_g4 = v(xdut.g4)
+let op_g1 = v(xdut.g1)
+let op_g8 = v(xdut.g8)
 let op_ph1 = v(xdut.ph1)
 let op_ph2 = v(xdut.ph2)
-print op_x op_outp op_outn op_cmc op_g4 op_ph1 op_ph2
+print op_x op_outp op_outn op_cmc op_g1 op_g8 op_ph1 op_ph2
 
 * voltage and current injection
 ac dec 20 1k 3g

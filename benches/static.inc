@@ -12,5 +12,7 @@ rloadn xdut.loadn outn 100meg noisy=0
 
 * the range latch held at its state, so that a static phase cannot settle in the other one; through 10 kohm
 * the latch's own gates held it in the other state at ff_3v6_0c, with the master node at 0.8 V
-rmasterstatic xdut.xrange.master rangestate 100 noisy=0
-rslavestatic xdut.xrange.slave rangestate 100 noisy=0
+rmaster4static xdut.xrange.master4 rangestate4 100 noisy=0
+rslave4static xdut.xrange.slave4 rangestate4 100 noisy=0
+rmaster8static xdut.xrange.master8 rangestate8 100 noisy=0
+rslave8static xdut.xrange.slave8 rangestate8 100 noisy=0

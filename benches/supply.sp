@@ -1,9 +1,9 @@
 supply: average supply current over three whole frames
-.param range0=1
+.param range0=1 range1=0
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
-xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp
+xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp
 xfix vddbench 0 gatep gaten inp inn ibias fixture
 xadcp outp 0 adc
 xadcn outn 0 adc
@@ -11,8 +11,10 @@ vbench vddbench 0 {vdd}
 
 vclk clkpattern 0 pulse({vdd} 0 100n 1n 1n 299n 400n)
 rclk clksrc clk 1k
-vrange rangepattern 0 pwl(0 {vdd} 1000n {vdd} 1001n 0)
-rrange rangesrc range 1k
+vrange0 range0pattern 0 pwl(0 {vdd} 1000n {vdd} 1001n 0)
+rrange0 range0src range0 1k
+vrange1 range1pattern 0 {range1*vdd}
+rrange1 range1src range1 1k
 
 * a gain-4 and a gain-1 frame with full-scale steps
 vgatep gatep 0 2.6

@@ -25,7 +25,7 @@ NO_OPERATING_POINT = "operating point could not be simulated"
 OTHER_STATE = "settled in another logic state"
 ORDINALS = ("first", "second")
 ANALOG = {"op_x": "xdut.xp", "op_outp": "outp", "op_outn": "outn", "op_cmc": "xdut.cmc"}
-LOGIC = {"op_g4": "xdut.g4", "op_ph1": "xdut.ph1", "op_ph2": "xdut.ph2"}
+LOGIC = {"op_g1": "xdut.g1", "op_g8": "xdut.g8", "op_ph1": "xdut.ph1", "op_ph2": "xdut.ph2"}
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 

@@ -1,4 +1,4 @@
-.subckt capbank in x out g4 g4b vdd vss
+.subckt capbank in x out use1 use1b tie1 tie1b use6 use6b tie6 tie6b vdd vss
 
 * sampling capacitor, 8 units
 xcs1 in x cap_cmim w=7.03u l=7.03u ; unit cu, 75 fF, the smallest that keeps noise_g4 within 210 uV
@@ -10,22 +10,27 @@ xcs6 in x cap_cmim w=7.03u l=7.03u
 xcs7 in x cap_cmim w=7.03u l=7.03u
 xcs8 in x cap_cmim w=7.03u l=7.03u
 
-* fixed feedback pair, gain 4
+* fixed feedback unit, every range
 xcf1 out x cap_cmim w=7.03u l=7.03u
-xcf2 out x cap_cmim w=7.03u l=7.03u
 
-* switched group, in use in gain 1 only
+* group of one unit, in use in gains 1 and 4
+xcm1 out z cap_cmim w=7.03u l=7.03u
+xsz_x z x use1 use1b vdd vss tgate wn=1u wp=2u ; in series with 75 fF, pole far above crossover
+xsz_out z out tie1 tie1b vdd vss tgate wn=0.5u wp=1u ; ties the idle unit to its output
+
+* group of six units, in use in gain 1 only
 xcg1 out y cap_cmim w=7.03u l=7.03u
 xcg2 out y cap_cmim w=7.03u l=7.03u
 xcg3 out y cap_cmim w=7.03u l=7.03u
 xcg4 out y cap_cmim w=7.03u l=7.03u
 xcg5 out y cap_cmim w=7.03u l=7.03u
 xcg6 out y cap_cmim w=7.03u l=7.03u
-xsg_x y x g4b g4 vdd vss tgate wn=1u wp=2u ; in series with 450 fF, pole far above crossover
-xsg_out y out g4 g4b vdd vss tgate wn=0.5u wp=1u ; ties the idle group to its output
+xsg_x y x use6 use6b vdd vss tgate wn=1u wp=2u ; in series with 450 fF, pole far above crossover
+xsg_out y out tie6 tie6b vdd vss tgate wn=0.5u wp=1u ; ties the idle group to its output
 
 * estimated wire loads
 xwx x vss cparasitic c=15f ; virtual ground routing across the array
 xwy y vss cparasitic c=10f
+xwz z vss cparasitic c=5f
 
 .ends capbank

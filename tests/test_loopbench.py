@@ -115,9 +115,9 @@ def test_free_pattern_must_name_something(free):
         loopbench.nodesets({"outp": 1.6}, free)
 
 
-SETTLED = "op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\nop_g4 = 3.3\nop_ph1 = 0\nop_ph2 = 3.3\n"
+SETTLED = "op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\nop_g1 = 0\nop_g8 = 0\nop_ph1 = 0\nop_ph2 = 3.3\n"
 # the range latch settled low in a gain-4 static phase
-OTHER_LATCH = SETTLED.replace("op_g4 = 3.3", "op_g4 = 0.01")
+OTHER_LATCH = SETTLED.replace("op_g1 = 0", "op_g1 = 3.29")
 
 
 def fake_static(monkeypatch, tmp_path, failures):
@@ -136,8 +136,8 @@ def fake_static(monkeypatch, tmp_path, failures):
             raise DataError(failure)
         return SETTLED
 
-    voltages = {"xdut.xp": 1.5, "outp": 1.5, "outn": 1.5, "xdut.cmc": 0.8, "xdut.xrange.master": 3.3,
-                "xdut.xnoc.xgate1.mid": 3.0, "xdut.xnoc.clkb": 3.3, "vdd": 3.3, "xdut.g4": 3.3,
+    voltages = {"xdut.xp": 1.5, "outp": 1.5, "outn": 1.5, "xdut.cmc": 0.8, "xdut.xrange.master4": 3.3,
+                "xdut.xnoc.xgate1.mid": 3.0, "xdut.xnoc.clkb": 3.3, "vdd": 3.3, "xdut.g1": 0.0, "xdut.g8": 0.0,
                 "xdut.ph1": 0.0, "xdut.ph2": 3.3}
     monkeypatch.setattr(loopbench, "run_ngspice", run)
     monkeypatch.setattr(loopbench, "node_voltages", lambda path, at: voltages)
@@ -154,8 +154,8 @@ def test_static_run_retries_with_the_latch_free(monkeypatch, tmp_path, capsys):
     assert op_error == 0 and printed["op_cmc"] == 0.8
     static = [text for deck, text in decks if deck == "g4_static.sp"]
     assert len(static) == 2
-    assert ".nodeset v(xdut.xrange.master)=3.3" in static[0]
-    assert "xdut.xrange.master" not in static[1] and ".nodeset v(outp)=1.5" in static[1]
+    assert ".nodeset v(xdut.xrange.master4)=3.3" in static[0]
+    assert "xdut.xrange.master4" not in static[1] and ".nodeset v(outp)=1.5" in static[1]
     assert all("xgate1.mid" not in text for text in static)
     assert (tmp_path / "g4_static_first.log").read_text() == "log of run 2\n"
     assert "run again with xdut.xrange.* free" in capsys.readouterr().err
@@ -213,7 +213,7 @@ def test_static_run_starts_with_the_generator_held(monkeypatch, tmp_path, capsys
     static = [text for deck, text in decks if deck == "g4_static.sp"]
     assert len(static) == 3
     assert ".nodeset v(xdut.xnoc.clkb)=3.3" in static[0] and "xnoc.clkb" not in static[1] + static[2]
-    assert ".nodeset v(xdut.xrange.master)=3.3" in static[1] and "xdut.xrange.master" not in static[2]
+    assert ".nodeset v(xdut.xrange.master4)=3.3" in static[1] and "xdut.xrange.master4" not in static[2]
     assert all("xgate1.mid" not in text for text in static)
     assert (tmp_path / "g4_static_first.log").exists() and (tmp_path / "g4_static_second.log").exists()
     assert "run again with xdut.xnoc.* on their own nodesets" in capsys.readouterr().err
@@ -228,9 +228,9 @@ def test_static_run_fails_after_the_last_start(monkeypatch, tmp_path):
 def test_static_run_in_the_other_latch_state_starts_again(monkeypatch, tmp_path, capsys):
     decks, _ = fake_static(monkeypatch, tmp_path, [OTHER_LATCH])
     printed, op_error = loopbench.static_run(str(tmp_path), PARTS, "g4", {"range0": "1"}, 899, *HELD)
-    assert printed["op_g4"] == 3.3 and op_error == 0
+    assert printed["op_g1"] == 0 and op_error == 0
     assert len([deck for deck, _ in decks if deck == "g4_static.sp"]) == 2
-    assert "settled in another logic state (xdut.g4 0.01 V against 3.30 V" in capsys.readouterr().err
+    assert "settled in another logic state (xdut.g1 3.29 V against 0.00 V" in capsys.readouterr().err
 
 
 def test_static_run_in_the_other_state_at_every_start_fails(monkeypatch, tmp_path):
@@ -241,7 +241,7 @@ def test_static_run_in_the_other_state_at_every_start_fails(monkeypatch, tmp_pat
 
 def test_static_run_without_the_logic_figures_fails(monkeypatch, tmp_path):
     fake_static(monkeypatch, tmp_path, ["op_x = 1.5\nop_outp = 1.5\nop_outn = 1.5\nop_cmc = 0.8\n"])
-    with pytest.raises(DataError, match="printed no op_g4, op_ph1, op_ph2"):
+    with pytest.raises(DataError, match="printed no op_g1, op_g8, op_ph1, op_ph2"):
         loopbench.static_run(str(tmp_path), PARTS, "g4", {"range0": "1"}, 899, *HELD)
 
 
