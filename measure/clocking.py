@@ -7,25 +7,38 @@ from measure.spicedata import DataError, column, crossings, emit, read_table, ru
 # vector names in the wrdata file, by role
 VECTORS = {
     "clk": "clk",
-    "range": "range",
+    "range0": "range0",
+    "range1": "range1",
     "vdd": "vdd",
     "ph1": "ph1",
     "ph1b": "ph1b",
     "ph2": "ph2",
     "ph2b": "ph2b",
-    "g4": "g4",
-    "g4b": "g4b",
+    "g1": "g1",
+    "g1b": "g1b",
+    "g8": "g8",
+    "g8b": "g8b",
+    "use1": "use1",
+    "use1b": "use1b",
+    "tie1": "tie1",
+    "tie1b": "tie1b",
+    "use6": "use6",
+    "use6b": "use6b",
+    "tie6": "tie6",
+    "tie6b": "tie6b",
+    "rl4": "rl4",
+    "rl8": "rl8",
     "eq": "v(xdut.eq)",
     "eqb": "v(xdut.eqb)",
 }
 
-# range timing at the pins, around the rising clk edge
+# range timing at the pins, around the rising clk edge, for both bits
 SETUP_NS = 3.5
 HOLD_NS = 0.0
 
 MIN_GAP_NS = 1.0
 MAX_OPEN_NS = 2.5
-G4_WINDOW_NS = 10.0
+MOVE_WINDOW_NS = 10.0
 
 # at ff_3v6_0c the overloaded outputs come within 100 mV of each other about 3 ns after eq rises
 MIN_EQ_WIDTH_NS = 5.0
@@ -37,6 +50,24 @@ CONDUCTING_SHARE = 0.1
 # a range edge this close to a setup or hold limit is judged as applied at the limit,
 # because the pin crossings are interpolated
 LIMIT_TOLERANCE_NS = 0.05
+
+# every range line holds its level for a frame, and an rl select for a phase, so a pulse
+# shorter than this between its rails is a glitch
+SHORTEST_PULSE_NS = 20.0
+
+# the lines that follow the latched range, and the gains in which each is high
+LATCH = {"g1": {1}, "g1b": {4, 8}, "g8": {8}, "g8b": {1, 4}}
+# each feedback group: its use and tie switches as (nmos gate, pmos gate), and the gains that use it
+GROUPS = {
+    "group1": (("use1", "use1b"), ("tie1", "tie1b"), {1, 4}),
+    "group6": (("use6", "use6b"), ("tie6", "tie6b"), {1}),
+}
+# the rl selects, high in amplify in these gains and low in every reset
+SELECTS = {"rl4": {4, 8}, "rl8": {8}}
+
+
+def gain_of(range1, range0):
+    return 8 if range1 else 4 if range0 else 1
 
 
 def edges(time, values, level, rising):
@@ -77,6 +108,32 @@ def conducting_runs(time, vdd, *pairs):
     return runs
 
 
+def glitches(time, values, vdd):
+    """Pulses of a line that leave a rail by more than the conducting share and come back to it,
+    and swings to the other rail that come back within the shortest pulse."""
+    low = CONDUCTING_SHARE * vdd
+    high = (1 - CONDUCTING_SHARE) * vdd
+    band = np.ones(len(values), dtype=int)
+    band[values < low] = 0
+    band[values > high] = 2
+    railed = np.nonzero(band != 1)[0]
+    leave, arrive = railed[:-1], railed[1:]
+    same = band[leave] == band[arrive]
+    count = int(np.sum(same & (arrive > leave + 1)))
+    swings = []
+    for first, last in zip(leave[~same], arrive[~same]):
+        inside = slice(first, last + 1)
+        swings.append(crossings(time[inside], values[inside], vdd / 2)[0][-1])
+    index = 0
+    while index + 1 < len(swings):
+        if swings[index + 1] - swings[index] < SHORTEST_PULSE_NS * 1e-9:
+            count += 1
+            index += 2
+        else:
+            index += 1
+    return count
+
+
 def measure(table):
     time = column(table, "time")
     wave = {role: column(table, name) for role, name in VECTORS.items()}
@@ -92,6 +149,9 @@ def measure(table):
 
     def cross(role, rising):
         return edges(time, wave[role], half, rising)
+
+    def high_at(role, moment):
+        return np.interp(moment, time, wave[role]) > half
 
     clk_rise = cross("clk", True)
     clk_fall = cross("clk", False)
@@ -113,10 +173,11 @@ def measure(table):
     failures = {
         "overlaps": 0,
         "missing_phases": 0,
-        "late_g4": 0,
-        "g4_glitches": 0,
         "late_openings": 0,
         "wrong_frames": 0,
+        "late_moves": 0,
+        "glitches": 0,
+        "group_overlaps": 0,
         "eq_overlaps": 0,
         "missing_eq": 0,
         "narrow_eq": 0,
@@ -179,44 +240,77 @@ def measure(table):
     if not gaps or not openings:
         raise DataError("no complete phase hand-over in the file")
 
-    # g4 moves once per frame, early in phase 1; g4b is held to the same, and a fault on both counts once
+    # the latch outputs and group drives move only early in phase 1, and the rl selects just after a ph2b edge;
+    # each line counts once a frame
+    moving = list(LATCH) + [line for use, tie, _ in GROUPS.values() for line in use + tie]
+    ph2b_edges = np.sort(np.concatenate([ph2b_rise, ph2b_fall]))
     bounds = [time[0], *clk_rise, np.inf]
-    late = np.zeros((2, len(bounds) - 1), dtype=int)
-    extra = np.zeros((2, len(bounds) - 1), dtype=int)
-    for row, role in enumerate(("g4", "g4b")):
+    latest = []
+    for role in moving + list(SELECTS):
+        starts = ph1_rise if role in moving else ph2b_edges
         moves = crossings(time, wave[role], half)[0]
         for index in range(len(bounds) - 1):
-            inside = between(moves, bounds[index], bounds[index + 1])
-            if len(inside) == 0:
-                continue
-            earlier = ph1_rise[ph1_rise <= inside[0]]
-            if len(earlier) == 0 or inside[0] - earlier[-1] > G4_WINDOW_NS * 1e-9:
-                late[row, index] = 1
-            extra[row, index] = len(inside) - 1
-    failures["late_g4"] = int(late.max(axis=0).sum())
-    failures["g4_glitches"] = int(extra.max(axis=0).sum())
+            late = False
+            for moment in between(moves, bounds[index], bounds[index + 1]):
+                earlier = starts[starts <= moment]
+                delay = moment - earlier[-1] if len(earlier) else np.inf
+                late |= delay > MOVE_WINDOW_NS * 1e-9
+                if role in moving and np.isfinite(delay):
+                    latest.append(delay)
+            failures["late_moves"] += int(late)
+    if not latest:
+        raise DataError("no range line moves in the file")
 
-    # the latch starts holding the range it starts with, or the bench's start failed
-    starting = wave["range"][0] > half
-    if (wave["g4"][0] > half) != starting or (wave["g4b"][0] > half) == starting:
+    for role in moving + list(SELECTS):
+        failures["glitches"] += glitches(time, wave[role], vdd)
+
+    # break before make: a group's use and tie switches never conduct together
+    handover_gaps = []
+    for use, tie, _ in GROUPS.values():
+        failures["group_overlaps"] += len(conducting_runs(time, vdd, (wave[use[0]], wave[use[1]]),
+                                                          (wave[tie[0]], wave[tie[1]])))
+        spans = [(a, b, "use") for a, b in conducting_runs(time, vdd, (wave[use[0]], wave[use[1]]))]
+        spans += [(a, b, "tie") for a, b in conducting_runs(time, vdd, (wave[tie[0]], wave[tie[1]]))]
+        spans.sort()
+        for (_, stop, first), (start, _, second) in zip(spans[:-1], spans[1:]):
+            if first != second:
+                handover_gaps.append(start - stop)
+    if not handover_gaps:
+        raise DataError("no hand-over between the use and tie switches of a group")
+
+    def wrong_lines(gain, closing, reset_middle, amplify_middle):
+        wrong = [role for role, gains in LATCH.items() if high_at(role, closing) != (gain in gains)]
+        for (use, useb), (tie, tieb), gains in GROUPS.values():
+            used = gain in gains
+            levels = {use: used, useb: not used, tie: not used, tieb: used}
+            wrong += [role for role, level in levels.items() if high_at(role, closing) != level]
+        for role, gains in SELECTS.items():
+            if high_at(role, reset_middle) or high_at(role, amplify_middle) != (gain in gains):
+                wrong.append(role)
+        return wrong
+
+    # the latch starts holding the code it starts with, or the bench's start failed
+    gain = gain_of(wave["range1"][0] > half, wave["range0"][0] > half)
+    if any(high_at(role, time[0]) != (gain in gains) for role, gains in LATCH.items()):
         failures["wrong_frames"] += 1
 
-    # range lands in the frame that the setup and hold times give
-    range_moves = crossings(time, wave["range"], half)[0]
+    # the code lands in the frame that the setup and hold times give, at the latch, the groups and the rl selects
+    pin_moves = np.concatenate([crossings(time, wave[role], half)[0] for role in ("range0", "range1")])
     tolerance = LIMIT_TOLERANCE_NS * 1e-9
     for index, (start, stop) in enumerate(frames):
         if missing[index]:
             continue
         setup_limit = start - SETUP_NS * 1e-9
         hold_limit = start + HOLD_NS * 1e-9
-        racing = (range_moves > setup_limit + tolerance) & (range_moves < hold_limit - tolerance)
+        racing = (pin_moves > setup_limit + tolerance) & (pin_moves < hold_limit - tolerance)
         if racing.any():
             continue
-        expected = np.interp(0.5 * (setup_limit + hold_limit), time, wave["range"]) > half
+        middle = 0.5 * (setup_limit + hold_limit)
+        gain = gain_of(high_at("range1", middle), high_at("range0", middle))
+        closed = between(ph1_rise, start, stop)[0]
         closing = between(ph1_fall, start, stop)[0]
-        gain4 = np.interp(closing, time, wave["g4"]) > half
-        gain1 = np.interp(closing, time, wave["g4b"]) > half
-        if gain4 != expected or gain1 == expected:
+        amplify = between(ph2_rise, start, stop)[0]
+        if wrong_lines(gain, closing, 0.5 * (closed + closing), 0.5 * (amplify + stop)):
             failures["wrong_frames"] += 1
 
     # one equalizing pulse per frame, wide enough, and off before the reset switch starts to open
@@ -264,6 +358,8 @@ def measure(table):
         "reset_open_ns": 1e9 * max(openings),
         "eq_width_ns": 1e9 * min(widths),
         "eq_off_to_open_ns": 1e9 * min(leads),
+        "latest_move_ns": 1e9 * max(latest),
+        "group_gap_ns": 1e9 * min(handover_gaps),
         "setup_ns": SETUP_NS,
         "hold_ns": HOLD_NS,
     }
