@@ -265,7 +265,7 @@ def units(pattern, drains, gates, source):
     return strips + [source], fingers + [None]
 
 
-def draw(low, high):
+def draw(low, high, eight):
     """Rows of the core and its load resistors, bottom to top: tail and pair, the well, sinks."""
     block = Block("ota")
     rows = block.rows = {}
@@ -318,11 +318,17 @@ def draw(low, high):
     y = rows["sink"].gate_top + 1.8
     rows["startup_detect"] = Row(block, "nmosHV", 0.3, 10.0, -10.5, y, ["vss", "kick", "vss"], ["outp", "outn"], None)
 
-    # load resistors, each side a, b, b folded so that r1, r2 and c close at the top
+    # load resistors, each side a, then the folded gain-4 segment b and gain-8 segment c, so that c closes
+    # in the middle of the column; the c bars hang from the top line of the b bars, so every head that joins
+    # another at the top lies on one line whatever the segments' lengths
     bottom = rows["mirror"].rail_y - 0.3
-    column = (("dummy_low", low), ("r1a", low), ("r1b1", high / 2), ("r1b2", high / 2),
-              ("r2b2", high / 2), ("r2b1", high / 2), ("r2a", low), ("dummy_high", high / 2))
-    block.heads = {name: resistor(block, length, 21.0 + 2.0 * k, bottom) for k, (name, length) in enumerate(column)}
+    top = bottom + high / 2
+    column = (("dummy_low", low, bottom), ("r1a", low, bottom), ("r1b1", high / 2, bottom), ("r1b2", high / 2, bottom),
+              ("r1c1", eight / 2, top - eight / 2), ("r1c2", eight / 2, top - eight / 2),
+              ("r2c2", eight / 2, top - eight / 2), ("r2c1", eight / 2, top - eight / 2),
+              ("r2b2", high / 2, bottom), ("r2b1", high / 2, bottom), ("r2a", low, bottom), ("dummy_high", high / 2, bottom))
+    block.heads = {name: resistor(block, length, 21.0 + 2.0 * k, start)
+                   for k, (name, length, start) in enumerate(column)}
     return block
 
 
@@ -372,7 +378,11 @@ def route(block):
 
     join("r1a", "r1b1", 1)
     join("r1b1", "r1b2", 0, "r1mid")
-    join("r1b2", "r2b2", 1)
+    join("r1b2", "r1c1", 1)
+    join("r1c1", "r1c2", 0, "r1g8mid")
+    join("r1c2", "r2c2", 1)
+    join("r2c2", "r2c1", 0, "r2g8mid")
+    join("r2c1", "r2b2", 1)
     join("r2b2", "r2b1", 0, "r2mid")
     join("r2b1", "r2a", 1)
     for name, net in (("r1a", "a1"), ("r2a", "a2")):
@@ -380,26 +390,33 @@ def route(block):
         block.head(x, y)
         block.riser(net, x, [rows["mirror"].reach(net, x, gate=True), (x, y)])
 
-    # rl switches side by side in a well of their own above the resistors
-    strips, gates = units("12", {"1": "r1", "2": "r2"}, {"1": "rlhigh", "2": "rlhigh"}, "c")
-    middle = (heads["r1b2"][1][0] + heads["r2b2"][1][0]) / 2
+    # rl switches in a well of their own above the resistors: the gain-4 pair, and the gain-8 pair above it
+    middle = (heads["r1c2"][1][0] + heads["r2c2"][1][0]) / 2
     top = max(head[1][1] for head in heads.values())
+    strips, gates = units("12", {"1": "r1", "2": "r2"}, {"1": "rl4", "2": "rl4"}, "c")
     switch = rows["switch"] = Row(block, "pmosHV", 2, 0.4, middle - 2.5, top + 2.4, strips, gates, "c")
-    tie = well_tie(block, switch.left - 0.5, switch.right + 0.5, switch.gate_top + 1.4)
+    strips, gates = units("12", {"1": "r1g8", "2": "r2g8"}, {"1": "rl8", "2": "rl8"}, "c")
+    switch8 = rows["switch8"] = Row(block, "pmosHV", 2, 0.4, middle - 2.5, switch.gate_top + 1.6, strips, gates, "c")
+    tie = well_tie(block, switch.left - 0.5, switch.right + 0.5, switch8.gate_top + 1.4)
     block.ties["vdd"].append(tie)
     block.box("NWell", switch.left - 1.0, switch.bottom - 0.4, switch.right + 1.0, tie[2] + 0.74)
-    block.head(middle, heads["r1b2"][1][1])
-    block.riser("c", middle, [rows["mirror"].reach("c", middle, gate=True), (middle, heads["r1b2"][1][1]),
-                              switch.reach("c", middle)])
-    for name, net in (("r1a", "r1"), ("r2a", "r2")):
+    block.head(middle, heads["r1c2"][1][1])
+    block.riser("c", middle, [rows["mirror"].reach("c", middle, gate=True), (middle, heads["r1c2"][1][1]),
+                              switch.reach("c", middle), switch8.reach("c", middle)])
+    for name, net, row in (("r1a", "r1", switch), ("r2a", "r2", switch)):
         x, y = heads[name][1]
         block.head(x, y)
-        block.riser(net, x, [(x, y), switch.reach(net, x)])
+        block.riser(net, x, [(x, y), row.reach(net, x)])
+    for first, second, net in (("r1b2", "r1c1", "r1g8"), ("r2c1", "r2b2", "r2g8")):
+        x = (heads[first][1][0] + heads[second][1][0]) / 2
+        y = heads[first][1][1]
+        block.head(x, y)
+        block.riser(net, x, [(x, y), switch8.reach(net, x)])
 
     # supplies
     vss_points = [rows["tail"].reach("vss", -20.6), rows["startup_pull"].reach("vss", -20.6),
                   rows["sink"].reach("vss", -20.6), rows["startup_detect"].reach("vss", -20.6)]
-    for net, x, points in (("vss", -20.6, vss_points), ("vdd", 37.0, [rows["startup_load"].reach("vdd", 37.0)])):
+    for net, x, points in (("vss", -20.6, vss_points), ("vdd", 47.0, [rows["startup_load"].reach("vdd", 47.0)])):
         for left, right, y in block.ties[net]:
             block.metal2(y, min(left, x), max(right, x))
             points.append((x, y))
@@ -417,10 +434,10 @@ def route(block):
     # ports on metal with pins, and the inner nets that benches probe as text alone
     for net in ("vdd", "vss", "outp", "outn", "ncasc", "pcasc"):
         block.label("Metal3", net, *block.risers[net])
-    for row, net in (("pair", "inp"), ("pair", "inn"), ("sink", "cmc"), ("tail", "nbias"), ("switch", "rlhigh")):
+    for row, net in (("pair", "inp"), ("pair", "inn"), ("sink", "cmc"), ("tail", "nbias"), ("switch", "rl4"), ("switch8", "rl8")):
         left, right, y = rows[row].gate_tracks[net]
         block.label("Metal2", net, (left + right) / 2, y)
-    for net in ("a1", "a2", "c", "kick", "n1", "n2", "p1", "p2", "r1", "r2", "t1", "tail"):
+    for net in ("a1", "a2", "c", "kick", "n1", "n2", "p1", "p2", "r1", "r2", "r1g8", "r2g8", "t1", "tail"):
         block.text("Metal3", net, *block.risers[net])
     left, right, y = rows["startup_load"].tracks["su1"]
     block.text("Metal2", "su1", (left + right) / 2, y)
@@ -431,13 +448,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ota_core.py")
     parser.add_argument("--out", default="build/gds/ota.gds")
     parser.add_argument("--rl-low-um", type=float, default=23.0, help="rl segment used in both ranges")
-    parser.add_argument("--rl-high-um", type=float, default=45.0, help="rl segment added in gain-4 amplify, drawn as two bars")
+    parser.add_argument("--rl-high-um", type=float, default=45.0,
+                        help="rl segment added in gain-4 and gain-8 amplify, drawn as two bars")
+    parser.add_argument("--rl-g8-um", type=float, default=45.0, help="rl segment added in gain-8 amplify, drawn as two bars")
     args = parser.parse_args(argv)
     work = os.path.abspath(os.path.join(os.path.dirname(args.out), "pcell"))
     os.makedirs(work, exist_ok=True)
     tempfile.tempdir = work
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    block = route(draw(args.rl_low_um, args.rl_high_um))
+    block = route(draw(args.rl_low_um, args.rl_high_um, args.rl_g8_um))
     block.write(args.out)
 
 
