@@ -37,10 +37,15 @@ SEED = re.compile(r"^\.option\s+seed=(\d+)", re.MULTILINE | re.IGNORECASE)
 LOOPS = {
     "stab_g1": ("loop_gain_g1", "Loop gain, differential loop, gain 1, amplify"),
     "stab_g4": ("loop_gain_g4", "Loop gain, differential loop, gain 4, amplify"),
+    "stab_g8": ("loop_gain_g8", "Loop gain, differential loop, gain 8, amplify"),
     "stab_reset": ("loop_gain_reset", "Loop gain, reset loop, both ranges, ADC switch on and open"),
     "stab_cm": ("loop_gain_common_mode", "Loop gain, common-mode loop, ADC switch on and open in reset"),
 }
-NAMES = ["settling_g1", "settling_g4", *[name for name, _ in LOOPS.values()], "offset", "noise_g4", "recovery",
+# gain 8 runs the gain-4 settling deck with the code and the full scale that the rows settle_g8 and
+# stage_settle_g8 give it; signoff names such a run's folder after its parameters
+SETTLINGS = {1: ("settle_g1", "settle_g1", ""), 4: ("settle_g4", "settle_g4", ""),
+             8: ("settle_g8", "settle_g4", "_full_scale_0.149_range1_1.0")}
+NAMES = ["settling_g1", "settling_g4", "settling_g8", *[name for name, _ in LOOPS.values()], "offset", "noise_g4", "recovery",
          "ota_layout"]
 
 
@@ -142,9 +147,10 @@ def read_tree(runs):
     return words[0]
 
 
-def run_folder(runs, bench, corner, suffix=""):
-    """The folder of one run of signoff sim, checked to hold the extracted ota core."""
-    folder = Path(runs) / f"{bench}_{corner}" / "spec" / bench / f"{corner}{suffix}"
+def run_folder(runs, bench, corner, suffix="", name=None):
+    """The folder of one run of signoff sim, checked to hold the extracted ota core; name is the
+    figure run's folder where it differs from the bench."""
+    folder = Path(runs) / f"{name or bench}_{corner}" / "spec" / bench / f"{corner}{suffix}"
     if not folder.is_dir():
         raise DataError(f"no run folder {folder}")
     if not EXTRACTED.search(read_text(folder / "cells.spice")):
@@ -152,8 +158,8 @@ def run_folder(runs, bench, corner, suffix=""):
     return folder
 
 
-def read_settling(runs, bench, corner, strong=False):
-    folder = run_folder(runs, bench, corner, STRONG_COLUMN if strong else "")
+def read_settling(runs, bench, corner, strong=False, name=None, suffix=""):
+    folder = run_folder(runs, bench, corner, (STRONG_COLUMN if strong else "") + suffix, name)
     command = read_text(folder / "post.log.cmd")
     step = option(command, "--step-ns", folder / "post.log.cmd") * 1e-9
     end = option(command, "--end-ns", folder / "post.log.cmd") * 1e-9
@@ -503,16 +509,16 @@ def main(argv=None):
         # everything is read before any png is written, so a bad run leaves doc/ as it was
         plots = []
         tree = read_tree(args.runs) if any(name != "ota_layout" for name in chosen) else None
-        for gain, bench in ((1, "settle_g1"), (4, "settle_g4")):
+        for gain, (name, bench, suffix) in SETTLINGS.items():
             if f"settling_g{gain}" not in chosen:
                 continue
-            settlings = [read_settling(args.runs, bench, corner, strong)
+            settlings = [read_settling(args.runs, bench, corner, strong, name, suffix)
                          for corner in (TYPICAL, WORST) for strong in (False, True)]
             for settling in settlings:
                 column_name = "column x10" if settling.strong else "column"
-                print(f"{bench} {settling.corner} {column_name}: {settling.duration * 1e9:.1f} ns "
+                print(f"{name} {settling.corner} {column_name}: {settling.duration * 1e9:.1f} ns "
                       f"to {settling.band * 1e3:g} mV, final {settling.final:.4f} V")
-            text = provenance(args.runs, tree, [f"{bench}_{TYPICAL}", f"{bench}_{WORST}"])
+            text = provenance(args.runs, tree, [f"{name}_{TYPICAL}", f"{name}_{WORST}"])
             plots.append((plot_settling, (settlings, gain, text, out / f"settling_g{gain}.png")))
         for bench, (name, title) in LOOPS.items():
             if name not in chosen:

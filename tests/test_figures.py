@@ -70,6 +70,18 @@ def test_settling_garbled_or_missing(tmp_path):
         figures.read_settling(copy, "settle_g1", "tt_3v3_27c")
 
 
+def test_gain8_settling_from_its_parameter_folder(tmp_path):
+    copy = runs(tmp_path)
+    name, bench, suffix = figures.SETTLINGS[8]
+    target = copy / f"{name}_tt_3v3_27c" / "spec" / bench / f"tt_3v3_27c{suffix}"
+    shutil.copytree(copy / SETTLE, target)
+    settling = figures.read_settling(copy, bench, "tt_3v3_27c", name=name, suffix=suffix)
+    assert settling.duration == pytest.approx(110e-9, abs=1e-12)
+    # the gain-4 run of the same deck is not the gain-8 one
+    with pytest.raises(DataError, match="no run folder"):
+        figures.read_settling(copy, bench, "tt_3v3_27c", name=name)
+
+
 def test_schematic_run_is_refused(tmp_path):
     copy = runs(tmp_path)
     (copy / SETTLE / "cells.spice").write_text(".subckt ota vdd vss\n.ends\n")
