@@ -1,4 +1,4 @@
-clocking: non-overlap clock generator and range latch through a range sequence
+clocking: clock generator, range latch and group drivers through a sequence of range codes
 .param first=400n frame=400n reset_time=100n range0=0 range1=0
 * range setup and hold at the pins, as in measure/clocking.py
 .param setup_time=3.5n hold_time=0

@@ -39,7 +39,7 @@ Figures in this sheet come from four sources, each named where it is used:
        tree 3ec947e (section Model), or by ``make linearity`` at tt_3v3_27c (tree 89bcc5f)
    * - signoff sim
      - one-off ``signoff sim`` runs of one bench at one corner on a named tree, with the OTA core
-       extracted and the other blocks as schematics: the equalizing pulse and the curves (``make
+       extracted and the other blocks as schematics: the timing table and the curves (``make
        figures``)
    * - schematic
      - one-off ``signoff sim`` runs recorded in doc/design_notes.rst
@@ -55,7 +55,7 @@ Block diagram
                         reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
                         equalizer outp-outn, 8/16 um transmission gate (eq, start of ph1)
     clk ───[noc]──── ph1 ph2 eq (+ complements) ── reset switches, equalizer, cmfb, range latch
-    range ─[rangelatch]── g4 (master in ph2, slave in ph1) ── Cf group switches; with ph2, RL select
+    range0 range1 ─[rangelatch]── g1 g8 (master in ph2, slave in ph1) ── group drivers, Cf group switches; with ph2, RL selects
     ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 
 Cu is a 75 fF cap_cmim (7.03 um), so Cs is 602 fF and Cf 150 fF in gain 4 and 602 fF in gain 1; the
@@ -86,9 +86,10 @@ Pins
    * - clk
      - input
      - high for the 100 ns reset phase, low for the 300 ns amplify phase
-   * - range
+   * - range0, range1
      - input
-     - 0 for gain 1, 1 for gain 4; taken at the rising clk edge and in force from that reset phase on
+     - range code range1 range0: 00 for gain 1, 01 for gain 4, 10 and 11 for gain 8; both bits taken
+       at the rising clk edge and in force from that reset phase on
    * - ibias
      - input
      - 10 uA reference current into the pin
@@ -97,8 +98,10 @@ Timing
 ------
 
 A frame is one clk period of 400 ns: clk high for 100 ns (reset), then low for 300 ns (amplify). The
-sampling instant is the opening of the reset switches after clk falls. Figures from the clocking bench
-(extracted core, four CI corners):
+sampling instant is the opening of the reset switches after clk falls. Figures from ``signoff sim`` of
+the clocking bench at the four CI corners on tree 8762f36 (OTA core extracted, other blocks schematics),
+but the capture instant, from a scratch deck of the logic (doc/design_notes.rst, Two-bit range latch
+and group drivers):
 
 .. list-table::
    :header-rows: 1
@@ -109,56 +112,77 @@ sampling instant is the opening of the reset switches after clk falls. Figures f
      - typ
      - max
      - note
-   * - range setup before the rising clk edge
+   * - range0 setup before the rising clk edge
      - 3.5 ns
      -
      -
      - applied at the limit by the bench
-   * - range hold after the rising clk edge
+   * - range0 hold after the rising clk edge
      - 0 ns
      -
      -
      - applied at the limit by the bench
+   * - range1 setup before the rising clk edge
+     - 3.5 ns
+     -
+     -
+     - applied at the limit by the bench
+   * - range1 hold after the rising clk edge
+     - 0 ns
+     -
+     -
+     - applied at the limit by the bench
+   * - capture instant of either bit before the rising clk edge
+     - 1.22 ns
+     - 1.57 to 1.76 ns
+     - 2.42 ns
+     - ff_3v6_0c to ss_3v0_85c; scratch deck
    * - input guard: column still after clk falls
      - 5 ns
      -
      -
      - all benches step 5 ns after clk falls
    * - clk falling to reset switches open
-     - 0.53 ns
-     - 0.66 ns
-     - 0.87 ns
+     - 0.56 ns
+     - 0.70 ns
+     - 0.94 ns
      - ff_3v6_0c to ss_3v0_85c; 2.5 ns allowed
    * - non-overlap gap between phases
-     - 1.55 ns
-     - 1.99 ns
-     - 2.86 ns
+     - 1.57 ns
+     - 2.02 ns
+     - 2.90 ns
      - 1 ns required
-   * - g4 change after the rising clk edge
-     -
-     -
-     - 10 ns
-     - counted by the bench as a failure past 10 ns; none at any corner
+   * - g1, g8 and the group switch gates after ph1 rises
+     - 1.65 ns
+     - 2.18 ns
+     - 3.16 ns
+     - the latest move; 10 ns allowed
+   * - break before make of the Cf group switches
+     - 0.52 ns
+     - 0.69 ns
+     - 0.99 ns
+     - from one switch's gates off to the other's on, at 10% of vdd; no overlap allowed
    * - equalizing pulse width, the narrower of eq and eqb
      - 6.1 ns
      - 8.4 ns
      - 12.1 ns
-     - ff_3v6_0c to ss_3v0_0c; 5 ns required; signoff sim, tree ac19605
+     - ff_3v6_0c to ss_3v0_0c; 5 ns required
    * - end of the equalizing pulse to reset switches starting to open
      - 84.6 ns
      - 88.6 ns
      - 91.6 ns
-     - ss_3v0_0c to ff_3v6_0c; a pulse still conducting is counted; signoff sim, tree ac19605
+     - ss_3v0_0c to ff_3v6_0c; a pulse still conducting is counted
 
 A range change during amplify takes effect at the next reset phase; one during reset waits a frame.
-The clocking bench applies range edges at both limits and sweeps them across both clk edges, and
-counts no wrong frame, missing phase, overlap or g4 glitch at any corner (row clocking, 0 failures).
-The same row counts the pulse that shorts the outputs early in each reset phase: a frame without
-exactly one pulse, a pulse narrower than 5 ns between its half-supply crossings (the narrower of eq
-and eqb), a pulse still conducting when the reset switch starts to open, and the pulse conducting
-while phase 2 does. None was counted at any corner in the CI run on tree b225f1f; the pulse's width
-and end, from ``signoff sim`` runs of the clocking bench at the four CI corners on tree ac19605, are the
-last two rows of the table.
+The clocking bench changes the code through every change between the three ranges, both bits at once
+among them and 10 to 11 and back, at the setup limit and at the hold limit, and sweeps changes across
+both clk edges. It counts a frame whose latch outputs, group switches or RL selects show another gain
+than the pins, a latch output or group drive moving other than early in phase 1 or an RL select other
+than at a ph2 edge, a glitch on any of them, and both switches of a Cf group conducting at once, beside
+overlaps and missing phases. The same row counts the pulse that shorts the outputs early in each reset
+phase: a frame without exactly one pulse, a pulse narrower than 5 ns between its half-supply crossings
+(the narrower of eq and eqb), a pulse still conducting when the reset switch starts to open, and the
+pulse conducting while phase 2 does. It counted 0 failures at every corner.
 
 Operating conditions
 --------------------
@@ -208,7 +232,7 @@ Operating conditions
      -
      -
 
-The benches drive each column line from that follower, with clk and range through 1 kOhm with 1 ns
+The benches drive each column line from that follower, with clk, range0 and range1 through 1 kOhm with 1 ns
 edges and the reference through a PMOS mirror. Full-scale inputs are single-sided falling steps, as a
 pixel gives.
 

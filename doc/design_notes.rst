@@ -88,6 +88,245 @@ the latch; two long-channel inverters move the capture to 1.25 to 2.15 ns before
 step limit stopped the clocking bench on 'timestep too small' at a clk breakpoint at ss_3v0_85c and
 ff_3v6_0c; a 5 ns limit runs clean.
 
+Two-bit range latch and group drivers
+-------------------------------------
+
+The range code is two pins, range1 range0: 00 gain 1, 01 gain 4, 10 and 11 gain 8. The range latch
+holds bit4 (range0 or range1) and bit8 (range1) in two copies of the one-bit master-slave latch, each
+bit entering through a nor2 and the two long-channel inverters, and drives g1, g1b, g8 and g8b. Each
+Cf group has a driver of its own (spice/groupdrive.sp) that turns the group's use or tie switch on only
+once both gates of the other have turned it off, and the rl selects are the nor of g1 or g8b with ph2b.
+
+The clocking bench runs the whole stage through 43 frames from gain 1: the twelve code changes 01 11
+10 00 11 01 10 01 00 10 11 00 at the setup limit, 3.5 ns before the rising clk edge, which take every
+change between the three ranges, both bits at once among them, and 10 to 11 and back; the same twelve at
+the hold limit, on the edge; nine changes from 2 ns before the rising edge to 2 ns after it, and five
+across the falling edge. Beside the checks of the one-bit bench, measure.clocking counts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - count
+     - what it counts
+   * - wrong_frames
+     - frames whose latch outputs or group switch gates at the end of phase 1, or rl selects in the
+       middle of reset or amplify, show another gain than the code at the pins, taken midway between
+       the setup and hold limits; frames with a pin edge between the limits are not judged
+   * - late_moves
+     - lines and frames where a latch output or group drive crosses mid-supply other than within
+       10 ns after ph1 rises, or an rl select other than within 10 ns after a ph2b edge
+   * - glitches
+     - pulses on any of those fourteen lines that leave a rail by 10% of vdd and return to it, and
+       swings to the other rail that return within 20 ns
+   * - group_overlaps
+     - times at which both switches of a group conduct, each judged at its gates: conducting once
+       its nmos gate is 10% of vdd above vss or its pmos gate 10% below vdd
+
+It prints the latest move of a latch output or group drive after ph1 rises (latest_move_ns) and the
+shortest time from one switch of a group leaving conduction to the other entering it (group_gap_ns).
+
+The first run of the bench after the two range pins (tree 5a12f18, tt_3v3_27c, schematic) stopped in
+measure.clocking, which read the one-bit pin range where the deck wrote range0; the script now reads
+both pins and every range line.
+
+With 1x sense inverters in the group drivers, the nmos gate of the switch turning on passed 10% of vdd
+0.019 ns after the pmos gate of the switch turning off passed 90% (clocking bench at tt_3v3_27c on the
+schematic, and 0.020 and 0.017 ns at ff_3v6_0c and ss_3v0_0c in the scratch deck below). The sense
+inverter switches as that pmos gate passes mid-supply, and it and the nor2 after it lift the other nmos
+gate past 10% before the pmos gate has covered its last 40%, so no overlap was counted but the margin was
+less than a drawn wire to the far switch would take. Each sense inverter now has a long channel, nlen 5 um and
+plen 2.5 um, which holds the other switch off for 0.52 ns at ff_3v6_0c and 0.99 ns at ss_3v0_85c; nlen
+1.5 and 2.5 um gave 0.09 and 0.15 ns at ff_3v6_0c in the scratch deck.
+
+With that change the bench's 5 ns maximum step stopped tt_3v3_27c on 'timestep too small' at 16.009 us,
+as the equalizing pulse ends, ngspice naming the master node of bit4. At 4 ns and 2 ns the same deck ran,
+and every figure of the two agreed within 0.002 ns. The bench takes 2 ns, as the frame deck does: 37714
+time points at tt_3v3_27c on the schematic against 33832 at 4 ns and 32582 at 5 ns before the change.
+
+``signoff sim`` of the clocking bench at the four CI corners on tree 8762f36, with the ota core extracted
+and the other blocks as schematics, counted no failure of any kind:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - failures
+     - gap_ns
+     - reset_open_ns
+     - eq_width_ns
+     - eq_off_to_open_ns
+     - latest_move_ns
+     - group_gap_ns
+     - time points
+     - iterations
+     - analysis s
+   * - tt_3v3_27c
+     - 0
+     - 2.02
+     - 0.70
+     - 8.45
+     - 88.6
+     - 2.18
+     - 0.69
+     - 37639
+     - 127600
+     - 228
+   * - ss_3v0_85c
+     - 0
+     - 2.90
+     - 0.94
+     - 10.60
+     - 85.1
+     - 3.16
+     - 0.99
+     - 35735
+     - 120228
+     - 207
+   * - ss_3v0_0c
+     - 0
+     - 2.20
+     - 0.82
+     - 12.08
+     - 84.6
+     - 2.59
+     - 0.78
+     - 37075
+     - 126013
+     - 217
+   * - ff_3v6_0c
+     - 0
+     - 1.57
+     - 0.56
+     - 6.09
+     - 91.6
+     - 1.65
+     - 0.52
+     - 38668
+     - 129975
+     - 228
+
+The four runs take 149117 time points, 503816 iterations and 880 analysis seconds (two runs of this
+bench at a time on the shared machine), against 78491, 278629 and 337 for the one-bit bench of 27 frames
+at 5 ns in the CI run on tree b225f1f: 1.54 times the simulated time (17.2 against 11.2 us) and 1.90 times
+the time points. The reset switch opens 0.03 to 0.07 ns later than in that run; the two-bit latch hangs
+twice the nand2 inputs on ph1 and ph2, which was not run apart.
+
+The capture instant of each bit came from a scratch deck, not committed: the logic of the top cell (noc,
+rangelatch, both group drivers and rl selects) with the gate loads that the top cell hangs on its lines
+(both capbanks, the cmfb, the reset switches, the reset load and the equalizer with their channels at
+fixed levels, the four rl bypass switches and the wire estimates), the clock and the two pins driven as
+the benches drive them, run with ngspice on the cells that ``signoff sim`` netlisted from the schematic.
+For each change it found by bisection, to 0.05 ns, the latest pin edge before the rising clk edge, both
+at their midpoints, that still lands in that frame; on the group drivers' timing the same deck agreed
+with the clocking bench within 0.001 ns. Negative figures lie before the edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code change
+     - bit
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ss_3v0_0c
+     - ff_3v6_0c
+   * - 00 to 01
+     - bit4
+     - -1.76 ns
+     - -2.39 ns
+     - -1.85 ns
+     - -1.44 ns
+   * - 01 to 00
+     - bit4
+     - -1.57 ns
+     - -2.28 ns
+     - -1.65 ns
+     - -1.22 ns
+   * - 01 to 11
+     - bit8
+     - -1.76 ns
+     - -2.39 ns
+     - -1.87 ns
+     - -1.44 ns
+   * - 11 to 01
+     - bit8
+     - -1.57 ns
+     - -2.28 ns
+     - -1.65 ns
+     - -1.22 ns
+   * - 00 to 10
+     - bit4
+     - -1.71 ns
+     - -2.34 ns
+     - -1.82 ns
+     - -1.38 ns
+   * - 00 to 10
+     - bit8
+     - -1.76 ns
+     - -2.42 ns
+     - -1.87 ns
+     - -1.44 ns
+   * - 10 to 00
+     - bit4
+     - -1.63 ns
+     - -2.34 ns
+     - -1.71 ns
+     - -1.27 ns
+   * - 10 to 00
+     - bit8
+     - -1.57 ns
+     - -2.28 ns
+     - -1.65 ns
+     - -1.22 ns
+   * - 00 to 11
+     - bit4
+     - -1.57 ns
+     - -2.20 ns
+     - -1.65 ns
+     - -1.24 ns
+   * - 00 to 11
+     - bit8
+     - -1.76 ns
+     - -2.42 ns
+     - -1.87 ns
+     - -1.44 ns
+   * - 11 to 00
+     - bit4
+     - -1.68 ns
+     - -2.39 ns
+     - -1.76 ns
+     - -1.35 ns
+   * - 11 to 00
+     - bit8
+     - -1.57 ns
+     - -2.28 ns
+     - -1.65 ns
+     - -1.22 ns
+
+Every change of either bit is taken between 1.22 ns (ff_3v6_0c) and 2.42 ns (ss_3v0_85c) before the
+edge, so the setup time of 3.5 ns keeps 1.08 ns and the hold time of 0 ns 1.22 ns at the worst corner,
+for both bits: the one-bit latch's figures hold for the two-bit code. The sweep across the rising edge
+of the clocking bench agrees: a change 2 ns before the edge waited a frame at ss_3v0_85c only, and one
+1.5 ns before it landed at ff_3v6_0c only.
+
+A change that moves both latched bits, 00 to 10 or 11 and back, can split by up to 0.22 ns (00 to 11 at
+ss_3v0_85c, bit4 taken from 2.20 ns and bit8 from 2.42 ns before the edge). At every corner a change
+inside the split lands for one frame as bit4 set and bit8 clear, gain 4, never as g1 and g8 high
+together, and every split lies inside the setup and hold window. bit4 is decoded ahead of the latch, so a change from 01 to 10 or back, which keeps bit4
+at 1, drives both inputs of its nor2 at once. The scratch deck stepped such changes in 0.05 ns from
+0.4 ns before the capture instant of bit8 to 0.4 ns after it, both directions, at ss_3v0_85c and
+ff_3v6_0c, and bit4 was latched high every time: the dip at the nor2 does not pass the long-channel
+inverters.
+
+fault_circuit, now the gain-4 rl select on g1 alone, gave pm_reset 32.8 deg at ss_3v0_0c (gain-4 reset
+with the ADC switch open, 42.5 deg with it closed) against 63.4 deg clean, in ``signoff sim`` of
+stab_reset on a patched copy of tree 8762f36 and on the tree itself, the ota core extracted from each
+copy's own ``make gds``: 15488 and 15400 time points, each over the two runs that ``signoff sim`` made
+for pm_reset and pm_reset_wcs. fault_logic, the phase-1 gate on vdd, gave 44 failures at tt_3v3_27c on
+the clocking bench (43 overlaps and a glitch on g8b) against 0 on the tree, in 33732 time points.
+
+Not run: the crossings, mismatch samples of the latch and the group drivers, and the capture deck on an
+extracted layout of either block, which are schematics with estimated wire loads.
+
 Column source follower
 ----------------------
 

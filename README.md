@@ -11,7 +11,7 @@ Every block is transistors and every row of the specification that concerns tran
                      reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
                      equalizer outp-outn, 8/16 um transmission gate (eq, start of ph1)
  clk ───[noc]──── ph1 ph2 eq (+ complements) ── reset switches, equalizer, cmfb, range latch
- range ─[rangelatch]── g4 (master in ph2, slave in ph1) ── Cf group switches; with ph2, RL select
+ range0 range1 ─[rangelatch]── g1 g8 (master in ph2, slave in ph1) ── group drivers, Cf group switches; with ph2, RL selects
  ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 ```
 
@@ -85,10 +85,12 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 |---|---|---|---|
 | substrate_tie_left_out (signoff/ota.toml) | leaves out the substrate tie between the tail and the input pair | make gds | make rules, LU.b |
 | fault_output_mirror | makes the 3:1 output mirrors xm5 and xm6 1:1, in spice/ota.sp and layout/ota_core.py | make gds | stage_settle_g1 |
-| fault_circuit | drives the RL select from g4 alone, so that gain-4 reset runs on the full RL | | pm_reset |
+| fault_circuit | drives the select of the gain-4 RL segment (xrl4select) from g1 alone, so that gain-4 and gain-8 reset run on the gain-4 RL | | pm_reset |
 | fault_logic | gives the phase-1 gate of spice/noc.sp vdd in place of off2 | | clocking |
 
 The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. In the clean-clone run of .ci/run on tree b225f1f, with the 75 fF unit, `signoff run signoff/keacolumnamp.toml` planted each of the three in a copy and each failed its row at all four corners (faults: 3 of 3 caught, 158 s): stage_settle_g1 130 to 163 ns, pm_reset 29.7 to 42.8 deg, clocking 28 at every corner. The model bench sees the mirror fault too: on the schematic at tt_3v3_27c its fitted slew currents fell from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling on the gain-1 RL, while the refitted model still followed the faulty transistors within 1%, so the model rows do not catch it and stage_settle_g1 does.
+
+With the two range pins, fault_circuit drives xrl4select from g1 alone, so that the gain-4 segment is in place through gain-4 and gain-8 reset. `signoff sim` of stab_reset at ss_3v0_0c on a patched copy of tree 8762f36, with the ota core extracted from the copy's own `make gds`, gave pm_reset 32.8 deg (gain-4 reset with the ADC switch open) against 63.4 deg on the tree itself; fault_logic gave clocking 44 failures at tt_3v3_27c on the rewritten clocking bench (43 overlaps and a glitch on g8b) against 0. Neither was run at the other corners, and all four patches apply to that tree (`git apply --check`).
 
 ## Ports
 
@@ -98,7 +100,7 @@ The three faults of the stage were each shown with `signoff sim` on a patched co
 | inp, inn | input | column lines, through Cs |
 | outp, outn | output | to the ADC sampling capacitors, 2 pF each |
 | clk | input | high for the 100 ns reset phase, low for the 300 ns amplify phase |
-| range | input | 0 for gain 1, 1 for gain 4; set up 3.5 ns before and held 0 ns after the rising clk edge, and taken at the start of the next reset phase |
+| range0, range1 | input | range code range1 range0: 00 gain 1, 01 gain 4, 10 and 11 gain 8; both bits set up 3.5 ns before and held 0 ns after the rising clk edge, and taken at the start of the next reset phase |
 | ibias | input | 10 uA reference current into the pin |
 
 The column must not move until 5 ns after clk falls, since the reset switch opens about 0.5 to 0.9 ns after that edge.
@@ -153,7 +155,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and range through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and both range pins through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
 The cost of a run is counted in ngspice's transient time points and iterations, which `rusage all` prints at the end of every deck and before each reset and which do not depend on the machine, with ngspice's own analysis seconds beside them (one thread a run, 8 cores shared). `make signoff` prints them bench by bench after the whole run (measure.cost, which reads every ngspice log of the run folders, the planted faults' included). Before is the whole `signoff run` of both configurations on tree d72b764 with only the rusage lines added (9b01859), four runs at a time; after is the clean-clone .ci/run on tree b225f1f. Each deck's maximum step comes from the step study in doc/design_notes.rst (Transient step); the stress bench, which ran the frame deck again for the device voltages, is gone, and the frame bench prints them from its own runs. The whole run takes 1151939 time points against 2431919, 47%, 3.89 against 6.79 million iterations, and 4658 against 8525 analysis seconds. .ci/run took 802 s in all (582 s for the spec check and 158 s for the three planted faults), against 25 min 21 s for the clean clone of tree a7b7fcc on an 8-core machine and 45 min on another. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
