@@ -1,5 +1,8 @@
-gain: gain 4 from a +250 mV and a -250 mV frame
-.param range0=1 range1=0
+gain: gain 4 from a +250 mV and a -250 mV frame; gain 8 with range1=1 and full_scale=0.149, +125 mV and -125 mV
+* full_scale is the gate step of a full-scale frame, half of it on each side (follower gain about 0.84)
+.param range0=1 range1=0 full_scale=0.298
+.param nominal_gain={range1 ? 8 : range0 ? 4 : 1}
+.csparam nominal_gain={nominal_gain}
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
@@ -15,9 +18,11 @@ rrange0 range0src range0 1k
 vrange1 range1pattern 0 {range1*vdd}
 rrange1 range1src range1 1k
 
-* frame 2: +250 mV, frame 3: -250 mV, both symmetric
-vgatep gatep 0 pwl(0 2.6 905n 2.6 907n 2.749 1205n 2.749 1207n 2.6 1305n 2.6 1307n 2.451)
-vgaten gaten 0 pwl(0 2.6 905n 2.6 907n 2.451 1205n 2.451 1207n 2.6 1305n 2.6 1307n 2.749)
+* frame 2: +full scale, frame 3: -full scale, both symmetric
+vgatep gatep 0 pwl(0 2.6 905n 2.6 907n {2.6+full_scale/2} 1205n {2.6+full_scale/2} 1207n 2.6 1305n 2.6
++ 1307n {2.6-full_scale/2})
+vgaten gaten 0 pwl(0 2.6 905n 2.6 907n {2.6-full_scale/2} 1205n {2.6-full_scale/2} 1207n 2.6 1305n 2.6
++ 1307n {2.6+full_scale/2})
 
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
@@ -31,9 +36,24 @@ meas tran vout_end2 find vout at=1199n
 meas tran vin_open3 find vin at=1303n
 meas tran vin_end3 find vin at=1599n
 meas tran vout_end3 find vout at=1599n
-let gain_g4 = (vout_end2 - vout_end3)/((vin_end2 - vin_open2) - (vin_end3 - vin_open3))
-let error_g4_pct = abs(gain_g4/4 - 1)*100
-print gain_g4 error_g4_pct
+let gain = (vout_end2 - vout_end3)/((vin_end2 - vin_open2) - (vin_end3 - vin_open3))
+let error_pct = abs(gain/nominal_gain - 1)*100
+* the figures carry the range in their names, since the rows of each range read their own
+if nominal_gain = 8
+  let gain_g8 = gain
+  let error_g8_pct = error_pct
+  print gain_g8 error_g8_pct
+else
+  if nominal_gain = 4
+    let gain_g4 = gain
+    let error_g4_pct = error_pct
+    print gain_g4 error_g4_pct
+  else
+    let gain_g1 = gain
+    let error_g1_pct = error_pct
+    print gain_g1 error_g1_pct
+  end
+end
 rusage all
 .endc
 .end
