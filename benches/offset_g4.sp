@@ -1,5 +1,7 @@
-offset_g4: output with no input step after two frames, referred to the input
+offset_g4: output with no input step after two frames, referred to the input; gain 8 with range1=1
 .param range0=1 range1=0
+.param nominal_gain={range1 ? 8 : range0 ? 4 : 1}
+.csparam nominal_gain={nominal_gain}
 .include spice/keacolumnamp.sp
 .include benches/fixture.inc
 .include benches/preset.inc
@@ -23,7 +25,7 @@ set num_threads=1
 tran 0.2n 1200n 0 5n uic
 let vout = v(outp)-v(outn)
 meas tran vout_end find vout at=1199n
-let input_mv = vout_end/4*1000
+let input_mv = vout_end/nominal_gain*1000
 print input_mv
 rusage all
 .endc
