@@ -1,4 +1,4 @@
-noise_g4: output noise in amplify and virtual-ground noise in reset, gain 4
+noise_g4: output noise in amplify and virtual-ground noise in reset, gain 4; gain 8 with range1=1 (bench noise_g8)
 * measure.loopbench runs it once for each phase (reset_phase 0 and 1) from its switched steady state
 .param range0=1 range1=0 reset_phase=0 adc_on=1 inject=0
 .include spice/keacolumnamp.sp
