@@ -1,4 +1,4 @@
-memory_g4: gain 4, a zero frame after a full-scale frame of 250 mV on each side
+memory_g4: gain 4, a zero frame after a full-scale frame of 250 mV on each side; gain 8 with range1=1 and full_scale=0.149
 .param range0=1 range1=0
 .param full_scale=0.298
 .include spice/keacolumnamp.sp

@@ -1,4 +1,4 @@
-recovery_g4: gain 4, a +250 mV frame after a frame four times full scale on each side
+recovery_g4: gain 4, a +250 mV frame after a frame four times full scale on each side; gain 8 with range1=1 and full_scale=0.149
 .param range0=1 range1=0
 .param full_scale=0.298
 .include spice/keacolumnamp.sp
