@@ -44,6 +44,8 @@ def main(argv=None):
     path = run_file(args.data)
     try:
         gains = [float(gain) for gain in args.gains.split(",")]
+        if not all(gain > 0 for gain in gains):
+            raise DataError(f"gains {args.gains} must all be positive")
         table = read_table(path)
         time = column(table, "time")
         starts = [(args.first_ns + k * args.period_ns) * 1e-9 for k in range(len(gains))]
