@@ -1,6 +1,8 @@
 import math
+import shlex
 import shutil
 import subprocess
+import tomllib
 
 import numpy as np
 import pytest
@@ -196,3 +198,47 @@ def test_one_source_of_the_ratio(tmp_path, choice):
     flat_noise(tmp_path)
     code, figures, _ = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", 4, *choice)
     assert code != 0 and not figures
+
+
+@pytest.mark.parametrize("gain, ratio", [(4, 5.8), (8, 11.0)])
+def test_each_range_refers_the_output_by_its_own_gain(tmp_path, gain, ratio):
+    amplify, reset = flat_noise(tmp_path)
+    injection_transient(tmp_path / "ratio.txt", ratio)
+    code, figures, output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", gain,
+                                  "--reset-transient", tmp_path / "ratio.txt")
+    assert code == 0, output
+    assert figures["reset_ratio"] == pytest.approx(ratio, rel=2e-3)
+    assert figures["input_uvrms"] == pytest.approx(math.hypot(amplify, ratio * reset) / gain * 1e6, rel=2e-3)
+
+
+def test_gain_8_figure_is_half_the_gain_4_figure_of_the_same_runs(tmp_path):
+    flat_noise(tmp_path)
+    injection_transient(tmp_path / "ratio.txt", 11.0)
+    figures = {}
+    for gain in (8, 4):
+        code, figures[gain], output = noise(tmp_path / "amplify.txt", tmp_path / "reset.txt", "--gain", gain,
+                                            "--reset-transient", tmp_path / "ratio.txt")
+        assert code == 0, output
+    assert figures[4]["input_uvrms"] == pytest.approx(2 * figures[8]["input_uvrms"], rel=1e-6)
+
+
+def noise_bench(name):
+    """The range parameters of every run of a noise bench in the stage's configuration, and its --gain."""
+    with open(ROOT / "signoff" / "keacolumnamp.toml", "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    words = shlex.split(next(bench["command"] for bench in benches if bench["name"] == name))
+    split = words.index("&&")
+    runs, measure = words[:split], words[split + 1:]
+    assert runs[:3] == ["python3", "-m", "measure.loopbench"] and measure[:3] == ["python3", "-m", "measure.noise"]
+    settings = [dict(item.split("=") for item in runs[k + 1].partition(":")[2].split(","))
+                for k, word in enumerate(runs) if word in ("--variant", "--transient")]
+    return settings, float(measure[measure.index("--gain") + 1])
+
+
+@pytest.mark.parametrize("name, range1, gain", [("noise_g4", None, 4), ("noise_g8", "1", 8)])
+def test_noise_bench_runs_and_divides_at_its_own_range(name, range1, gain):
+    settings, divided = noise_bench(name)
+    # two static phases and the injection transient, every one at the bench's range
+    assert len(settings) == 3
+    assert all(run.get("range1") == range1 for run in settings)
+    assert divided == gain
