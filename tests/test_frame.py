@@ -1,7 +1,9 @@
 import os
+import shlex
+import tomllib
 
 import pytest
-from support import CASES, run_module
+from support import CASES, ROOT, run_module
 
 FIRST = 800e-9
 PERIOD = 400e-9
@@ -124,3 +126,11 @@ def test_garbled_file():
     assert code != 0
     assert "error_pct" not in figures
     assert "unparsed value" in error
+
+
+def test_bench_judges_the_gains_of_this_sequence():
+    with open(ROOT / "signoff" / "keacolumnamp.toml", "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    words = shlex.split(next(bench["post"] for bench in benches if bench["name"] == "frame"))
+    assert words[:3] == ["python3", "-m", "measure.frame"]
+    assert words[words.index("--gains") + 1] == BENCH_GAINS
