@@ -2015,6 +2015,399 @@ would print both figures, but the locked rows read them as offset_g1.input_mv an
 figures of two benches, and signoff's benches share no results, so no one run can serve both rows. The
 two decks were not merged and no merged run was made.
 
+Gain 8
+------
+
+Gain 8 is range code 1x (range1 high). Cf is then the fixed unit xcf1 alone, 75.3 fF, the one-unit
+group z and the six-unit group y are idle with both plates at their output, and in amplify the third
+RL segment is in. The gain-8 rows run on the decks of the other ranges, which take the range code
+(``range0``, ``range1``), the gate step of a full-scale frame (``full_scale``, 0.149 V for 125 mV at the
+pins) and, in the gain and offset decks, the nominal gain (``nominal_gain``, 8 for code 1x, 4 for 01 and
+1 for 00 unless a run sets it). A row picks the gain-8 runs with ``at``, as stage_settle_g4 does with
+the column. noise_g8 is a bench of its own on benches/noise_g4.sp, since measure.noise takes the gain
+as an argument.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - bench
+     - parameters
+     - figure
+   * - gain_error_g8
+     - 1 % max
+     - gain
+     - range1=1, full_scale=0.149
+     - gain.error_g8_pct
+   * - offset_g8
+     - 3 mV max, sigma of 30 samples at tt_3v3_27c
+     - offset_g4
+     - range1=1
+     - offset_g4.input_mv
+   * - noise_g8
+     - 250 uV max
+     - noise_g8
+     - range1=1 in both static phases and the injection transient, ``--gain 8``
+     - noise_g8.input_uvrms
+   * - op_check_noise_g8
+     - 10 mV max
+     - noise_g8
+     - as noise_g8
+     - noise_g8.op_error_mv
+   * - recovery_g8
+     - 2 mV max
+     - recovery_g4
+     - range1=1, full_scale=0.149 (overload 0.596 V at the gate, 500 mV at the pin)
+     - recovery_g4.error_mv
+   * - memory_g8
+     - 1 mV max
+     - memory_g4
+     - range1=1, full_scale=0.149
+     - memory_g4.error_mv
+   * - pm_reset, op_check_reset
+     - 45 deg min, 10 mV max
+     - stab_reset
+     - variants g8_adc and g8_open added
+     - stab_reset.pm_deg, stab_reset.op_error_mv
+   * - pm_cm, op_check_cm
+     - 45 deg min, 10 mV max
+     - stab_cm
+     - variants g8_amplify, g8_reset and g8_reset_open added
+     - stab_cm.pm_deg, stab_cm.op_error_mv
+   * - function, function_tt, function_adc_open
+     - 2 % max
+     - frame
+     - two gain-8 frames and a range change into and out of gain 8 in the sequence
+     - frame.error_pct
+
+settle_g8, settle_g8_stretch and stage_settle_g8 read settle_g4.time_ns at range1=1 and
+full_scale=0.149, and pm_g8 and op_check_g8 the bench stab_g8; they are not part of this record.
+
+Runs and rows
+~~~~~~~~~~~~~
+
+signoff gives a row with ``at`` only the runs of its own parameters, and a row without ``at`` only the
+bench's plain run. ``signoff sim signoff/keacolumnamp.toml settle_g4 --corner tt_3v3_27c --schematic``
+on tree 5a12f18 ran the bench four times, plain, with column_scale=10, at the gain-8 code and full scale,
+and at both; settle_g4 read 83.3 ns from the plain run while the gain-8 run gave 85.0 ns, which would
+have been its worst, and settle_g8 read 85.0 ns from the gain-8 run alone. The gain, recovery and
+memory benches at tt_3v3_27c on the schematic showed the same: gain_error_g4 0.167% from the plain run
+and gain_error_g8 0.288% from its own. A run with ``--at`` is different: every row of the bench is judged
+on the runs that ``--at`` names, so a locked gain-4 row prints a gain-8 figure there, and the records
+below read only the gain-8 rows of such runs. A deck that runs at gain 8 prints no figure named for
+gain 4 either: the gain deck branches in its control section on the nominal gain, passed in by
+``.csparam``, and prints gain_g8 and error_g8_pct at gain 8 (gain_g4 and error_g4_pct at gain 4,
+gain_g1 and error_g1_pct at gain 1); the other decks print figures without a range in their names.
+
+Frame bench
+~~~~~~~~~~~
+
+The frame deck runs seven measured frames from 800 ns in 3.6 us, judged by measure.frame with
+``--gains 4,4,1,1,8,8,4``. Each range change is made in the middle of an amplify phase and is taken at
+the next reset; the change out of gain 8 moves both pins at once (code 10 to 01).
+
+.. list-table::
+   :header-rows: 1
+
+   * - frame
+     - starts
+     - gain
+     - input
+     - range change before it
+   * - 0
+     - 800 ns
+     - 4
+     - +250 mV, symmetric
+     -
+   * - 1
+     - 1200 ns
+     - 4
+     - -125 mV, inp falling
+     -
+   * - 2
+     - 1600 ns
+     - 1
+     - +1 V, inn falling
+     - 4 to 1 at 1400 ns
+   * - 3
+     - 2000 ns
+     - 1
+     - -0.5 V, symmetric
+     -
+   * - 4
+     - 2400 ns
+     - 8
+     - +125 mV, inn falling
+     - 1 to 8 at 2200 ns
+   * - 5
+     - 2800 ns
+     - 8
+     - -62.5 mV, symmetric
+     -
+   * - 6
+     - 3200 ns
+     - 4
+     - -250 mV, inp falling
+     - 8 to 4 at 3000 ns, both pins
+
+Failure: after the range pins were split the frame deck still wrote v(xdut.g4), v(xdut.g4b) and
+v(xdut.rlhigh), nets the top cell no longer has. frame.txt now holds g1 and g8, and stress.txt every
+net of an analog device below xdut, with the new ones: g1, g1b, g8, g8b, use1, use1b, tie1, tie1b, use6,
+use6b, tie6, tie6b, rl4, rl8, the group node z of each capbank, and r1g8, r1g8mid, r2g8 and r2g8mid of
+the ota. The list was taken from measure.stress's own walk of the netlist, and the extracted core keeps
+those names. measure.frame now refuses a gain that is not positive.
+
+Results
+~~~~~~~
+
+Every figure below comes from ``signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER -j 1`` on
+tree d1625d8 (the branch with the drawn third segment of main merged, ``make gds``), so the ota core is
+extracted and every other block is its schematic with its wire estimates. The gain-8 runs of the
+recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and the offset samples with
+``--samples 30 --at range1=1``; gain, noise_g8, stab_reset, stab_cm and frame ran as configured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ss_3v0_0c
+     - ff_3v6_0c
+   * - gain_error_g8
+     - 1 %
+     - 0.287 %
+     - 0.304 %
+     - 0.273 %
+     - 0.287 %
+   * - gain_error_g4 (for comparison)
+     - 1 %
+     - 0.167 %
+     - 0.178 %
+     - 0.155 %
+     - 0.167 %
+   * - offset_g8
+     - 3 mV
+     - 0.672 mV
+     - (typical only)
+     -
+     -
+   * - noise_g8
+     - 250 uV
+     - 203.1 uV
+     - 205.6 uV
+     - 185.0 uV
+     - 206.8 uV
+   * - op_check_noise_g8
+     - 10 mV
+     - 2.73 mV
+     - 2.51 mV
+     - 2.05 mV
+     - 5.02 mV
+   * - recovery_g8
+     - 2 mV
+     - 0.057 mV
+     - 0.689 mV
+     - 0.090 mV
+     - 0.005 mV
+   * - memory_g8
+     - 1 mV
+     - 0.020 mV
+     - 0.231 mV
+     - 0.031 mV
+     - 0.002 mV
+   * - pm_reset (worst state)
+     - 45 deg
+     - 63.7 deg, g8_open
+     - 65.8 deg, g8_open
+     - 61.0 deg, g8_open
+     - 63.8 deg, g8_open
+   * - op_check_reset
+     - 10 mV
+     - 1.79 mV
+     - 2.55 mV
+     - 2.25 mV
+     - 1.05 mV
+   * - pm_cm (worst state)
+     - 45 deg
+     - 92.2 deg, g1_reset_open
+     - 94.7 deg, g1_reset_open
+     - 94.3 deg, g1_reset_open
+     - 91.2 deg, g1_reset_open
+   * - op_check_cm
+     - 10 mV
+     - 2.78 mV
+     - 2.75 mV
+     - 2.25 mV
+     - 5.29 mV
+   * - function, frame error
+     - 2 %
+     - 0.289 %
+     - 0.305 %
+     - 0.274 %
+     - 0.277 %
+   * - function_adc_open
+     - 2 %
+     - 0.289 %
+     - 0.295 %
+     - 0.271 %
+     - 0.278 %
+
+Every row is met. offset_g8 was run at tt_3v3_27c only, as the row is judged. pm_reset_wcs, run at
+ff_3v6_0c by the same bench, is 62.3 deg, in g8_open; op_check_cm_hot is 3.05 mV. The gain-8 reset
+state with the ADC switch open is now the worst state of pm_reset at every corner, 0.4 to 2.4 deg under
+gain 4's (g4_open: 64.8, 68.2, 63.4 and 64.2 deg). The gain-8 states of stab_cm read 95.7 to 105.8 deg,
+above gain 1's reset with the ADC switch open. In the frame bench the gain-8 frames give the worst error
+at every corner, frame 5 at 0.24 to 0.30% and frame 4 at -0.24 to -0.28%; the gain-1 frames read
+-0.073 to 0.085% and the gain-4 frame after gain 8 0.179 to 0.204%. device_voltage, pending, reads 3.35 V
+at tt_3v3_27c and 3.66 V at ff_3v6_0c with the new frames (signoff/pending).
+
+gain_error_g4 reads 0.167% at tt_3v3_27c against 0.071% on tree b225f1f. The top cell's coupling
+estimate of x to the outputs (0.2 fF to its own feedback output, 0.05 fF to the other, 0.15 fF
+one-sided) was added with the range pins, and it alone moves both gains: in a copy of the tree with
+the four couplings set to 0, the gain bench at tt_3v3_27c gave 0.067% at gain 4 and 0.088% at gain 8,
+so the estimate takes 0.100% of gain 4 (0.15 fF of 150.6 fF) and 0.199% of gain 8.
+
+Coupling of x to its own feedback output (N2, K4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain and frame benches were run once at gain 8 with 1 fF more from each x to its own feedback
+output only (xp to outn, xn to outp), in a copy of tree d1625d8 outside the repository whose
+spice/keacolumnamp.sp was changed by
+
+::
+
+    sed -i -e 's/^xwxpon xp outn cparasitic c=0.2f/xwxpon xp outn cparasitic c=1.2f/' \
+           -e 's/^xwxnop xn outp cparasitic c=0.2f/xwxnop xn outp cparasitic c=1.2f/' spice/keacolumnamp.sp
+
+and then, in the copy, ``signoff sim signoff/keacolumnamp.toml gain --corner CORNER --at range1=1 --at
+full_scale=0.149 -j 1`` and ``signoff sim signoff/keacolumnamp.toml frame --corner CORNER --at
+adc_open=0 -j 1`` at tt_3v3_27c and ss_3v0_85c, with the ota core extracted. The plain frame run and the
+one at adc_open=0 are the same deck and gave the same figures on the branch. The kit scales a
+cparasitic by cap_cpara, so the added coupling is 1 fF at tt_3v3_27c and 1 fF times the wcs factor at
+ss_3v0_85c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_3v3_27c, as drawn
+     - tt_3v3_27c, 1 fF more
+     - shift
+     - ss_3v0_85c, as drawn
+     - ss_3v0_85c, 1 fF more
+     - shift
+   * - gain_error_g8
+     - 0.287 %
+     - 1.591 %, missed
+     - +1.304 %
+     - 0.304 %
+     - 1.609 %, missed
+     - +1.305 %
+   * - frame error (worst frame, frame 5)
+     - 0.289 %
+     - 1.593 %
+     - +1.304 %
+     - 0.305 %
+     - 1.610 %
+     - +1.305 %
+   * - frame 4, gain 8
+     - -0.253 %
+     - -1.558 %
+     - -1.305 %
+     - -0.275 %
+     - -1.580 %
+     - -1.305 %
+   * - frame 0, gain 4
+     - -0.166 %
+     - -0.824 %
+     - -0.658 %
+     - -0.179 %
+     - -0.837 %
+     - -0.658 %
+   * - frame 2, gain 1
+     - -0.063 %
+     - -0.229 %
+     - -0.166 %
+     - -0.073 %
+     - -0.239 %
+     - -0.166 %
+
+A femtofarad from x to its own feedback output lowers the gain-8 gain by 1.30%, as c/Cf with Cf one
+unit predicts (1.33% at 75.3 fF, less the share of the loop), twice the shift at gain 4 and eight times
+that at gain 1. The frame rows stay met with it (1.61% at worst against 2%), but gain_error_g8 misses:
+from its worst figure, 0.304% at ss_3v0_85c, the row holds about 0.53 fF more one-sided coupling than
+the top cell's estimate, 0.68 fF in all, in line with the 0.58 fF allowance of the unit sweep (Input
+capacitance), which took twice gain_error_g4 for the finite-gain part. The drawn array must therefore
+keep its one-sided coupling from x to that output, link to the core included, under about 0.5 fF
+beyond the 0.15 fF that the top cell carries now, and gain_error_g8 on the drawn array is the check.
+These runs are a record, not a design change: the copy was not committed, and the tree keeps 0.2 and
+0.05 fF.
+
+Cost
+~~~~
+
+Time points, iterations and analysis seconds from ``rusage all`` of the runs above (one thread a run,
+two runs at a time on 8 cores shared with other work), summed over the runs that ``signoff run`` makes
+of each bench at the four CI corners; before is the README's clean-clone run on tree b225f1f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - time points, before and after
+     - iterations, before and after
+     - analysis s, before and after
+   * - gain (gain 8 added)
+     - 4, now 8
+     - 10839, 21702
+     - 38078, 76188
+     - 48, 134
+   * - frame (seven frames, 3.6 us)
+     - 12
+     - 59672, 93416
+     - 199809, 315014
+     - 259, 565
+   * - stab_reset (six states)
+     - 5
+     - 38893, 58665
+     - 132878, 199904
+     - 194, 418
+   * - stab_cm (nine states)
+     - 5
+     - 56270, 84861
+     - 190734, 287701
+     - 280, 591
+   * - noise_g8 (new)
+     - 4
+     - 30655
+     - 98214
+     - 179
+   * - recovery_g4 at gain 8 (recovery_g8, new runs)
+     - 4
+     - 27013
+     - 83093
+     - 143
+   * - memory_g4 at gain 8 (memory_g8, new runs)
+     - 4
+     - 26865
+     - 82319
+     - 145
+   * - offset_g4 at gain 8 (offset_g8, new samples)
+     - 30
+     - 60773
+     - 213783
+     - 436
+
+The gain-8 rows of this record add about 238000 time points to the spec check, 21% of the 1151939 of
+tree b225f1f; the settling and stab_g8 rows on main are not counted here. The analysis seconds of this
+record ran with the machine busier than the clean-clone run, so they are higher per time point. Not run
+here: ``signoff run`` of the configuration, the planted faults, the crossings, the model bench and the
+settling and stab_g8 benches.
+
 One-off runs
 ------------
 
