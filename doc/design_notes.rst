@@ -454,12 +454,15 @@ each drain between two fingers of its own device, with a dummy finger at each ro
 row's source. The pair is common-centroid (ABBAABBA, 10 um fingers), the loads and mirrors share one row
 in the order M5 M5 M5 M3 M6 M6 M6 M4 M4 M6 M6 M6 M3 M5 M5 M5 (2-finger units of 3 um), so that M3, M4, M5
 and M6 have one centroid, and the sinks are interdigitated ABBA. The RL bars stand in one column
-beside the mirror row with a dummy at each end, each side as its gain-1 bar and the two bars of the
-gain-4 segment folded so that r1, r2 and c close at the top; the two RL switches sit side by side in
-a well of their own above them. Drain and strip nets run on metal2 tracks across each row, gates on
+beside the mirror row with a dummy at each end, each side as its gain-1 bar, the two bars of the
+gain-4 segment and the two bars of the gain-8 segment, folded so that c closes at the top in the middle
+of the column; the gain-8 bars hang from the top line of the gain-4 bars, so that every head that
+joins another at the top lies on one line whatever the segments' lengths. The gain-4 and gain-8
+bypass pairs stand one above the other in a well of their own above the column. Drain and strip nets run on metal2 tracks across each row, gates on
 poly bars above it, and rows are joined by metal3 risers; a1 and a2 take the two tracks farthest apart
 over the pair. Ports are labelled on metal2 or metal3 with pins, and the inner nets that benches probe
-(a1, a2, c, kick, n1, n2, p1, p2, r1, r2, r1mid, r2mid, su1, t1, tail) carry text labels.
+(a1, a2, c, kick, n1, n2, p1, p2, r1, r2, r1mid, r2mid, r1g8, r2g8, r1g8mid, r2g8mid, su1, t1, tail)
+carry text labels.
 
 The first drawing failed the kit's M2.d (minimum metal2 area) in signoff's drc at the resistor heads,
 where a via1 and a via2 stack with no track: those heads now get a 0.6 um metal2 pad. The kit's main
@@ -468,6 +471,43 @@ on both sides of every NMOS band, so that no single tie was needed and leaving o
 caught. The compacted floorplan puts the start-up devices into the bands and one substrate tie inside
 each NMOS band, between its two rows, which keeps every N+ area within 11.4 um of a tie
 (layout/rules.py), and each tie is then needed.
+
+Gain-8 load resistor
+--------------------
+
+Gain 8 feeds back through one unit, so its feedback factor is about 0.089 against 0.16 at gain 4,
+and on the gain-4 RL its crossover would halve. A third RL segment, two folded bars on each side
+between the gain-4 segment and c, is added in gain-8 amplify and bypassed by a PMOS pair (xms3, xms4,
+gate rl8) in every other state; reset keeps the gain-1 RL in every range. Its length is the layout
+script's --rl-g8-um. It was swept on the extracted core at the four CI corners: for each length a copy
+of the tree had the bars of spice/ota.sp set to half the length and the core drawn with
+``layout/ota_core.py --rl-g8-um L``, and ``signoff sim signoff/keacolumnamp.toml settle_g4 --at range1=1
+--at full_scale=0.149`` and ``signoff sim signoff/keacolumnamp.toml stab_g8`` ran there (tree e5e2a1a,
+the other blocks as schematics). The table gives the worst corner of each figure.
+
+===========  ============  =================  ==================  ==================  =====================
+segment um   gain-8 RL     settle_g8 ns       stage_settle_g8 ns  pm_g8 deg           gain-8 crossover MHz
+===========  ============  =================  ==================  ==================  =====================
+22.5         24 kOhm       120.2 ss_3v0_85c   62.6 ss_3v0_85c     84.1 ff_3v6_0c      14.7 to 19.3
+28           25 kOhm       117.1 ss_3v0_85c   55.4 ss_3v0_85c     83.0 ff_3v6_0c      15.4 to 20.1
+34           27 kOhm       114.2 ss_3v0_85c   47.3 ss_3v0_0c      81.7 ff_3v6_0c      16.1 to 21.0
+40           28 kOhm       111.7 ss_3v0_85c   50.8 ss_3v0_85c     80.4 ff_3v6_0c      16.8 to 21.8
+45           30 kOhm       109.8 ss_3v0_85c   54.0 ss_3v0_85c     79.4 ff_3v6_0c      17.4 to 22.4
+56           33 kOhm       106.4 ss_3v0_85c   53.5 ss_3v0_0c      77.1 ff_3v6_0c      18.5 to 23.7
+67.5         36 kOhm       103.5 ss_3v0_85c   55.9 ss_3v0_0c      74.9 ff_3v6_0c      19.5 to 24.8
+90           42 kOhm       99.3 ss_3v0_85c    64.3 ss_3v0_85c     70.9 ff_3v6_0c      21.2 to 26.6
+135          54 kOhm       94.2 ss_3v0_85c    77.6 ss_3v0_85c     64.5 ff_3v6_0c      23.6 to 29.1
+===========  ============  =================  ==================  ==================  =====================
+
+The gain-8 RL is the sum of the three segments at the rppd's nominal sheet resistance. A longer
+segment raises the crossover and shortens settle_g8, which the column's 1 V return bounds, but past
+about 30 kOhm the large step overshoots: at 90 um the output of stage_settle_g8 at ss_3v0_85c is
+34 mV above its final value 25 ns after the step, where at 45 um it is 2.9 mV. A shorter segment
+gives a slower linear tail. stage_settle_g8 also moves as ringing peaks cross the 1 mV band, so it
+is not smooth in the length. The segment is 34 um, two bars of 17 um, the shortest worst case of the
+sweep (47.3 ns against 100 ns), with pm_g8 at 81.7 deg or more. The other rows of gain 8 were run
+with it (Gain 8). The kit's DRC, LVS and extraction pass on the drawn core (signoff run
+signoff/ota.toml), and dc_gain, the worst of the three RL states, is 71.7 dB at ss_3v0_85c.
 
 Static operating points
 -----------------------

@@ -450,7 +450,7 @@ def main(argv=None):
     parser.add_argument("--rl-low-um", type=float, default=23.0, help="rl segment used in both ranges")
     parser.add_argument("--rl-high-um", type=float, default=45.0,
                         help="rl segment added in gain-4 and gain-8 amplify, drawn as two bars")
-    parser.add_argument("--rl-g8-um", type=float, default=45.0, help="rl segment added in gain-8 amplify, drawn as two bars")
+    parser.add_argument("--rl-g8-um", type=float, default=34.0, help="rl segment added in gain-8 amplify, drawn as two bars")
     args = parser.parse_args(argv)
     work = os.path.abspath(os.path.join(os.path.dirname(args.out), "pcell"))
     os.makedirs(work, exist_ok=True)

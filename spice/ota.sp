@@ -14,13 +14,13 @@ xm4 a2 c vdd vdd sg13_hv_pmos w=12u l=0.6u ng=4 ; matches xm3
 xr1a a1 r1 vss rppd w=1u l=23u ; rl segment of every range, 6 kohm
 xr1b1 r1 r1mid vss rppd w=1u l=22.5u ; added in gain-4 and gain-8 amplify, 18 kohm with xr1a, from the settling sweep
 xr1b2 r1mid r1g8 vss rppd w=1u l=22.5u ; second bar of the gain-4 segment, drawn folded
-xr1c1 r1g8 r1g8mid vss rppd w=1u l=22.5u ; added in gain-8 amplify
-xr1c2 r1g8mid c vss rppd w=1u l=22.5u ; second bar of the gain-8 segment, drawn folded
+xr1c1 r1g8 r1g8mid vss rppd w=1u l=17u ; added in gain-8 amplify, 27 kohm in all, from the stage-settling sweep
+xr1c2 r1g8mid c vss rppd w=1u l=17u ; second bar of the gain-8 segment, drawn folded
 xr2a a2 r2 vss rppd w=1u l=23u ; matches xr1a
 xr2b1 r2 r2mid vss rppd w=1u l=22.5u ; matches xr1b1
 xr2b2 r2mid r2g8 vss rppd w=1u l=22.5u ; matches xr1b2
-xr2c1 r2g8 r2g8mid vss rppd w=1u l=22.5u ; matches xr1c1
-xr2c2 r2g8mid c vss rppd w=1u l=22.5u ; matches xr1c2
+xr2c1 r2g8 r2g8mid vss rppd w=1u l=17u ; matches xr1c1
+xr2c2 r2g8mid c vss rppd w=1u l=17u ; matches xr1c2
 xms1 r1 rl4 c vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; shorts both upper segments in gain 1 and in reset, ron well under them
 xms2 r2 rl4 c vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; matches xms1
 xms3 r1g8 rl8 c vdd sg13_hv_pmos w=4u l=0.4u ng=2 ; shorts the gain-8 segment outside gain-8 amplify
