@@ -482,8 +482,11 @@ gate rl8) in every other state; reset keeps the gain-1 RL in every range. Its le
 script's --rl-g8-um. It was swept on the extracted core at the four CI corners: for each length a copy
 of the tree had the bars of spice/ota.sp set to half the length and the core drawn with
 ``layout/ota_core.py --rl-g8-um L``, and ``signoff sim signoff/keacolumnamp.toml settle_g4 --at range1=1
---at full_scale=0.149`` and ``signoff sim signoff/keacolumnamp.toml stab_g8`` ran there (tree e5e2a1a,
-the other blocks as schematics). The table gives the worst corner of each figure.
+--at full_scale=0.149`` and ``signoff sim signoff/keacolumnamp.toml stab_g8`` ran there (tree e5e2a1a
+and the next two, whose circuits are the same, with the other blocks as schematics). The table gives
+the worst corner of each figure. In five of the 36 stab_g8 runs, at ff_3v6_0c for 28, 40, 45 and
+90 um and at tt_3v3_27c for 40 um, the static phase found its operating point only at the second or
+third start of measure.loopbench (Static operating points); op_check_g8 was under 5.4 mV in every run.
 
 ===========  ============  =================  ==================  ==================  =====================
 segment um   gain-8 RL     settle_g8 ns       stage_settle_g8 ns  pm_g8 deg           gain-8 crossover MHz
@@ -496,7 +499,7 @@ segment um   gain-8 RL     settle_g8 ns       stage_settle_g8 ns  pm_g8 deg     
 56           33 kOhm       106.4 ss_3v0_85c   53.5 ss_3v0_0c      77.1 ff_3v6_0c      18.5 to 23.7
 67.5         36 kOhm       103.5 ss_3v0_85c   55.9 ss_3v0_0c      74.9 ff_3v6_0c      19.5 to 24.8
 90           42 kOhm       99.3 ss_3v0_85c    64.3 ss_3v0_85c     70.9 ff_3v6_0c      21.2 to 26.6
-135          54 kOhm       94.2 ss_3v0_85c    77.6 ss_3v0_85c     64.5 ff_3v6_0c      23.6 to 29.1
+135          54 kOhm       94.2 ss_3v0_85c    77.6 ss_3v0_85c     64.5 ff_3v6_0c      23.4 to 29.1
 ===========  ============  =================  ==================  ==================  =====================
 
 The gain-8 RL is the sum of the three segments at the rppd's nominal sheet resistance. A longer
