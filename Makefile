@@ -26,7 +26,7 @@ rules: gds
 # a missed row is printed and the rest go on, a crashed run or a missing figure fails;
 # python writes no bytecode cache here, so that the run writes into build/ only
 CROSSINGS = ss_3v6_0c ff_3v0_85c sf_3v0_85c fs_3v0_85c ss_3v0_85c_bcs ff_3v6_0c_wcs
-CROSSING_BENCHES = stab_g1 stab_g4 stab_reset settle_g1 settle_g4 stab_cm gain startup clocking frame
+CROSSING_BENCHES = stab_g1 stab_g4 stab_g8 stab_reset settle_g1 settle_g4 stab_cm gain startup clocking frame
 comma = ,
 empty =
 space = $(empty) $(empty)
