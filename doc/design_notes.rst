@@ -2205,10 +2205,15 @@ Results
 ~~~~~~~
 
 Every figure below comes from ``signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER -j 1`` on
-tree d1625d8 (the branch with the drawn third segment of main merged, ``make gds``), so the ota core is
-extracted and every other block is its schematic with its wire estimates. The gain-8 runs of the
+tree fbc032a (the branch with main's gain-8 segment of 34 um merged, ``make gds``), so the ota core is
+extracted and every other block is its schematic with its wire estimates. The gain-8 runs of the gain,
 recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and the offset samples with
-``--samples 30 --at range1=1``; gain, noise_g8, stab_reset, stab_cm and frame ran as configured.
+``--samples 30 --at range1=1``; noise_g8, stab_cm and frame ran as configured. stab_reset and the plain
+gain run ran as configured on tree d1625d8, the same circuit with the 45 um segment, and were not run
+again: the segment is bypassed in reset and at gain 4, so only its wiring differs there. On tree d1625d8
+every other row of the table was met too, within 1 uV, 0.01 mV and 0.1 deg of the figures below, except
+gain_error_g8 (0.273 to 0.304%) and the frame errors (0.271 to 0.305%), which the shorter segment
+raises by under 0.01 point, and offset_g8 (see below).
 
 .. list-table::
    :header-rows: 1
@@ -2221,28 +2226,22 @@ recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and t
      - ff_3v6_0c
    * - gain_error_g8
      - 1 %
-     - 0.287 %
-     - 0.304 %
-     - 0.273 %
-     - 0.287 %
-   * - gain_error_g4 (for comparison)
-     - 1 %
-     - 0.167 %
-     - 0.178 %
-     - 0.155 %
-     - 0.167 %
+     - 0.294 %
+     - 0.313 %
+     - 0.279 %
+     - 0.294 %
    * - offset_g8
      - 3 mV
-     - 0.672 mV
+     - 0.925 mV
      - (typical only)
      -
      -
    * - noise_g8
      - 250 uV
-     - 203.1 uV
-     - 205.6 uV
-     - 185.0 uV
-     - 206.8 uV
+     - 202.3 uV
+     - 204.6 uV
+     - 184.1 uV
+     - 206.0 uV
    * - op_check_noise_g8
      - 10 mV
      - 2.73 mV
@@ -2252,7 +2251,7 @@ recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and t
    * - recovery_g8
      - 2 mV
      - 0.057 mV
-     - 0.689 mV
+     - 0.688 mV
      - 0.090 mV
      - 0.005 mV
    * - memory_g8
@@ -2261,13 +2260,13 @@ recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and t
      - 0.231 mV
      - 0.031 mV
      - 0.002 mV
-   * - pm_reset (worst state)
+   * - pm_reset (worst state, tree d1625d8)
      - 45 deg
      - 63.7 deg, g8_open
      - 65.8 deg, g8_open
      - 61.0 deg, g8_open
      - 63.8 deg, g8_open
-   * - op_check_reset
+   * - op_check_reset (tree d1625d8)
      - 10 mV
      - 1.79 mV
      - 2.55 mV
@@ -2277,7 +2276,7 @@ recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and t
      - 45 deg
      - 92.2 deg, g1_reset_open
      - 94.7 deg, g1_reset_open
-     - 94.3 deg, g1_reset_open
+     - 94.4 deg, g1_reset_open
      - 91.2 deg, g1_reset_open
    * - op_check_cm
      - 10 mV
@@ -2287,37 +2286,41 @@ recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and t
      - 5.29 mV
    * - function, frame error
      - 2 %
-     - 0.289 %
-     - 0.305 %
-     - 0.274 %
-     - 0.277 %
+     - 0.296 %
+     - 0.313 %
+     - 0.279 %
+     - 0.285 %
    * - function_adc_open
      - 2 %
-     - 0.289 %
-     - 0.295 %
-     - 0.271 %
-     - 0.278 %
+     - 0.296 %
+     - 0.304 %
+     - 0.277 %
+     - 0.286 %
 
-Every row is met. offset_g8 was run at tt_3v3_27c only, as the row is judged. pm_reset_wcs, run at
-ff_3v6_0c by the same bench, is 62.3 deg, in g8_open; op_check_cm_hot is 3.05 mV. The gain-8 reset
-state with the ADC switch open is now the worst state of pm_reset at every corner, 0.4 to 2.4 deg under
-gain 4's (g4_open: 64.8, 68.2, 63.4 and 64.2 deg). The gain-8 states of stab_cm read 95.7 to 105.8 deg,
-above gain 1's reset with the ADC switch open. In the frame bench the gain-8 frames give the worst error
-at every corner, frame 5 at 0.24 to 0.30% and frame 4 at -0.24 to -0.28%; the gain-1 frames read
--0.073 to 0.085% and the gain-4 frame after gain 8 0.179 to 0.204%. device_voltage, pending, reads 3.35 V
-at tt_3v3_27c and 3.66 V at ff_3v6_0c with the new frames (signoff/pending).
+Every row is met. offset_g8 was run at tt_3v3_27c only, as the row is judged; it read 0.672 mV with the
+45 um segment on tree d1625d8, from the same 30 seeds. The gain-8 segment is bypassed in reset, so its
+mismatch is not stored with the offset and reaches the output in amplify, and the shorter bars match
+worse; this is the likely cause of the rise, which was not checked device by device. pm_reset_wcs, run
+at ff_3v6_0c by stab_reset on tree d1625d8, is 62.3 deg, in g8_open; op_check_cm_hot is 3.05 mV. The
+gain-8 reset state with the ADC switch open is now the worst state of pm_reset at every corner, 0.4 to
+2.4 deg under gain 4's (g4_open: 64.8, 68.2, 63.4 and 64.2 deg). The gain-8 states of stab_cm read 95.7
+to 105.7 deg, above gain 1's reset with the ADC switch open. In the frame bench the gain-8 frames give
+the worst error at every corner, frame 5 at 0.24 to 0.31% and frame 4 at -0.25 to -0.29%; the gain-1
+frames read -0.073 to 0.085% and the gain-4 frame after gain 8 0.179 to 0.205%. device_voltage, pending,
+reads 3.35 V at tt_3v3_27c and 3.66 V at ff_3v6_0c with the new frames (signoff/pending).
 
-gain_error_g4 reads 0.167% at tt_3v3_27c against 0.071% on tree b225f1f. The top cell's coupling
-estimate of x to the outputs (0.2 fF to its own feedback output, 0.05 fF to the other, 0.15 fF
-one-sided) was added with the range pins, and it alone moves both gains: in a copy of the tree with
-the four couplings set to 0, the gain bench at tt_3v3_27c gave 0.067% at gain 4 and 0.088% at gain 8,
-so the estimate takes 0.100% of gain 4 (0.15 fF of 150.6 fF) and 0.199% of gain 8.
+gain_error_g4 reads 0.167% at tt_3v3_27c (0.155 to 0.178% over the corners, tree d1625d8) against 0.071%
+on tree b225f1f. The top cell's coupling estimate of x to the outputs (0.2 fF to its own feedback
+output, 0.05 fF to the other, 0.15 fF one-sided) was added with the range pins, and it alone moves both
+gains: in a copy of tree fbc032a with the four couplings set to 0, the gain bench at tt_3v3_27c gave
+0.067% at gain 4 and 0.096% at gain 8, so the estimate takes 0.100% of gain 4 (0.15 fF of 150.6 fF) and
+0.198% of gain 8.
 
 Coupling of x to its own feedback output (N2, K4)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gain and frame benches were run once at gain 8 with 1 fF more from each x to its own feedback
-output only (xp to outn, xn to outp), in a copy of tree d1625d8 outside the repository whose
+output only (xp to outn, xn to outp), in a copy of tree fbc032a outside the repository whose
 spice/keacolumnamp.sp was changed by
 
 ::
@@ -2343,33 +2346,33 @@ ss_3v0_85c.
      - ss_3v0_85c, 1 fF more
      - shift
    * - gain_error_g8
-     - 0.287 %
-     - 1.591 %, missed
+     - 0.294 %
+     - 1.598 %, missed
      - +1.304 %
-     - 0.304 %
-     - 1.609 %, missed
+     - 0.313 %
+     - 1.618 %, missed
      - +1.305 %
    * - frame error (worst frame, frame 5)
-     - 0.289 %
-     - 1.593 %
+     - 0.296 %
+     - 1.600 %
      - +1.304 %
-     - 0.305 %
-     - 1.610 %
+     - 0.313 %
+     - 1.618 %
      - +1.305 %
    * - frame 4, gain 8
-     - -0.253 %
-     - -1.558 %
+     - -0.260 %
+     - -1.565 %
      - -1.305 %
-     - -0.275 %
-     - -1.580 %
+     - -0.283 %
+     - -1.588 %
      - -1.305 %
    * - frame 0, gain 4
      - -0.166 %
      - -0.824 %
      - -0.658 %
      - -0.179 %
-     - -0.837 %
-     - -0.658 %
+     - -0.838 %
+     - -0.659 %
    * - frame 2, gain 1
      - -0.063 %
      - -0.229 %
@@ -2380,8 +2383,8 @@ ss_3v0_85c.
 
 A femtofarad from x to its own feedback output lowers the gain-8 gain by 1.30%, as c/Cf with Cf one
 unit predicts (1.33% at 75.3 fF, less the share of the loop), twice the shift at gain 4 and eight times
-that at gain 1. The frame rows stay met with it (1.61% at worst against 2%), but gain_error_g8 misses:
-from its worst figure, 0.304% at ss_3v0_85c, the row holds about 0.53 fF more one-sided coupling than
+that at gain 1. The frame rows stay met with it (1.62% at worst against 2%), but gain_error_g8 misses:
+from its worst figure, 0.313% at ss_3v0_85c, the row holds about 0.53 fF more one-sided coupling than
 the top cell's estimate, 0.68 fF in all, in line with the 0.58 fF allowance of the unit sweep (Input
 capacitance), which took twice gain_error_g4 for the finite-gain part. The drawn array must therefore
 keep its one-sided coupling from x to that output, link to the core included, under about 0.5 fF
@@ -2406,48 +2409,48 @@ of each bench at the four CI corners; before is the README's clean-clone run on 
      - analysis s, before and after
    * - gain (gain 8 added)
      - 4, now 8
-     - 10839, 21702
-     - 38078, 76188
-     - 48, 134
+     - 10839, 21672
+     - 38078, 76221
+     - 48, 142
    * - frame (seven frames, 3.6 us)
      - 12
-     - 59672, 93416
-     - 199809, 315014
-     - 259, 565
-   * - stab_reset (six states)
+     - 59672, 93430
+     - 199809, 315030
+     - 259, 626
+   * - stab_reset (six states, tree d1625d8)
      - 5
      - 38893, 58665
      - 132878, 199904
      - 194, 418
    * - stab_cm (nine states)
      - 5
-     - 56270, 84861
-     - 190734, 287701
-     - 280, 591
+     - 56270, 84823
+     - 190734, 287655
+     - 280, 605
    * - noise_g8 (new)
      - 4
-     - 30655
-     - 98214
-     - 179
+     - 30629
+     - 98128
+     - 201
    * - recovery_g4 at gain 8 (recovery_g8, new runs)
      - 4
-     - 27013
-     - 83093
-     - 143
+     - 27078
+     - 83372
+     - 153
    * - memory_g4 at gain 8 (memory_g8, new runs)
      - 4
-     - 26865
-     - 82319
-     - 145
+     - 26900
+     - 82520
+     - 166
    * - offset_g4 at gain 8 (offset_g8, new samples)
      - 30
-     - 60773
-     - 213783
-     - 436
+     - 60702
+     - 213532
+     - 401
 
 The gain-8 rows of this record add about 238000 time points to the spec check, 21% of the 1151939 of
 tree b225f1f; the settling and stab_g8 rows on main are not counted here. The analysis seconds of this
-record ran with the machine busier than the clean-clone run, so they are higher per time point. Not run
+record come from a machine busier than in the clean-clone run, so they are higher per time point. Not run
 here: ``signoff run`` of the configuration, the planted faults, the crossings, the model bench and the
 settling and stab_g8 benches.
 
