@@ -1,4 +1,4 @@
-model_ota_dc: dc transfer of the ota alone in both rl states, from a sweep of the input difference
+model_ota_dc: dc transfer of the ota alone in its three rl states, from a sweep of the input difference
 * the circuit of ota_gain.sp, with the inputs driven at mid-supply and the output common mode held by the servo
 .param rl_state=0
 xdut vdd 0 inp inn outp outn cmc nbias ncasc pcasc rl4 rl8 ota
@@ -35,6 +35,14 @@ let output = v(outp)-v(outn)
 let common = (v(outp)+v(outn))/2
 let cmc = v(cmc)
 wrdata transfer_high.txt output common cmc
+alterparam rl_state=2
+rusage all
+reset
+dc vdiff -2m 2m 2u
+let output = v(outp)-v(outn)
+let common = (v(outp)+v(outn))/2
+let cmc = v(cmc)
+wrdata transfer_top.txt output common cmc
 rusage all
 .endc
 .end

@@ -12,26 +12,38 @@ from measure.spicedata import DataError, column, emit, read_table
 from measure.stability import margins
 
 SOURCE = "model/keacolumnamp.va"
+# the stage's pins, in the order of the top cell and of the model
+PINS = ("vdd", "vss", "inp", "inn", "outp", "outn", "clk", "range0", "range1", "ibias")
 LOOP_BENCH = "benches/stab.sp"
-LOOP_VARIANTS = {"g1": {"range0": "0", "common": "0", "reset_phase": "0", "adc_on": "1"},
-                 "g4": {"range0": "1", "common": "0", "reset_phase": "0", "adc_on": "1"}}
-SETTLE_BENCHES = {"g1": "benches/settle_g1.sp", "g4": "benches/settle_g4.sp"}
+LOOP_VARIANTS = {"g1": {"range0": "0", "range1": "0", "common": "0", "reset_phase": "0", "adc_on": "1"},
+                 "g4": {"range0": "1", "range1": "0", "common": "0", "reset_phase": "0", "adc_on": "1"},
+                 "g8": {"range0": "0", "range1": "1", "common": "0", "reset_phase": "0", "adc_on": "1"}}
+# the rl state of the ota in each range's amplify phase, and in the order the model blends them
+RL_STATES = ("low", "high", "top")
+LOOP_STATE = {"g1": "low", "g4": "high", "g8": "top"}
+# each range's settling deck and its parameters, as the rows settle_g1 to settle_g8 run it
+SETTLE_RUNS = {"g1": ("benches/settle_g1.sp", {}), "g4": ("benches/settle_g4.sp", {}),
+               "g8": ("benches/settle_g4.sp", {"range1": 1, "full_scale": 0.149})}
 STRONG_COLUMN = 10
 RECOVERY_BENCH = "benches/recovery_g4.sp"
 # the reference frame of that bench, as its post line in signoff/keacolumnamp.toml gives it
 RECOVERY_FIRST = 800e-9
 
-# wiring and switch junctions that the model's nodes carry beyond the drawn capacitors: the cparasitic
-# loads of the top cell and capbank scale with the kit's cap_cpara; the junctions are estimates from the
-# switch widths
-X_WIRE, Y_WIRE, OUTPUT_WIRE, CMC_WIRE = 15e-15, 10e-15, 20e-15, 10e-15
-X_JUNCTION, Y_JUNCTION, OUTPUT_JUNCTION = 5e-15, 5e-15, 15e-15
+# wiring and switch junctions that the outputs and cmc carry beyond the drawn capacitors: the cparasitic
+# loads of the top cell scale with the kit's cap_cpara; the junctions are estimates from the switch widths.
+# x, y and z are measured in the network deck.
+OUTPUT_WIRE, CMC_WIRE = 20e-15, 10e-15
+OUTPUT_JUNCTION = 15e-15
 # the fit takes the capacitors as the network deck measures them from the cells; the units they are drawn
 # in (spice/capbank.sp, spice/cmfb.sp) and the ranges of a unit only judge those figures
 SAMPLING_UNITS, SENSE_UNITS = 8, 4
 ARRAY_UNIT_RANGE = (50e-15, 160e-15)
 CMFB_UNIT_RANGE = (100e-15, 160e-15)
 RESET_LOAD_RANGE = (0.8e-12, 1.3e-12)
+NODE_RANGE = (0.5e-15, 50e-15)
+COUPLING_RANGE = (0, 5e-15)
+# the kit's capacitors, as instances of its subcircuits
+CAPACITOR_CELLS = ("cap_cmim", "cparasitic")
 GAIN_TOLERANCE = 0.02
 SPAN = 1.2
 GROUP_STEP = 0.25
@@ -75,27 +87,73 @@ def capacitance(table, name, drive, frequency=1e6):
     return value.imag / (2 * np.pi * at * drive)
 
 
-def reset_load_cell(top=loopbench.TOP):
-    """The top cell's capacitors across loadp and loadn as a cell reset_load of those two ports."""
+def copied_cell(name, ports, pairs, top=loopbench.TOP):
+    """The top cell's capacitors between pairs of its nodes as a cell of its own.
+
+    pairs maps each pair of top-cell nodes to the pair of ports that takes its place in the cell. Only
+    capacitors count: a switch between the same nodes has gates that the cell could not drive.
+    """
     with open(top) as handle:
         text = handle.read().replace("\n+", " ")
-    found = []
+    found = {pair: [] for pair in pairs}
     for line in text.splitlines():
         words = line.split(";")[0].split()
-        if len(words) >= 4 and {words[1], words[2]} == {"loadp", "loadn"}:
-            found.append(" ".join(words))
-    if not found:
-        raise DataError(f"{top} has nothing across loadp and loadn")
-    return "\n".join([".subckt reset_load loadp loadn", *found, ".ends reset_load"]) + "\n"
+        if len(words) < 4 or not (words[0][0] in "cC" or words[3] in CAPACITOR_CELLS):
+            continue
+        for pair, renamed in pairs.items():
+            if {words[1], words[2]} == set(pair):
+                nodes = dict(zip(pair, renamed))
+                found[pair].append(" ".join([words[0], nodes[words[1]], nodes[words[2]], *words[3:]]))
+    for (a, b), lines in found.items():
+        if not lines:
+            raise DataError(f"{top} has nothing across {a} and {b}")
+    body = [line for lines in found.values() for line in lines]
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]) + "\n"
+
+
+def reset_load_cell(top=loopbench.TOP):
+    """The top cell's capacitors across loadp and loadn as a cell reset_load of those two ports."""
+    return copied_cell("reset_load", ("loadp", "loadn"), {("loadp", "loadn"): ("loadp", "loadn")}, top)
+
+
+def coupling_cell(top=loopbench.TOP):
+    """The top cell's coupling of xp to its own feedback output and to the other one, as a cell x_coupling.
+
+    The coupling of xn must be the same with the outputs swapped, since the model has one figure of each.
+    """
+    ports = ("x", "own", "other")
+    cell = copied_cell("x_coupling", ports, {("xp", "outn"): ("x", "own"), ("xp", "outp"): ("x", "other")}, top)
+    mirrored = copied_cell("x_coupling", ports, {("xn", "outp"): ("x", "own"), ("xn", "outn"): ("x", "other")}, top)
+
+    def devices(text):
+        # each capacitor's two ends, either way round, and its value
+        lines = text.splitlines()[1:-1]
+        return sorted((*sorted(line.split()[1:3]), *line.split()[3:]) for line in lines)
+    if devices(cell) != devices(mirrored):
+        raise DataError(f"{top} couples xp and xn to the outputs differently")
+    return cell
 
 
 def network_figures(folder):
     table = read_table(os.path.join(folder, "network.txt"))
     figures = {}
-    for name in ("sampling_c", "feedback_c", "feedback_group_c", "sense_c", "reset_load_c", "adc_c"):
+    for name in ("sampling_c", "feedback_g8_c", "feedback_g4_c", "feedback_g1_c", "node_x_c", "node_y_c",
+                 "node_z_c", "reset_open_c", "reset_across_c", "own_coupling_c", "other_coupling_c", "sense_c",
+                 "reset_load_c", "adc_c"):
         value, _ = near(table, name, 1e6)
         figures[name] = value.real
-    figures["group_c"] = figures.pop("feedback_group_c") - figures["feedback_c"]
+    # the fixed unit alone in gain 8, the one-unit group added in gain 4 and the six-unit group in gain 1
+    figures["feedback_c"] = figures.pop("feedback_g8_c")
+    figures["unit_group_c"] = figures.pop("feedback_g4_c") - figures["feedback_c"]
+    figures["group_c"] = figures.pop("feedback_g1_c") - figures["feedback_c"] - figures["unit_group_c"]
+    # each node's own load, without the array capacitors that its run adds; x carries the open reset switch,
+    # whose part across reaches x's own feedback output
+    across = figures.pop("reset_across_c")
+    figures["x_c"] = (figures.pop("node_x_c") - figures["sampling_c"] - figures["feedback_c"]
+                      + figures.pop("reset_open_c") - across)
+    figures["own_coupling_c"] += across
+    figures["y_c"] = figures.pop("node_y_c") - figures["group_c"]
+    figures["z_c"] = figures.pop("node_z_c") - figures["unit_group_c"]
     wire, _ = near(table, "wire_c", 1e6)
     frequency = column(table, "frequency").real
     figures.update({"cpara": wire.real / 100e-15, "pin": (frequency, column(table, "pin_z")),
@@ -122,20 +180,29 @@ def network_figures(folder):
 
 
 def check_capacitors(figures):
-    """The array's ratios must give the two gains, and each unit must lie in its range."""
-    sampling, feedback, group = (figures[name] for name in ("sampling_c", "feedback_c", "group_c"))
-    for name, value in (("sampling", sampling), ("feedback", feedback), ("switched group", group)):
+    """The array's ratios must give the three gains, and each unit and load must lie in its range."""
+    sampling, feedback, unit_group, group = (figures[name] for name in
+                                             ("sampling_c", "feedback_c", "unit_group_c", "group_c"))
+    for name, value in (("sampling", sampling), ("feedback", feedback), ("one-unit group", unit_group),
+                        ("six-unit group", group)):
         if not value > 0:
             raise DataError(f"{name} capacitor {value:g} F out of reason")
-    for gain, ratio in ((4, sampling / feedback), (1, sampling / (feedback + group))):
+    for gain, ratio in ((8, sampling / feedback), (4, sampling / (feedback + unit_group)),
+                        (1, sampling / (feedback + unit_group + group))):
         if abs(ratio / gain - 1) > GAIN_TOLERANCE:
             raise DataError(f"the capacitor array gives gain {ratio:.4g}, not {gain}")
     checks = (("array unit", sampling / SAMPLING_UNITS, ARRAY_UNIT_RANGE),
               ("cmfb unit", figures["sense_c"] / SENSE_UNITS, CMFB_UNIT_RANGE),
-              ("reset load", figures["reset_load_c"], RESET_LOAD_RANGE))
+              ("reset load", figures["reset_load_c"], RESET_LOAD_RANGE),
+              *((f"load at {node}", figures[f"{node}_c"], NODE_RANGE) for node in ("x", "y", "z")))
     for name, value, (low, high) in checks:
         if not low < value < high:
             raise DataError(f"{name} {value * 1e15:.4g} fF out of reason ({low * 1e15:g} to {high * 1e15:g} fF)")
+    low, high = COUPLING_RANGE
+    for name in ("own_coupling_c", "other_coupling_c"):
+        if not low <= figures[name] < high:
+            raise DataError(f"{name[:-2].replace('_', ' ')} of x {figures[name] * 1e15:.4g} fF out of reason "
+                            f"({low * 1e15:g} to {high * 1e15:g} fF)")
 
 
 def equalizer_pulse(folder):
@@ -150,7 +217,7 @@ def equalizer_pulse(folder):
 def standing_cmc(folder):
     """cmc of the servo with no input difference in each rl state, the level the cmfb holds."""
     levels = {}
-    for state in ("low", "high"):
+    for state in RL_STATES:
         table = read_table(os.path.join(folder, f"transfer_{state}.txt"))
         sweep = column(table, "v-sweep")
         middle = int(np.argmin(np.abs(sweep)))
@@ -163,7 +230,7 @@ def standing_cmc(folder):
 def ota_figures(folder):
     """Capacitances, static and slewing currents and dc transfer of the ota alone in each rl state."""
     figures = {}
-    for state in ("low", "high"):
+    for state in RL_STATES:
         inputs = read_table(os.path.join(folder, f"input_{state}.txt"))
         outputs = read_table(os.path.join(folder, f"output_{state}.txt"))
         step = read_table(os.path.join(folder, f"step_{state}.txt"))
@@ -194,11 +261,11 @@ def ota_figures(folder):
     return figures
 
 
-def network_of(caps, ota, state, gain4):
-    return {"sampling": caps["sampling_c"], "feedback": caps["feedback_c"], "group": caps["group_c"],
-            "x": X_WIRE * caps["cpara"] + X_JUNCTION, "y": Y_WIRE * caps["cpara"] + Y_JUNCTION,
+def network_of(caps, ota, state, label):
+    return {**{name: caps[f"{name}_c"] for name in ("sampling", "feedback", "unit_group", "group", "own_coupling",
+                                                     "other_coupling", "x", "y", "z")},
             "input": (ota[state]["input_c"], ota[state]["input_extra_c"], ota[state]["input_pole"]),
-            "output": output_c(caps, ota), "gain4": gain4, "group_r": caps["group_r"], "idle_r": caps["idle_r"],
+            "output": output_c(caps, ota), "range": label, "group_r": caps["group_r"], "idle_r": caps["idle_r"],
             "pin": caps["pin"], "load": caps["load"]}
 
 
@@ -211,15 +278,15 @@ def output_c(caps, ota):
 
 def model_parameters(caps, ota, loops):
     sense = caps["sense_c"]
-    parameters = {**{name: caps[name] for name in ("sampling_c", "feedback_c", "group_c", "reset_load_c")},
-                  "x_c": X_WIRE * caps["cpara"] + X_JUNCTION,
-                  "y_c": Y_WIRE * caps["cpara"] + Y_JUNCTION,
+    parameters = {**{name: caps[name] for name in ("sampling_c", "feedback_c", "unit_group_c", "group_c",
+                                                   "own_coupling_c", "other_coupling_c", "reset_load_c",
+                                                   "x_c", "y_c", "z_c")},
                   # the sense capacitors couple the output common mode onto cmc against its gate load
                   "cmfb_g": ota["sink_gm"] * sense / (sense + ota["cmc_c"] + CMC_WIRE * caps["cpara"]),
                   "output_c": output_c(caps, ota), "span": SPAN,
                   **{name: caps[name] for name in ("reset_r", "load_r", "group_r", "group_slope", "idle_r",
                                                    "equalize_r", "equalize_width")}}
-    for state, loop in (("low", "g1"), ("high", "g4")):
+    for loop, state in LOOP_STATE.items():
         figures = ota[state]
         parameters[f"input_{state}_c"] = figures["input_c"]
         parameters[f"input_extra_{state}_c"] = figures["input_extra_c"]
@@ -254,7 +321,7 @@ def model_lines(lines, card):
                 out += [kept for kept in handle.read().splitlines() if "xdut." not in kept.lower()]
             continue
         if words[:1] == ["xdut"]:
-            if words[-1] != "keacolumnamp" or len(words) != 11:
+            if words[-1] != "keacolumnamp" or len(words) != len(PINS) + 2:
                 raise DataError(f"the xdut line has an unexpected form: {line}")
             out.append(" ".join(["ndut", *words[1:-1], "stage"]))
             found += 1
@@ -327,7 +394,8 @@ def fit_model(folder, header, netlist):
     osdi = compile_model(folder)
 
     # blocks at the corner
-    block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist, cells=reset_load_cell())
+    block_run(subfolder(folder, "network"), "benches/model_network.sp", header, netlist,
+              cells=reset_load_cell() + coupling_cell())
     caps = network_figures(os.path.join(folder, "network"))
     block_run(subfolder(folder, "equalizer"), "benches/model_equalizer.sp", header, netlist)
     caps["equalize_width"] = equalizer_pulse(os.path.join(folder, "equalizer"))
@@ -346,8 +414,7 @@ def fit_model(folder, header, netlist):
         loopbench.static_run(loop_folder, (title, header, netlist, top, lines, control), label, variant, 899,
                              ["*.mid", "xdut.xnoc.*"], ["probe_voltage.txt", "probe_current.txt"], ["xdut.xnoc.*"])
         frequency, gain = loopbench.loop_gain(loop_folder, label)
-        state = "high" if label == "g4" else "low"
-        loops[label] = modelfit.fit_ota(frequency, gain, network_of(caps, ota, state, label == "g4"))
+        loops[label] = modelfit.fit_ota(frequency, gain, network_of(caps, ota, LOOP_STATE[label], label))
         loops[label]["pm"] = margins(frequency, gain)[0]
 
     parameters = model_parameters(caps, ota, loops)
@@ -374,9 +441,9 @@ def main(argv=None):
         # settling with the transistors and with the model, each with both columns
         step, end, band = args.step_ns * 1e-9, args.end_ns * 1e-9, args.band_mv * 1e-3
         times = {}
-        for label, bench in SETTLE_BENCHES.items():
+        for label, (bench, range_params) in SETTLE_RUNS.items():
             for column_name, scale in (("column", 1), ("strong", STRONG_COLUMN)):
-                params = {"column_scale": scale}
+                params = {**range_params, "column_scale": scale}
                 run = f"{label}_{column_name}"
                 transistors = settle_run(subfolder(folder, f"transistors_{run}"), bench, header, netlist, params)
                 model = settle_run(subfolder(folder, f"model_{run}"), bench, header, netlist, params, osdi, card)
@@ -393,7 +460,7 @@ def main(argv=None):
             emit(f"crossover_{label}_mhz", loop["crossover"] / 1e6)
             emit(f"pm_{label}_deg", loop["pm"])
             emit(f"loop_fit_error_{label}_pct", 100 * loop["fit_error"])
-        for state in ("low", "high"):
+        for state in RL_STATES:
             figures = ota[state]
             emit(f"rise_{state}_ua", figures["rise"] * 1e6)
             emit(f"fall_{state}_ua", figures["fall"] * 1e6)
@@ -404,7 +471,8 @@ def main(argv=None):
             emit(f"knee_{state}", figures["knee"])
             emit(f"expansion_{state}_v", figures["expansion"])
         emit("cmfb_ms", parameters["cmfb_g"] * 1e3)
-        for name in ("sampling_c", "feedback_c", "group_c", "sense_c", "reset_load_c"):
+        for name in ("sampling_c", "feedback_c", "unit_group_c", "group_c", "own_coupling_c", "other_coupling_c",
+                     "x_c", "y_c", "z_c", "sense_c", "reset_load_c"):
             emit(f"{name[:-2]}_ff", caps[name] * 1e15)
         emit("array_unit_ff", caps["sampling_c"] / SAMPLING_UNITS * 1e15)
         emit("cmfb_unit_ff", caps["sense_c"] / SENSE_UNITS * 1e15)
@@ -416,7 +484,7 @@ def main(argv=None):
         for run, (transistors, model) in times.items():
             emit(f"transistor_{run}_ns", transistors * 1e9)
             emit(f"model_{run}_ns", model * 1e9)
-        for label in SETTLE_BENCHES:
+        for label in SETTLE_RUNS:
             for prefix, column_name in (("settle", "column"), ("stage_settle", "strong")):
                 transistors, model = times[f"{label}_{column_name}"]
                 emit(f"{prefix}_error_{label}_pct", 100 * abs(model - transistors) / transistors)

@@ -52,24 +52,32 @@ def fit_input(frequency, admittance, low=1e6, high=1e9):
     return {"high": c_high, "extra": c_extra, "pole": pole, "error": error}
 
 
+# the switched feedback groups of a side: their node, capacitor and the ranges in which each is in use
+GROUPS = (("y", "group", ("g1",)), ("z", "unit_group", ("g1", "g4")))
+RANGES = ("g1", "g4", "g8")
+
+
 def half_circuit_loop(frequency, network, gain=1.0, poles=()):
     """Loop gain of the amplify phase in the differential half circuit, broken at the ota output.
 
-    network holds the capacitances of one side in farads (sampling, feedback, group, x, y, output), the
-    input capacitance of the ota as (high-frequency part, extra part below its pole, pole in Hz), the
-    switch resistances group_r and idle_r, gain4 (true for gain 4), and two tables
-    (frequencies, values) from the bench: pin, the impedance of the column at the input pin, and load,
-    the admittance of what the bench hangs on each output. The ota is a transconductance gain (A/V
-    of input difference, per side) with real poles in Hz, or none. Feedback capacitors go to the opposite output,
-    which in the half circuit is the output node with its sign turned.
+    network holds the capacitances of one side in farads (sampling, feedback, the one-unit group
+    unit_group, the six-unit group group, x, y and z to ground, output), own_coupling and other_coupling
+    from x to its own feedback output and to the other one, the input capacitance of the ota as
+    (high-frequency part, extra part below its pole, pole in Hz), the switch resistances group_r and idle_r,
+    range (g1, g4 or g8), and two tables (frequencies, values) from the bench: pin, the impedance of the
+    column at the input pin, and load, the admittance of what the bench hangs on each output. The ota is a
+    transconductance gain (A/V of input difference, per side) with real poles in Hz, or none. Feedback
+    capacitors go to the opposite output, which in the half circuit is the output node with its sign turned.
     """
+    if network["range"] not in RANGES:
+        raise DataError(f"range {network['range']!r} is not one of {', '.join(RANGES)}")
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
     pin_y = 1 / interpolated(frequency, network["pin"], "pin impedance")
     load_y = interpolated(frequency, network["load"], "output load")
     one = np.ones_like(s)
-    # nodes pin, x, y, out
-    matrix = np.zeros(frequency.shape + (4, 4), dtype=complex)
+    # nodes pin, x, y, z, out
+    matrix = np.zeros(frequency.shape + (5, 5), dtype=complex)
 
     def between(a, b, y):
         matrix[..., a, a] += y
@@ -84,20 +92,22 @@ def half_circuit_loop(frequency, network, gain=1.0, poles=()):
         matrix[..., a, b] += y
         matrix[..., b, a] += y
 
-    pin, x, y, out = range(4)
+    pin, x, y, z, out = range(5)
     matrix[..., pin, pin] += pin_y
     between(pin, x, s * network["sampling"])
-    crossed(x, out, s * network["feedback"])
+    crossed(x, out, s * (network["feedback"] + network["own_coupling"]))
+    between(x, out, s * network["other_coupling"])
     matrix[..., x, x] += s * (network["x"] + input_capacitance(frequency, *network["input"]))
-    matrix[..., y, y] += s * network["y"]
     matrix[..., out, out] += s * network["output"] + load_y
-    if network["gain4"]:
-        crossed(y, out, one / network["idle_r"])
-        crossed(y, out, s * network["group"])
-    else:
-        between(y, x, one / network["group_r"])
-        crossed(y, out, s * network["group"])
-    injected = np.zeros(frequency.shape + (4,), dtype=complex)
+    for wire, name, ranges in GROUPS:
+        node = {"y": y, "z": z}[wire]
+        matrix[..., node, node] += s * network[wire]
+        crossed(node, out, s * network[name])
+        if network["range"] in ranges:
+            between(node, x, one / network["group_r"])
+        else:
+            crossed(node, out, one / network["idle_r"])
+    injected = np.zeros(frequency.shape + (5,), dtype=complex)
     injected[..., out] = 1
     voltages = np.linalg.solve(matrix, injected[..., None])[..., 0]
     # the ota drives 2 gm vx into its output in the half circuit; a unit current came in

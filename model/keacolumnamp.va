@@ -3,28 +3,38 @@
 
 // OpenVAF is continuous-time only: cross, timer, transition, idtmod and absdelay compile and give
 // wrong results, so every switch is a smooth function of a node voltage and every held value a capacitor
-module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
-    inout vdd, vss, inp, inn, outp, outn, clk, range, ibias;
-    electrical vdd, vss, inp, inn, outp, outn, clk, range, ibias;
-    electrical xp, xn, yp, yn, loadp, loadn, clock, delayed, master, slave, mirror, cascode, miller;
+module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range0, range1, ibias);
+    inout vdd, vss, inp, inn, outp, outn, clk, range0, range1, ibias;
+    electrical vdd, vss, inp, inn, outp, outn, clk, range0, range1, ibias;
+    electrical xp, xn, yp, yn, zp, zn, loadp, loadn, clock, delayed, master4, slave4, master8, slave8;
+    electrical mirror, cascode, miller;
 
-    // capacitor array of a side, and the reset load across the outputs
+    // capacitor array of a side: the fixed feedback unit, the one-unit group of gains 1 and 4 and the
+    // six-unit group of gain 1; the coupling of each x to its own feedback output and to the other output;
+    // the reset load across the outputs
     parameter real sampling_c = 602e-15 from (0:inf);
-    parameter real feedback_c = 150.5e-15 from (0:inf);
+    parameter real feedback_c = 75.3e-15 from (0:inf);
+    parameter real unit_group_c = 75.3e-15 from (0:inf);
     parameter real group_c = 451.6e-15 from (0:inf);
+    parameter real own_coupling_c = 0.2e-15 from [0:inf);
+    parameter real other_coupling_c = 0.05e-15 from [0:inf);
     parameter real reset_load_c = 1.012e-12 from (0:inf);
     parameter real x_c = 20e-15 from [0:inf);
     parameter real y_c = 12e-15 from [0:inf);
+    parameter real z_c = 8e-15 from [0:inf);
     parameter real output_c = 320e-15 from [0:inf);
 
     // ota input capacitance per side: a part that holds at high frequency, and the pair's gate-drain
     // capacitance times the swing of the mirror gates, which falls above its own pole
     parameter real input_low_c = 205e-15 from [0:inf);
     parameter real input_high_c = 205e-15 from [0:inf);
+    parameter real input_top_c = 205e-15 from [0:inf);
     parameter real input_extra_low_c = 60e-15 from [0:inf);
     parameter real input_extra_high_c = 120e-15 from [0:inf);
+    parameter real input_extra_top_c = 160e-15 from [0:inf);
     parameter real input_pole_low = 190e6 from (0:inf);
     parameter real input_pole_high = 77e6 from (0:inf);
+    parameter real input_pole_top = 50e6 from (0:inf);
 
     // switches, on resistance at mid-supply; the group switch's changes by group_slope, relative, per volt
     // that the virtual ground sits above mid-supply
@@ -43,23 +53,31 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
     parameter real latch_r = 1e3 from (0:inf);
     parameter real latch_c = 20e-15 from (0:inf);
 
-    // ota in each rl state: transconductance of a side per volt of input difference, the pole at the
-    // mirror gates and the second one of the output branch, expansion of the output mirror, output current
-    // limits and the order of their knee
+    // ota in each rl state (low: reset and gain 1, high: gain-4 amplify, top: gain-8 amplify):
+    // transconductance of a side per volt of input difference, the pole at the mirror gates and the second
+    // one of the output branch, expansion of the output mirror, output current limits and the order of
+    // their knee
     parameter real gm_low = 0.6e-3 from (0:inf);
     parameter real gm_high = 1.3e-3 from (0:inf);
+    parameter real gm_top = 2e-3 from (0:inf);
     parameter real pole_low = 100e6 from (0:inf);
     parameter real pole_high = 50e6 from (0:inf);
+    parameter real pole_top = 35e6 from (0:inf);
     parameter real second_pole_low = 500e6 from (0:inf);
     parameter real second_pole_high = 500e6 from (0:inf);
+    parameter real second_pole_top = 500e6 from (0:inf);
     parameter real expansion_low = 0.3 from (0:inf);
     parameter real expansion_high = 0.3 from (0:inf);
+    parameter real expansion_top = 0.3 from (0:inf);
     parameter real rise_low = 75e-6 from (0:inf);
     parameter real rise_high = 160e-6 from (0:inf);
+    parameter real rise_top = 200e-6 from (0:inf);
     parameter real fall_low = 45e-6 from (0:inf);
     parameter real fall_high = 58e-6 from (0:inf);
+    parameter real fall_top = 60e-6 from (0:inf);
     parameter real knee_low = 3 from [1:20];
     parameter real knee_high = 3 from [1:20];
+    parameter real knee_top = 3 from [1:20];
     parameter real quiescent = 60e-6 from [0:inf);
     parameter real cmfb_g = 0.4e-3 from (0:inf);
 
@@ -75,12 +93,18 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
     parameter real h3_high = 0;
     parameter real h4_high = 0;
     parameter real h5_high = 0;
+    parameter real h1_top = 0.7e-4;
+    parameter real h2_top = 0;
+    parameter real h3_top = 0;
+    parameter real h4_top = 0;
+    parameter real h5_top = 0;
 
     parameter real bias_r = 100e3 from (0:inf);
 
-    real supply, ph1, ph2, equalize, range_level, master_level, g4, rlhigh;
+    real supply, ph1, ph2, equalize, code0, code1, bit4_level, bit8_level, master4_level, master8_level;
+    real bit4, bit8, rl4, rl8;
     real gm, pole, second_pole, expansion, rise, fall, knee, input_c, input_extra_c, input_pole, limit;
-    real vod, vc, h_low, h_high, slope_low, slope_high, h, u, v, common, drive_p, drive_n;
+    real vod, vc, h_low, h_high, h_top, slope_low, slope_high, slope_top, h, u, v, common, drive_p, drive_n;
     real standing;
 
     analog function real smooth;
@@ -110,6 +134,15 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
                 limited = x / pow(1 + pow(x / rise, knee), 1 / knee);
             else
                 limited = x / pow(1 + pow(-x / fall, knee), 1 / knee);
+        end
+    endfunction
+
+    // a figure of the ota in the three rl states: rl4 moves it from low to high, rl8 on from high to top
+    analog function real blend;
+        input low, high, top, rl4, rl8;
+        real low, high, top, rl4, rl8;
+        begin
+            blend = low + rl4 * (high - low) + rl8 * (top - high);
         end
     endfunction
 
@@ -143,35 +176,61 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
                            + ddt(equalize_width / `M_LN2 / 1e3 * V(delayed, vss));
         equalize = ph1 * smooth((0.5 * supply - V(delayed, vss)) / clock_edge);
 
-        // range latch, master open in ph2, slave in ph1, each driven to the regenerated level before it
-        range_level = supply * smooth((V(range, vss) - 0.5 * supply) / clock_edge);
-        master_level = supply * smooth((V(master, vss) - 0.5 * supply) / clock_edge);
-        I(master, vss) <+ ph2 / latch_r * (V(master, vss) - range_level) + off_g * V(master, vss)
-                          + ddt(latch_c * V(master, vss));
-        I(slave, vss) <+ ph1 / latch_r * (V(slave, vss) - master_level) + off_g * V(slave, vss)
-                         + ddt(latch_c * V(slave, vss));
-        g4 = smooth((V(slave, vss) - 0.5 * supply) / clock_edge);
-        rlhigh = g4 * ph2;
+        // range latch: bit4 is range0 or range1 (gains 4 and 8), bit8 is range1 (gain 8); each bit has a
+        // master open in ph2 and a slave open in ph1, each driven to the regenerated level before it
+        code0 = smooth((V(range0, vss) - 0.5 * supply) / clock_edge);
+        code1 = smooth((V(range1, vss) - 0.5 * supply) / clock_edge);
+        bit4_level = supply * (1 - (1 - code0) * (1 - code1));
+        bit8_level = supply * code1;
+        master4_level = supply * smooth((V(master4, vss) - 0.5 * supply) / clock_edge);
+        master8_level = supply * smooth((V(master8, vss) - 0.5 * supply) / clock_edge);
+        I(master4, vss) <+ ph2 / latch_r * (V(master4, vss) - bit4_level) + off_g * V(master4, vss)
+                           + ddt(latch_c * V(master4, vss));
+        I(slave4, vss) <+ ph1 / latch_r * (V(slave4, vss) - master4_level) + off_g * V(slave4, vss)
+                          + ddt(latch_c * V(slave4, vss));
+        I(master8, vss) <+ ph2 / latch_r * (V(master8, vss) - bit8_level) + off_g * V(master8, vss)
+                           + ddt(latch_c * V(master8, vss));
+        I(slave8, vss) <+ ph1 / latch_r * (V(slave8, vss) - master8_level) + off_g * V(slave8, vss)
+                          + ddt(latch_c * V(slave8, vss));
+        bit4 = smooth((V(slave4, vss) - 0.5 * supply) / clock_edge);
+        bit8 = smooth((V(slave8, vss) - 0.5 * supply) / clock_edge);
 
-        // sampling and feedback capacitors, crossed
+        // rl selects: each upper segment only in amplify, as in the top cell
+        rl4 = bit4 * ph2;
+        rl8 = bit8 * ph2;
+
+        // sampling and fixed feedback capacitors, crossed, and the coupling of x to both outputs
         I(inp, xp) <+ ddt(sampling_c * V(inp, xp));
         I(inn, xn) <+ ddt(sampling_c * V(inn, xn));
-        I(outn, xp) <+ ddt(feedback_c * V(outn, xp));
-        I(outp, xn) <+ ddt(feedback_c * V(outp, xn));
+        I(outn, xp) <+ ddt((feedback_c + own_coupling_c) * V(outn, xp));
+        I(outp, xn) <+ ddt((feedback_c + own_coupling_c) * V(outp, xn));
+        I(outp, xp) <+ ddt(other_coupling_c * V(outp, xp));
+        I(outn, xn) <+ ddt(other_coupling_c * V(outn, xn));
         I(xp, vss) <+ ddt(x_c * V(xp, vss));
         I(xn, vss) <+ ddt(x_c * V(xn, vss));
 
-        // switched feedback group, on the virtual ground in gain 1 and tied to its output in gain 4
+        // switched feedback groups, each on the virtual ground in use and tied to its output when idle:
+        // the six-unit group in gain 1 only, the one-unit group in gains 1 and 4
         I(outn, yp) <+ ddt(group_c * V(outn, yp));
         I(outp, yn) <+ ddt(group_c * V(outp, yn));
-        I(yp, xp) <+ ((1 - g4) / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))))
+        I(yp, xp) <+ ((1 - bit4) / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))))
                       + off_g) * V(yp, xp);
-        I(yn, xn) <+ ((1 - g4) / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))))
+        I(yn, xn) <+ ((1 - bit4) / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))))
                       + off_g) * V(yn, xn);
-        I(yp, outn) <+ (g4 / idle_r + off_g) * V(yp, outn);
-        I(yn, outp) <+ (g4 / idle_r + off_g) * V(yn, outp);
+        I(yp, outn) <+ (bit4 / idle_r + off_g) * V(yp, outn);
+        I(yn, outp) <+ (bit4 / idle_r + off_g) * V(yn, outp);
         I(yp, vss) <+ ddt(y_c * V(yp, vss));
         I(yn, vss) <+ ddt(y_c * V(yn, vss));
+        I(outn, zp) <+ ddt(unit_group_c * V(outn, zp));
+        I(outp, zn) <+ ddt(unit_group_c * V(outp, zn));
+        I(zp, xp) <+ ((1 - bit8) / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))))
+                      + off_g) * V(zp, xp);
+        I(zn, xn) <+ ((1 - bit8) / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))))
+                      + off_g) * V(zn, xn);
+        I(zp, outn) <+ (bit8 / idle_r + off_g) * V(zp, outn);
+        I(zn, outp) <+ (bit8 / idle_r + off_g) * V(zn, outp);
+        I(zp, vss) <+ ddt(z_c * V(zp, vss));
+        I(zn, vss) <+ ddt(z_c * V(zn, vss));
 
         // reset switches and the reset load across the outputs
         I(xp, outn) <+ (ph1 / reset_r + off_g) * V(xp, outn);
@@ -183,17 +242,17 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         // equalizer across the outputs
         I(outp, outn) <+ (equalize / equalize_r + off_g) * V(outp, outn);
 
-        // ota state, blended by the rl select
-        gm = gm_low + rlhigh * (gm_high - gm_low);
-        pole = pole_low + rlhigh * (pole_high - pole_low);
-        second_pole = second_pole_low + rlhigh * (second_pole_high - second_pole_low);
-        expansion = expansion_low + rlhigh * (expansion_high - expansion_low);
-        rise = rise_low + rlhigh * (rise_high - rise_low);
-        fall = fall_low + rlhigh * (fall_high - fall_low);
-        knee = knee_low + rlhigh * (knee_high - knee_low);
-        input_c = input_low_c + rlhigh * (input_high_c - input_low_c);
-        input_extra_c = input_extra_low_c + rlhigh * (input_extra_high_c - input_extra_low_c);
-        input_pole = input_pole_low + rlhigh * (input_pole_high - input_pole_low);
+        // ota state, blended by the rl selects
+        gm = blend(gm_low, gm_high, gm_top, rl4, rl8);
+        pole = blend(pole_low, pole_high, pole_top, rl4, rl8);
+        second_pole = blend(second_pole_low, second_pole_high, second_pole_top, rl4, rl8);
+        expansion = blend(expansion_low, expansion_high, expansion_top, rl4, rl8);
+        rise = blend(rise_low, rise_high, rise_top, rl4, rl8);
+        fall = blend(fall_low, fall_high, fall_top, rl4, rl8);
+        knee = blend(knee_low, knee_high, knee_top, rl4, rl8);
+        input_c = blend(input_low_c, input_high_c, input_top_c, rl4, rl8);
+        input_extra_c = blend(input_extra_low_c, input_extra_high_c, input_extra_top_c, rl4, rl8);
+        input_pole = blend(input_pole_low, input_pole_high, input_pole_top, rl4, rl8);
 
         // input capacitance of the pair, differential, normalised to 1 pF at the node that follows the mirror gates
         I(miller, vss) <+ 2 * `M_PI * input_pole * 1e-12 * (V(miller, vss) - V(xp, xn)) + ddt(1e-12 * V(miller, vss));
@@ -204,9 +263,11 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range, ibias);
         vc = min(max(vod, -span), span);
         h_low = polynomial(vc, h1_low, h2_low, h3_low, h4_low, h5_low);
         h_high = polynomial(vc, h1_high, h2_high, h3_high, h4_high, h5_high);
+        h_top = polynomial(vc, h1_top, h2_top, h3_top, h4_top, h5_top);
         slope_low = derivative(vc, h1_low, h2_low, h3_low, h4_low, h5_low);
         slope_high = derivative(vc, h1_high, h2_high, h3_high, h4_high, h5_high);
-        h = h_low + rlhigh * (h_high - h_low) + (vod - vc) * (slope_low + rlhigh * (slope_high - slope_low));
+        slope_top = derivative(vc, h1_top, h2_top, h3_top, h4_top, h5_top);
+        h = blend(h_low, h_high, h_top, rl4, rl8) + (vod - vc) * blend(slope_low, slope_high, slope_top, rl4, rl8);
         u = V(xp, xn) - h;
 
         // pair saturation, then the pole at the mirror gates and the second pole, each normalised to 1 pF

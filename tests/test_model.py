@@ -31,7 +31,7 @@ def no_ngspice(monkeypatch):
 def test_settling_deck_gets_the_model():
     _, lines, _ = model.netlist_part("benches/settle_g4.sp")
     swapped = model.model_lines(lines, [".model stage keacolumnamp", "+ gm_low=1e-3"])
-    assert "ndut vdd 0 inp inn outp outn clk range ibias stage" in swapped
+    assert "ndut vdd 0 inp inn outp outn clk range0 range1 ibias stage" in swapped
     assert not [line for line in swapped if line.split()[:1] == ["xdut"]]
     assert not [line for line in swapped if "keacolumnamp.sp" in line or "preset.inc" in line]
     # the power-up pins that reach into the top cell go, the supply ramp and the output holds stay
@@ -44,9 +44,14 @@ def test_settling_deck_gets_the_model():
         [line for line in swapped if line.startswith(("xfix", "xadc"))]
 
 
-@pytest.mark.parametrize("xdut", [[], ["xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp"] * 2,
-                                  ["xdut vdd 0 inp inn outp outn clk range keacolumnamp"],
-                                  ["xdut vdd 0 inp inn outp outn clk range ibias other"]])
+TOP_LINE = "xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp"
+
+
+@pytest.mark.parametrize("xdut", [[], [TOP_LINE] * 2,
+                                  # the one range pin of the stage before gain 8
+                                  ["xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp"],
+                                  ["xdut vdd 0 inp inn outp outn clk range0 range1 keacolumnamp"],
+                                  ["xdut vdd 0 inp inn outp outn clk range0 range1 ibias other"]])
 def test_deck_without_one_top_cell_fails(xdut):
     lines = ["xfix vdd 0 gatep gaten inp inn ibias fixture", *xdut]
     with pytest.raises(DataError):
@@ -87,8 +92,12 @@ def test_main_without_run_folder(monkeypatch, capsys, no_ngspice):
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-# the arrays of 75.3 fF units, the cmfb's sense pairs and the reset load of 126.5 fF units
-ARRAY = {"sampling_c": 602e-15, "feedback_c": 150.5e-15, "feedback_group_c": 602e-15, "sense_c": 506e-15,
+# the arrays of 75.3 fF units, the cmfb's sense pairs and the reset load of 126.5 fF units; the feedback of
+# each range, and the runs that give the loads at x, y and z with the capacitors they add (x 20 fF with the
+# open reset switch's 3 fF, 0.1 fF of it across, y 12 fF and z 8 fF)
+ARRAY = {"sampling_c": 602e-15, "feedback_g8_c": 75.3e-15, "feedback_g4_c": 150.6e-15, "feedback_g1_c": 602.4e-15,
+         "node_x_c": 694.3e-15, "node_y_c": 463.8e-15, "node_z_c": 83.3e-15, "reset_open_c": 3e-15,
+         "reset_across_c": 0.1e-15, "own_coupling_c": 0.2e-15, "other_coupling_c": 0.05e-15, "sense_c": 506e-15,
          "reset_load_c": 1.012e-12}
 
 
@@ -109,8 +118,12 @@ def write_network(folder, garble=None, **changed):
 def test_network_figures(tmp_path):
     write_network(tmp_path)
     caps = model.network_figures(str(tmp_path))
-    assert caps["sampling_c"] == pytest.approx(602e-15) and caps["feedback_c"] == pytest.approx(150.5e-15)
-    assert caps["group_c"] == pytest.approx(451.5e-15)
+    assert caps["sampling_c"] == pytest.approx(602e-15) and caps["feedback_c"] == pytest.approx(75.3e-15)
+    assert caps["unit_group_c"] == pytest.approx(75.3e-15) and caps["group_c"] == pytest.approx(451.8e-15)
+    assert caps["x_c"] == pytest.approx(19.9e-15) and caps["y_c"] == pytest.approx(12e-15)
+    assert caps["z_c"] == pytest.approx(8e-15)
+    # the open reset switch's part across goes with the coupling to x's own feedback output
+    assert caps["own_coupling_c"] == pytest.approx(0.3e-15) and caps["other_coupling_c"] == pytest.approx(0.05e-15)
     assert caps["sense_c"] == pytest.approx(506e-15) and caps["reset_load_c"] == pytest.approx(1.012e-12)
     assert caps["cpara"] == pytest.approx(1.1)
     assert caps["group_r"] == pytest.approx(2.5e3) and caps["reset_r"] == pytest.approx(2.5e3)
@@ -139,17 +152,40 @@ def test_network_without_a_switch_or_capacitor_fails(tmp_path, vector):
         model.network_figures(str(tmp_path))
 
 
+def scaled(factor):
+    """The array's capacitors, and the node runs that hold them, for a unit factor times 75.3 fF."""
+    changed = {name: ARRAY[name] * factor for name in ("sampling_c", "feedback_g8_c", "feedback_g4_c",
+                                                       "feedback_g1_c")}
+    changed["node_x_c"] = ARRAY["node_x_c"] + (factor - 1) * (ARRAY["sampling_c"] + ARRAY["feedback_g8_c"])
+    changed["node_y_c"] = ARRAY["node_y_c"] + (factor - 1) * 6 * 75.3e-15
+    changed["node_z_c"] = ARRAY["node_z_c"] + (factor - 1) * 75.3e-15
+    return changed
+
+
 @pytest.mark.parametrize("changed, message", [
-    ({"feedback_c": 301e-15}, "gain 2"),
-    ({"feedback_group_c": 301e-15}, "gain 2"),
-    ({"feedback_group_c": 150.5e-15}, "switched group"),
-    ({"sampling_c": 301e-15, "feedback_c": 75.25e-15, "feedback_group_c": 301e-15}, "array unit 37.6"),
-    ({"sampling_c": 1360e-15, "feedback_c": 340e-15, "feedback_group_c": 1360e-15}, "array unit 170"),
+    # a fixed feedback unit twice as large, which gives gains 4, 2.67 and 0.89
+    ({"feedback_g8_c": 150.6e-15, "feedback_g4_c": 225.9e-15, "feedback_g1_c": 677.7e-15,
+      "node_x_c": 769.6e-15}, "gain 3.997, not 8"),
+    # the one-unit group missing, or in use in gain 8 as well, so that gain 8 reads what gain 4 does
+    ({"feedback_g4_c": 75.3e-15, "node_z_c": 8e-15}, "one-unit group"),
+    ({"feedback_g8_c": 150.6e-15, "node_x_c": 769.6e-15}, "one-unit group"),
+    # the one-unit group twice as large, which gives gain 2.67
+    ({"feedback_g4_c": 225.9e-15, "feedback_g1_c": 677.7e-15, "node_z_c": 158.6e-15}, "gain 2.665, not 4"),
+    ({"feedback_g1_c": 301.2e-15}, "gain 1.999, not 1"),
+    ({"feedback_g1_c": 150.6e-15}, "six-unit group"),
+    (scaled(0.5), "array unit 37.6"),
+    (scaled(2.26), "array unit 170"),
     # the cmfb read in units of the array
     ({"sense_c": 301e-15}, "cmfb unit 75.25"),
     ({"sense_c": 1012e-15}, "cmfb unit 253"),
     ({"reset_load_c": 602e-15}, "reset load 602"),
-    ({"reset_load_c": 2.024e-12}, "reset load 2024")])
+    ({"reset_load_c": 2.024e-12}, "reset load 2024"),
+    # a node run that misses its array capacitor, or reads it twice
+    ({"node_x_c": 602e-15}, "load at x -72.4"),
+    ({"node_y_c": 915.6e-15}, "load at y 463"),
+    ({"node_z_c": 8e-15}, "load at z -67"),
+    ({"own_coupling_c": 6e-15}, "own coupling of x 6.1"),
+    ({"other_coupling_c": 75.3e-15}, "other coupling of x 75.3")])
 def test_capacitors_out_of_reason_fail(tmp_path, changed, message):
     write_network(tmp_path, **changed)
     with pytest.raises(DataError, match=message):
@@ -161,6 +197,56 @@ def test_array_unit_range_holds_the_sweep():
     from measure.capacitance import unit_capacitance
     low, high = model.ARRAY_UNIT_RANGE
     assert low < 0.9 * unit_capacitance(6.46) * 1e-15 and 1.1 * unit_capacitance(9.13) * 1e-15 < high
+
+
+def test_coupling_cell_of_the_top_cell():
+    cell = model.coupling_cell().splitlines()
+    assert cell[0] == ".subckt x_coupling x own other" and cell[-1] == ".ends x_coupling"
+    top = (ROOT / "spice" / "keacolumnamp.sp").read_text().splitlines()
+    own = [line.split(";")[0].split() for line in top if line.split()[1:3] in (["xp", "outn"], ["outn", "xp"])]
+    # the reset switch from xp to outn is left out, its gates being the top cell's
+    assert [words[-3] for words in own if words[3] != "cparasitic"] == ["tgate"]
+    assert len(cell) == 4 and cell[1].split()[1:3] == ["x", "own"] and cell[2].split()[1:3] == ["x", "other"]
+
+
+def write_top(path, lines):
+    path.write_text("\n".join([".subckt top xp xn outp outn", *lines, ".ends top"]) + "\n")
+    return str(path)
+
+
+def test_coupling_cell_keeps_each_capacitor_on_its_output(tmp_path):
+    top = write_top(tmp_path / "top.sp", ["xa outn xp cparasitic c=0.3f", "xb xp outp cparasitic c=0.1f",
+                                          "xc xn outp cparasitic c=0.3f", "xd outn xn cparasitic c=0.1f"])
+    assert model.coupling_cell(top).splitlines()[1:-1] == ["xa own x cparasitic c=0.3f",
+                                                           "xb x other cparasitic c=0.1f"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["xa xp outn cparasitic c=0.3f", "xb xp outp cparasitic c=0.1f", "xc xn outp cparasitic c=0.1f",
+      "xd xn outn cparasitic c=0.3f"], "differently"),
+    (["xa xp outn cparasitic c=0.2f", "xc xn outp cparasitic c=0.2f"], "xp and outp"),
+    (["xa xp outn tgate", "xb xp outp cparasitic c=0.1f", "xc xn outp cparasitic c=0.1f",
+      "xd xn outn cparasitic c=0.1f"], "xp and outn")])
+def test_coupling_cell_of_unequal_or_missing_coupling_fails(tmp_path, lines, message):
+    with pytest.raises(DataError, match=message):
+        model.coupling_cell(write_top(tmp_path / "top.sp", lines))
+
+
+def tgate_size(path, instance):
+    line = next(line for line in (ROOT / path).read_text().splitlines() if line.split()[:1] == [instance])
+    return re.search(r"wn=([0-9.]+u) wp=([0-9.]+u)", line).groups()
+
+
+def test_network_deck_switches_are_the_stages():
+    # the deck measures each switch as an instance of its own size: the group switch stands for both groups'
+    # switches to x and for the reset switch, the idle switch for both groups' ties to their output
+    assert tgate_size("benches/model_network.sp", "xgroup") == tgate_size("spice/capbank.sp", "xsg_x") == \
+        tgate_size("spice/capbank.sp", "xsz_x") == tgate_size("spice/keacolumnamp.sp", "xresetp") == \
+        tgate_size("benches/model_network.sp", "xresetopen")
+    assert tgate_size("benches/model_network.sp", "xidle") == tgate_size("spice/capbank.sp", "xsg_out") == \
+        tgate_size("spice/capbank.sp", "xsz_out")
+    assert tgate_size("benches/model_network.sp", "xload") == tgate_size("spice/keacolumnamp.sp", "xresetloadp")
+    assert tgate_size("benches/model_network.sp", "xequalizer") == tgate_size("spice/keacolumnamp.sp", "xequalize")
 
 
 def test_reset_load_cell_of_the_top_cell():
@@ -210,16 +296,26 @@ def test_network_deck_measures_the_cells_as_drawn(tmp_path, monkeypatch):
     cells = tmp_path / "cells.spice"
     cells.write_text("".join((ROOT / "spice" / name).read_text() for name in ("capbank.sp", "cmfb.sp", "tgate.sp")))
     monkeypatch.chdir(ROOT)
-    model.block_run(str(tmp_path), "benches/model_network.sp", str(header), str(cells), cells=model.reset_load_cell())
+    model.block_run(str(tmp_path), "benches/model_network.sp", str(header), str(cells),
+                    cells=model.reset_load_cell() + model.coupling_cell())
     caps = model.network_figures(str(tmp_path))
     array = unit_capacitance(drawn_side("spice/capbank.sp", "xcs")) * 1e-15
     sense = unit_capacitance(drawn_side("spice/cmfb.sp", "xcc")) * 1e-15
     load = unit_capacitance(drawn_side("spice/keacolumnamp.sp", "xresetload")) * 1e-15
     assert caps["sampling_c"] == pytest.approx(8 * array, rel=2e-3)
-    assert caps["feedback_c"] == pytest.approx(2 * array, rel=2e-3)
+    assert caps["feedback_c"] == pytest.approx(array, rel=2e-3)
+    assert caps["unit_group_c"] == pytest.approx(array, rel=2e-3)
     assert caps["group_c"] == pytest.approx(6 * array, rel=2e-3)
     assert caps["sense_c"] == pytest.approx(4 * sense, rel=2e-3)
     assert caps["reset_load_c"] == pytest.approx(8 * load, rel=2e-3)
+    # the wire estimates of capbank (cap_cpara is 1 at tt) under the loads, with the switches' junctions
+    wires = {node: float(re.search(rf"^xw{node} {node} vss cparasitic c=([0-9.]+)f", (ROOT / "spice/capbank.sp")
+                                   .read_text(), re.M).group(1)) * 1e-15 for node in ("x", "y", "z")}
+    for node, wire in wires.items():
+        assert wire < caps[f"{node}_c"] < wire + 10e-15, node
+    # the top cell's coupling estimates, the open reset switch's part across beside them
+    assert caps["other_coupling_c"] == pytest.approx(0.05e-15, rel=0.01)
+    assert 0.2e-15 < caps["own_coupling_c"] < 0.3e-15
 
 
 def test_equalizer_with_its_sign_turned_fails(tmp_path):
@@ -236,9 +332,9 @@ def test_equalizer_with_its_sign_turned_fails(tmp_path):
 TIME = np.arange(0, 400e-9, 0.1e-9)
 
 
-def write_ota(folder, states=("low", "high")):
+def write_ota(folder, states=model.RL_STATES):
     s = 2j * np.pi * FREQUENCY
-    for state, rise, fall in (("low", 75e-6, 45e-6), ("high", 161e-6, 58e-6)):
+    for state, rise, fall in (("low", 75e-6, 45e-6), ("high", 161e-6, 58e-6), ("top", 215e-6, 59e-6)):
         if state not in states:
             continue
         up = (TIME > 20e-9) & (TIME < 120e-9)
@@ -264,6 +360,7 @@ def test_ota_figures(tmp_path):
     ota = model.ota_figures(str(tmp_path))
     assert ota["low"]["rise"] == pytest.approx(75e-6) and ota["low"]["fall"] == pytest.approx(45e-6)
     assert ota["high"]["rise"] == pytest.approx(161e-6) and ota["high"]["fall"] == pytest.approx(58e-6)
+    assert ota["top"]["rise"] == pytest.approx(215e-6) and ota["top"]["fall"] == pytest.approx(59e-6)
     assert ota["high"]["input_c"] == pytest.approx(206e-15, rel=0.02)
     assert ota["high"]["input_extra_c"] == pytest.approx(120e-15, rel=0.03)
     assert ota["low"]["output_c"] == pytest.approx(39e-15)
@@ -273,21 +370,23 @@ def test_ota_figures(tmp_path):
 
 def test_standing_cmc_at_zero_difference(tmp_path):
     write_ota(tmp_path)
-    assert model.standing_cmc(str(tmp_path)) == pytest.approx({"cmc_low": 0.83, "cmc_high": 0.83}, abs=1e-6)
+    assert model.standing_cmc(str(tmp_path)) == pytest.approx({"cmc_low": 0.83, "cmc_high": 0.83, "cmc_top": 0.83},
+                                                              abs=1e-6)
 
 
 def test_standing_cmc_off_zero_fails(tmp_path):
     output = np.linspace(0.5, 3, 101)
-    for state in ("low", "high"):
+    for state in model.RL_STATES:
         write_table(tmp_path / f"transfer_{state}.txt", {"v-sweep": 2e-4 * output, "output": output,
                                                           "cmc": 0.8 + 0 * output})
     with pytest.raises(DataError, match="zero input difference"):
         model.standing_cmc(str(tmp_path))
 
 
-def test_ota_run_file_missing_fails(tmp_path):
-    write_ota(tmp_path, states=("low",))
-    with pytest.raises(DataError, match="high"):
+@pytest.mark.parametrize("missing", model.RL_STATES)
+def test_ota_run_file_missing_fails(tmp_path, missing):
+    write_ota(tmp_path, states=[state for state in model.RL_STATES if state != missing])
+    with pytest.raises(DataError, match=missing):
         model.ota_figures(str(tmp_path))
 
 
@@ -305,22 +404,28 @@ def test_parameters_carry_the_fits(tmp_path):
     caps["equalize_width"] = 8.7e-9
     ota = model.ota_figures(str(tmp_path))
     loops = {"g1": {"gm": 6e-4, "pole": 2e8, "second_pole": 3e8},
-             "g4": {"gm": 1.36e-3, "pole": 8e7, "second_pole": 4e8}}
+             "g4": {"gm": 1.36e-3, "pole": 8e7, "second_pole": 4e8},
+             "g8": {"gm": 2.1e-3, "pole": 5e7, "second_pole": 3.9e8}}
     parameters = model.model_parameters(caps, ota, loops)
-    assert parameters["gm_low"] == 6e-4 and parameters["gm_high"] == 1.36e-3
+    assert parameters["gm_low"] == 6e-4 and parameters["gm_high"] == 1.36e-3 and parameters["gm_top"] == 2.1e-3
+    assert parameters["pole_top"] == 5e7 and parameters["second_pole_high"] == 4e8
     assert parameters["rise_high"] == pytest.approx(161e-6) and parameters["fall_low"] == pytest.approx(45e-6)
+    assert parameters["rise_top"] == pytest.approx(215e-6) and parameters["fall_top"] == pytest.approx(59e-6)
     assert parameters["h1_low"] == pytest.approx(2e-4) and parameters["h3_high"] == pytest.approx(1e-6)
     assert parameters["equalize_r"] == pytest.approx(330) and parameters["equalize_width"] == 8.7e-9
     # the open equalizer loads the outputs beside the ota, wiring, one output's cmfb sense pair and junctions
     assert parameters["output_c"] == pytest.approx(39e-15 + 20e-15 * 1.1 + 253e-15 + 15e-15 + 8.1e-15)
     # the array and the reset load as measured, each of its own unit
-    assert parameters["sampling_c"] == pytest.approx(602e-15) and parameters["feedback_c"] == pytest.approx(150.5e-15)
-    assert parameters["group_c"] == pytest.approx(451.5e-15) and parameters["reset_load_c"] == pytest.approx(1.012e-12)
+    assert parameters["sampling_c"] == pytest.approx(602e-15) and parameters["feedback_c"] == pytest.approx(75.3e-15)
+    assert parameters["unit_group_c"] == pytest.approx(75.3e-15) and parameters["group_c"] == pytest.approx(451.8e-15)
+    assert parameters["reset_load_c"] == pytest.approx(1.012e-12)
+    assert parameters["own_coupling_c"] == pytest.approx(0.3e-15) and parameters["z_c"] == pytest.approx(8e-15)
     # the sense capacitance, 506 fF against 175 fF at cmc and 11 fF of wire, scales the sinks' 0.47 mS
     assert parameters["cmfb_g"] == pytest.approx(4.7e-4 * 506 / (506 + 175 + 11))
-    network = model.network_of(caps, ota, "high", True)
-    assert (network["sampling"], network["feedback"], network["group"]) == pytest.approx((602e-15, 150.5e-15,
-                                                                                         451.5e-15))
+    network = model.network_of(caps, ota, "top", "g8")
+    assert (network["sampling"], network["feedback"], network["unit_group"], network["group"]) == \
+        pytest.approx((602e-15, 75.3e-15, 75.3e-15, 451.8e-15))
+    assert network["range"] == "g8" and network["input"][1] == pytest.approx(120e-15, rel=0.03)
     # every parameter is one that the model declares
     declared = (ROOT / "model" / "keacolumnamp.va").read_text()
     for name in parameters:
@@ -411,7 +516,7 @@ def test_recovery_deck_gets_the_model(tmp_path, monkeypatch):
     lines = written["text"].splitlines()
     control = lines.index(".control")
     assert lines[control + 1] == "pre_osdi /models/keacolumnamp.osdi"
-    assert "ndut vdd 0 inp inn outp outn clk range ibias stage" in lines
+    assert "ndut vdd 0 inp inn outp outn clk range0 range1 ibias stage" in lines
     assert "+ equalize_r=330" in lines and not [line for line in lines if line.startswith("xdut")]
     # the deck's own transient and output are kept
     assert "tran 0.2n 2800n 0 1n uic" in lines and [line for line in lines if line.startswith("wrdata recovery.txt")]
@@ -427,7 +532,7 @@ def test_recovery_deck_with_the_transistors(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "run_ngspice", ngspice)
     assert model.recovery_run(str(tmp_path), model.RECOVERY_BENCH, "header.spice", "cells.spice") == \
         pytest.approx(0.4e-3, abs=1e-9)
-    assert "xdut vdd 0 inp inn outp outn clk range ibias keacolumnamp" in written["text"]
+    assert TOP_LINE in written["text"]
     assert "pre_osdi" not in written["text"]
 
 
@@ -441,14 +546,15 @@ def test_model_has_no_discrete_time_functions():
 
 EQUALIZER_DECK = """model equalizer alone
 .model stage keacolumnamp equalize_r={resistance} equalize_width={width}
-ndut vdd 0 inp inn outp outn clk range ibias stage
+ndut vdd 0 inp inn outp outn clk range0 range1 ibias stage
 vdd vdd 0 3.3
 vinp inp 0 1.65
 vinn inn 0 1.65
 voutp outp 0 2.15
 voutn outn 0 1.15
 vclk clk 0 pulse(0 3.3 100n 1n 1n 99n 400n)
-vrange range 0 0
+vrange0 range0 0 0
+vrange1 range1 0 0
 vibias ibias 0 0
 .control
 pre_osdi {osdi}
@@ -479,3 +585,87 @@ def test_model_equalizes_for_its_pulse_width(tmp_path, resistance, width):
     step = np.interp(104e-9, time, current) - base
     assert step == pytest.approx(1 / resistance, rel=0.01)
     assert model.modelfit.pulse_width(time, current - base, step + 0 * time) == pytest.approx(width, rel=0.02)
+
+
+def test_pins_are_the_top_cells_and_the_models():
+    subckt = next(line.split() for line in (ROOT / "spice" / "keacolumnamp.sp").read_text().splitlines()
+                  if line.startswith(".subckt keacolumnamp "))
+    assert tuple(subckt[2:]) == model.PINS
+    source = (ROOT / "model" / "keacolumnamp.va").read_text()
+    ports = re.search(r"module keacolumnamp\(([^)]*)\);", source).group(1)
+    assert tuple(port.strip() for port in ports.split(",")) == model.PINS
+
+
+def configuration():
+    with open(ROOT / "signoff" / "keacolumnamp.toml", "rb") as handle:
+        return tomllib.load(handle)
+
+
+def test_settling_runs_are_the_rows():
+    # each range's runs take the deck and parameters of its settling rows, both columns
+    specs = {spec["name"]: spec for spec in configuration()["spec"]}
+    limits = (ROOT / "signoff" / "keacolumnamp.limits.toml").read_text()
+    for label, (bench, params) in model.SETTLE_RUNS.items():
+        row = specs.get(f"settle_{label}") or {"figure": re.search(
+            rf'name = "settle_{label}"\nfigure = "([a-z0-9_.]+)"', limits).group(1)}
+        assert row["figure"] == f"{Path(bench).stem}.time_ns"
+        assert row.get("at", {}) == params, label
+        stage = specs[f"stage_settle_{label}"]
+        assert stage["figure"] == row["figure"] and stage["at"] == {**params, "column_scale": model.STRONG_COLUMN}
+
+
+def test_loop_variants_are_the_stability_benches():
+    benches = {bench["name"]: bench for bench in configuration()["bench"]}
+    for label, variant in model.LOOP_VARIANTS.items():
+        words = shlex.split(benches[f"stab_{label}"]["command"])
+        given = dict(item.split("=") for item in words[words.index("--variant") + 1].split(":")[1].split(","))
+        # the deck's own default stands for a code bit that the bench leaves out
+        assert {"range1": "0", **given} == variant, label
+        assert model.LOOP_BENCH == words[3]
+
+
+def test_model_rows_beside_each_range():
+    specs = {spec["name"]: spec for spec in configuration()["spec"]}
+    for label in ("g8",):
+        assert specs[f"model_{label}"]["figure"] == f"model.settle_error_{label}_pct"
+        assert specs[f"model_stage_{label}"]["figure"] == f"model.stage_settle_error_{label}_pct"
+        assert specs[f"model_{label}"]["max"] == specs[f"model_stage_{label}"]["max"] == 10
+
+
+GAIN_DECK = """model gain from the range code
+.model stage keacolumnamp
+ndut vdd 0 inp inn outp outn clk range0 range1 ibias stage
+vdd vdd 0 3.3
+vinp inp 0 1.65
+vinn inn 0 pwl(0 1.65 205n 1.65 207n {level})
+vclk clk 0 pwl(0 0 100n 0 101n 3.3 200n 3.3 201n 0)
+vrange0 range0 0 {range0}
+vrange1 range1 0 {range1}
+vibias ibias 0 0
+.control
+pre_osdi {osdi}
+tran 0.2n 500n
+let vout = v(outp)-v(outn)
+meas tran output find vout at=495n
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("range0, range1, gain", [(0, 0, 1), (1, 0, 4), (0, 1, 8), (1, 1, 8)])
+def test_model_gain_follows_the_range_code(tmp_path, range0, range1, gain):
+    # a frame of amplify loads the masters, the reset the slaves, and inn falls 5 ns into the next amplify
+    # phase; with the model's own defaults the output is the step times Cs over the range's feedback within
+    # 0.5%, the coupling of x to the outputs counted and the finite gain left
+    for tool in ("openvaf", "ngspice"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed, so the model's range code cannot be checked")
+    osdi = model.compile_model(str(tmp_path))
+    step = 0.4 / gain
+    (tmp_path / "deck.sp").write_text(GAIN_DECK.format(level=1.65 - step, range0=3.3 * range0, range1=3.3 * range1,
+                                                       osdi=osdi))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    output = float(re.search(r"^output\s*=\s*(\S+)", result.stdout, re.M).group(1))
+    feedback = {1: 602.4, 4: 150.6, 8: 75.3}[gain] + 0.2 - 0.05
+    assert output == pytest.approx(step * 602 / feedback, rel=5e-3)

@@ -12,19 +12,21 @@ from measure.spicedata import DataError  # noqa: E402
 FREQUENCY = np.geomspace(1e3, 3e9, 130)
 
 
-def column_network(gain4=False):
+def column_network(label="g1"):
     # a column as a follower conductance beside its line capacitor, and an adc capacitor behind a switch
     pin = 1 / (1 / 5e3 + 2j * np.pi * FREQUENCY * 1e-12)
     load = 1 / (500 + 1 / (2j * np.pi * FREQUENCY * 2e-12))
-    return {"sampling": 1e-12, "feedback": 250e-15, "group": 750e-15, "x": 20e-15, "y": 15e-15,
-            "input": (205e-15, 100e-15, 80e6), "output": 330e-15, "gain4": gain4, "group_r": 2e3,
-            "idle_r": 4e3, "pin": (FREQUENCY, pin), "load": (FREQUENCY, load)}
+    return {"sampling": 1e-12, "feedback": 125e-15, "unit_group": 125e-15, "group": 750e-15, "own_coupling": 0.3e-15,
+            "other_coupling": 0.1e-15, "x": 20e-15, "y": 15e-15, "z": 8e-15, "input": (205e-15, 100e-15, 80e6),
+            "output": 330e-15, "range": label, "group_r": 2e3, "idle_r": 4e3, "pin": (FREQUENCY, pin),
+            "load": (FREQUENCY, load)}
 
 
 def test_unity_feedback_integrator():
     # all of the output comes back to x: the loop is 2 g / (s C) with C the whole output load
-    network = {"sampling": 0.0, "feedback": 1e-12, "group": 0.0, "x": 0.0, "y": 1e-15, "input": (0.0, 0.0, 1e9),
-               "output": 1e-12, "gain4": True, "group_r": 1e3, "idle_r": 1e3, "pin": (FREQUENCY, 1e3 + 0 * FREQUENCY),
+    network = {"sampling": 0.0, "feedback": 1e-12, "unit_group": 0.0, "group": 0.0, "own_coupling": 0.0,
+               "other_coupling": 0.0, "x": 0.0, "y": 0.0, "z": 0.0, "input": (0.0, 0.0, 1e9), "output": 1e-12,
+               "range": "g8", "group_r": 1e3, "idle_r": 1e3, "pin": (FREQUENCY, 1e3 + 0 * FREQUENCY),
                "load": (FREQUENCY, 0 * FREQUENCY)}
     loop = modelfit.half_circuit_loop(FREQUENCY, network, 1e-3)
     # the feedback capacitor in series with nothing at x adds no load; the loop is 2 g / (s (C_out))
@@ -32,9 +34,54 @@ def test_unity_feedback_integrator():
     assert np.allclose(loop[:100], expected[:100], rtol=1e-3)
 
 
-@pytest.mark.parametrize("gain4", [False, True])
-def test_known_ota_recovered(gain4):
-    network = column_network(gain4)
+UNIT = 75e-15
+
+
+def divider_network(label):
+    """Cs of 8 units from a grounded pin, the fixed unit, one-unit and six-unit groups, and nothing else at x."""
+    return {"sampling": 8 * UNIT, "feedback": UNIT, "unit_group": UNIT, "group": 6 * UNIT, "own_coupling": 0.0,
+            "other_coupling": 0.0, "x": 0.0, "y": 0.0, "z": 0.0, "input": (0.0, 0.0, 1e9), "output": 2e-12,
+            "range": label, "group_r": 1.0, "idle_r": 1.0, "pin": (FREQUENCY, 1e-3 + 0 * FREQUENCY),
+            "load": (FREQUENCY, 0 * FREQUENCY)}
+
+
+@pytest.mark.parametrize("label, feedback", [("g1", 8), ("g4", 2), ("g8", 1)])
+def test_feedback_of_each_range(label, feedback):
+    # the loop is 2 g beta / (s (C_out + Cf Cs / (Cf + Cs))) with beta = Cf / (Cs + Cf): in gain 8 the fixed
+    # unit alone, in gain 4 with the one-unit group, in gain 1 with both groups
+    cf, cs = feedback * UNIT, 8 * UNIT
+    loop = modelfit.half_circuit_loop(FREQUENCY, divider_network(label), 1e-3)
+    expected = 2e-3 * cf / (cf + cs) / (2j * np.pi * FREQUENCY * (2e-12 + cf * cs / (cf + cs)))
+    band = (FREQUENCY > 1e5) & (FREQUENCY < 1e8)
+    assert np.allclose(loop[band], expected[band], rtol=1e-3)
+
+
+@pytest.mark.parametrize("own, other", [(1e-15, 0.0), (0.0, 1e-15), (2e-15, 0.5e-15), (0.5e-15, 2e-15)])
+def test_coupling_to_each_output(own, other):
+    # in gain 8 the coupling from x to its own feedback output adds to the fixed unit and the one to the other
+    # output takes off: vx / vo = -(Cf + Co - Cc) / (Cs + Cf + Co + Cc), and the output carries
+    # C_out + (Cf + Co)(1 + vx / vo) + Cc (1 - vx / vo)
+    network = divider_network("g8")
+    network["own_coupling"], network["other_coupling"] = own, other
+    cf, cs = UNIT, 8 * UNIT
+    ratio = -(cf + own - other) / (cs + cf + own + other)
+    expected = -2e-3 * ratio / (2j * np.pi * FREQUENCY * (2e-12 + (cf + own) * (1 + ratio) + other * (1 - ratio)))
+    loop = modelfit.half_circuit_loop(FREQUENCY, network, 1e-3)
+    band = (FREQUENCY > 1e5) & (FREQUENCY < 1e8)
+    assert np.allclose(loop[band], expected[band], rtol=1e-4)
+    # a femtofarad moves the loop by about 1.3%, up to the own output and down to the other
+    plain = modelfit.half_circuit_loop(FREQUENCY, divider_network("g8"), 1e-3)
+    assert np.sign(np.abs(loop[band][0] / plain[band][0]) - 1) == np.sign(own - other)
+
+
+def test_unknown_range_fails():
+    with pytest.raises(DataError, match="range"):
+        modelfit.half_circuit_loop(FREQUENCY, divider_network("g2"), 1e-3)
+
+
+@pytest.mark.parametrize("label", ["g1", "g4", "g8"])
+def test_known_ota_recovered(label):
+    network = column_network(label)
     gm, first, second = 0.6e-3, 150e6, 450e6
     loop = modelfit.half_circuit_loop(FREQUENCY, network, gm, (first, second))
     fit = modelfit.fit_ota(FREQUENCY, loop, network)
@@ -181,32 +228,35 @@ def test_inductive_input_fails():
         modelfit.fit_input(FREQUENCY, admittance)
 
 
-def transistor_network(gain4):
+def transistor_network(label):
     """The network of the model bench at tt_3v3_27c, with the column and adc load tables of its run.
 
-    The case was run on the 126.5 fF unit that the arrays had before the 75.3 fF one.
+    The case was run on the 126.5 fF unit that the arrays had before the 75.3 fF one, and with the fixed
+    pair of units that gains 1 and 4 shared before gain 8 split it into the fixed unit and the one-unit
+    group, so it is the network of today's gain 4 with the one-unit group's capacitor in the fixed one.
     """
     from support import CASES
     from measure.spicedata import read_table
     table = read_table(CASES / "model_loop_tt.txt")
     frequency = table["frequency"].real
     unit = 126.5e-15
-    network = {"sampling": 8 * unit, "feedback": 2 * unit, "group": 6 * unit, "x": 20e-15, "y": 15e-15,
-               "input": (206.4e-15, 121.1e-15, 76.7e6) if gain4 else (205.4e-15, 59.1e-15, 188.7e6),
-               "output": 47.6e-15 + 20e-15 + 2 * unit + 15e-15, "gain4": gain4, "group_r": 2654.0, "idle_r": 5413.0,
+    network = {"sampling": 8 * unit, "feedback": 2 * unit, "unit_group": 0.0, "group": 6 * unit,
+               "own_coupling": 0.0, "other_coupling": 0.0, "x": 20e-15, "y": 15e-15, "z": 0.0,
+               "input": (206.4e-15, 121.1e-15, 76.7e6) if label == "g4" else (205.4e-15, 59.1e-15, 188.7e6),
+               "output": 47.6e-15 + 20e-15 + 2 * unit + 15e-15, "range": label, "group_r": 2654.0, "idle_r": 5413.0,
                "pin": (frequency, table["pin_z"]), "load": (frequency, table["switched_y"])}
-    return frequency, table["loop_g4" if gain4 else "loop_g1"], network
+    return frequency, table[f"loop_{label}"], network
 
 
-@pytest.mark.parametrize("gain4, held", [(False, 0.5883e-3), (True, 1.3430e-3)])
-def test_transistor_loop_gives_the_held_transconductance(gain4, held):
+@pytest.mark.parametrize("label, held", [("g1", 0.5883e-3), ("g4", 1.3430e-3)])
+def test_transistor_loop_gives_the_held_transconductance(label, held):
     # the loop gain of the stability bench at tt_3v3_27c (extracted core) fitted in its network gives the
     # transconductance that the ota alone shows with its outputs held, measured apart
-    frequency, loop, network = transistor_network(gain4)
+    frequency, loop, network = transistor_network(label)
     fit = modelfit.fit_ota(frequency, loop, network)
     assert fit["gm"] == pytest.approx(held, rel=0.04)
     assert fit["fit_error"] < 0.05
-    assert fit["crossover"] == pytest.approx(34.8e6 if not gain4 else 34.0e6, rel=0.01)
+    assert fit["crossover"] == pytest.approx(34.8e6 if label == "g1" else 34.0e6, rel=0.01)
 
 
 PULSE_TIME = np.arange(0, 560e-9, 0.05e-9)
