@@ -9,7 +9,6 @@ from measure import model
 from measure.loopbench import environment, netlist_part, run_ngspice, write_deck
 from measure.spicedata import DataError, column, emit, read_table
 
-BENCHES = {"g1": "benches/settle_g1.sp", "g4": "benches/settle_g4.sp"}
 PERIOD = 400e-9
 RESET = 100e-9
 STEP_DELAY = 5e-9
@@ -96,7 +95,8 @@ def straight_line(inputs, outputs):
     return gain, float(np.max(np.abs(deviation)))
 
 
-def sequence_run(folder, bench, header, netlist, steps, osdi=None, card=()):
+def sequence_run(folder, label, header, netlist, steps, osdi=None, card=()):
+    bench, range_params = model.SETTLE_RUNS[label]
     title, lines, control = netlist_part(bench)
     clock, gate, stop = frame_sources(steps)
     # the deviations are tens of microvolts; the settling decks' reltol of 1e-4 allows errors of that order
@@ -110,7 +110,9 @@ def sequence_run(folder, bench, header, netlist, steps, osdi=None, card=()):
             "let vout = v(outp)-v(outn)", "let vin = v(inp)-v(inn)", "wrdata sequence.txt vout vin", "rusage all",
             ".endc", ".end"]
     deck = os.path.basename(bench)
-    write_deck(os.path.join(folder, deck), title, header, netlist, "", {"column_scale": 1}, lines, run)
+    # the range's code from the model bench's runs; its full_scale moves only the gate source replaced here
+    write_deck(os.path.join(folder, deck), title, header, netlist, "", {**range_params, "column_scale": 1}, lines,
+               run)
     run_ngspice(folder, deck)
     table = read_table(os.path.join(folder, "sequence.txt"))
     return samples(column(table, "time"), column(table, "vin"), column(table, "vout"), PRE_FRAMES + len(steps))
@@ -135,18 +137,23 @@ def parse_scales(text):
     scales = {}
     for item in text.split(","):
         name, _, value = item.partition("=")
-        if name not in BENCHES or not value:
-            raise DataError(f"full scale '{item}' is not of the form g1=STEP or g4=STEP")
-        scales[name] = float(value)
-    if set(scales) != set(BENCHES):
-        raise DataError("give the full-scale gate step of both ranges")
+        if name not in model.SETTLE_RUNS or not value:
+            raise DataError(f"full scale '{item}' is not of the form {'=STEP, '.join(model.SETTLE_RUNS)}=STEP")
+        try:
+            scales[name] = float(value)
+        except ValueError:
+            raise DataError(f"full scale '{item}' is not a number") from None
+        if not scales[name] > 0:
+            raise DataError(f"full scale '{item}' is not a positive gate step")
+    if set(scales) != set(model.SETTLE_RUNS):
+        raise DataError(f"give the full-scale gate step of every range ({', '.join(model.SETTLE_RUNS)})")
     return scales
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.linearity")
     parser.add_argument("--full-scale", required=True,
-                        help="gate step of the column for a full-scale output in each range, as g1=V,g4=V")
+                        help="gate step of the column for a full-scale output in each range, as g1=V,g4=V,g8=V")
     parser.add_argument("--output-full-scale", type=float, default=1.0, help="output difference at full scale")
     parser.add_argument("--model-levels", type=int, default=64)
     parser.add_argument("--check-levels", type=int, default=9)
@@ -160,13 +167,13 @@ def main(argv=None):
         netlist = environment("SIGNOFF_NETLIST")
         fit = model.fit_model(folder, header, netlist)
         rows = []
-        for label, bench in BENCHES.items():
+        for label in model.SETTLE_RUNS:
             runs = (("model", args.model_levels, True), ("model at the check levels", args.check_levels, True),
                     ("transistors", args.check_levels, False))
             for source, count, with_model in runs:
                 steps = [scales[label] * k / (count - 1) for k in interleaved(count)]
                 name = f"{label}_{source.replace(' ', '_')}"
-                inputs, outputs = sequence_run(model.subfolder(folder, name), bench, header, netlist, steps,
+                inputs, outputs = sequence_run(model.subfolder(folder, name), label, header, netlist, steps,
                                                fit["osdi"] if with_model else None, fit["card"] if with_model else ())
                 gain, deviation = straight_line(inputs, outputs)
                 rows.append({"range": label, "source": source, "levels": count, "gain": gain,

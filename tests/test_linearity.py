@@ -1,6 +1,7 @@
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -93,10 +94,51 @@ def test_falling_transfer_fails(outputs):
         linearity.straight_line([0, 0.3, 0.6, 1.0], outputs)
 
 
-@pytest.mark.parametrize("text", ["g1=1.19", "g1=1.19,g4=", "g2=1,g4=0.3", "g1:1.19,g4:0.3"])
+def test_full_scale_of_each_range():
+    assert linearity.parse_scales("g8=0.149,g1=1.19,g4=0.298") == {"g1": 1.19, "g4": 0.298, "g8": 0.149}
+
+
+@pytest.mark.parametrize("text", ["g1=1.19", "g1=1.19,g4=0.298", "g1=1.19,g4=,g8=0.149", "g1=1,g2=0.3,g8=0.149",
+                                  "g1:1.19,g4:0.3,g8:0.149", "g1=1.19,g4=0.298,g8=-0.149",
+                                  "g1=1.19,g4=0.298,g8=half"])
 def test_bad_full_scale_fails(text):
     with pytest.raises(DataError):
         linearity.parse_scales(text)
+
+
+def gate_step(bench, params):
+    """The falling gate step of a settling deck's vgaten line, with its parameters as given."""
+    title, lines, _ = netlist_part(bench)
+    defaults = dict(re.findall(r"(\w+)=([0-9.]+)", next(line for line in lines if line.startswith(".param"))))
+    values = {**{name: float(value) for name, value in defaults.items()}, **params}
+    level = re.search(r"907n (\S+)\)", next(line for line in lines if line.startswith("vgaten"))).group(1)
+    return 2.6 - eval(level.strip("{}"), {}, values)
+
+
+def test_full_scale_is_the_settling_decks():
+    # the full-scale steps of make linearity are the gate steps of the settling runs, range by range
+    with open(ROOT / "linearity" / "keacolumnamp.toml", "rb") as handle:
+        command = tomllib.load(handle)["bench"][0]["command"].split()
+    scales = linearity.parse_scales(command[command.index("--full-scale") + 1])
+    for label, (bench, params) in linearity.model.SETTLE_RUNS.items():
+        assert scales[label] == pytest.approx(gate_step(bench, params), abs=1e-9), label
+
+
+def test_sequence_deck_runs_each_ranges_code(tmp_path, monkeypatch):
+    written = {}
+
+    def ngspice(folder, deck):
+        written["text"] = Path(folder, deck).read_text()
+        time, vin, vout = frames_waveform([0.1, 0.05, 0.0], [0.8, 0.4, 0.0])
+        (Path(folder) / "sequence.txt").write_text("time vout vin\n" + "".join(
+            f"{t:.6e} {o:.6e} {i:.6e}\n" for t, o, i in zip(time, vout, vin)))
+        return ""
+    monkeypatch.setattr(linearity, "run_ngspice", ngspice)
+    inputs, outputs = linearity.sequence_run(str(tmp_path), "g8", "header.spice", "cells.spice", [0.1, 0.05, 0.0])
+    assert outputs == pytest.approx([0.8, 0.4, 0.0])
+    params = [line for line in written["text"].splitlines() if line.startswith(".param")][-1]
+    assert "range1=1" in params.split() and "column_scale=1" in params.split()
+    assert "xdut vdd 0 inp inn outp outn clk range0 range1 ibias keacolumnamp" in written["text"]
 
 
 def test_tables(tmp_path):
@@ -116,5 +158,5 @@ def test_tables(tmp_path):
 def test_main_without_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.chdir(ROOT)
-    assert linearity.main(["--full-scale", "g1=1.19,g4=0.298"]) != 0
+    assert linearity.main(["--full-scale", "g1=1.19,g4=0.298,g8=0.149"]) != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
