@@ -257,12 +257,18 @@ def static_current(difference, gm, expansion, rise, fall, knee):
     return limited(shaped(limit * np.tanh(difference / limit), gm, expansion), rise, fall, knee)
 
 
+VERTEX_MARGIN = 2
+
+
 def fit_static(difference, out_p, out_n, rise, fall):
     """Slope, mirror expansion and knee order of the static output current against the input difference.
 
     The shape is fitted where the settling leaves the slewing: the largest relative error of the
     difference of the two sides' currents is made least over the knee, where that difference runs from
-    5% to 95% of its limit.
+    5% to 95% of its limit. The square law's vertex, where the mirror is off, is kept at VERTEX_MARGIN
+    times the falling limit or beyond, so that the knee and not the vertex sets the falling current: in
+    the gain-8 RL state the free fit put the vertex at the falling limit itself, and the knee then held
+    the falling side at 47.6 against 58.4 uA (ss_3v0_85c).
     """
     difference, out_p, out_n = (np.asarray(vector, dtype=float) for vector in (difference, out_p, out_n))
     if not (difference.shape == out_p.shape == out_n.shape) or len(difference) < 20:
@@ -278,7 +284,11 @@ def fit_static(difference, out_p, out_n, rise, fall):
     if knee_region.sum() < 5:
         raise DataError("fewer than 5 points of the static sweep lie in the knee")
     best = None
-    for expansion in np.geomspace(0.02, 10, 80):
+    expansions = [expansion for expansion in np.geomspace(0.02, 10, 80) if gm * expansion / 4 >= VERTEX_MARGIN * fall]
+    if not expansions:
+        raise DataError(f"no mirror expansion up to 10 V puts the vertex beyond {VERTEX_MARGIN:g} times the "
+                        f"falling limit at {gm * 1e3:.3g} mS")
+    for expansion in expansions:
         for knee in np.linspace(1, 8, 57):
             model_p = static_current(difference[knee_region], gm, expansion, rise, fall, knee)
             model_n = static_current(-difference[knee_region], gm, expansion, rise, fall, knee)

@@ -196,14 +196,41 @@ def test_unequal_sides_fail():
 
 
 def test_static_shape_recovered():
+    # a vertex at 2.3 times the falling limit, beyond the fit's bound
     difference = np.linspace(-0.6, 0.6, 601)
-    gm, expansion, rise, fall, knee = 1.34e-3, 0.27, 161e-6, 58e-6, 3.25
+    gm, expansion, rise, fall, knee = 1.34e-3, 0.4, 161e-6, 58e-6, 3.25
     out_p = modelfit.static_current(difference, gm, expansion, rise, fall, knee)
     out_n = modelfit.static_current(-difference, gm, expansion, rise, fall, knee)
     fit = modelfit.fit_static(difference, out_p, out_n, rise, fall)
     assert fit["gm"] == pytest.approx(gm, rel=0.01)
     assert fit["expansion"] == pytest.approx(expansion, rel=0.1)
     assert fit["knee"] == pytest.approx(knee, abs=0.2)
+
+
+def test_static_vertex_kept_beyond_the_falling_limit():
+    # the ota alone in its gain-8 rl state at ss_3v0_85c (schematic), whose mirror turns off at about the
+    # falling limit: the free fit put the vertex there and held the falling side 18% short; the bound
+    # gives the falling limit within 3% and both sides within 2% of the larger limit, rms
+    from support import CASES
+    from measure.spicedata import read_table
+    table = read_table(CASES / "model_static_top_ss.txt")
+    difference, out_p, out_n = (table[name].real for name in ("v-sweep", "out_p", "out_n"))
+    rise, fall = 211.41e-6, 58.42e-6
+    fit = modelfit.fit_static(difference, out_p, out_n, rise, fall)
+    assert fit["gm"] * fit["expansion"] / 4 >= 2 * fall
+    model_p = modelfit.static_current(difference, fit["gm"], fit["expansion"], rise, fall, fit["knee"])
+    model_n = modelfit.static_current(-difference, fit["gm"], fit["expansion"], rise, fall, fit["knee"])
+    assert -model_n[-1] == pytest.approx(fall, rel=0.03) and model_p[-1] == pytest.approx(rise, rel=0.03)
+    assert np.sqrt(np.mean((model_p - out_p) ** 2 + (model_n - out_n) ** 2)) < 0.02 * rise
+
+
+def test_static_with_no_room_for_the_vertex_fails():
+    # a transconductance so low that no expansion on the grid reaches twice the falling limit
+    difference = np.linspace(-0.6, 0.6, 601)
+    out_p = modelfit.static_current(difference, 2e-5, 10, 100e-6, 50e-6, 3)
+    out_n = modelfit.static_current(-difference, 2e-5, 10, 100e-6, 50e-6, 3)
+    with pytest.raises(DataError, match="vertex"):
+        modelfit.fit_static(difference, out_p, out_n, 100e-6, 50e-6)
 
 
 def test_static_with_falling_current_fails():
