@@ -286,6 +286,25 @@ def test_transistor_loop_gives_the_held_transconductance(label, held):
     assert fit["crossover"] == pytest.approx(34.8e6 if label == "g1" else 34.0e6, rel=0.01)
 
 
+def test_gain8_transistor_loop_gives_the_held_transconductance():
+    # the gain-8 loop of the model bench at tt_3v3_27c (extracted core on tree 9ff4fd0, 75.3 fF unit) in the
+    # network that the same run measured: the fit gives the 2.144 mS that the ota alone shows in its top rl
+    # state with its outputs held; in gain 4's network, the one-unit group in use, the fit reads near half
+    from support import CASES
+    from measure.spicedata import read_table
+    table = read_table(CASES / "model_loop_g8_tt.txt")
+    frequency = table["frequency"].real
+    network = {"sampling": 602.05e-15, "feedback": 75.26e-15, "unit_group": 75.26e-15, "group": 451.51e-15,
+               "own_coupling": 0.2e-15, "other_coupling": 0.05e-15, "x": 19.35e-15, "y": 12.22e-15, "z": 7.19e-15,
+               "input": (207.1e-15, 187.5e-15, 46.15e6), "output": 343.7e-15, "range": "g8", "group_r": 2654.3,
+               "idle_r": 5412.9, "pin": (frequency, table["pin_z"]), "load": (frequency, table["switched_y"])}
+    fit = modelfit.fit_ota(frequency, table["loop_g8"], network)
+    assert fit["gm"] == pytest.approx(2.144e-3, rel=0.02)
+    assert fit["fit_error"] < 0.02 and fit["crossover"] == pytest.approx(20.51e6, rel=0.01)
+    network["range"] = "g4"
+    assert modelfit.fit_ota(frequency, table["loop_g8"], network)["gm"] < 0.6 * 2.144e-3
+
+
 PULSE_TIME = np.arange(0, 560e-9, 0.05e-9)
 
 
