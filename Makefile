@@ -107,7 +107,7 @@ capacitance: setup gds
 	    --config signoff/keacolumnamp.toml --switch-log build/capacitance/switch/spec/switch_coupling/tt_3v3_27c/run.log \
 	    --link-ff $(LINK_FF) | tee build/capacitance/table.txt
 
-# transfer of both ranges at typical through the model, fitted as the model bench fits it, checked on the
+# transfer of the three ranges at typical through the model, fitted as the model bench fits it, checked on the
 # transistors at fewer levels; outside ci, the table goes to build/linearity/
 LINEARITY_RUN = build/linearity/run/spec/linearity/tt_3v3_27c
 

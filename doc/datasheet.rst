@@ -466,25 +466,28 @@ Model
 
 model/keacolumnamp.va is one OpenVAF Verilog-A module with the pins of the stage in the same order, so
 that a deck swaps it in for the transistors (``N`` instance, ``.model`` card of type keacolumnamp,
-loaded with ``pre_osdi``). It holds the capacitor array of both ranges, the reset switches, the reset
-load, the output equalizer and the group switches as conductances driven smoothly by the clock voltage
-(the equalizer's pulse ended by a copy of phase 1 delayed through an RC node), the range latch as two
-held nodes, and an OTA with its transconductance, two poles, a Miller part of its input
-capacitance, slew limits apart for the rising and the falling output in each RL state, an open-loop
-gain that is a polynomial of the output difference, and a CMFB that holds the output common mode at
-vdd/2. The sampling, feedback and switched group capacitors of a side and the reset load are
-parameters of their own, not multiples of one unit, since the arrays are built of 75 fF units and the
-CMFB's capacitors and the reset load of 126.5 fF units.
+loaded with ``pre_osdi``). It holds the capacitor array of the three ranges, the reset switches, the
+reset load, the output equalizer and the group switches as conductances driven smoothly by the clock
+voltage (the equalizer's pulse ended by a copy of phase 1 delayed through an RC node), the range latch as
+two bits of two held nodes each, bit4 (range0 or range1) and bit8 (range1), and an OTA with its
+transconductance, two poles, a Miller part of its input capacitance, slew limits apart for the rising
+and the falling output, and an open-loop gain that is a polynomial of the output difference, in each of
+its three RL states (gain 1 and reset, gain-4 amplify, gain-8 amplify), and a CMFB that holds the output
+common mode at vdd/2. The sampling capacitor, the fixed feedback unit, the one-unit group (gains 1 and
+4), the six-unit group (gain 1), the coupling of x to each output and the reset load are parameters of
+their own, not multiples of one unit, since the arrays are built of 75 fF units and the CMFB's capacitors
+and the reset load of 126.5 fF units.
 
 The model bench (``model`` in signoff/keacolumnamp.toml, measure/model.py) fits it at each corner from
 runs of the extracted core that it makes itself: the loop gain of each range as the stability benches
 take it, the OTA's DC transfer and a large step in each RL state, the stage's switches in a network
 deck, and the equalizing pulse of the clock generator alone. The same network deck measures the
-capacitors from the circuit rather than from copies of their sizes: the sampling capacitor, the gain-4
-feedback capacitor and the gain-1 feedback with the switched group from instances of capbank, the
-CMFB's sense capacitance from an instance of cmfb in amplify, and the reset load from its capacitor
-lines in spice/keacolumnamp.sp, which measure.model copies into the deck. It stops if the array's
-ratios miss gain 4 or gain 1 by more than 2%, or if a unit is out of its range:
+capacitors from the circuit rather than from copies of their sizes: the sampling capacitor and the
+feedback of each range from instances of capbank with that range's group selects, the loads at x, y
+and z from instances of capbank, the CMFB's sense capacitance from an instance of cmfb in amplify, and
+the reset load and the coupling of x to the outputs from their capacitor lines in
+spice/keacolumnamp.sp, which measure.model copies into the deck. It stops if the array's ratios miss
+gain 8, 4 or 1 by more than 2%, or if a unit or a load is out of its range:
 
 .. list-table::
    :header-rows: 1
@@ -502,53 +505,74 @@ ratios miss gain 4 or gain 1 by more than 2%, or if a unit is out of its range:
    * - reset load
      - 8 units of 9.13 um, 1.01 pF
      - 0.8 to 1.3 pF
+   * - loads at x, y and z
+     - wiring estimates and switch junctions
+     - 0.5 to 50 fF
+   * - coupling of x to each output
+     - wiring estimates of the top cell
+     - 0 to 5 fF
 
-It then runs settle_g1 and settle_g4 through the same column fixture and ADC capacitors with the
-transistors and with the model, with the specification's column and with the ten times stronger one,
-and prints the difference in settling time. It also runs recovery_g4 with both and prints the two
-errors side by side, which no row reads.
+It then runs settle_g1, settle_g4 and the gain-8 settling deck (settle_g4 with range1=1 and
+full_scale=0.149, as the rows settle_g8 and stage_settle_g8 run it) through the same column fixture and
+ADC capacitors with the transistors and with the model, with the specification's column and with the
+ten times stronger one, and prints the difference in settling time. It also runs recovery_g4 with both
+and prints the two errors side by side, which no row reads.
 
 The figures below come from ``signoff sim signoff/keacolumnamp.toml model`` at each CI corner, one
-corner at a time, on tree 3ec947e: the model against the extracted ota core, with the other blocks as
-schematics with junction areas and estimated wire loads. Settling to 1 mV in ns, transistors / model:
+corner at a time, on tree 9ff4fd0 (tt_3v3_27c, ss_3v0_85c) and 61b27dc (ss_3v0_0c, ff_3v6_0c, the same
+circuit, model and scripts): the model against the extracted ota core with its drawn gain-8 segment, the
+other blocks as schematics with junction areas and estimated wire loads. Settling to 1 mV in ns,
+transistors / model:
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 14 14 14 14 14 14
 
    * - corner
      - settle_g1
      - settle_g4
+     - settle_g8
      - stage_settle_g1
      - stage_settle_g4
+     - stage_settle_g8
    * - tt_3v3_27c
-     - 122.3 / 121.6
-     - 85.1 / 84.7
+     - 122.3 / 121.7
+     - 83.0 / 82.6
+     - 84.1 / 83.8
      - 42.5 / 42.3
-     - 30.1 / 30.1
+     - 36.7 / 36.7
+     - 45.9 / 46.5
    * - ss_3v0_85c
      - 143.6 / 142.9
-     - 109.7 / 109.3
-     - 44.5 / 43.7
-     - 43.0 / 42.9
+     - 106.2 / 105.8
+     - 109.8 / 109.4
+     - 44.1 / 43.3
+     - 41.9 / 42.0
+     - 54.0 / 54.6
    * - ss_3v0_0c
      - 128.7 / 128.1
-     - 87.3 / 87.0
-     - 34.5 / 33.8
-     - 37.3 / 37.0
+     - 84.9 / 84.6
+     - 85.6 / 85.3
+     - 34.2 / 33.5
+     - 36.7 / 36.5
+     - 45.4 / 46.1
    * - ff_3v6_0c
-     - 106.9 / 106.2
-     - 70.8 / 70.5
-     - 41.4 / 41.3
-     - 25.8 / 25.8
+     - 107.0 / 106.3
+     - 69.4 / 69.0
+     - 69.6 / 69.3
+     - 41.6 / 41.5
+     - 33.0 / 33.0
+     - 41.0 / 41.6
    * - worst error (limit 10%)
-     - 0.64% (model_g1), ff_3v6_0c
-     - 0.43% (model_g4), ff_3v6_0c
-     - 2.01% (model_stage_g1), ss_3v0_0c
-     - 0.81% (model_stage_g4), ss_3v0_0c
+     - 0.65% (model_g1), ff_3v6_0c
+     - 0.46% (model_g4), ff_3v6_0c
+     - 0.42% (model_g8), ff_3v6_0c
+     - 2.09% (model_stage_g1), ss_3v0_0c
+     - 0.46% (model_stage_g4), ss_3v0_0c
+     - 1.47% (model_stage_g8), ff_3v6_0c
 
-recovery_g4 through the transistors and through the model, same runs: 0.043 / 0.043 mV at
-tt_3v3_27c, 0.48 / 0.50 mV at ss_3v0_85c, 0.065 / 0.068 mV at ss_3v0_0c and 0.0037 / 0.0038 mV at
+recovery_g4 through the transistors and through the model, same runs: 0.040 / 0.041 mV at
+tt_3v3_27c, 0.47 / 0.48 mV at ss_3v0_85c, 0.062 / 0.064 mV at ss_3v0_0c and 0.0033 / 0.0034 mV at
 ff_3v6_0c.
 
 Capacitors measured in the same runs (the corner's cap setting moves every cap_cmim alike):
@@ -567,20 +591,35 @@ Capacitors measured in the same runs (the corner's cap setting moves every cap_c
      - 661.5 fF
      - 661.3 fF
      - 542.7 fF
-   * - feedback, gain 4
-     - 150.5 fF
-     - 165.4 fF
-     - 165.3 fF
-     - 135.7 fF
-   * - switched group
+   * - fixed feedback unit, gain 8
+     - 75.3 fF
+     - 82.7 fF
+     - 82.7 fF
+     - 67.8 fF
+   * - one-unit group, gains 1 and 4
+     - 75.3 fF
+     - 82.7 fF
+     - 82.7 fF
+     - 67.8 fF
+   * - six-unit group, gain 1
      - 451.5 fF
      - 496.0 fF
      - 495.9 fF
      - 407.0 fF
+   * - x to its own feedback output / to the other output
+     - 0.20 / 0.05 fF
+     - 0.22 / 0.055 fF
+     - 0.22 / 0.055 fF
+     - 0.18 / 0.045 fF
+   * - loads at x, y, z
+     - 19.3, 12.2, 7.2 fF
+     - 21.1, 13.4, 7.8 fF
+     - 21.0, 13.4, 7.8 fF
+     - 17.7, 11.1, 6.6 fF
    * - CMFB sense, both outputs to cmc
      - 506.0 fF
      - 556.1 fF
-     - 556.0 fF
+     - 555.9 fF
      - 455.9 fF
    * - reset load
      - 1012 fF
@@ -597,45 +636,54 @@ Fitted at tt_3v3_27c (same run):
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - parameter
      - gain-1 RL (reset, gain 1)
      - gain-4 RL (gain-4 amplify)
+     - gain-8 RL (gain-8 amplify)
    * - transconductance of a side
-     - 0.60 mS
-     - 1.37 mS
+     - 0.59 mS
+     - 1.46 mS
+     - 2.17 mS
    * - poles of the OTA as the loop sees it
-     - 216 and 309 MHz
-     - 77 and 416 MHz
+     - 207 and 317 MHz
+     - 70 and 414 MHz
+     - 46 and 435 MHz
    * - loop crossover, phase margin
-     - 31.6 MHz, 86.9 deg
-     - 26.6 MHz, 86.0 deg
+     - 31.3 MHz, 86.7 deg
+     - 27.8 MHz, 83.1 deg
+     - 20.5 MHz, 82.2 deg
    * - open-loop DC gain, outputs at vdd/2
      - 73.1 dB
-     - 80.3 dB
+     - 80.9 dB
+     - 84.4 dB
    * - output slew current, rising / falling
      - 75 / 44 uA
-     - 162 / 58 uA
+     - 171 / 58 uA
+     - 215 / 58 uA
 
 The rising output slews on the overdriven output mirror, the falling one on its CMFB-set sink. With
-the ten times stronger column the transistors overshoot the full-scale gain-4 step by 0.36 mV at
-tt_3v3_27c and the model by 0.33 mV, inside the 1 mV band, and by 2.57 and 2.40 mV at ss_3v0_0c, where
-the gain-1 step overshoots by 0.40 and 0.50 mV. At every corner the two peaks of a run lie on the same
-side of the band; a peak that crossed it would move the last exit, so the stage_settle agreement rests
-on that.
+the ten times stronger column the transistors overshoot the full-scale step by 4.44 mV at gain 4 and
+9.25 mV at gain 8 at tt_3v3_27c, and the model by 4.51 and 8.47 mV; by 13.2 and 17.3 mV against 12.8 and
+15.5 mV at ss_3v0_0c, where the gain-1 step overshoots by 0.49 and 0.61 mV. At every corner the two peaks
+of a run lie on the same side of the band; a peak that crossed it would move the last exit, so the
+stage_settle agreement rests on that. The drawn
+gain-8 segment is still being set by a sweep of its length on the extracted core, so the gain-8 column
+will move with it.
 
 Transfer linearity
 ------------------
 
-The transfer of both ranges is too long a record for CI, so it comes from the model: ``make
+The transfer of the three ranges is too long a record for CI, so it comes from the model: ``make
 linearity`` (linearity/keacolumnamp.toml, measure/linearity.py) fits the model at tt_3v3_27c as the
 model bench does, runs 64 frames in each range through it, each a single-sided falling column step from
-zero to the full-scale 1.0 V output difference in an order that jumps across the range, and checks the
-same sequence at 9 levels through the model and through the transistors (extracted core). The input
-is the change of the pin difference from the end of reset to the end of amplify, the output the
-difference at the end of amplify. Run on tree 89bcc5f, with the 75 fF array unit and the model fitted
-from the measured capacitors:
+zero to the full-scale 1.0 V output difference (gate steps of 1.19, 0.298 and 0.149 V in gains 1, 4
+and 8, as the settling decks take them) in an order that jumps across the range, and checks the same
+sequence at 9 levels through the model and through the transistors (extracted core). The input is the
+change of the pin difference from the end of reset to the end of amplify, the output the difference at
+the end of amplify. Run on tree 61b27dc, with the ota core extracted with its drawn gain-8 segment and
+the other blocks as schematics:
 
 .. list-table::
    :header-rows: 1
@@ -650,47 +698,70 @@ from the measured capacitors:
    * - gain 1
      - model
      - 64
-     - 0.9995
-     - 0.0028 mV
-     - 0.00028
+     - 0.9992
+     - 0.0027 mV
+     - 0.00027
    * - gain 1
      - model, check levels
      - 9
-     - 0.9995
+     - 0.9992
      - 0.0024 mV
      - 0.00024
    * - gain 1
      - transistors, extracted core
      - 9
-     - 0.9996
+     - 0.9994
      - 0.0025 mV
      - 0.00025
    * - gain 4
      - model
      - 64
-     - 3.9971
-     - 0.0050 mV
-     - 0.00050
+     - 3.9933
+     - 0.0049 mV
+     - 0.00049
    * - gain 4
      - model, check levels
      - 9
-     - 3.9971
-     - 0.0043 mV
-     - 0.00043
+     - 3.9933
+     - 0.0041 mV
+     - 0.00041
    * - gain 4
      - transistors, extracted core
      - 9
-     - 3.9983
-     - 0.0049 mV
-     - 0.00049
+     - 3.9944
+     - 0.0047 mV
+     - 0.00047
+   * - gain 8
+     - model
+     - 64
+     - 7.9769
+     - 0.0063 mV
+     - 0.00063
+   * - gain 8
+     - model, check levels
+     - 9
+     - 7.9769
+     - 0.0054 mV
+     - 0.00054
+   * - gain 8
+     - transistors, extracted core
+     - 9
+     - 7.9794
+     - 0.0063 mV
+     - 0.00063
 
-Both ranges are linear to better than 0.001% of full scale on the transistors and on the model. At the
-9 check levels the model's deviation from its best line follows the transistors' bow level by level
-within 0.6 uV; its open-loop gain curve is fitted to the DC sweep of the extracted core, so the figure
-is not zero by construction. The record on tree 06f1434, before the output equalizer and with the
-126.5 fF unit, gave 0.009 and 0.054 mV on the transistors and 0.017 and 0.037 mV on the model (gain 1,
-gain 4); which of the two changes lowered the deviations was not run apart. Linearity is characterised
-at tt_3v3_27c only.
+The three ranges are linear to better than 0.001% of full scale on the transistors and on the model. At
+the 9 check levels the model's deviation from its best line follows the transistors' bow level by level
+within 0.53, 0.61 and 0.88 uV in gains 1, 4 and 8; its open-loop gain curve is fitted to the DC sweep of
+the extracted core in each RL state, so the figure is not zero by construction. The model's gain lies
+0.013%, 0.027% and 0.032% below the transistors' in gains 1, 4 and 8. Gain 8 is 0.26% under 8 on the
+transistors: the top cell's estimate of the coupling of x to the outputs, 0.15 fF net on the 75.3 fF
+unit, takes 0.2%, and the finite loop gain most of the rest. The drawn gain-8 segment is still being set,
+and the range's gain will move with it. The record on tree 89bcc5f, before the fixed feedback pair
+was split for gain 8, gave gains of 0.9996 and 3.9983 on the transistors, with deviations of 0.0025 and
+0.0049 mV. The record on tree 06f1434, before the output equalizer and with the 126.5 fF unit, gave 0.009
+and 0.054 mV on the transistors and 0.017 and 0.037 mV on the model (gain 1, gain 4); which of the two
+changes lowered the deviations was not run apart. Linearity is characterised at tt_3v3_27c only.
 
 Curves
 ------

@@ -911,6 +911,198 @@ the supply 3.6 ns after the clk source starts to rise.
 The first pulse deck named its node eq. In an ngspice expression eq is the equality operator, so
 ``wrdata v(eq)`` stopped with a syntax error; the deck's nodes are now equalize and equalizeb.
 
+Gain 8
+~~~~~~
+
+The model takes the stage's two range pins, range0 and range1, in the top cell's order, and latches two
+bits as spice/rangelatch.sp does: bit4 (range0 or range1) and bit8 (range1), each through a master open
+in phase 2 and a slave open in phase 1. bit4 ties the six-unit group to its output and bit8 the one-unit
+group; rl4 (bit4 in phase 2) and rl8 (bit8 in phase 2) move each OTA figure from the gain-1 RL state
+(low) through gain-4 amplify (high) to gain-8 amplify (top), as low + rl4 (high - low) + rl8 (top -
+high), so every range resets on the low state as the stage does. The fixed unit (feedback_c), the one-unit
+group (unit_group_c) and the six-unit group (group_c) are parameters of their own, and so are the couplings
+of x to its own feedback output and to the other one (own_coupling_c, other_coupling_c): at gain 8 a
+femtofarad of the first moves the gain by 1.3%.
+
+The model bench fits the top state as the other two. The OTA alone runs in its third RL state
+(rl_state 2 in benches/model_ota_dc.sp and model_ota_step.sp) for its DC transfer, slew currents, static
+shape and input capacitance; the gain-8 loop of benches/stab.sp (range0=0, range1=1, as stab_g8 runs
+it) gives its transconductance and two poles, in a half circuit with both groups tied to their output.
+The bench then runs benches/settle_g4.sp with range1=1 and full_scale=0.149, the parameters of the rows
+settle_g8 and stage_settle_g8, with both columns through the transistors and through the model, and
+prints settle_error_g8_pct and stage_settle_error_g8_pct for the rows model_g8 and model_stage_g8 (10%,
+every CI corner, in signoff/keacolumnamp.toml).
+
+The network deck measures what the model carries at x, y and z from the cells, where estimates stood
+before:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - figure
+     - how the network deck takes it
+     - tt_3v3_27c
+   * - feedback of gain 8, 4 and 1
+     - from out, x held, three instances of capbank with the group selects of each range: the fixed
+       unit, then with the one-unit group, then with both groups
+     - 75.26, 150.51 and 602.0 fF
+   * - load at x
+     - x driven in gain 8, in and out held, less Cs and the fixed unit; with the open reset switch
+       driven from its x end
+     - 19.3 fF (20 fF estimated before)
+   * - loads at y and z
+     - each driven inside an instance whose four group switches are open, less its group's capacitor
+     - 12.2 and 7.2 fF (15 fF estimated for y)
+   * - coupling of x to the outputs
+     - the top cell's capacitors from xp to outn and to outp, copied into the deck as the reset load is,
+       each output driven apart; the open reset switch's part across adds to the first
+     - 0.20 and 0.05 fF
+
+measure.model copies the coupling only if xn couples to the outputs as xp does with them swapped, and
+the bench stops if the array misses gain 8, 4 or 1 by more than 2%, if a node load lies outside 0.5 to
+50 fF, or a coupling outside 0 to 5 fF. The deck's switches are instances of the stage's sizes, which a
+test compares with capbank.sp and the top cell.
+
+What failed while it was built, the last two in runs of ``signoff sim signoff/keacolumnamp.toml model``
+at one corner:
+
+- tests/test_model.py failed on the top cell's xdut line, twelve words with range0 and range1, which the
+  model bench's copy of a settling deck refused: it counted eleven. It counts the pins now (PINS in
+  measure/model.py, which a test compares with the top cell's and the model's port lists).
+- The first copy of the coupling took every line between xp and outn, the reset switch among them. Its
+  gates became floating nodes of the copied cell and coupled x to the output through the gate
+  capacitance, so the deck read 1.11 fF against the top cell's 0.2 fF (tt_3v3_27c, schematic). Only
+  capacitors are copied now; the open reset switch is measured apart, and its part across, under 1 aF,
+  goes with the coupling.
+- At ss_3v0_85c on the schematic the bench stopped on the OTA's static fit in the top state: the
+  static current was missed by 11.3 uA rms, over its bound of 5% of the rising limit (10.6 uA). The fit
+  had put the square law's vertex, where the output mirror is off, at gm e / 4 = 65 uA, at the falling
+  limit of 58.4 uA itself, and the soft knee then held the model's falling current at 47.6 uA, 18%
+  short; at tt_3v3_27c the same fit passed at 9.6 uA rms with the falling side 15% short. Gain 8's
+  larger RL gives 1.8 to 2.5 mS, so the rising side asks for a fast expansion, and the fit bought it
+  with the vertex. The fit now keeps the vertex at twice the falling limit or beyond
+  (modelfit.VERTEX_MARGIN). On the same OTA runs at ss_3v0_85c the top state's falling current then
+  reads 57.0 against 58.4 uA and the miss 3.1 uA rms, with 2.8% in the knee against 2.2%; on the
+  schematic runs at tt_3v3_27c and ss_3v0_85c the gain-4 state's miss falls from 2.9 and 2.8 to 1.9 and
+  1.8 uA rms, and the gain-1 state's fit is unchanged.
+
+The figures below come from ``signoff sim signoff/keacolumnamp.toml model --corner CORNER`` at each CI
+corner, with the ota core extracted from build/gds/ota.gds (``make gds`` after merging e5e2a1a, which draws
+the gain-8 segment) and the other blocks as schematics: tt_3v3_27c and ss_3v0_85c on tree 9ff4fd0,
+ss_3v0_0c and ff_3v6_0c on tree 61b27dc, which adds only a test. Settling to 1 mV in ns, transistors /
+model:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - settle_g8
+     - stage_settle_g8
+     - model_g8
+     - model_stage_g8
+   * - tt_3v3_27c
+     - 84.1 / 83.8
+     - 45.9 / 46.5
+     - 0.38%
+     - 1.37%
+   * - ss_3v0_85c
+     - 109.8 / 109.4
+     - 54.0 / 54.6
+     - 0.38%
+     - 1.17%
+   * - ss_3v0_0c
+     - 85.6 / 85.3
+     - 45.4 / 46.1
+     - 0.30%
+     - 1.41%
+   * - ff_3v6_0c
+     - 69.6 / 69.3
+     - 41.0 / 41.6
+     - 0.42%
+     - 1.47%
+
+In the same runs model_g1 reads 0.45 to 0.65%, model_g4 0.31 to 0.46%, model_stage_g1 0.21 to 2.09%
+(ss_3v0_0c) and model_stage_g4 0.06 to 0.46%, against 0.64, 0.43, 2.01 and 0.81% at worst on tree 3ec947e.
+The gain-8 loop fit is within 0.98 to 1.34%; the gain-8 loop of the stability deck has 82.2 deg at
+tt_3v3_27c and 79.4 deg at ff_3v6_0c, and crosses over at 17.4 to 22.4 MHz against 24.2 to 30.6 MHz at
+gain 4. With the ten times stronger column the full-scale gain-8 step overshoots by 9.25 mV on the
+transistors and 8.47 mV on the model at tt_3v3_27c, 3.40 and 3.22 mV at ss_3v0_85c, 17.3 and 15.5 mV at
+ss_3v0_0c and 10.8 and 9.9 mV at ff_3v6_0c, so both peaks of a run lie on the same side of the band;
+with the specification's column neither overshoots by more than 0.04 mV. On the schematic at
+tt_3v3_27c, before the fit's bound, model_g8 and model_stage_g8 read 0.19 and 1.82%; ss_3v0_85c was not
+run on the schematic after it.
+
+The drawn core's gain-8 segment is still being set by a sweep of its length on the extracted core; these
+runs have the segment of spice/ota.sp, two bars of 22.5 um a side (12 kOhm), as drawn by e5e2a1a. The
+model bench is to be run again at one corner at least once the segment's length is set.
+
+The model bench at tt_3v3_27c on the extracted core, before gain 8 (tree f51686f) and after (tree
+9ff4fd0), in ngspice's counts; its gain-8 part is one more loop run, the OTA decks' third RL state and
+four settling runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - run
+     - time points
+     - iterations
+     - analysis s
+   * - before, tt_3v3_27c
+     - 64980
+     - 174265
+     - 150
+   * - after, tt_3v3_27c
+     - 86712
+     - 233706
+     - 289
+   * - after, ss_3v0_85c
+     - 85483
+     - 350520
+     - 520
+   * - after, ss_3v0_0c
+     - 86385
+     - 231815
+     - 276
+   * - after, ff_3v6_0c
+     - 87536
+     - 359306
+     - 480
+
+The time points grow by 33%. The seconds were counted with up to four other ngspice runs sharing the 8
+cores (the before run was made on a lightly loaded machine: 164 s from start to end against 318 s for
+the after run at tt_3v3_27c), so they compare less well than the counts. At ss_3v0_85c and ff_3v6_0c one
+static start each failed to find an operating point (gain 1 and gain 8, on the range latch's master4)
+and the failed start cost about 120000 iterations and 210 s and no time point; the model's gain-4 loop
+run took one such start at ss_3v0_85c in the CI run on tree b225f1f too.
+
+``make linearity`` on tree 61b27dc (extracted core with the drawn gain-8 segment, the other blocks as
+schematics, tt_3v3_27c) records gain 8 beside gains 1 and 4, with its full-scale gate step of 0.149 V
+from the gain-8 rows (build/linearity/linearity.txt):
+
+======  ===========================  ======  ======  ============  ========
+range   source                       levels  gain    deviation mV  % of fs
+======  ===========================  ======  ======  ============  ========
+g1      model                        64      0.9992  0.0027        0.00027
+g1      model at the check levels    9       0.9992  0.0024        0.00024
+g1      transistors                  9       0.9994  0.0025        0.00025
+g4      model                        64      3.9933  0.0049        0.00049
+g4      model at the check levels    9       3.9933  0.0041        0.00041
+g4      transistors                  9       3.9944  0.0047        0.00047
+g8      model                        64      7.9769  0.0063        0.00063
+g8      model at the check levels    9       7.9769  0.0054        0.00054
+g8      transistors                  9       7.9794  0.0063        0.00063
+======  ===========================  ======  ======  ============  ========
+
+At the check levels the model follows the transistors' bow within 0.9 uV at gain 8, and its gain is
+0.032% under theirs. Gain 8 reads 0.26% under 8 on the transistors, of which the top cell's 0.15 fF net
+coupling of x to the outputs takes 0.2%. Gain 4 reads 3.9944 on the transistors against 3.9983 on
+tree 89bcc5f; the split of the fixed feedback pair lies between the two trees, and the cause was not run
+apart. The run took 432530 time points, 1096615 iterations and 670 analysis seconds, 692 s from start to
+end.
+
 Transient step
 --------------
 
