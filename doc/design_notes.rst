@@ -954,8 +954,8 @@ the supply 3.6 ns after the clk source starts to rise.
 The first pulse deck named its node eq. In an ngspice expression eq is the equality operator, so
 ``wrdata v(eq)`` stopped with a syntax error; the deck's nodes are now equalize and equalizeb.
 
-Gain 8
-~~~~~~
+Model at gain 8
+---------------
 
 The model takes the stage's two range pins, range0 and range1, in the top cell's order, and latches two
 bits as spice/rangelatch.sp does: bit4 (range0 or range1) and bit8 (range1), each through a master open
