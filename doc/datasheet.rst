@@ -519,10 +519,10 @@ ten times stronger one, and prints the difference in settling time. It also runs
 and prints the two errors side by side, which no row reads.
 
 The figures below come from ``signoff sim signoff/keacolumnamp.toml model`` at each CI corner, one
-corner at a time, on tree 9ff4fd0 (tt_3v3_27c, ss_3v0_85c) and 61b27dc (ss_3v0_0c, ff_3v6_0c, the same
-circuit, model and scripts): the model against the extracted ota core with its drawn gain-8 segment, the
-other blocks as schematics with junction areas and estimated wire loads. Settling to 1 mV in ns,
-transistors / model:
+corner at a time, on tree 7685c2d (tt_3v3_27c, ss_3v0_85c) and 3e3e16a (ss_3v0_0c, ff_3v6_0c, the same
+circuit, model and scripts): the model against the extracted ota core with its drawn gain-8 segment of
+34 um, the other blocks as schematics with junction areas and estimated wire loads. Settling to 1 mV in
+ns, transistors / model:
 
 .. list-table::
    :header-rows: 1
@@ -537,39 +537,39 @@ transistors / model:
      - stage_settle_g8
    * - tt_3v3_27c
      - 122.3 / 121.7
-     - 83.0 / 82.6
-     - 84.1 / 83.8
+     - 83.0 / 82.7
+     - 87.7 / 87.3
      - 42.5 / 42.3
      - 36.7 / 36.7
-     - 45.9 / 46.5
+     - 45.0 / 45.5
    * - ss_3v0_85c
      - 143.6 / 142.9
-     - 106.2 / 105.8
-     - 109.8 / 109.4
+     - 106.3 / 106.0
+     - 114.2 / 113.8
      - 44.1 / 43.3
-     - 41.9 / 42.0
-     - 54.0 / 54.6
+     - 41.6 / 41.7
+     - 46.8 / 47.3
    * - ss_3v0_0c
      - 128.7 / 128.1
-     - 84.9 / 84.6
-     - 85.6 / 85.3
+     - 85.0 / 84.7
+     - 88.7 / 88.4
      - 34.2 / 33.5
-     - 36.7 / 36.5
-     - 45.4 / 46.1
+     - 36.8 / 36.6
+     - 47.3 / 47.8
    * - ff_3v6_0c
      - 107.0 / 106.3
-     - 69.4 / 69.0
-     - 69.6 / 69.3
+     - 69.4 / 69.1
+     - 72.9 / 72.5
      - 41.6 / 41.5
      - 33.0 / 33.0
-     - 41.0 / 41.6
+     - 41.0 / 41.5
    * - worst error (limit 10%)
-     - 0.65% (model_g1), ff_3v6_0c
+     - 0.66% (model_g1), ff_3v6_0c
      - 0.46% (model_g4), ff_3v6_0c
-     - 0.42% (model_g8), ff_3v6_0c
-     - 2.09% (model_stage_g1), ss_3v0_0c
-     - 0.46% (model_stage_g4), ss_3v0_0c
-     - 1.47% (model_stage_g8), ff_3v6_0c
+     - 0.46% (model_g8), ff_3v6_0c
+     - 2.08% (model_stage_g1), ss_3v0_0c
+     - 0.41% (model_stage_g4), ss_3v0_0c
+     - 1.11% (model_stage_g8), ff_3v6_0c
 
 recovery_g4 through the transistors and through the model, same runs: 0.040 / 0.041 mV at
 tt_3v3_27c, 0.47 / 0.48 mV at ss_3v0_85c, 0.062 / 0.064 mV at ss_3v0_0c and 0.0033 / 0.0034 mV at
@@ -645,32 +645,31 @@ Fitted at tt_3v3_27c (same run):
    * - transconductance of a side
      - 0.59 mS
      - 1.46 mS
-     - 2.17 mS
+     - 1.98 mS
    * - poles of the OTA as the loop sees it
      - 207 and 317 MHz
-     - 70 and 414 MHz
-     - 46 and 435 MHz
+     - 70 and 415 MHz
+     - 51 and 426 MHz
    * - loop crossover, phase margin
      - 31.3 MHz, 86.7 deg
-     - 27.8 MHz, 83.1 deg
-     - 20.5 MHz, 82.2 deg
+     - 27.7 MHz, 83.1 deg
+     - 19.2 MHz, 84.4 deg
    * - open-loop DC gain, outputs at vdd/2
      - 73.1 dB
      - 80.9 dB
-     - 84.4 dB
+     - 83.6 dB
    * - output slew current, rising / falling
      - 75 / 44 uA
      - 171 / 58 uA
-     - 215 / 58 uA
+     - 205 / 58 uA
 
 The rising output slews on the overdriven output mirror, the falling one on its CMFB-set sink. With
-the ten times stronger column the transistors overshoot the full-scale step by 4.44 mV at gain 4 and
-9.25 mV at gain 8 at tt_3v3_27c, and the model by 4.51 and 8.47 mV; by 13.2 and 17.3 mV against 12.8 and
-15.5 mV at ss_3v0_0c, where the gain-1 step overshoots by 0.49 and 0.61 mV. At every corner the two peaks
-of a run lie on the same side of the band; a peak that crossed it would move the last exit, so the
-stage_settle agreement rests on that. The drawn
-gain-8 segment is still being set by a sweep of its length on the extracted core, so the gain-8 column
-will move with it.
+the ten times stronger column the transistors overshoot the full-scale step by 4.24 mV at gain 4 and
+1.78 mV at gain 8 at tt_3v3_27c, and the model by 4.20 and 1.66 mV; by 12.7 and 6.24 mV against 12.3 and
+5.58 mV at ss_3v0_0c, where the gain-1 step overshoots by 0.49 and 0.61 mV; at ss_3v0_85c the gain-8
+peaks are 0.11 and 0.14 mV, inside the band. At every corner the two peaks of a run lie on the same side
+of the band; a peak that crossed it would move the last exit, so the stage_settle agreement rests on
+that.
 
 Transfer linearity
 ------------------
@@ -682,8 +681,8 @@ zero to the full-scale 1.0 V output difference (gate steps of 1.19, 0.298 and 0.
 and 8, as the settling decks take them) in an order that jumps across the range, and checks the same
 sequence at 9 levels through the model and through the transistors (extracted core). The input is the
 change of the pin difference from the end of reset to the end of amplify, the output the difference at
-the end of amplify. Run on tree 61b27dc, with the ota core extracted with its drawn gain-8 segment and
-the other blocks as schematics:
+the end of amplify. Run on tree 3e3e16a, with the ota core extracted with its drawn gain-8 segment of
+34 um and the other blocks as schematics:
 
 .. list-table::
    :header-rows: 1
@@ -734,30 +733,29 @@ the other blocks as schematics:
    * - gain 8
      - model
      - 64
-     - 7.9769
-     - 0.0063 mV
-     - 0.00063
+     - 7.9763
+     - 0.0065 mV
+     - 0.00065
    * - gain 8
      - model, check levels
      - 9
-     - 7.9769
-     - 0.0054 mV
-     - 0.00054
+     - 7.9763
+     - 0.0056 mV
+     - 0.00056
    * - gain 8
      - transistors, extracted core
      - 9
-     - 7.9794
-     - 0.0063 mV
-     - 0.00063
+     - 7.9788
+     - 0.0065 mV
+     - 0.00065
 
 The three ranges are linear to better than 0.001% of full scale on the transistors and on the model. At
 the 9 check levels the model's deviation from its best line follows the transistors' bow level by level
-within 0.53, 0.61 and 0.88 uV in gains 1, 4 and 8; its open-loop gain curve is fitted to the DC sweep of
+within 0.53, 0.61 and 0.89 uV in gains 1, 4 and 8; its open-loop gain curve is fitted to the DC sweep of
 the extracted core in each RL state, so the figure is not zero by construction. The model's gain lies
-0.013%, 0.027% and 0.032% below the transistors' in gains 1, 4 and 8. Gain 8 is 0.26% under 8 on the
+0.013%, 0.027% and 0.032% below the transistors' in gains 1, 4 and 8. Gain 8 is 0.27% under 8 on the
 transistors: the top cell's estimate of the coupling of x to the outputs, 0.15 fF net on the 75.3 fF
-unit, takes 0.2%, and the finite loop gain most of the rest. The drawn gain-8 segment is still being set,
-and the range's gain will move with it. The record on tree 89bcc5f, before the fixed feedback pair
+unit, takes 0.2%, and the finite loop gain most of the rest. The record on tree 89bcc5f, before the fixed feedback pair
 was split for gain 8, gave gains of 0.9996 and 3.9983 on the transistors, with deviations of 0.0025 and
 0.0049 mV. The record on tree 06f1434, before the output equalizer and with the 126.5 fF unit, gave 0.009
 and 0.054 mV on the transistors and 0.017 and 0.037 mV on the model (gain 1, gain 4); which of the two

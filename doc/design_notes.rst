@@ -1031,10 +1031,10 @@ at one corner:
   1.8 uA rms, and the gain-1 state's fit is unchanged.
 
 The figures below come from ``signoff sim signoff/keacolumnamp.toml model --corner CORNER`` at each CI
-corner, with the ota core extracted from build/gds/ota.gds (``make gds`` after merging e5e2a1a, which draws
-the gain-8 segment) and the other blocks as schematics: tt_3v3_27c and ss_3v0_85c on tree 9ff4fd0,
-ss_3v0_0c and ff_3v6_0c on tree 61b27dc, which adds only a test. Settling to 1 mV in ns, transistors /
-model:
+corner, with the ota core extracted from build/gds/ota.gds (``make gds`` after merging dd19b18, which sets
+the drawn gain-8 segment at 34 um, two bars of 17 um a side) and the other blocks as schematics:
+tt_3v3_27c and ss_3v0_85c on tree 7685c2d, ss_3v0_0c and ff_3v6_0c on tree 3e3e16a, which differs only
+in a heading of these notes. Settling to 1 mV in ns, transistors / model:
 
 .. list-table::
    :header-rows: 1
@@ -1046,43 +1046,44 @@ model:
      - model_g8
      - model_stage_g8
    * - tt_3v3_27c
-     - 84.1 / 83.8
-     - 45.9 / 46.5
+     - 87.7 / 87.3
+     - 45.0 / 45.5
      - 0.38%
-     - 1.37%
+     - 1.00%
    * - ss_3v0_85c
-     - 109.8 / 109.4
-     - 54.0 / 54.6
-     - 0.38%
-     - 1.17%
+     - 114.2 / 113.8
+     - 46.8 / 47.3
+     - 0.37%
+     - 1.02%
    * - ss_3v0_0c
-     - 85.6 / 85.3
-     - 45.4 / 46.1
+     - 88.7 / 88.4
+     - 47.3 / 47.8
      - 0.30%
-     - 1.41%
+     - 1.05%
    * - ff_3v6_0c
-     - 69.6 / 69.3
-     - 41.0 / 41.6
-     - 0.42%
-     - 1.47%
+     - 72.9 / 72.5
+     - 41.0 / 41.5
+     - 0.46%
+     - 1.11%
 
-In the same runs model_g1 reads 0.45 to 0.65%, model_g4 0.31 to 0.46%, model_stage_g1 0.21 to 2.09%
-(ss_3v0_0c) and model_stage_g4 0.06 to 0.46%, against 0.64, 0.43, 2.01 and 0.81% at worst on tree 3ec947e.
-The gain-8 loop fit is within 0.98 to 1.34%; the gain-8 loop of the stability deck has 82.2 deg at
-tt_3v3_27c and 79.4 deg at ff_3v6_0c, and crosses over at 17.4 to 22.4 MHz against 24.2 to 30.6 MHz at
-gain 4. With the ten times stronger column the full-scale gain-8 step overshoots by 9.25 mV on the
-transistors and 8.47 mV on the model at tt_3v3_27c, 3.40 and 3.22 mV at ss_3v0_85c, 17.3 and 15.5 mV at
-ss_3v0_0c and 10.8 and 9.9 mV at ff_3v6_0c, so both peaks of a run lie on the same side of the band;
-with the specification's column neither overshoots by more than 0.04 mV. On the schematic at
-tt_3v3_27c, before the fit's bound, model_g8 and model_stage_g8 read 0.19 and 1.82%; ss_3v0_85c was not
-run on the schematic after it.
+In the same runs model_g1 reads 0.46 to 0.66%, model_g4 0.31 to 0.46%, model_stage_g1 0.21 to 2.08%
+(ss_3v0_0c) and model_stage_g4 0.003 to 0.41%, against 0.64, 0.43, 2.01 and 0.81% at worst on tree
+3ec947e. The gain-8 loop fit is within 0.69 to 1.23%; the gain-8 loop of the stability deck has 84.4 deg
+at tt_3v3_27c and 81.7 deg at ff_3v6_0c, and crosses over at 16.1 to 21.0 MHz against 24.1 to 30.5 MHz
+at gain 4. With the ten times stronger column the full-scale gain-8 step overshoots by 1.78 mV on the
+transistors and 1.66 mV on the model at tt_3v3_27c, 0.11 and 0.14 mV at ss_3v0_85c, 6.24 and 5.58 mV at
+ss_3v0_0c and 2.42 and 2.27 mV at ff_3v6_0c, so both peaks of a run lie on the same side of the band;
+with the specification's column neither overshoots by more than 0.04 mV.
 
-The drawn core's gain-8 segment is still being set by a sweep of its length on the extracted core; these
-runs have the segment of spice/ota.sp, two bars of 22.5 um a side (12 kOhm), as drawn by e5e2a1a. The
-model bench is to be run again at one corner at least once the segment's length is set.
+The first runs of the four corners were made while the gain-8 segment's length was still being swept,
+on the 45 um segment that e5e2a1a first drew (trees 9ff4fd0 and 61b27dc), and gave model_g8 0.30 to
+0.42% and model_stage_g8 1.17 to 1.47%, with the transistors' stage_settle_g8 at 41.0 to 54.0 ns and
+overshoots of the stage step up to 17.3 mV (ss_3v0_0c). On the schematic at tt_3v3_27c, before the fit's
+bound, model_g8 and model_stage_g8 read 0.19 and 1.82%; ss_3v0_85c was not run on the schematic after
+it.
 
 The model bench at tt_3v3_27c on the extracted core, before gain 8 (tree f51686f) and after (tree
-9ff4fd0), in ngspice's counts; its gain-8 part is one more loop run, the OTA decks' third RL state and
+7685c2d), in ngspice's counts; its gain-8 part is one more loop run, the OTA decks' third RL state and
 four settling runs:
 
 .. list-table::
@@ -1098,32 +1099,33 @@ four settling runs:
      - 174265
      - 150
    * - after, tt_3v3_27c
-     - 86712
-     - 233706
-     - 289
+     - 86727
+     - 233579
+     - 258
    * - after, ss_3v0_85c
-     - 85483
-     - 350520
-     - 520
+     - 85464
+     - 228834
+     - 251
    * - after, ss_3v0_0c
-     - 86385
-     - 231815
-     - 276
+     - 86317
+     - 231761
+     - 287
    * - after, ff_3v6_0c
-     - 87536
-     - 359306
-     - 480
+     - 87477
+     - 235701
+     - 286
 
-The time points grow by 33%. The seconds were counted with up to four other ngspice runs sharing the 8
-cores (the before run was made on a lightly loaded machine: 164 s from start to end against 318 s for
-the after run at tt_3v3_27c), so they compare less well than the counts. At ss_3v0_85c and ff_3v6_0c one
-static start each failed to find an operating point (gain 1 and gain 8, on the range latch's master4)
-and the failed start cost about 120000 iterations and 210 s and no time point; the model's gain-4 loop
-run took one such start at ss_3v0_85c in the CI run on tree b225f1f too.
+The time points and iterations grow by 33 and 34%. The seconds were counted with other ngspice runs
+sharing the 8 cores (the before run was made on a lightly loaded machine: 164 s from start to end
+against 281 s for the after run at tt_3v3_27c), so they compare less well than the counts. None
+of these runs needed a second start of a static phase. On the 45 um segment one static start each at
+ss_3v0_85c and ff_3v6_0c (gain 1 and gain 8) failed to find an operating point on the range latch's
+master4, and the failed start cost about 120000 iterations and 210 s and no time point; the model's
+gain-4 loop run took one such start at ss_3v0_85c in the CI run on tree b225f1f too.
 
-``make linearity`` on tree 61b27dc (extracted core with the drawn gain-8 segment, the other blocks as
-schematics, tt_3v3_27c) records gain 8 beside gains 1 and 4, with its full-scale gate step of 0.149 V
-from the gain-8 rows (build/linearity/linearity.txt):
+``make linearity`` on tree 3e3e16a (extracted core with the drawn gain-8 segment of 34 um, the other
+blocks as schematics, tt_3v3_27c) records gain 8 beside gains 1 and 4, with its full-scale gate step of
+0.149 V from the gain-8 rows (build/linearity/linearity.txt):
 
 ======  ===========================  ======  ======  ============  ========
 range   source                       levels  gain    deviation mV  % of fs
@@ -1134,17 +1136,18 @@ g1      transistors                  9       0.9994  0.0025        0.00025
 g4      model                        64      3.9933  0.0049        0.00049
 g4      model at the check levels    9       3.9933  0.0041        0.00041
 g4      transistors                  9       3.9944  0.0047        0.00047
-g8      model                        64      7.9769  0.0063        0.00063
-g8      model at the check levels    9       7.9769  0.0054        0.00054
-g8      transistors                  9       7.9794  0.0063        0.00063
+g8      model                        64      7.9763  0.0065        0.00065
+g8      model at the check levels    9       7.9763  0.0056        0.00056
+g8      transistors                  9       7.9788  0.0065        0.00065
 ======  ===========================  ======  ======  ============  ========
 
 At the check levels the model follows the transistors' bow within 0.9 uV at gain 8, and its gain is
-0.032% under theirs. Gain 8 reads 0.26% under 8 on the transistors, of which the top cell's 0.15 fF net
+0.032% under theirs. Gain 8 reads 0.27% under 8 on the transistors, of which the top cell's 0.15 fF net
 coupling of x to the outputs takes 0.2%. Gain 4 reads 3.9944 on the transistors against 3.9983 on
 tree 89bcc5f; the split of the fixed feedback pair lies between the two trees, and the cause was not run
-apart. The run took 432530 time points, 1096615 iterations and 670 analysis seconds, 692 s from start to
-end.
+apart. The run took 432483 time points, 1096619 iterations and 712 analysis seconds, 738 s from start to
+end. The same record on tree 61b27dc, with the 45 um segment, gave gain 8 as 7.9794 on the transistors
+and 7.9769 on the model, with deviations of 0.0063 mV on both, and gains 1 and 4 as here.
 
 Transient step
 --------------

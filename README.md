@@ -131,7 +131,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1 and settle_g4 at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c, and recovery_g4 at tt_3v3_27c and ss_3v0_85c. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, loop_gain_g1, loop_gain_g4, loop_gain_reset, loop_gain_common_mode, offset, noise_g4, recovery and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
 
-`make linearity` records the transfer of the three ranges at tt_3v3_27c, too long a run for CI. It runs the bench linearity of linearity/keacolumnamp.toml, which adds it to the stage's configuration: the bench fits the Verilog-A model model/keacolumnamp.va as the model bench does, on the extracted ota core, then runs 64 frames in each range through the model, each a single-sided falling column step from zero to the full-scale 1.0 V output difference, in an order that jumps across the range, and the same sequence at 9 levels through the model and through the transistors as the check. The input is the change of the pin difference from the end of reset to the end of amplify, the output the difference at the end of amplify. It writes build/linearity/linearity.csv and linearity.txt: for each range and source the gain and the largest deviation from the best straight line, in mV at the output and in % of full scale. It takes about 12 minutes on one core (432530 time points) and is not part of `make test`.
+`make linearity` records the transfer of the three ranges at tt_3v3_27c, too long a run for CI. It runs the bench linearity of linearity/keacolumnamp.toml, which adds it to the stage's configuration: the bench fits the Verilog-A model model/keacolumnamp.va as the model bench does, on the extracted ota core, then runs 64 frames in each range through the model, each a single-sided falling column step from zero to the full-scale 1.0 V output difference, in an order that jumps across the range, and the same sequence at 9 levels through the model and through the transistors as the check. The input is the change of the pin difference from the end of reset to the end of amplify, the output the difference at the end of amplify. It writes build/linearity/linearity.csv and linearity.txt: for each range and source the gain and the largest deviation from the best straight line, in mV at the output and in % of full scale. It takes about 12 minutes on one core (432483 time points) and is not part of `make test`.
 
 An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck flags only an area wholly out of reach. The run of a spacing rule counts only where the line is wider than the rule's width and the two shapes face each other. As in the kit's rules, which give 'space or notch' for the plain space rules and 'space of lines' for these, a notch inside one shape is left out; separate shapes count whatever their nets. The script prints one line a rule with the worst figure (the largest tie distance, or the smallest space beside a wide line found within twice the rule; `none` if there is none) and the number of violations, lists each violation with its place in um, and exits 1 on any violation and 2 on a file it cannot read, a missing top cell, or a layout with no N+ area or no metal.
 
