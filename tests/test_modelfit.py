@@ -287,9 +287,10 @@ def test_transistor_loop_gives_the_held_transconductance(label, held):
 
 
 def test_gain8_transistor_loop_gives_the_held_transconductance():
-    # the gain-8 loop of the model bench at tt_3v3_27c (extracted core on tree 9ff4fd0, 75.3 fF unit) in the
-    # network that the same run measured: the fit gives the 2.144 mS that the ota alone shows in its top rl
-    # state with its outputs held; in gain 4's network, the one-unit group in use, the fit reads near half
+    # the gain-8 loop of the model bench at tt_3v3_27c (extracted core with the first, 45 um gain-8 segment,
+    # tree 9ff4fd0, 75.3 fF unit) in the network that the same run measured: the fit gives the 2.144 mS that
+    # the ota alone shows in its top rl state with its outputs held; in gain 4's network, the one-unit group
+    # in use, the fit reads near half
     from support import CASES
     from measure.spicedata import read_table
     table = read_table(CASES / "model_loop_g8_tt.txt")
