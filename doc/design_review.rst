@@ -11,7 +11,9 @@ the faults followed; its findings carry the letter P. The landed design was then
 benches did not have, an overload and a zero frame after a full-scale one, and those findings carry the
 letter D. The landing of reset recovery was then run from a fresh clone and in trial copies that scaled
 Cs and the transient step, and one reader worked a smaller Cs through the rest of the design; those
-findings carry the letter K.
+findings carry the letter K. The plan for gain 8 and the drawn capacitor array was read with the reset
+recovery plan, and its findings on the gain-8 ratio carry the letter N; N2 concerns the top cell
+before the array is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +314,17 @@ findings carry the letter K.
      - stab_cm runs the reset phase with the ADC switch open in both ranges (g1_reset_open,
        g4_reset_open). Its crossover rises to about 100 MHz and the margin stays above 90 deg.
      - pm_cm and op_check_cm at every corner, op_check_cm_hot.
+   * - N2
+     - medium
+     - At gain 8 Cf is one 75.3 fF unit, so each fF between a virtual ground and its own feedback
+       output moves the gain by 1.3%. The top cell stays a schematic whose wire estimates all went
+       to vss, while the x lines to the core and to the reset switches run beside the outputs; 30 um
+       of Metal2 at 1 um is about 1 fF.
+     - The top cell's estimate of each x now includes its coupling to the outputs: 0.2 fF to its own
+       feedback output (5 um of Metal2 at 1 um where x enters the core) and 0.05 fF to the other,
+       beyond the other x line. It costs gain 8 about 0.2%: gain_error_g8 reads 0.28 to 0.31% at the
+       CI corners with it. A run with 1 fF more from each x to its own feedback output only gave
+       1.60 and 1.62% at tt_3v3_27c and ss_3v0_85c, 1.30% a fF, so about 0.5 fF more is left to the
+       drawn array (design notes, Gain 8).
+     - gain_error_g8 at every CI corner; the one-sided run in the design notes; gain_error_g8 and the
+       array's ratio row once the array is drawn.
