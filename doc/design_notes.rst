@@ -693,12 +693,15 @@ each drain between two fingers of its own device, with a dummy finger at each ro
 row's source. The pair is common-centroid (ABBAABBA, 10 um fingers), the loads and mirrors share one row
 in the order M5 M5 M5 M3 M6 M6 M6 M4 M4 M6 M6 M6 M3 M5 M5 M5 (2-finger units of 3 um), so that M3, M4, M5
 and M6 have one centroid, and the sinks are interdigitated ABBA. The RL bars stand in one column
-beside the mirror row with a dummy at each end, each side as its gain-1 bar and the two bars of the
-gain-4 segment folded so that r1, r2 and c close at the top; the two RL switches sit side by side in
-a well of their own above them. Drain and strip nets run on metal2 tracks across each row, gates on
+beside the mirror row with a dummy at each end, each side as its gain-1 bar, the two bars of the
+gain-4 segment and the two bars of the gain-8 segment, folded so that c closes at the top in the middle
+of the column; the gain-8 bars hang from the top line of the gain-4 bars, so that every head that
+joins another at the top lies on one line whatever the segments' lengths. The gain-4 and gain-8
+bypass pairs stand one above the other in a well of their own above the column. Drain and strip nets run on metal2 tracks across each row, gates on
 poly bars above it, and rows are joined by metal3 risers; a1 and a2 take the two tracks farthest apart
 over the pair. Ports are labelled on metal2 or metal3 with pins, and the inner nets that benches probe
-(a1, a2, c, kick, n1, n2, p1, p2, r1, r2, r1mid, r2mid, su1, t1, tail) carry text labels.
+(a1, a2, c, kick, n1, n2, p1, p2, r1, r2, r1mid, r2mid, r1g8, r2g8, r1g8mid, r2g8mid, su1, t1, tail)
+carry text labels.
 
 The first drawing failed the kit's M2.d (minimum metal2 area) in signoff's drc at the resistor heads,
 where a via1 and a via2 stack with no track: those heads now get a 0.6 um metal2 pad. The kit's main
@@ -707,6 +710,46 @@ on both sides of every NMOS band, so that no single tie was needed and leaving o
 caught. The compacted floorplan puts the start-up devices into the bands and one substrate tie inside
 each NMOS band, between its two rows, which keeps every N+ area within 11.4 um of a tie
 (layout/rules.py), and each tie is then needed.
+
+Gain-8 load resistor
+--------------------
+
+Gain 8 feeds back through one unit, so its feedback factor is about 0.089 against 0.16 at gain 4,
+and on the gain-4 RL its crossover would halve. A third RL segment, two folded bars on each side
+between the gain-4 segment and c, is added in gain-8 amplify and bypassed by a PMOS pair (xms3, xms4,
+gate rl8) in every other state; reset keeps the gain-1 RL in every range. Its length is the layout
+script's --rl-g8-um. It was swept on the extracted core at the four CI corners: for each length a copy
+of the tree had the bars of spice/ota.sp set to half the length and the core drawn with
+``layout/ota_core.py --rl-g8-um L``, and ``signoff sim signoff/keacolumnamp.toml settle_g4 --at range1=1
+--at full_scale=0.149`` and ``signoff sim signoff/keacolumnamp.toml stab_g8`` ran there (tree e5e2a1a
+and the next two, whose circuits are the same, with the other blocks as schematics). The table gives
+the worst corner of each figure. In five of the 36 stab_g8 runs, at ff_3v6_0c for 28, 40, 45 and
+90 um and at tt_3v3_27c for 40 um, the static phase found its operating point only at the second or
+third start of measure.loopbench (Static operating points); op_check_g8 was under 5.4 mV in every run.
+
+===========  ============  =================  ==================  ==================  =====================
+segment um   gain-8 RL     settle_g8 ns       stage_settle_g8 ns  pm_g8 deg           gain-8 crossover MHz
+===========  ============  =================  ==================  ==================  =====================
+22.5         24 kOhm       120.2 ss_3v0_85c   62.6 ss_3v0_85c     84.1 ff_3v6_0c      14.7 to 19.3
+28           25 kOhm       117.1 ss_3v0_85c   55.4 ss_3v0_85c     83.0 ff_3v6_0c      15.4 to 20.1
+34           27 kOhm       114.2 ss_3v0_85c   47.3 ss_3v0_0c      81.7 ff_3v6_0c      16.1 to 21.0
+40           28 kOhm       111.7 ss_3v0_85c   50.8 ss_3v0_85c     80.4 ff_3v6_0c      16.8 to 21.8
+45           30 kOhm       109.8 ss_3v0_85c   54.0 ss_3v0_85c     79.4 ff_3v6_0c      17.4 to 22.4
+56           33 kOhm       106.4 ss_3v0_85c   53.5 ss_3v0_0c      77.1 ff_3v6_0c      18.5 to 23.7
+67.5         36 kOhm       103.5 ss_3v0_85c   55.9 ss_3v0_0c      74.9 ff_3v6_0c      19.5 to 24.8
+90           42 kOhm       99.3 ss_3v0_85c    64.3 ss_3v0_85c     70.9 ff_3v6_0c      21.2 to 26.6
+135          54 kOhm       94.2 ss_3v0_85c    77.6 ss_3v0_85c     64.5 ff_3v6_0c      23.4 to 29.1
+===========  ============  =================  ==================  ==================  =====================
+
+The gain-8 RL is the sum of the three segments at the rppd's nominal sheet resistance. A longer
+segment raises the crossover and shortens settle_g8, which the column's 1 V return bounds, but past
+about 30 kOhm the large step overshoots: at 90 um the output of stage_settle_g8 at ss_3v0_85c is
+34 mV above its final value 25 ns after the step, where at 45 um it is 2.9 mV. A shorter segment
+gives a slower linear tail. stage_settle_g8 also moves as ringing peaks cross the 1 mV band, so it
+is not smooth in the length. The segment is 34 um, two bars of 17 um, the shortest worst case of the
+sweep (47.3 ns against 100 ns), with pm_g8 at 81.7 deg or more. The other rows of gain 8 were run
+with it (Gain 8). The kit's DRC, LVS and extraction pass on the drawn core (signoff run
+signoff/ota.toml), and dc_gain, the worst of the three RL states, is 71.7 dB at ss_3v0_85c.
 
 Static operating points
 -----------------------
@@ -1149,6 +1192,201 @@ the supply 3.6 ns after the clk source starts to rise.
 
 The first pulse deck named its node eq. In an ngspice expression eq is the equality operator, so
 ``wrdata v(eq)`` stopped with a syntax error; the deck's nodes are now equalize and equalizeb.
+
+Model at gain 8
+---------------
+
+The model takes the stage's two range pins, range0 and range1, in the top cell's order, and latches two
+bits as spice/rangelatch.sp does: bit4 (range0 or range1) and bit8 (range1), each through a master open
+in phase 2 and a slave open in phase 1. bit4 ties the six-unit group to its output and bit8 the one-unit
+group; rl4 (bit4 in phase 2) and rl8 (bit8 in phase 2) move each OTA figure from the gain-1 RL state
+(low) through gain-4 amplify (high) to gain-8 amplify (top), as low + rl4 (high - low) + rl8 (top -
+high), so every range resets on the low state as the stage does. The fixed unit (feedback_c), the one-unit
+group (unit_group_c) and the six-unit group (group_c) are parameters of their own, and so are the couplings
+of x to its own feedback output and to the other one (own_coupling_c, other_coupling_c): at gain 8 a
+femtofarad of the first moves the gain by 1.3%.
+
+The model bench fits the top state as the other two. The OTA alone runs in its third RL state
+(rl_state 2 in benches/model_ota_dc.sp and model_ota_step.sp) for its DC transfer, slew currents, static
+shape and input capacitance; the gain-8 loop of benches/stab.sp (range0=0, range1=1, as stab_g8 runs
+it) gives its transconductance and two poles, in a half circuit with both groups tied to their output.
+The bench then runs benches/settle_g4.sp with range1=1 and full_scale=0.149, the parameters of the rows
+settle_g8 and stage_settle_g8, with both columns through the transistors and through the model, and
+prints settle_error_g8_pct and stage_settle_error_g8_pct for the rows model_g8 and model_stage_g8 (10%,
+every CI corner, in signoff/keacolumnamp.toml).
+
+The network deck measures what the model carries at x, y and z from the cells, where estimates stood
+before:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 46 20
+
+   * - figure
+     - how the network deck takes it
+     - tt_3v3_27c
+   * - feedback of gain 8, 4 and 1
+     - from out, x held, three instances of capbank with the group selects of each range: the fixed
+       unit, then with the one-unit group, then with both groups
+     - 75.26, 150.51 and 602.0 fF
+   * - load at x
+     - x driven in gain 8, in and out held, less Cs and the fixed unit; with the open reset switch
+       driven from its x end
+     - 19.3 fF (20 fF estimated before)
+   * - loads at y and z
+     - each driven inside an instance whose four group switches are open, less its group's capacitor
+     - 12.2 and 7.2 fF (15 fF estimated for y)
+   * - coupling of x to the outputs
+     - the top cell's capacitors from xp to outn and to outp, copied into the deck as the reset load is,
+       each output driven apart; the open reset switch's part across adds to the first
+     - 0.20 and 0.05 fF
+
+measure.model copies the coupling only if xn couples to the outputs as xp does with them swapped, and
+the bench stops if the array misses gain 8, 4 or 1 by more than 2%, if a node load lies outside 0.5 to
+50 fF, or a coupling outside 0 to 5 fF. The deck's switches are instances of the stage's sizes, which a
+test compares with capbank.sp and the top cell.
+
+What failed while it was built, the last two in runs of ``signoff sim signoff/keacolumnamp.toml model``
+at one corner:
+
+- tests/test_model.py failed on the top cell's xdut line, twelve words with range0 and range1, which the
+  model bench's copy of a settling deck refused: it counted eleven. It counts the pins now (PINS in
+  measure/model.py, which a test compares with the top cell's and the model's port lists).
+- The first copy of the coupling took every line between xp and outn, the reset switch among them. Its
+  gates became floating nodes of the copied cell and coupled x to the output through the gate
+  capacitance, so the deck read 1.11 fF against the top cell's 0.2 fF (tt_3v3_27c, schematic). Only
+  capacitors are copied now; the open reset switch is measured apart, and its part across, under 1 aF,
+  goes with the coupling.
+- At ss_3v0_85c on the schematic the bench stopped on the OTA's static fit in the top state: the
+  static current was missed by 11.3 uA rms, over its bound of 5% of the rising limit (10.6 uA). The fit
+  had put the square law's vertex, where the output mirror is off, at gm e / 4 = 65 uA, at the falling
+  limit of 58.4 uA itself, and the soft knee then held the model's falling current at 47.6 uA, 18%
+  short; at tt_3v3_27c the same fit passed at 9.6 uA rms with the falling side 15% short. Gain 8's
+  larger RL gives 1.8 to 2.5 mS, so the rising side asks for a fast expansion, and the fit bought it
+  with the vertex. The fit now keeps the vertex at twice the falling limit or beyond
+  (modelfit.VERTEX_MARGIN). On the same OTA runs at ss_3v0_85c the top state's falling current then
+  reads 57.0 against 58.4 uA and the miss 3.1 uA rms, with 2.8% in the knee against 2.2%; on the
+  schematic runs at tt_3v3_27c and ss_3v0_85c the gain-4 state's miss falls from 2.9 and 2.8 to 1.9 and
+  1.8 uA rms, and the gain-1 state's fit is unchanged.
+
+The figures below come from ``signoff sim signoff/keacolumnamp.toml model --corner CORNER`` at each CI
+corner, with the ota core extracted from build/gds/ota.gds (``make gds`` after merging dd19b18, which sets
+the drawn gain-8 segment at 34 um, two bars of 17 um a side) and the other blocks as schematics:
+tt_3v3_27c and ss_3v0_85c on tree 7685c2d, ss_3v0_0c and ff_3v6_0c on tree 3e3e16a, which differs only
+in a heading of these notes. Settling to 1 mV in ns, transistors / model:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - settle_g8
+     - stage_settle_g8
+     - model_g8
+     - model_stage_g8
+   * - tt_3v3_27c
+     - 87.7 / 87.3
+     - 45.0 / 45.5
+     - 0.38%
+     - 1.00%
+   * - ss_3v0_85c
+     - 114.2 / 113.8
+     - 46.8 / 47.3
+     - 0.37%
+     - 1.02%
+   * - ss_3v0_0c
+     - 88.7 / 88.4
+     - 47.3 / 47.8
+     - 0.30%
+     - 1.05%
+   * - ff_3v6_0c
+     - 72.9 / 72.5
+     - 41.0 / 41.5
+     - 0.46%
+     - 1.11%
+
+In the same runs model_g1 reads 0.46 to 0.66%, model_g4 0.31 to 0.46%, model_stage_g1 0.21 to 2.08%
+(ss_3v0_0c) and model_stage_g4 0.003 to 0.41%, against 0.64, 0.43, 2.01 and 0.81% at worst on tree
+3ec947e. The gain-8 loop fit is within 0.69 to 1.23%; the gain-8 loop of the stability deck has 84.4 deg
+at tt_3v3_27c and 81.7 deg at ff_3v6_0c, and crosses over at 16.1 to 21.0 MHz against 24.1 to 30.5 MHz
+at gain 4. With the ten times stronger column the full-scale gain-8 step overshoots by 1.78 mV on the
+transistors and 1.66 mV on the model at tt_3v3_27c, 0.11 and 0.14 mV at ss_3v0_85c, 6.24 and 5.58 mV at
+ss_3v0_0c and 2.42 and 2.27 mV at ff_3v6_0c, so both peaks of a run lie on the same side of the band;
+with the specification's column neither overshoots by more than 0.04 mV.
+
+The first runs of the four corners were made while the gain-8 segment's length was still being swept,
+on the 45 um segment that e5e2a1a first drew (trees 9ff4fd0 and 61b27dc), and gave model_g8 0.30 to
+0.42% and model_stage_g8 1.17 to 1.47%, with the transistors' stage_settle_g8 at 41.0 to 54.0 ns and
+overshoots of the stage step up to 17.3 mV (ss_3v0_0c). On the schematic at tt_3v3_27c, before the fit's
+bound, model_g8 and model_stage_g8 read 0.19 and 1.82%; ss_3v0_85c was not run on the schematic after
+it.
+
+The model bench at tt_3v3_27c on the extracted core, before gain 8 (tree f51686f) and after (tree
+7685c2d), in ngspice's counts; its gain-8 part is one more loop run, the OTA decks' third RL state and
+four settling runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - run
+     - time points
+     - iterations
+     - analysis s
+   * - before, tt_3v3_27c
+     - 64980
+     - 174265
+     - 150
+   * - after, tt_3v3_27c
+     - 86727
+     - 233579
+     - 258
+   * - after, ss_3v0_85c
+     - 85464
+     - 228834
+     - 251
+   * - after, ss_3v0_0c
+     - 86317
+     - 231761
+     - 287
+   * - after, ff_3v6_0c
+     - 87477
+     - 235701
+     - 286
+
+The time points and iterations grow by 33 and 34%. The seconds were counted with other ngspice runs
+sharing the 8 cores (the before run was made on a lightly loaded machine: 164 s from start to end
+against 281 s for the after run at tt_3v3_27c), so they compare less well than the counts. None
+of these runs needed a second start of a static phase. On the 45 um segment one static start each at
+ss_3v0_85c and ff_3v6_0c (gain 1 and gain 8) failed to find an operating point on the range latch's
+master4, and the failed start cost about 120000 iterations and 210 s and no time point; the model's
+gain-4 loop run took one such start at ss_3v0_85c in the CI run on tree b225f1f too.
+
+``make linearity`` on tree 3e3e16a (extracted core with the drawn gain-8 segment of 34 um, the other
+blocks as schematics, tt_3v3_27c) records gain 8 beside gains 1 and 4, with its full-scale gate step of
+0.149 V from the gain-8 rows (build/linearity/linearity.txt):
+
+======  ===========================  ======  ======  ============  ========
+range   source                       levels  gain    deviation mV  % of fs
+======  ===========================  ======  ======  ============  ========
+g1      model                        64      0.9992  0.0027        0.00027
+g1      model at the check levels    9       0.9992  0.0024        0.00024
+g1      transistors                  9       0.9994  0.0025        0.00025
+g4      model                        64      3.9933  0.0049        0.00049
+g4      model at the check levels    9       3.9933  0.0041        0.00041
+g4      transistors                  9       3.9944  0.0047        0.00047
+g8      model                        64      7.9763  0.0065        0.00065
+g8      model at the check levels    9       7.9763  0.0056        0.00056
+g8      transistors                  9       7.9788  0.0065        0.00065
+======  ===========================  ======  ======  ============  ========
+
+At the check levels the model follows the transistors' bow within 0.9 uV at gain 8, and its gain is
+0.032% under theirs. Gain 8 reads 0.27% under 8 on the transistors, of which the top cell's 0.15 fF net
+coupling of x to the outputs takes 0.2%. Gain 4 reads 3.9944 on the transistors against 3.9983 on
+tree 89bcc5f; the split of the fixed feedback pair lies between the two trees, and the cause was not run
+apart. The run took 432483 time points, 1096619 iterations and 712 analysis seconds, 738 s from start to
+end. The same record on tree 61b27dc, with the 45 um segment, gave gain 8 as 7.9794 on the transistors
+and 7.9769 on the model, with deviations of 0.0063 mV on both, and gains 1 and 4 as here.
 
 Transient step
 --------------
@@ -2253,6 +2491,402 @@ The offset rows still run two decks of 30 samples each. One run with the range c
 would print both figures, but the locked rows read them as offset_g1.input_mv and offset_g4.input_mv,
 figures of two benches, and signoff's benches share no results, so no one run can serve both rows. The
 two decks were not merged and no merged run was made.
+
+Gain 8
+------
+
+Gain 8 is range code 1x (range1 high). Cf is then the fixed unit xcf1 alone, 75.3 fF, the one-unit
+group z and the six-unit group y are idle with both plates at their output, and in amplify the third
+RL segment is in. The gain-8 rows run on the decks of the other ranges, which take the range code
+(``range0``, ``range1``), the gate step of a full-scale frame (``full_scale``, 0.149 V for 125 mV at the
+pins) and, in the gain and offset decks, the nominal gain (``nominal_gain``, 8 for code 1x, 4 for 01 and
+1 for 00 unless a run sets it). A row picks the gain-8 runs with ``at``, as stage_settle_g4 does with
+the column. noise_g8 is a bench of its own on benches/noise_g4.sp, since measure.noise takes the gain
+as an argument.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - bench
+     - parameters
+     - figure
+   * - gain_error_g8
+     - 1 % max
+     - gain
+     - range1=1, full_scale=0.149
+     - gain.error_g8_pct
+   * - offset_g8
+     - 3 mV max, sigma of 30 samples at tt_3v3_27c
+     - offset_g4
+     - range1=1
+     - offset_g4.input_mv
+   * - noise_g8
+     - 250 uV max
+     - noise_g8
+     - range1=1 in both static phases and the injection transient, ``--gain 8``
+     - noise_g8.input_uvrms
+   * - op_check_noise_g8
+     - 10 mV max
+     - noise_g8
+     - as noise_g8
+     - noise_g8.op_error_mv
+   * - recovery_g8
+     - 2 mV max
+     - recovery_g4
+     - range1=1, full_scale=0.149 (overload 0.596 V at the gate, 500 mV at the pin)
+     - recovery_g4.error_mv
+   * - memory_g8
+     - 1 mV max
+     - memory_g4
+     - range1=1, full_scale=0.149
+     - memory_g4.error_mv
+   * - pm_reset, op_check_reset
+     - 45 deg min, 10 mV max
+     - stab_reset
+     - variants g8_adc and g8_open added
+     - stab_reset.pm_deg, stab_reset.op_error_mv
+   * - pm_cm, op_check_cm
+     - 45 deg min, 10 mV max
+     - stab_cm
+     - variants g8_amplify, g8_reset and g8_reset_open added
+     - stab_cm.pm_deg, stab_cm.op_error_mv
+   * - function, function_tt, function_adc_open
+     - 2 % max
+     - frame
+     - two gain-8 frames and a range change into and out of gain 8 in the sequence
+     - frame.error_pct
+
+settle_g8, settle_g8_stretch and stage_settle_g8 read settle_g4.time_ns at range1=1 and
+full_scale=0.149, and pm_g8 and op_check_g8 the bench stab_g8; they are not part of this record.
+
+Runs and rows
+~~~~~~~~~~~~~
+
+signoff gives a row with ``at`` only the runs of its own parameters, and a row without ``at`` only the
+bench's plain run. ``signoff sim signoff/keacolumnamp.toml settle_g4 --corner tt_3v3_27c --schematic``
+on tree 5a12f18 ran the bench four times, plain, with column_scale=10, at the gain-8 code and full scale,
+and at both; settle_g4 read 83.3 ns from the plain run while the gain-8 run gave 85.0 ns, which would
+have been its worst, and settle_g8 read 85.0 ns from the gain-8 run alone. The gain, recovery and
+memory benches at tt_3v3_27c on the schematic showed the same: gain_error_g4 0.167% from the plain run
+and gain_error_g8 0.288% from its own. A run with ``--at`` is different: every row of the bench is judged
+on the runs that ``--at`` names, so a locked gain-4 row prints a gain-8 figure there, and the records
+below read only the gain-8 rows of such runs. A deck that runs at gain 8 prints no figure named for
+gain 4 either: the gain deck branches in its control section on the nominal gain, passed in by
+``.csparam``, and prints gain_g8 and error_g8_pct at gain 8 (gain_g4 and error_g4_pct at gain 4,
+gain_g1 and error_g1_pct at gain 1); the other decks print figures without a range in their names.
+
+Frame bench
+~~~~~~~~~~~
+
+The frame deck runs seven measured frames from 800 ns in 3.6 us, judged by measure.frame with
+``--gains 4,4,1,1,8,8,4``. Each range change is made in the middle of an amplify phase and is taken at
+the next reset; the change out of gain 8 moves both pins at once (code 10 to 01).
+
+.. list-table::
+   :header-rows: 1
+
+   * - frame
+     - starts
+     - gain
+     - input
+     - range change before it
+   * - 0
+     - 800 ns
+     - 4
+     - +250 mV, symmetric
+     -
+   * - 1
+     - 1200 ns
+     - 4
+     - -125 mV, inp falling
+     -
+   * - 2
+     - 1600 ns
+     - 1
+     - +1 V, inn falling
+     - 4 to 1 at 1400 ns
+   * - 3
+     - 2000 ns
+     - 1
+     - -0.5 V, symmetric
+     -
+   * - 4
+     - 2400 ns
+     - 8
+     - +125 mV, inn falling
+     - 1 to 8 at 2200 ns
+   * - 5
+     - 2800 ns
+     - 8
+     - -62.5 mV, symmetric
+     -
+   * - 6
+     - 3200 ns
+     - 4
+     - -250 mV, inp falling
+     - 8 to 4 at 3000 ns, both pins
+
+Failure: after the range pins were split the frame deck still wrote v(xdut.g4), v(xdut.g4b) and
+v(xdut.rlhigh), nets the top cell no longer has. frame.txt now holds g1 and g8, and stress.txt every
+net of an analog device below xdut, with the new ones: g1, g1b, g8, g8b, use1, use1b, tie1, tie1b, use6,
+use6b, tie6, tie6b, rl4, rl8, the group node z of each capbank, and r1g8, r1g8mid, r2g8 and r2g8mid of
+the ota. The list was taken from measure.stress's own walk of the netlist, and the extracted core keeps
+those names. measure.frame now refuses a gain that is not positive.
+
+Results
+~~~~~~~
+
+Every figure below comes from ``signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER -j 1`` on
+tree fbc032a (the branch with main's gain-8 segment of 34 um merged, ``make gds``), so the ota core is
+extracted and every other block is its schematic with its wire estimates. The gain-8 runs of the gain,
+recovery and memory decks ran with ``--at range1=1 --at full_scale=0.149`` and the offset samples with
+``--samples 30 --at range1=1``; noise_g8, stab_cm and frame ran as configured. stab_reset and the plain
+gain run ran as configured on tree d1625d8, the same circuit with the 45 um segment, and were not run
+again: the segment is bypassed in reset and at gain 4, so only its wiring differs there. On tree d1625d8
+every other row of the table was met too, within 1 uV, 0.01 mV and 0.1 deg of the figures below, except
+gain_error_g8 (0.273 to 0.304%) and the frame errors (0.271 to 0.305%), which the shorter segment
+raises by under 0.01 point, and offset_g8 (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt_3v3_27c
+     - ss_3v0_85c
+     - ss_3v0_0c
+     - ff_3v6_0c
+   * - gain_error_g8
+     - 1 %
+     - 0.294 %
+     - 0.313 %
+     - 0.279 %
+     - 0.294 %
+   * - offset_g8
+     - 3 mV
+     - 0.925 mV
+     - (typical only)
+     -
+     -
+   * - noise_g8
+     - 250 uV
+     - 202.3 uV
+     - 204.6 uV
+     - 184.1 uV
+     - 206.0 uV
+   * - op_check_noise_g8
+     - 10 mV
+     - 2.73 mV
+     - 2.51 mV
+     - 2.05 mV
+     - 5.02 mV
+   * - recovery_g8
+     - 2 mV
+     - 0.057 mV
+     - 0.688 mV
+     - 0.090 mV
+     - 0.005 mV
+   * - memory_g8
+     - 1 mV
+     - 0.020 mV
+     - 0.231 mV
+     - 0.031 mV
+     - 0.002 mV
+   * - pm_reset (worst state, tree d1625d8)
+     - 45 deg
+     - 63.7 deg, g8_open
+     - 65.8 deg, g8_open
+     - 61.0 deg, g8_open
+     - 63.8 deg, g8_open
+   * - op_check_reset (tree d1625d8)
+     - 10 mV
+     - 1.79 mV
+     - 2.55 mV
+     - 2.25 mV
+     - 1.05 mV
+   * - pm_cm (worst state)
+     - 45 deg
+     - 92.2 deg, g1_reset_open
+     - 94.7 deg, g1_reset_open
+     - 94.4 deg, g1_reset_open
+     - 91.2 deg, g1_reset_open
+   * - op_check_cm
+     - 10 mV
+     - 2.78 mV
+     - 2.75 mV
+     - 2.25 mV
+     - 5.29 mV
+   * - function, frame error
+     - 2 %
+     - 0.296 %
+     - 0.313 %
+     - 0.279 %
+     - 0.285 %
+   * - function_adc_open
+     - 2 %
+     - 0.296 %
+     - 0.304 %
+     - 0.277 %
+     - 0.286 %
+
+Every row is met. offset_g8 was run at tt_3v3_27c only, as the row is judged; it read 0.672 mV with the
+45 um segment on tree d1625d8, from the same 30 seeds. The gain-8 segment is bypassed in reset, so its
+mismatch is not stored with the offset and reaches the output in amplify, and the shorter bars match
+worse; this is the likely cause of the rise, which was not checked device by device. pm_reset_wcs, run
+at ff_3v6_0c by stab_reset on tree d1625d8, is 62.3 deg, in g8_open; op_check_cm_hot is 3.05 mV. The
+gain-8 reset state with the ADC switch open is now the worst state of pm_reset at every corner, 0.4 to
+2.4 deg under gain 4's (g4_open: 64.8, 68.2, 63.4 and 64.2 deg). The gain-8 states of stab_cm read 95.7
+to 105.7 deg, above gain 1's reset with the ADC switch open. In the frame bench the gain-8 frames give
+the worst error at every corner, frame 5 at 0.24 to 0.31% and frame 4 at -0.25 to -0.29%; the gain-1
+frames read -0.073 to 0.085% and the gain-4 frame after gain 8 0.179 to 0.205%. device_voltage, pending,
+reads 3.35 V at tt_3v3_27c and 3.66 V at ff_3v6_0c with the new frames (signoff/pending).
+
+gain_error_g4 reads 0.167% at tt_3v3_27c (0.155 to 0.178% over the corners, tree d1625d8) against 0.071%
+on tree b225f1f. The top cell's coupling estimate of x to the outputs (0.2 fF to its own feedback
+output, 0.05 fF to the other, 0.15 fF one-sided) was added with the range pins, and it alone moves both
+gains: in a copy of tree fbc032a with the four couplings set to 0, the gain bench at tt_3v3_27c gave
+0.067% at gain 4 and 0.096% at gain 8, so the estimate takes 0.100% of gain 4 (0.15 fF of 150.6 fF) and
+0.198% of gain 8.
+
+Coupling of x to its own feedback output (N2, K4)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain and frame benches were run once at gain 8 with 1 fF more from each x to its own feedback
+output only (xp to outn, xn to outp), in a copy of tree fbc032a outside the repository whose
+spice/keacolumnamp.sp was changed by
+
+::
+
+    sed -i -e 's/^xwxpon xp outn cparasitic c=0.2f/xwxpon xp outn cparasitic c=1.2f/' \
+           -e 's/^xwxnop xn outp cparasitic c=0.2f/xwxnop xn outp cparasitic c=1.2f/' spice/keacolumnamp.sp
+
+and then, in the copy, ``signoff sim signoff/keacolumnamp.toml gain --corner CORNER --at range1=1 --at
+full_scale=0.149 -j 1`` and ``signoff sim signoff/keacolumnamp.toml frame --corner CORNER --at
+adc_open=0 -j 1`` at tt_3v3_27c and ss_3v0_85c, with the ota core extracted. The plain frame run and the
+one at adc_open=0 are the same deck and gave the same figures on the branch. The kit scales a
+cparasitic by cap_cpara, so the added coupling is 1 fF at tt_3v3_27c and 1 fF times the wcs factor at
+ss_3v0_85c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt_3v3_27c, as drawn
+     - tt_3v3_27c, 1 fF more
+     - shift
+     - ss_3v0_85c, as drawn
+     - ss_3v0_85c, 1 fF more
+     - shift
+   * - gain_error_g8
+     - 0.294 %
+     - 1.598 %, missed
+     - +1.304 %
+     - 0.313 %
+     - 1.618 %, missed
+     - +1.305 %
+   * - frame error (worst frame, frame 5)
+     - 0.296 %
+     - 1.600 %
+     - +1.304 %
+     - 0.313 %
+     - 1.618 %
+     - +1.305 %
+   * - frame 4, gain 8
+     - -0.260 %
+     - -1.565 %
+     - -1.305 %
+     - -0.283 %
+     - -1.588 %
+     - -1.305 %
+   * - frame 0, gain 4
+     - -0.166 %
+     - -0.824 %
+     - -0.658 %
+     - -0.179 %
+     - -0.838 %
+     - -0.659 %
+   * - frame 2, gain 1
+     - -0.063 %
+     - -0.229 %
+     - -0.166 %
+     - -0.073 %
+     - -0.239 %
+     - -0.166 %
+
+A femtofarad from x to its own feedback output lowers the gain-8 gain by 1.30%, as c/Cf with Cf one
+unit predicts (1.33% at 75.3 fF, less the share of the loop), twice the shift at gain 4 and eight times
+that at gain 1. The frame rows stay met with it (1.62% at worst against 2%), but gain_error_g8 misses:
+from its worst figure, 0.313% at ss_3v0_85c, the row holds about 0.53 fF more one-sided coupling than
+the top cell's estimate, 0.68 fF in all, in line with the 0.58 fF allowance of the unit sweep (Input
+capacitance), which took twice gain_error_g4 for the finite-gain part. The drawn array must therefore
+keep its one-sided coupling from x to that output, link to the core included, under about 0.5 fF
+beyond the 0.15 fF that the top cell carries now, and gain_error_g8 on the drawn array is the check.
+These runs are a record, not a design change: the copy was not committed, and the tree keeps 0.2 and
+0.05 fF.
+
+Cost
+~~~~
+
+Time points, iterations and analysis seconds from ``rusage all`` of the runs above (one thread a run,
+two runs at a time on 8 cores shared with other work), summed over the runs that ``signoff run`` makes
+of each bench at the four CI corners; before is the README's clean-clone run on tree b225f1f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - time points, before and after
+     - iterations, before and after
+     - analysis s, before and after
+   * - gain (gain 8 added)
+     - 4, now 8
+     - 10839, 21672
+     - 38078, 76221
+     - 48, 142
+   * - frame (seven frames, 3.6 us)
+     - 12
+     - 59672, 93430
+     - 199809, 315030
+     - 259, 626
+   * - stab_reset (six states, tree d1625d8)
+     - 5
+     - 38893, 58665
+     - 132878, 199904
+     - 194, 418
+   * - stab_cm (nine states)
+     - 5
+     - 56270, 84823
+     - 190734, 287655
+     - 280, 605
+   * - noise_g8 (new)
+     - 4
+     - 30629
+     - 98128
+     - 201
+   * - recovery_g4 at gain 8 (recovery_g8, new runs)
+     - 4
+     - 27078
+     - 83372
+     - 153
+   * - memory_g4 at gain 8 (memory_g8, new runs)
+     - 4
+     - 26900
+     - 82520
+     - 166
+   * - offset_g4 at gain 8 (offset_g8, new samples)
+     - 30
+     - 60702
+     - 213532
+     - 401
+
+The gain-8 rows of this record add about 238000 time points to the spec check, 21% of the 1151939 of
+tree b225f1f; the settling and stab_g8 rows on main are not counted here. The analysis seconds of this
+record come from a machine busier than in the clean-clone run, so they are higher per time point. Not run
+here: ``signoff run`` of the configuration, the planted faults, the crossings, the model bench and the
+settling and stab_g8 benches.
 
 One-off runs
 ------------
