@@ -205,12 +205,12 @@ and the other blocks as schematics, counted no failure of any kind:
      - 129975
      - 228
 
-On tree 013f6d6, with the 34 um gain-8 segment of main, ff_3v6_0c gave the same figures within
-0.001 ns in 38553 time points. The four runs take 149117 time points, 503816 iterations and 880 analysis seconds (two runs of this
-bench at a time on the shared machine), against 78491, 278629 and 337 for the one-bit bench of 27 frames
-at 5 ns in the CI run on tree b225f1f: 1.54 times the simulated time (17.2 against 11.2 us) and 1.90 times
-the time points. The reset switch opens 0.03 to 0.07 ns later than in that run; the two-bit latch hangs
-twice the nand2 inputs on ph1 and ph2, which was not run apart.
+On tree 013f6d6, with the 34 um gain-8 segment of main, ff_3v6_0c gave the same figures within 0.001 ns
+in 38553 time points. The four runs take 149117 time points, 503816 iterations and 880 analysis seconds
+(two runs of this bench at a time on the shared machine), against 78491, 278629 and 337 for the one-bit
+bench of 27 frames at 5 ns in the CI run on tree b225f1f: 1.54 times the simulated time (17.2 against
+11.2 us) and 1.90 times the time points. The reset switch opens 0.03 to 0.07 ns later than in that run;
+the two-bit latch hangs twice the nand2 inputs on ph1 and ph2, which was not run apart.
 
 The capture instant of each bit came from a scratch deck, not committed: the logic of the top cell (noc,
 rangelatch, both group drivers and rl selects) with the gate loads that the top cell hangs on its lines
