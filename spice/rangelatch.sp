@@ -36,7 +36,7 @@ xslave8b vdd vss resets8 slave8 slave8_b nand2 ; as xslave4
 
 * output drivers
 * each line feeds one or two nor2 inputs of the group drivers and rl selects and 5 fF of wire
-xg1 vdd vss slave4 g1 inv wn=1u wp=2.4u ; 2x, settles within 0.5 ns of ph1 so that the group switches finish early
+xg1 vdd vss slave4 g1 inv wn=1u wp=2.4u ; 2x, within 10% of its rail 0.7 ns after ph1 at ss_3v0_85c, so the group switches finish early
 xg1b vdd vss slave4_b g1b inv wn=1u wp=2.4u ; as xg1
 xg8 vdd vss slave8_b g8 inv wn=1u wp=2.4u ; as xg1
 xg8b vdd vss slave8 g8b inv wn=1u wp=2.4u ; as xg1
