@@ -26,6 +26,7 @@ rules: gds
 # a missed row is printed and the rest go on, a crashed run or a missing figure fails;
 # python writes no bytecode cache here, so that the run writes into build/ only
 CROSSINGS = ss_3v6_0c ff_3v0_85c sf_3v0_85c fs_3v0_85c ss_3v0_85c_bcs ff_3v6_0c_wcs
+CROSSING_JOBS ?= 2
 CROSSING_BENCHES = stab_g1 stab_g4 stab_g8 stab_reset settle_g1 settle_g4 stab_cm gain startup clocking frame
 comma = ,
 empty =
@@ -38,7 +39,7 @@ crossings: setup gds
 	for corner in $(CROSSINGS); do \
 	    echo "crossings: $$corner"; \
 	    PYTHONDONTWRITEBYTECODE=1 signoff sim crossings/keacolumnamp.toml $(CROSSING_BENCHES) --corner $$corner \
-	        -j 2 --out build/crossings/$$corner >build/crossings/$$corner.log 2>build/crossings/$$corner.err; \
+	        -j $(CROSSING_JOBS) --out build/crossings/$$corner >build/crossings/$$corner.log 2>build/crossings/$$corner.err; \
 	    code=$$?; \
 	    cat build/crossings/$$corner.err >&2; \
 	    if [ $$code -gt 1 ]; then echo "crossings: signoff sim stopped at $$corner with exit $$code" >&2; status=1; fi; \
