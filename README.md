@@ -1,17 +1,17 @@
 # keacolumnamp
 
-keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1 and 4. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
+keacolumnamp is the column programmable-gain amplifier of a CMOS image sensor readout in IHP SG13G2, built from sg13_hv devices only for 3.0 to 3.6 V and 0 to 85 C. It is a fully differential switched-capacitor stage with gains of 1, 4 and 8. In the 100 ns reset phase it samples the pixel reset level on its input capacitors, and in the 300 ns amplify phase it drives the change to the signal level, times the gain, onto a 2 pF ADC sampling capacitor on each output (correlated double sampling). The OTA is a one-stage current-mirror amplifier whose PMOS loads are self-biased through matched rppd resistors (resistive local common-mode feedback), with 3:1 cascoded output mirrors. The load resistor is switched with the range, so each gain gets its own balance of loop gain against the internal pole.
 
-Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The gain-4 range uses its full load resistor in amplify only: in reset both ranges run on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core, with every capacitor measured from the cells that hold it, and agrees with the transistors on settling time within 2.1% at every CI corner (doc/datasheet.rst, Model). doc/datasheet.rst is the datasheet. The unit capacitor Cu is 75 fF (cap_cmim 7.03 um), the smallest of a sweep on the extracted core whose noise, counted with everything at the virtual ground, stays within a 210 uV design bound at every corner; the lighter column line it gives meets the reset recovery rows and the 150 ns settling stretch at every corner (doc/design_notes.rst, Input capacitance). One row is unmet: device_voltage is out of reach in this revision, with three recorded attempts (signoff/pending, signoff/records/).
+Every block is transistors and every row of the specification that concerns transistors has its bench. The OTA core, with its load resistors and their switches, is drawn by layout/ota_core.py from the kit's PCells and signed off alone (signoff/ota.toml); every bench of the stage runs with it extracted, and the other blocks as schematics with junction areas and estimated wire loads. The load resistor has three segments: gain 1 runs on the first, 6 kOhm a side, gain-4 amplify adds the second, to 18 kOhm, and gain-8 amplify the third, to about 27 kOhm, whose length was swept on the extracted core for the shortest stage settling (doc/design_notes.rst, Gain-8 load resistor). In reset every range runs on the gain-1 resistor, which keeps the reset loop's margin. The Verilog-A model of the stage, model/keacolumnamp.va, is fitted at each corner from runs of the extracted core, with every capacitor measured from the cells that hold it, and agrees with the transistors on settling time within 2.1% at every CI corner (doc/datasheet.rst, Model). doc/datasheet.rst is the datasheet. The unit capacitor Cu is 75 fF (cap_cmim 7.03 um), the smallest of a sweep on the extracted core whose noise, counted with everything at the virtual ground, stays within a 210 uV design bound at every corner; the lighter column line it gives meets the reset recovery rows and the 150 ns settling stretch at every corner (doc/design_notes.rst, Input capacitance). One row is unmet: device_voltage is out of reach in this revision, with three recorded attempts (signoff/pending, signoff/records/).
 
 ```
-            Cs = 8 Cu, Cu = 75 fF        Cf = 2 Cu + 6 Cu (gain 1 only)
+            Cs = 8 Cu, Cu = 75 fF        Cf = 1 Cu + 1 Cu (gains 1, 4) + 6 Cu (gain 1)
  inp ─────────┤├──── xp ──┬──[ ota ]──┬──── outn ── 2 pF ADC
  inn ─────────┤├──── xn ──┘   │   │   └──── outp ── 2 pF ADC
                      reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
                      equalizer outp-outn, 8/16 um transmission gate (eq, start of ph1)
  clk ───[noc]──── ph1 ph2 eq (+ complements) ── reset switches, equalizer, cmfb, range latch
- range0 range1 ─[rangelatch]── g1 g8 (master in ph2, slave in ph1) ── group drivers, Cf group switches; with ph2, RL selects
+ range0 range1 ─[rangelatch]── g1 g8 (master in ph2, slave in ph1) ── [groupdrive] ── Cf group switches; with ph2, RL selects
  ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 ```
 
@@ -75,7 +75,7 @@ The output equalizer, a transmission gate across the outputs, conducts for a pul
 
 ![ota core](doc/ota_layout.png)
 
-The core (58 by 65 um, 3767 um2 by signoff's area figure) holds every device of spice/ota.sp and nothing else. From the bottom: the tail and its cascode, one substrate tie, the common-centroid input pair (ABBAABBA) with the start-up pull-down at its left; in the well, the loads and 3:1 mirrors in one common-centroid row, the output cascodes and the start-up pull-up; above the well the sink cascodes, one substrate tie, the interdigitated sinks and the start-up detector. The load resistors stand in a column at the right with a dummy at each end, and the two RL switches sit side by side in a small well above them. Every finger row ends in a dummy finger tied to its source. signoff/ota.toml signs the core off alone: the kit's DRC deck, LVS against spice/ota.sp, extraction of wire capacitance, its open-loop DC gain in both RL states (row dc_gain, 66 dB or more, from benches/ota_gain.sp) and the planted fault that leaves out a substrate tie. The picture is doc/ota_layout.png, made by `make picture`.
+The core (68 by 65 um, 4414 um2 by signoff's area figure) holds every device of spice/ota.sp and nothing else. From the bottom: the tail and its cascode, one substrate tie, the common-centroid input pair (ABBAABBA) with the start-up pull-down at its left; in the well, the loads and 3:1 mirrors in one common-centroid row, the output cascodes and the start-up pull-up; above the well the sink cascodes, one substrate tie, the interdigitated sinks and the start-up detector. The load resistors stand in a column at the right with a dummy at each end, each side's three segments folded so that they close in the middle, and the gain-4 and gain-8 bypass pairs stand one above the other in a small well above them. Every finger row ends in a dummy finger tied to its source. signoff/ota.toml signs the core off alone: the kit's DRC deck, LVS against spice/ota.sp, extraction of wire capacitance, its open-loop DC gain in the three RL states (row dc_gain, 66 dB or more, from benches/ota_gain.sp) and the planted fault that leaves out a substrate tie. The picture is doc/ota_layout.png, made by `make picture`.
 
 ## Planted faults
 
@@ -122,7 +122,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make capacitance` sweeps the unit capacitor Cu outside CI, for the record in doc/design_notes.rst (Input capacitance). Each side in um of CAPACITANCE_SIDES runs in a copy of the tree under build/capacitance/SIDE, with every unit of spice/capbank.sp scaled, and `signoff sim` runs there every row that the unit moves at its own corners (settling with both columns, recovery and memory, noise, the four loop benches, gain and the 30 offset samples), JOBS runs at a time. measure.capacitance then prints, for each unit, the worst corner of each row, the largest ratio at x and Cx, and the one-sided coupling from x to its own feedback output that would move a gain-8 gain by 1% after twice the gain-4 error, beside an estimate of that coupling in a drawn array: the off switches at x from the kit's models (benches/switch_coupling.sp, in capacitance/keacolumnamp.toml) and LINK_FF for the link to the core. It names the smallest unit whose noise_g4 stays within 210 uV and whose allowance is twice the estimate at every corner. A missed row is printed and the sweep goes on; a crashed run, a missing figure or a line it cannot read fails. The six units of the record took about 40 minutes each at two runs at a time on 8 cores.
 
-`make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um` and `--rl-high-um` set the two RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS through doc/figures.py, which calls layout/picture.py and adds a caption line; the picture is generated and committed.
+`make gds` writes build/gds/ota.gds from layout/ota_core.py; `--rl-low-um`, `--rl-high-um` and `--rl-g8-um` set the three RL segments, whose defaults match spice/ota.sp. `make rules` runs layout/rules.py on that GDS (top cell ota), the project's own check of two of the kit's rules beside the kit's deck, and is part of `make test`. `make picture` redraws doc/ota_layout.png from the same GDS through doc/figures.py, which calls layout/picture.py and adds a caption line; the picture is generated and committed.
 
 | rule | what is measured |
 |---|---|
@@ -131,7 +131,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 | m1_f, m2_f to m5_f (M1.f, Mn.f) | the same beside a line wider than 10 um over more than 10 um, at least 0.6 um |
 | tm2_br (TM2.bR) | the same on TopMetal2 beside a line wider than 5 um over more than 50 um, at least 5 um; lines inside IND are not wide lines |
 
-`make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1 and settle_g4 at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c, and recovery_g4 at tt_3v3_27c and ss_3v0_85c. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, loop_gain_g1, loop_gain_g4, loop_gain_reset, loop_gain_common_mode, offset, noise_g4, recovery and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
+`make figures` runs the benches behind the datasheet's curves with `signoff sim`, one run folder a bench and corner under build/figures/, two runs at a time: settle_g1, settle_g4 and the gain-8 runs of settle_g4 (settle_g8, with range1=1 and full_scale=0.149) at tt_3v3_27c and ss_3v0_85c (each with the specification's column and with column_scale=10), stab_g1, stab_g4, stab_g8, stab_reset and stab_cm, the 30 samples of offset_g1 and offset_g4, and noise_g4, all at tt_3v3_27c, and recovery_g4 at tt_3v3_27c and ss_3v0_85c. doc/figures.py then reads the data files that these benches keep, checks each figure it reads off them against the one the run printed, and writes the PNGs in doc/: settling_g1, settling_g4, settling_g8, loop_gain_g1, loop_gain_g4, loop_gain_g8, loop_gain_reset, loop_gain_common_mode, offset, noise_g4, recovery and ota_layout. Each names its run folders and tree in a caption line. The PNGs are generated and committed; the target is not part of `make test`.
 
 `make linearity` records the transfer of the three ranges at tt_3v3_27c, too long a run for CI. It runs the bench linearity of linearity/keacolumnamp.toml, which adds it to the stage's configuration: the bench fits the Verilog-A model model/keacolumnamp.va as the model bench does, on the extracted ota core, then runs 64 frames in each range through the model, each a single-sided falling column step from zero to the full-scale 1.0 V output difference, in an order that jumps across the range, and the same sequence at 9 levels through the model and through the transistors as the check. The input is the change of the pin difference from the end of reset to the end of amplify, the output the difference at the end of amplify. It writes build/linearity/linearity.csv and linearity.txt: for each range and source the gain and the largest deviation from the best straight line, in mV at the output and in % of full scale. It takes about 12 minutes on one core (432483 time points) and is not part of `make test`.
 
@@ -141,7 +141,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 | path | contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, inv, nand2, nor2 |
+| spice/ | one hand-written subcircuit a block: keacolumnamp (top), ota, cmfb, bias, vcm, capbank, tgate, noc, rangelatch, groupdrive, inv, nand2, nor2 |
 | model/ | keacolumnamp.va, the Verilog-A model of the stage |
 | benches/ | one ngspice deck a row, and the model bench's decks of the OTA, the stage network and the equalizing pulse (model_*.sp); fixture.inc holds the column source followers, column current, line capacitors, reference mirror and ADC capacitors, with column_scale for the stronger column; preset.inc the power-up; static.inc the DC paths of a static phase; probe.inc the loop-break probe; switch_coupling.sp the off switches at x, for make capacitance |
 | measure/ | measurement scripts run by signoff after a deck (settling, stability, noise, startup, frame, recovery, clocking, stress), the runner of the ac and noise benches (loopbench), the model bench and its fits (model, modelfit), the linearity record (linearity), the table of the crossings (crossings), the table of the unit capacitor sweep (capacitance), and the cost of a run in ngspice's time points (cost) |
