@@ -1,14 +1,14 @@
 keacolumnamp
 ============
 
-Column amplifier for CMOS image sensors, gain 1 and 4, IHP SG13G2 sg13_hv, 3.0 to 3.6 V.
+Column amplifier for CMOS image sensors, gains 1, 4 and 8, IHP SG13G2 sg13_hv, 3.0 to 3.6 V.
 
 Description
 -----------
 
 keacolumnamp is the fully differential switched-capacitor amplifier of one image sensor column. In
 the 100 ns reset phase it samples the pixel reset level of its two column lines on its input
-capacitors; in the 300 ns amplify phase it drives the change to the signal level, times 1 or 4, onto
+capacitors; in the 300 ns amplify phase it drives the change to the signal level, times 1, 4 or 8, onto
 a 2 pF ADC sampling capacitor on each output. Because the column stays connected through both phases,
 the reset level cancels (correlated double sampling) and the amplifier's offset reaches the output
 once, not multiplied by the gain.
@@ -18,7 +18,8 @@ resistors (resistive local common-mode feedback) with 3:1 cascoded output mirror
 common-mode feedback on the output sinks, a non-overlapping clock generator and a range latch. A
 transmission gate across the outputs equalizes them for the first 6 to 12 ns of each reset phase, so
 that a large frame does not leave the next one to slew back from the rails. The load resistor is
-switched: gain-4 amplify runs on 18 kOhm a side, reset and gain 1 on 6 kOhm. The stage is built from
+switched: gain-8 amplify runs on about 27 kOhm a side, gain-4 amplify on 18 kOhm, reset in every range
+and gain 1 on 6 kOhm. The stage is built from
 sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors only.
 
 Figures in this sheet come from four sources, each named where it is used:
@@ -49,7 +50,7 @@ Block diagram
 
 ::
 
-               Cs = 8 Cu                    Cf = 2 Cu + 6 Cu (gain 1 only)
+               Cs = 8 Cu                    Cf = 1 Cu + 1 Cu (gains 1, 4) + 6 Cu (gain 1)
     inp ─────────┤├──── xp ──┬──[ ota ]──┬──── outn ── 2 pF ADC
     inn ─────────┤├──── xn ──┘   │   │   └──── outp ── 2 pF ADC
                         reset switches xp-outn, xn-outp, and 1 pF across the outputs (ph1)
@@ -58,8 +59,10 @@ Block diagram
     range0 range1 ─[rangelatch]── g1 g8 (master in ph2, slave in ph1) ── group drivers, Cf group switches; with ph2, RL selects
     ibias ─[bias]── nbias ncasc pcasc ── ota, cmfb            [vcm] ── vdd/2 ── cmfb
 
-Cu is a 75 fF cap_cmim (7.03 um), so Cs is 602 fF and Cf 150 fF in gain 4 and 602 fF in gain 1; the
-unit was chosen for the column line as well as for noise (doc/design_notes.rst, Input capacitance). The
+Cu is a 75 fF cap_cmim (7.03 um), so Cs is 602 fF and Cf 75 fF in gain 8, 150 fF in gain 4 and
+602 fF in gain 1. The feedback groups that a range leaves idle are cut from the virtual ground by a
+series switch and have their floating plate tied to their output, through break-before-make switch
+pairs (groupdrive). The unit was chosen for the column line as well as for noise (doc/design_notes.rst, Input capacitance). The
 clock generator's phase 1 (ph1) is the reset phase, phase 2 (ph2) the
 amplify phase. eq is the equalizing pulse at the start of phase 1, ended through an rhigh and cap_cmim
 delay (50 kOhm, 200 fF).
@@ -224,6 +227,11 @@ Operating conditions
    * - input step at the pins, gain 4 (1.0 V output difference)
      -
      - 0.25
+     -
+     - V
+   * - input step at the pins, gain 8 (1.0 V output difference)
+     -
+     - 0.125
      -
      - V
    * - column source: sg13_hv follower W/L 2/0.5 um, 20 uA, 1 pF line
