@@ -3126,9 +3126,9 @@ Benches at the crossings
      - bench
      - reason
    * - ota
-     - stab_g1, stab_g4
+     - stab_g1, stab_g4, stab_g8
      - One 0.9 us transient and two ac sweeps each (about 12 s a run). The margin of the amplify loop
-       in each RL state, with the internal pole at a1 printed.
+       in each RL state, with the internal pole at a1 printed; stab_g8 since the gain-8 range.
    * - ota
      - stab_reset
      - The tightest loop of the design (unity feedback, least margin at gain 4 with the ADC switch
@@ -3488,3 +3488,53 @@ bench, two of which are the amplify phases whose static points failed there; it 
 run to ``signoff run``, about 45 s with four states and about 140 s on one core with six (tree
 34baa56, where it read 3.00 mV, in g1_amplify). The failure at fs_3v0_85c (stab_g4) cannot be reached through
 ``at``, since the process of a corner is not a parameter, and is covered by the crossings run only.
+
+Three ranges
+~~~~~~~~~~~~
+
+``make crossings CROSSING_JOBS=5`` ran again on tree 2613ae8, after the last change to the circuits, with
+the gain-8 range built and the ota core extracted with its 34 um gain-8 segment (other blocks as
+schematics). stab_g8 joined the benches, and the settling and gain benches ran their gain-8 rows
+(settle_g8, stage_settle_g8, gain_error_g8) beside the others; the frame bench ran its seven frames with
+gain 8 and both range pins. The run took 58 minutes on 8 cores shared with a CI run and ``make
+figures``, and ended with exit 0. Every row is met at every crossing but device_voltage, which is
+missed at the two crossings at 3.6 V and is pending and out of reach at the CI corners (signoff/pending);
+settle_g1_stretch, missed at four crossings on tree f4d3417, is now met at all six. One static phase,
+stab_g8 at one crossing, found its operating point at the second start of measure.loopbench.
+
+==================  ============  ============  ============  ============  ==============  =============
+row                 ss_3v6_0c     ff_3v0_85c    sf_3v0_85c    fs_3v0_85c    ss_3v0_85c_bcs  ff_3v6_0c_wcs
+==================  ============  ============  ============  ============  ==============  =============
+settle_g1 ns        129.9         119.7         132.5         130.7         120.8           127.3
+settle_g4 ns        85.05         87.92         97.68         95.97         92.35           80.5
+settle_g8 ns        88.06         96.36         105.2         104.5         103.3           81.98
+stage_settle_g1 ns  39.31         49.64         48.42         46.95         45.79           40.65
+stage_settle_g4 ns  36.46         35.24         32.12         32.67         37.7            34.61
+stage_settle_g8 ns  46.43         51.21         47.27         50.58         58.28           43.82
+pm_g1 deg           85.21         88.75         89.71         88.84         90              84.3
+pm_g4 deg           80.89         86.56         87.79         87.45         90              78.14
+pm_g8 deg           82.67         87.22         88.48         88.43         90.61           79.74
+pm_reset deg        61.97         66.8          66.82         65.53         65.92           62.26
+pm_reset_wcs deg    61.97         66.09         66.58         65.34         65.85           62.26
+pm_cm deg           92.68         91.6          92.86         92.99         92.53           92.43
+startup frames      14            8             10            10            8               15
+gain_error_g4 %     0.152         0.2065        0.1945        0.1878        0.2346          0.1451
+gain_error_g8 %     0.2734        0.3501        0.3331        0.3256        0.3944          0.2625
+function %          0.2747        0.3517        0.3328        0.326         0.3952          0.254
+function_adc_open % 0.2739        0.3513        0.3296        0.3223        0.3919          0.2544
+clocking            0             0             0             0             0               0
+op_check_g1 mV      2.447         3.047         0.8919        1.754         1.437           3.526
+op_check_g4 mV      2.413         3.033         1.262         1.744         1.425           3.495
+op_check_g8 mV      2.389         3.025         1.713         2.061         1.789           3.464
+op_check_reset mV   2.437         1.089         1.843         1.824         1.517           2.242
+op_check_cm mV      2.447         3.047         1.843         2.061         1.809           3.526
+op_check_cm_hot mV  2.748         3.047         1.843         2.061         1.809           2.17
+device_voltage V    3.644 missed  3.045         3.04          3.038         3.043           3.655 missed
+==================  ============  ============  ============  ============  ==============  =============
+
+The table is the one measure.crossings printed, with the stretch rows, which repeat settle_g1, settle_g4
+and settle_g8, and function_tt, which repeats function, left out. The gain-8 rows are no nearer their
+limits at the crossings than at the CI corners, stage_settle_g8 excepted: at ss_3v0_85c_bcs it reads
+58.3 ns against 47.3 ns at worst in CI, still 42 ns under its limit. pm_reset is lowest at ss_3v6_0c,
+61.97 deg, against 61.03 deg at ss_3v0_0c in CI. noise_g4, noise_g8, startup_slow, the recovery and
+memory benches and the offset samples were not run at the crossings.
