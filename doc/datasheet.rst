@@ -264,65 +264,93 @@ are from the extracted core unless the source column says otherwise.
      - worst corner
      - source
    * - settling to 1 mV, gain 1, 1 V step (settle_g1)
-     - 106.9 ns
+     - 107.0 ns
      - 122.3 ns
      - 143.6 ns
      - 250 ns (150 ns stretch)
      - ss_3v0_85c
      - extracted core
    * - settling to 1 mV, gain 4, 1 V output (settle_g4)
-     - 70.8 ns
-     - 85.0 ns
-     - 109.7 ns
+     - 69.4 ns
+     - 83.0 ns
+     - 106.3 ns
+     - 250 ns (150 ns stretch)
+     - ss_3v0_85c
+     - extracted core
+   * - settling to 1 mV, gain 8, 1 V output (settle_g8)
+     - 72.9 ns
+     - 87.7 ns
+     - 114.2 ns
      - 250 ns (150 ns stretch)
      - ss_3v0_85c
      - extracted core
    * - settling, gain 1, column ten times stronger (stage_settle_g1)
-     - 34.5 ns
+     - 34.2 ns
      - 42.5 ns
-     - 44.5 ns
+     - 44.1 ns
      - 100 ns
      - ss_3v0_85c
      - extracted core
    * - settling, gain 4, column ten times stronger (stage_settle_g4)
-     - 25.6 ns
-     - 30.0 ns
-     - 42.9 ns
+     - 33.0 ns
+     - 36.7 ns
+     - 41.6 ns
      - 100 ns
      - ss_3v0_85c
      - extracted core
+   * - settling, gain 8, column ten times stronger (stage_settle_g8)
+     - 41.0 ns
+     - 45.0 ns
+     - 47.3 ns
+     - 100 ns
+     - ss_3v0_0c
+     - extracted core
    * - phase margin, gain 1 (pm_g1)
-     - 85.5 deg
-     - 86.9 deg
-     - 90.6 deg
+     - 85.4 deg
+     - 86.7 deg
+     - 90.1 deg
      - 55 deg min
      - ff_3v6_0c
      - extracted core
    * - phase margin, gain 4 (pm_g4)
-     - 82.7 deg
-     - 86.0 deg
-     - 93.0 deg
+     - 80.5 deg
+     - 83.1 deg
+     - 89.3 deg
+     - 55 deg min
+     - ff_3v6_0c
+     - extracted core
+   * - phase margin, gain 8 (pm_g8)
+     - 81.7 deg
+     - 84.4 deg
+     - 90.3 deg
      - 55 deg min
      - ff_3v6_0c
      - extracted core
    * - loop crossover, gain 4
-     - 22.5 MHz
-     - 26.6 MHz
-     - 29.0 MHz
+     - XOVER4_MIN
+     - 27.7 MHz
+     - XOVER4_MAX
      -
      -
      - extracted core
-   * - phase margin, reset loop, both ranges, ADC switch on and off (pm_reset)
-     - 63.9 deg
-     - 65.2 deg
-     - 68.6 deg
+   * - loop crossover, gain 8
+     - XOVER8_MIN
+     - 19.2 MHz
+     - XOVER8_MAX
+     -
+     -
+     - extracted core
+   * - phase margin, reset loop, every range, ADC switch on and off (pm_reset)
+     - 61.0 deg
+     - 63.7 deg
+     - 65.9 deg
      - 45 deg min
      - ss_3v0_0c
      - extracted core
-   * - phase margin, common-mode loop, both ranges and phases, reset also with the ADC switch open (pm_cm)
-     - 90.9 deg
-     - 91.9 deg
-     - 94.4 deg
+   * - phase margin, common-mode loop, every range and both phases, reset also with the ADC switch open (pm_cm)
+     - 91.2 deg
+     - 92.2 deg
+     - 94.7 deg
      - 45 deg min
      - ff_3v6_0c
      - extracted core
@@ -334,30 +362,51 @@ are from the extracted core unless the source column says otherwise.
      - ss_3v0_0c
      - extracted core
    * - gain error, gain 4 (gain_error_g4)
-     - 0.059 %
-     - 0.071 %
-     - 0.085 %
+     - 0.155 %
+     - 0.167 %
+     - 0.179 %
+     - 1 %
+     - ss_3v0_85c
+     - extracted core
+   * - gain error, gain 8 (gain_error_g8)
+     - 0.279 %
+     - 0.294 %
+     - 0.313 %
      - 1 %
      - ss_3v0_85c
      - extracted core
    * - offset, input-referred sigma, gain 1 (offset_g1)
      -
-     - 2.11 mV
+     - 1.61 mV
      -
      - 3 mV
      - tt_3v3_27c, 30 seeds
      - extracted core
    * - offset, input-referred sigma, gain 4 (offset_g4)
      -
-     - 0.76 mV
+     - 0.78 mV
+     -
+     - 3 mV
+     - tt_3v3_27c, 30 seeds
+     - extracted core
+   * - offset, input-referred sigma, gain 8 (offset_g8)
+     -
+     - 0.92 mV
      -
      - 3 mV
      - tt_3v3_27c, 30 seeds
      - extracted core
    * - input-referred noise, gain 4, estimate (noise_g4)
-     - 186 uV
-     - 205 uV
-     - 210 uV
+     - 194 uV
+     - 212 uV
+     - 216 uV
+     - 250 uV
+     - ss_3v0_85c
+     - extracted core, .noise estimate
+   * - input-referred noise, gain 8, estimate (noise_g8)
+     - 184 uV
+     - 202 uV
+     - 206 uV
      - 250 uV
      - ff_3v6_0c
      - extracted core, .noise estimate
@@ -368,16 +417,16 @@ are from the extracted core unless the source column says otherwise.
      - 300 uA
      - tt_3v3_27c
      - extracted core
-   * - worst output error over the frame sequence (function)
-     - 0.083 %
-     - 0.097 %
-     - 0.108 %
+   * - worst output error over the frame sequence, every range (function)
+     - 0.279 %
+     - 0.296 %
+     - 0.313 %
      - 2 %
      - ss_3v0_85c
      - extracted core
    * - largest voltage across an analog device (device_voltage)
-     - 3.06 V
-     - 3.36 V
+     - 3.04 V
+     - 3.34 V
      - 3.66 V
      - 3.3 V, missed
      - ff_3v6_0c
@@ -392,13 +441,18 @@ kHz to 1 GHz, adds the reset-phase noise at the virtual ground carried to the ou
 x to the output, leaves out the column followers' own noise, and refers the sum to the input. The
 ratio is measured at each corner in a transient of the same deck, in which a known current at the
 OTA's mirror nodes moves x in two reset phases; it counts the OTA's input pair, the switches and the
-wiring at x beside Cs, (Cs + Cx)/Cf, 5.4 to 5.8 with the 75 fF unit against the 4 of Cs/Cf.
+wiring at x beside Cs, (Cs + Cx)/Cf, RATIO4 at gain 4 and RATIO8 at gain 8 against the 4 and 8 of
+Cs/Cf.
 
-The figures above are from the CI run on tree b225f1f, with the 75 fF unit capacitor and the output
-equalizer, which is open in amplify and adds about 8 fF to each output. pm_cm's lowest margin is in the
-reset state with the ADC switch open at every corner. offset_g1 does not follow the unit (2.11 mV with
-the 126.5 fF unit as well); 100 samples gave 1.84 mV on tree 290b59e. The reset recovery rows are in
-the next section.
+The figures above are from the CI run on tree bba1556, with the 75 fF unit capacitor, the output
+equalizer, which is open in amplify and adds about 8 fF to each output, and the top cell's estimate of
+the coupling from each x to the outputs (0.2 fF to its own feedback output, 0.05 fF to the other),
+which accounts for about 0.1% of gain_error_g4 and 0.2% of gain_error_g8. Each femtofarad more from x
+to its own feedback output lowers the gain-8 gain by 1.3% (design notes, Gain 8). pm_reset is lowest in
+gain-8 reset with the ADC switch open, and pm_cm in gain-1 reset with the ADC switch open. A sigma of 30
+samples has a standard error of about 13%; offset_g1 read 2.11 mV with the same seeds before gain 8
+added devices, and 100 samples gave 1.84 mV on tree 290b59e. The reset recovery rows are in the next
+section.
 
 Reset recovery
 --------------
@@ -483,12 +537,14 @@ line and Cs. With Cs at 1 pF that left 3.05 and 1.11 mV at ss_3v0_85c and both r
 
 The curve shows the output difference through the reset phase after the inn overload of recovery_g4,
 with the reference frame's reset phase dashed, at tt_3v3_27c and ss_3v0_85c (``make figures``, tree
-99a6f8d). The equalizer brings the output difference from 3.24 V and 2.93 V to within 100 mV 6.2 and
-8.6 ns into the phase. The column's return then pulls the virtual grounds and the outputs down to -62
-and -85 mV, at 17 and 23 ns, and the rest of the phase is the column settling: when clk falls the
-output difference is 0.003 mV (tt_3v3_27c) and 0.05 mV (ss_3v0_85c) from the reference frame's. The
-column's travel left after the sampling instant reaches the output times 4 in amplify, and the frames
-end 0.04 and 0.48 mV from the reference.
+2613ae8, read off its recovery.txt). The equalizer brings the output difference from 3.24 V and 2.94 V
+to within 100 mV 6.3 and 8.8 ns into the phase. The column's return then pulls the virtual grounds and
+the outputs down to -62 and -85 mV, at 17 and 23 ns, and the rest of the phase is the column settling:
+when clk falls the output difference is 0.002 mV (tt_3v3_27c) and 0.05 mV (ss_3v0_85c) from the
+reference frame's. The column's travel left after the sampling instant reaches the output times 4 in
+amplify, and the frames end 0.04 and 0.47 mV from the reference. At gain 8 the overload is 500 mV at
+one pin, half of gain 4's, and what the column leaves reaches the output times 8; recovery_g8 reads
+0.69 mV at ss_3v0_85c, about 1.5 times recovery_g4.
 
 .. image:: recovery.png
    :width: 480

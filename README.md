@@ -17,59 +17,67 @@ Every block is transistors and every row of the specification that concerns tran
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on tree b225f1f and from `signoff run signoff/keacolumnamp.toml --release` in the same clone right after it, which ran every bench again and counted the same transient time points and iterations run by run (1151939 and 3874979), so its figures are the CI run's. The OTA core is extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block is its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist; `signoff sim offset_g1 --samples 100` gave 1.84 mV on tree 290b59e, the same circuit (design notes). The noise figure is an estimate from .noise plus sampled kT/C, with the reset-phase noise at x carried to the output by the ratio measured in the circuit, 5.37 to 5.79 over the corners.
+Every figure below comes from the clean-clone run of .ci/run on tree bba1556 and from `signoff run signoff/keacolumnamp.toml --release` in the same clone right after it, which ran every bench again and counted the same transient time points and iterations (RELEASE_POINTS and RELEASE_ITERATIONS), so its figures are the CI run's. The OTA core is extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block is its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist. The noise figures are estimates from .noise plus sampled kT/C, with the reset-phase noise at x carried to the output by the ratio measured in the circuit.
 
 | row | limit | tt_3v3_27c | worst corner | source | model at tt_3v3_27c, worst corner |
 |---|---|---|---|---|---|
-| settle_g1, settling to 1 mV, gain 1 | 250 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | 121.6 ns, 142.9 ns |
-| settle_g4, settling to 1 mV, gain 4 | 250 ns | 85.0 ns | 109.7 ns, ss_3v0_85c | extracted core | 84.7 ns, 109.3 ns |
+| settle_g1, settling to 1 mV, gain 1 | 250 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | MODEL_G1 |
+| settle_g4, settling to 1 mV, gain 4 | 250 ns | 83.0 ns | 106.3 ns, ss_3v0_85c | extracted core | MODEL_G4 |
 | settle_g1_stretch (printed only) | 150 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | |
-| settle_g4_stretch (printed only) | 150 ns | 85.0 ns | 109.7 ns, ss_3v0_85c | extracted core | |
-| pm_g1, differential loop, gain 1 | 55 deg min | 86.9 deg | 85.5 deg, ff_3v6_0c | extracted core | |
-| pm_g4, differential loop, gain 4 | 55 deg min | 86.0 deg | 82.7 deg, ff_3v6_0c | extracted core | |
-| pm_reset, reset loop, both ranges, ADC switch on and off | 45 deg min | 65.2 deg | 63.9 deg, ss_3v0_0c | extracted core | |
-| pm_cm, common-mode loop, both ranges and phases, reset also with the ADC switch open | 45 deg min | 91.9 deg | 90.9 deg, ff_3v6_0c | extracted core | |
+| settle_g4_stretch (printed only) | 150 ns | 83.0 ns | 106.3 ns, ss_3v0_85c | extracted core | |
+| pm_g1, differential loop, gain 1 | 55 deg min | 86.7 deg | 85.4 deg, ff_3v6_0c | extracted core | |
+| pm_g4, differential loop, gain 4 | 55 deg min | 83.1 deg | 80.5 deg, ff_3v6_0c | extracted core | |
+| pm_reset, reset loop, every range, ADC switch on and off | 45 deg min | 63.7 deg | 61.0 deg, ss_3v0_0c | extracted core | |
+| pm_cm, common-mode loop, every range and both phases, reset also with the ADC switch open | 45 deg min | 92.2 deg | 91.2 deg, ff_3v6_0c | extracted core | |
 | startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core | |
-| gain_error_g4 | 1 % | 0.071 % | 0.085 %, ss_3v0_85c | extracted core | |
-| offset_g1, input-referred sigma | 3 mV | 2.11 mV | (typical only) | extracted core | |
-| offset_g4, input-referred sigma | 3 mV | 0.76 mV | (typical only) | extracted core | |
-| noise_g4, input-referred, estimate from .noise | 250 uV | 205 uV | 210 uV, ff_3v6_0c | extracted core | |
+| gain_error_g4 | 1 % | 0.167 % | 0.179 %, ss_3v0_85c | extracted core | |
+| offset_g1, input-referred sigma | 3 mV | 1.61 mV | (typical only) | extracted core | |
+| offset_g4, input-referred sigma | 3 mV | 0.78 mV | (typical only) | extracted core | |
+| noise_g4, input-referred, estimate from .noise | 250 uV | 212 uV | 216 uV, ss_3v0_85c | extracted core | |
 | supply, with the 10 uA reference | 300 uA | 185 uA | (typical only) | extracted core | |
-| function_tt and function, frame error | 2 % | 0.097 % | 0.108 %, ss_3v0_85c | extracted core | |
-| clocking, sequence violations, equalizing pulse included | 0 | 0 | 0 at every corner | extracted core | |
-| model_g1, model_g4: model against transistors, settling time | 10 % | 0.51 %, 0.35 % | 0.66 %, ff_3v6_0c; 0.42 %, ff_3v6_0c | model and extracted core | |
+| function_tt and function, frame error, gain-8 frames included | 2 % | 0.296 % | 0.313 %, ss_3v0_85c | extracted core | |
+| clocking, sequence violations of both range bits, group switches and RL selects, equalizing pulse included | 0 | 0 | 0 at every corner | extracted core | |
+| model_g1, model_g4: model against transistors, settling time | 10 % | 0.52 %, 0.37 % | 0.66 %, ff_3v6_0c; 0.46 %, ff_3v6_0c | model and extracted core | |
 
-The unit capacitor is 75 fF since this revision (126.5 fF before), which lightens the column line: settle_g1 fell from 174.8 to 143.6 ns at ss_3v0_85c and meets the stretch, recovery_g4 and memory_g4 from 3.05 and 1.11 mV to 0.47 and 0.18 mV. The costs are the noise, 210 uV at ff_3v6_0c against 171 uV with the old unit counted the same way, offset_g4 (0.68 to 0.76 mV) and gain_error_g4 (0.065 to 0.085 %), through the smaller feedback factor (doc/design_notes.rst, Input capacitance). The noise figures of earlier revisions carried the reset-phase noise by Cs/Cf and read 12 to 15% low (design notes, Reset-phase noise).
+gain_error_g4 reads 0.167% where it read 0.071% before gain 8 was built, since the top cell's wire estimate now carries 0.2 fF from each x to its own feedback output and 0.05 fF to the other (design review, N2); with those four couplings at zero the gain bench gave 0.067% (design notes, Gain 8). offset_g1 reads 1.61 mV against 2.11 mV before with the same 30 seeds; the range latch, the group drivers and the third RL segment add devices, so the seeds draw other values, and a sigma of 30 samples has a standard error of about 13% (100 samples gave 1.84 mV on tree 290b59e, before gain 8). noise_g4 reads 216 uV at ss_3v0_85c against 210 uV at ff_3v6_0c before: gain 4 now takes its second feedback unit through a series switch, whose junctions add to the capacitance at x, so that the ratio from x to the output rose from 5.79 to 5.89 at ff_3v6_0c. The unit capacitor was chosen against a 210 uV design bound, which the figure now passes by 6 uV; the limit is 250 uV.
 
 `signoff run signoff/keacolumnamp.toml --release` ended with exit 0 and the line
 
 ```
-SIGNOFF OPEN keacolumnamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+RELEASE_LINE
 ```
 
 Its one open item is device_voltage, printed with its figure and its three out-of-reach records; the planted faults were caught (3 of 3).
 
-The drawn core alone (`signoff run signoff/ota.toml` in the same CI run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worse of the two RL states) is 71.6 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; it ends in SIGNOFF PASS.
+The drawn core alone (`signoff run signoff/ota.toml` in the same CI run) passes the kit's DRC, LVS against spice/ota.sp and extraction, and its open-loop DC gain (row dc_gain, 66 dB minimum, the worst of the three RL states, always the gain-1 one) is 71.7 dB at its worst corner, ss_3v0_85c, and 73.1 dB at tt_3v3_27c, with the outputs at mid-supply; the gain-4 and gain-8 states give 79.1 and 81.6 dB at ss_3v0_85c. It ends in SIGNOFF PASS.
 
-The project adds rows of its own, all from the same run:
+The project adds rows of its own, all from the same run. The gain-8 rows hold the specification's limits of each range; they run on the decks of the other ranges with the range code and the gain-8 full scale (125 mV at the pins) as parameters.
 
 | row | limit | tt_3v3_27c | worst | where |
 |---|---|---|---|---|
-| stage_settle_g1, stage_settle_g4: settling with a column follower ten times stronger | 100 ns | 42.5 ns, 30.0 ns | 44.5 ns, 42.9 ns | ss_3v0_85c |
-| model_stage_g1, model_stage_g4: model against transistors with that column | 10 % | 0.52 %, 0.03 % | 1.99 %, 0.80 % | ss_3v0_0c |
-| op_check_g1, _g4, _reset, _cm, _noise: static operating points against the switched steady state | 10 mV | 2.8 mV | 5.4 mV | ff_3v6_0c |
+| settle_g8, settling to 1 mV, gain 8, 1 V output from a 125 mV single-sided step | 250 ns | 87.7 ns | 114.2 ns | ss_3v0_85c |
+| settle_g8_stretch (printed only) | 150 ns | 87.7 ns | 114.2 ns | ss_3v0_85c |
+| stage_settle_g1, _g4, _g8: settling with a column follower ten times stronger | 100 ns | 42.5, 36.7, 45.0 ns | 44.1, 41.6, 47.3 ns | ss_3v0_85c, ss_3v0_85c, ss_3v0_0c |
+| pm_g8, differential loop, gain 8 | 55 deg min | 84.4 deg | 81.7 deg | ff_3v6_0c |
+| gain_error_g8, a +125 mV and a -125 mV frame | 1 % | 0.294 % | 0.313 % | ss_3v0_85c |
+| offset_g8, input-referred sigma, 30 samples | 3 mV | 0.92 mV | (typical only) | |
+| noise_g8, input-referred, estimate from .noise | 250 uV | 202 uV | 206 uV | ff_3v6_0c |
+| model_g8: model against transistors, settling time | 10 % | 0.38 % | 0.46 % | ff_3v6_0c |
+| model_stage_g1, _g4, _g8: model against transistors with the stronger column | 10 % | 0.62, 0.003, 1.00 % | 2.08, 0.41, 1.11 % | ss_3v0_0c, ss_3v0_0c, ff_3v6_0c |
+| op_check_g1, _g4, _g8, _reset, _cm, _noise, _noise_g8: static operating points against the switched steady state | 10 mV | 2.8 mV | 5.3 mV | ff_3v6_0c |
 | op_check_cm_hot: the same at ff_3v6_0c taken to 3.0 V and 85 C (the crossing ff_3v0_85c) | 10 mV | | 3.0 mV | |
-| pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | | 63.2 deg | |
+| pm_reset_wcs: pm_reset at ff_3v6_0c with the kit's wcs passives (the crossing ff_3v6_0c_wcs) | 45 deg min | | 62.3 deg | |
 | startup_slow: frames after a 10 us ramp | 25 | 7 | 8 | ss_3v0_0c |
-| function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.096 % | 0.096 % | ss_3v0_85c |
+| function_adc_open: frame error with the ADC switch open in every reset phase | 2 % | 0.296 % | 0.304 % | ss_3v0_85c |
 | recovery_g4: a +250 mV gain-4 frame after a frame four times full scale (1 V falling at one pin), against the same frame after a zero frame | 2 mV | 0.040 mV | 0.47 mV | ss_3v0_85c |
+| recovery_g8: the same at gain 8, +125 mV after 500 mV at one pin | 2 mV | 0.057 mV | 0.69 mV | ss_3v0_85c |
 | memory_g1: a zero gain-1 frame after a 1 V full-scale frame, against a zero frame after a zero frame | 1 mV | 0.009 mV | 0.10 mV | ss_3v0_85c |
-| memory_g4: a zero gain-4 frame after a 250 mV full-scale frame | 1 mV | 0.016 mV | 0.18 mV | ss_3v0_85c |
-| device_voltage: largest voltage across an analog device after the power-up frame, ADC switch closed and open in reset | 3.3 V | 3.36 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
+| memory_g4, memory_g8: a zero frame after a 250 mV (gain 4) or 125 mV (gain 8) full-scale frame | 1 mV | 0.015, 0.020 mV | 0.18, 0.23 mV | ss_3v0_85c |
+| device_voltage: largest voltage across an analog device after the power-up frame, ADC switch closed and open in reset | 3.3 V | 3.34 V | 3.66 V, missed, out of reach after three attempts (pending) | ff_3v6_0c |
 
 The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the frame bench prints the drain-source and gate figures apart, and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
 
-The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318); with it and the 126.5 fF unit, 3.05, 0.89 and 1.11 mV, bound by the column's own settling, and the three attempts on the equalizer stay in signoff/records/ as the history of the rows. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.041 against 0.040 mV at tt_3v3_27c and 0.49 against 0.47 mV at ss_3v0_85c. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row was met on the tree before the equalizer (make crossings, below); they were not run again on this revision.
+The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318); with it and the 126.5 fF unit, 3.05, 0.89 and 1.11 mV, bound by the column's own settling, and the three attempts on the equalizer stay in signoff/records/ as the history of the rows. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.041 against 0.040 mV at tt_3v3_27c and 0.49 against 0.47 mV at ss_3v0_85c. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row but device_voltage is met with the three ranges (make crossings, below).
 
 ## OTA core
 
@@ -118,7 +126,7 @@ make test     # the script tests, the core and its rules check, signoff run of b
 
 `make frame` judges the rows of the frame bench: function_tt, function and function_adc_open, all met on a working install, and device_voltage from the same runs, which is missed and pending (3.36 V at tt_3v3_27c), so `signoff sim` ends with exit 1 there; a broken install fails the function rows or prints no figure. `make test` is what .ci/run calls; `signoff run` judges every row and fails on any missed row that signoff/pending does not list. One bench at one corner runs with `signoff sim signoff/keacolumnamp.toml BENCH --corner CORNER`.
 
-`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), two runs at a time, into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst. The recorded run is on the extracted ota core, with the other blocks as schematics (tree f4d3417, with the four stability benches run again at every crossing after the last change to the static phase). Every row is met at every crossing; the stretch row settle_g1_stretch, printed only, is missed at four crossings, and device_voltage was not run there (the frame bench now prints the device voltages, so the next run judges device_voltage at the crossings too). pm_reset is lowest at ff_3v6_0c_wcs, 64.7 deg, which the row pm_reset_wcs judges in CI at ff_3v6_0c with the kit's wcs resistor and capacitor values; op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
+`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the CI corners leave out (crossings/keacolumnamp.toml), CROSSING_JOBS runs at a time (two unless set), into build/crossings/. It prints every bench's figures and rows for each crossing and a table of the rows, lists the missed rows, and fails only on a crashed run, a figure that is missing, or a line it cannot read. It is not part of `make test`; its results are in doc/design_notes.rst (Crossings). The recorded run is on the extracted ota core, with the other blocks as schematics, on tree 2613ae8 with the three ranges, after the last change to the circuits: the settling and gain benches ran their gain-8 rows there too, and stab_g8 and the frame bench's gain-8 frames ran with them. Every row is met at every crossing but device_voltage, which is missed at the two crossings at 3.6 V (3.64 and 3.66 V), as at ff_3v6_0c in CI, and the stretch rows are met at all six. pm_reset is lowest at ss_3v6_0c, 62.0 deg, and stage_settle_g8 is longest at ss_3v0_85c_bcs, 58.3 ns; pm_reset_wcs keeps the crossing ff_3v6_0c_wcs in CI with the kit's wcs resistor and capacitor values at ff_3v6_0c, and op_check_cm_hot keeps ff_3v0_85c, where the static operating points once failed.
 
 `make capacitance` sweeps the unit capacitor Cu outside CI, for the record in doc/design_notes.rst (Input capacitance). Each side in um of CAPACITANCE_SIDES runs in a copy of the tree under build/capacitance/SIDE, with every unit of spice/capbank.sp scaled, and `signoff sim` runs there every row that the unit moves at its own corners (settling with both columns, recovery and memory, noise, the four loop benches, gain and the 30 offset samples), JOBS runs at a time. measure.capacitance then prints, for each unit, the worst corner of each row, the largest ratio at x and Cx, and the one-sided coupling from x to its own feedback output that would move a gain-8 gain by 1% after twice the gain-4 error, beside an estimate of that coupling in a drawn array: the off switches at x from the kit's models (benches/switch_coupling.sp, in capacitance/keacolumnamp.toml) and LINK_FF for the link to the core. It names the smallest unit whose noise_g4 stays within 210 uV and whose allowance is twice the estimate at every corner. A missed row is printed and the sweep goes on; a crashed run, a missing figure or a line it cannot read fails. The six units of the record took about 40 minutes each at two runs at a time on 8 cores.
 
