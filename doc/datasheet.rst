@@ -853,16 +853,15 @@ Curves
 ------
 
 The curves below and the recovery curve above are drawn by doc/figures.py from the runs of ``make
-figures`` on tree 99a6f8d, each a ``signoff sim`` of one bench at one corner with the OTA core extracted
-and the other blocks as schematics. That tree has the circuit and layout of the CI run on tree b225f1f,
-with the 75 fF unit; its loop benches' switched runs took 0.5 ns steps and its recovery deck 0.5 ns
-where the CI run took 2 and 1 ns, and the settling times, loop figures, offsets and noise estimate of
-the two runs agree to the digits given here. Each picture names its run folders and tree in its
-caption line.
+figures`` on tree 2613ae8, each a ``signoff sim`` of one bench at one corner with the OTA core extracted
+and the other blocks as schematics. That tree has the circuit and layout of the CI run on tree bba1556,
+and the settling times, loop figures, offsets and noise estimate of the two runs agree to the digits
+given here. Each picture names its run folders and tree in its caption line.
 
-Settling of a full-scale single-sided step in gain 1 and gain 4, at tt_3v3_27c and ss_3v0_85c, with
-the specification's column follower and with the ten times stronger one of the stage_settle rows; the
-lower plot shows the last millivolts and the 1 mV band.
+Settling of a full-scale single-sided step in each range, at tt_3v3_27c and ss_3v0_85c, with the
+specification's column follower and with the ten times stronger one of the stage_settle rows; the lower
+plot shows the last millivolts and the 1 mV band. The gain-8 runs are the gain-4 deck with range1=1 and
+a 125 mV step at the pin.
 
 .. image:: settling_g1.png
    :width: 480
@@ -870,9 +869,12 @@ lower plot shows the last millivolts and the 1 mV band.
 .. image:: settling_g4.png
    :width: 480
 
-Loop gain and phase of the differential loop of each range in amplify, of the reset loop in both
-ranges with the ADC switch closed and open, and of the common-mode loop in both ranges and phases, in
-reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
+.. image:: settling_g8.png
+   :width: 480
+
+Loop gain and phase of the differential loop of each range in amplify, of the reset loop in every
+range with the ADC switch closed and open, and of the common-mode loop in every range and both phases,
+in reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
 
 .. list-table::
    :header-rows: 1
@@ -883,38 +885,49 @@ reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA output
      - phase margin
      - picture
    * - gain 1, amplify
-     - 31.6 MHz
-     - 86.9 deg
+     - 31.3 MHz
+     - 86.7 deg
      - loop_gain_g1.png
    * - gain 4, amplify
-     - 26.6 MHz
-     - 86.0 deg
+     - 27.7 MHz
+     - 83.1 deg
      - loop_gain_g4.png
+   * - gain 8, amplify
+     - 19.2 MHz
+     - 84.4 deg
+     - loop_gain_g8.png
    * - reset, gain 1, ADC switch closed / open
-     - 30.7 / 47.6 MHz
-     - 75.6 / 71.0 deg
+     - 30.6 / 47.4 MHz
+     - 75.3 / 70.7 deg
      - loop_gain_reset.png
    * - reset, gain 4, ADC switch closed / open
-     - 31.7 / 48.9 MHz
-     - 72.6 / 65.2 deg
+     - 31.6 / 48.7 MHz
+     - 72.2 / 64.8 deg
      - loop_gain_reset.png
-   * - common mode, amplify, gain 1 / gain 4
-     - 23.2 / 25.1 MHz
-     - 98.1 / 98.7 deg
+   * - reset, gain 8, ADC switch closed / open
+     - 32.0 / 49.5 MHz
+     - 71.9 / 63.7 deg
+     - loop_gain_reset.png
+   * - common mode, amplify, gain 1 / 4 / 8
+     - 23.2 / 25.1 / 25.6 MHz
+     - 98.1 / 98.8 / 99.2 deg
      - loop_gain_common_mode.png
-   * - common mode, reset, gain 1 / gain 4
-     - 24.1 / 24.0 MHz
-     - 99.6 / 99.9 deg
+   * - common mode, reset, gain 1 / 4 / 8
+     - 24.0 / 23.9 / 23.8 MHz
+     - 99.7 / 99.9 / 99.8 deg
      - loop_gain_common_mode.png
-   * - common mode, reset, ADC switch open, gain 1 / gain 4
-     - 102.7 / 111.7 MHz
-     - 91.9 / 99.3 deg
+   * - common mode, reset, ADC switch open, gain 1 / 4 / 8
+     - 101.3 / 109.7 / 107.6 MHz
+     - 92.2 / 99.6 / 101.8 deg
      - loop_gain_common_mode.png
 
 .. image:: loop_gain_g1.png
    :width: 480
 
 .. image:: loop_gain_g4.png
+   :width: 480
+
+.. image:: loop_gain_g8.png
    :width: 480
 
 .. image:: loop_gain_reset.png
@@ -924,18 +937,17 @@ reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA output
    :width: 480
 
 Input-referred offset of the 30 fixed-seed mismatch samples at tt_3v3_27c (seeds 1 to 30): sigma
-2.109 mV and mean -0.09 mV in gain 1, sigma 0.763 mV and mean -0.12 mV in gain 4. The gain-4 offset grew
-from 0.68 mV with the 126.5 fF unit, as 1 + Cx/Cs, and the gain-1 offset did not move; a sigma from 30
-samples has a standard error of about 13%.
+1.611 mV and mean 0.55 mV in gain 1, sigma 0.780 mV and mean -0.06 mV in gain 4. offset_g8 (0.92 mV in
+CI) is not drawn. A sigma from 30 samples has a standard error of about 13%.
 
 .. image:: offset.png
    :width: 480
 
 Input-referred noise density of the gain-4 amplify phase at tt_3v3_27c, the output density of .noise
-divided by 4 with the column followers' own noise left out, as the noise row takes it: 57 nV/rtHz at
-10 kHz, 29 at 100 kHz, 18 at 1 MHz and 15 at 10 MHz. The amplify phase alone integrates to 100 uV at
+divided by 4 with the column followers' own noise left out, as the noise row takes it: 58 nV/rtHz at
+10 kHz, 29 at 100 kHz, 18 at 1 MHz and 16 at 10 MHz. The amplify phase alone integrates to 104 uV at
 the input; with the reset phase's noise, carried by the ratio measured at x, the row's estimate is
-205 uV.
+212 uV. The gain-8 noise (noise_g8) is not drawn.
 
 .. image:: noise_g4.png
    :width: 480
@@ -948,12 +960,13 @@ Layout
 
 The picture is drawn by doc/figures.py (``make picture``) from build/gds/ota.gds.
 
-The OTA core (58 by 65 um) is drawn by layout/ota_core.py from the kit's PCells: a common-centroid
+The OTA core (68 by 65 um) is drawn by layout/ota_core.py from the kit's PCells: a common-centroid
 input pair, loads and 3:1 mirrors in one common-centroid row, interdigitated sinks, the load resistors
-in a column with dummies at both ends, the RL switches in a well of their own, and one substrate tie
-for each NMOS band. signoff/ota.toml signs it off alone: the kit's DRC deck, LVS against spice/ota.sp,
-extraction, and its open-loop DC gain in both RL states, 71.6 dB at ss_3v0_85c and 73.1 dB at
-tt_3v3_27c against 66 dB. The other blocks are not drawn.
+in a column with dummies at both ends, each side's three segments folded so that they close in the
+middle, the gain-4 and gain-8 bypass pairs in a well of their own, and one substrate tie for each NMOS
+band. signoff/ota.toml signs it off alone: the kit's DRC deck, LVS against spice/ota.sp, extraction, and
+its open-loop DC gain in the three RL states, at worst 71.7 dB at ss_3v0_85c and 73.1 dB at tt_3v3_27c
+against 66 dB, both in the gain-1 state. The other blocks are not drawn.
 
 Limitations
 -----------
@@ -965,8 +978,12 @@ Limitations
   with clamped gate-drive rails, recorded in doc/design_notes.rst, did not meet it over the supply
   range. It stays in signoff/pending as out of reach.
 - Noise: the figure is an estimate from .noise of the static amplify and reset phases, since ngspice
-  has no periodic noise analysis. The 75 fF unit keeps it within 210 uV at every corner, 16% under
-  the 250 uV limit; a smaller unit trades noise for column settling.
+  has no periodic noise analysis. The 75 fF unit was chosen to keep noise_g4 within 210 uV; with the
+  gain-8 group switch at x it reads 216 uV at worst, 14% under the 250 uV limit, and noise_g8 206 uV.
+  A smaller unit trades noise for column settling.
+- Gain 8: Cf is one 75 fF unit, so every femtofarad between a virtual ground and its own feedback
+  output lowers the gain-8 gain by 1.3%. The top cell carries an estimate of that coupling; the
+  capacitor arrays are not drawn yet, and gain_error_g8 has about 0.5 fF left for them.
 - Offset and supply current are characterised at tt_3v3_27c only, as the specification judges them.
 - Only the OTA core is drawn; every other block is simulated as its schematic with estimated wire
   loads.

@@ -17,12 +17,12 @@ Every block is transistors and every row of the specification that concerns tran
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on tree bba1556 and from `signoff run signoff/keacolumnamp.toml --release` in the same clone right after it, which ran every bench again and counted the same transient time points and iterations (RELEASE_POINTS and RELEASE_ITERATIONS), so its figures are the CI run's. The OTA core is extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block is its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist. The noise figures are estimates from .noise plus sampled kT/C, with the reset-phase noise at x carried to the output by the ratio measured in the circuit.
+Every figure below comes from the clean-clone run of .ci/run on tree bba1556 and from `signoff run signoff/keacolumnamp.toml --release` in the same clone right after it, which ran every bench again and counted the same transient time points and iterations (1679461 and 5300837), so its figures are the CI run's. The OTA core is extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other block is its schematic with junction areas and estimated wire loads. Offset rows are the sigma of 30 fixed-seed mismatch samples at tt_3v3_27c on that netlist. The noise figures are estimates from .noise plus sampled kT/C, with the reset-phase noise at x carried to the output by the ratio measured in the circuit.
 
 | row | limit | tt_3v3_27c | worst corner | source | model at tt_3v3_27c, worst corner |
 |---|---|---|---|---|---|
-| settle_g1, settling to 1 mV, gain 1 | 250 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | MODEL_G1 |
-| settle_g4, settling to 1 mV, gain 4 | 250 ns | 83.0 ns | 106.3 ns, ss_3v0_85c | extracted core | MODEL_G4 |
+| settle_g1, settling to 1 mV, gain 1 | 250 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | 121.7 ns, 142.9 ns |
+| settle_g4, settling to 1 mV, gain 4 | 250 ns | 83.0 ns | 106.3 ns, ss_3v0_85c | extracted core | 82.7 ns, 106.0 ns |
 | settle_g1_stretch (printed only) | 150 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | |
 | settle_g4_stretch (printed only) | 150 ns | 83.0 ns | 106.3 ns, ss_3v0_85c | extracted core | |
 | pm_g1, differential loop, gain 1 | 55 deg min | 86.7 deg | 85.4 deg, ff_3v6_0c | extracted core | |
@@ -44,7 +44,7 @@ gain_error_g4 reads 0.167% where it read 0.071% before gain 8 was built, since t
 `signoff run signoff/keacolumnamp.toml --release` ended with exit 0 and the line
 
 ```
-RELEASE_LINE
+SIGNOFF OPEN keacolumnamp (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
 
 Its one open item is device_voltage, printed with its figure and its three out-of-reach records; the planted faults were caught (3 of 3).
@@ -55,7 +55,7 @@ The project adds rows of its own, all from the same run. The gain-8 rows hold th
 
 | row | limit | tt_3v3_27c | worst | where |
 |---|---|---|---|---|
-| settle_g8, settling to 1 mV, gain 8, 1 V output from a 125 mV single-sided step | 250 ns | 87.7 ns | 114.2 ns | ss_3v0_85c |
+| settle_g8, settling to 1 mV, gain 8, 1 V output from a 125 mV single-sided step (model 87.3 and 113.8 ns) | 250 ns | 87.7 ns | 114.2 ns | ss_3v0_85c |
 | settle_g8_stretch (printed only) | 150 ns | 87.7 ns | 114.2 ns | ss_3v0_85c |
 | stage_settle_g1, _g4, _g8: settling with a column follower ten times stronger | 100 ns | 42.5, 36.7, 45.0 ns | 44.1, 41.6, 47.3 ns | ss_3v0_85c, ss_3v0_85c, ss_3v0_0c |
 | pm_g8, differential loop, gain 8 | 55 deg min | 84.4 deg | 81.7 deg | ff_3v6_0c |
@@ -77,7 +77,7 @@ The project adds rows of its own, all from the same run. The gain-8 rows hold th
 
 The specification's column follower takes about 100 ns of each settling time, so settle_g1 and settle_g4 mostly measure the column; the stage_settle rows run the same benches with the follower and its current ten times larger, at the same pin level. device_voltage is missed because every analog switch gate swings rail to rail from the sg13_hv logic and overshoots the supply on the clock edges; the frame bench prints the drain-source and gate figures apart, and doc/design_notes.rst gives the kit's voltage figures, the analysis and three attempts on a scratch branch (a start-up pull-up and vcm divider that share the supply, then the switch drivers on rails clamped by diode stacks), none of which met the row over the supply range; the attempts are the row's out-of-reach records in signoff/records/, which its pending reason names. The output equalizer's two devices reach 3.63 V gate to bulk, so they add to the devices over the bar but not to the figure.
 
-The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318); with it and the 126.5 fF unit, 3.05, 0.89 and 1.11 mV, bound by the column's own settling, and the three attempts on the equalizer stay in signoff/records/ as the history of the rows. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.041 against 0.040 mV at tt_3v3_27c and 0.49 against 0.47 mV at ss_3v0_85c. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row but device_voltage is met with the three ranges (make crossings, below).
+The output equalizer, a transmission gate across the outputs, conducts for a pulse at the start of every reset phase that the clock generator ends through an rhigh and cap_cmim delay (50 kOhm, 200 fF): 6.0 ns at ff_3v6_0c, 8.3 ns at tt_3v3_27c, 10.4 ns at ss_3v0_85c and 11.9 ns at ss_3v0_0c in the model bench's pulse deck of this run, ending about 85 ns before the reset switch starts to open. Before it, recovery_g4, memory_g1 and memory_g4 read 75.6, 1.65 and 2.69 mV at ss_3v0_85c (tree 50d5318); with it and the 126.5 fF unit, 3.05, 0.89 and 1.11 mV, bound by the column's own settling, and the three attempts on the equalizer stay in signoff/records/ as the history of the rows. The model bench prints the model's recovery_g4 beside the transistors' (a figure, not a row): 0.041 against 0.040 mV at tt_3v3_27c and 0.48 against 0.47 mV at ss_3v0_85c. The datasheet draws the output through the reset phase after the overload (doc/recovery.png). At the six crossings of the specification's ranges every row but device_voltage is met with the three ranges (make crossings, below).
 
 ## OTA core
 
@@ -98,7 +98,7 @@ Each planted fault is a patch in tests/faults/ that signoff applies to a copy of
 
 The three faults of the stage were each shown with `signoff sim` on a patched copy of tree 155feac at the four CI corners, with the ota core extracted (for fault_output_mirror, from the patched layout, which passes `signoff run signoff/ota.toml`) and the other blocks as schematics. fault_output_mirror gives stage_settle_g1 136 to 170 ns against 43 to 49 ns clean (100 ns maximum). fault_circuit gives pm_reset 32.1 deg at ff_3v6_0c, 37.7 deg at tt_3v3_27c and 41.9 deg at ss_3v0_0c, and 48.9 deg at ss_3v0_85c, where the row is still met, against 66.0 to 71.7 deg clean (45 deg minimum). fault_logic gives clocking 28 overlaps at every corner against 0 clean. In the clean-clone run of .ci/run on tree b225f1f, with the 75 fF unit, `signoff run signoff/keacolumnamp.toml` planted each of the three in a copy and each failed its row at all four corners (faults: 3 of 3 caught, 158 s): stage_settle_g1 130 to 163 ns, pm_reset 29.7 to 42.8 deg, clocking 28 at every corner. The model bench sees the mirror fault too: on the schematic at tt_3v3_27c its fitted slew currents fell from 75.2 to 27.5 uA rising and 44.3 to 14.9 uA falling on the gain-1 RL, while the refitted model still followed the faulty transistors within 1%, so the model rows do not catch it and stage_settle_g1 does.
 
-With the two range pins, fault_circuit drives xrl4select from g1 alone, so that the gain-4 segment is in place through gain-4 and gain-8 reset. `signoff sim` of stab_reset at ss_3v0_0c on a patched copy of tree 8762f36, with the ota core extracted from the copy's own `make gds`, gave pm_reset 32.8 deg (gain-4 reset with the ADC switch open) against 63.4 deg on the tree itself; fault_logic gave clocking 44 failures at tt_3v3_27c on the rewritten clocking bench (43 overlaps and a glitch on g8b) against 0. Neither was run at the other corners, and all four patches apply to that tree (`git apply --check`).
+With the two range pins, fault_circuit drives xrl4select from g1 alone, so that the gain-4 segment is in place through gain-4 and gain-8 reset. `signoff sim` of stab_reset at ss_3v0_0c on a patched copy of tree 8762f36, with the ota core extracted from the copy's own `make gds`, gave pm_reset 32.8 deg (gain-4 reset with the ADC switch open) against 63.4 deg on the tree itself, and fault_logic gave clocking 44 failures at tt_3v3_27c on the rewritten clocking bench (43 overlaps and a glitch on g8b) against 0; all four patches apply to that tree (`git apply --check`). In the `signoff run --release` after the clean-clone CI run on tree bba1556, each of the three faults of the stage failed its row at all four corners (3 of 3 caught, 499 s): pm_reset 25.8 to 34.2 deg, clocking 43 to 44 failures, stage_settle_g1 129 to 163 ns.
 
 ## Ports
 
@@ -165,25 +165,25 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and both range pins through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
-The cost of a run is counted in ngspice's transient time points and iterations, which `rusage all` prints at the end of every deck and before each reset and which do not depend on the machine, with ngspice's own analysis seconds beside them (one thread a run, 8 cores shared). `make signoff` prints them bench by bench after the whole run (measure.cost, which reads every ngspice log of the run folders, the planted faults' included). Before is the whole `signoff run` of both configurations on tree d72b764 with only the rusage lines added (9b01859), four runs at a time; after is the clean-clone .ci/run on tree b225f1f. Each deck's maximum step comes from the step study in doc/design_notes.rst (Transient step); the stress bench, which ran the frame deck again for the device voltages, is gone, and the frame bench prints them from its own runs. The whole run takes 1151939 time points against 2431919, 47%, 3.89 against 6.79 million iterations, and 4658 against 8525 analysis seconds. .ci/run took 802 s in all (582 s for the spec check and 158 s for the three planted faults), against 25 min 21 s for the clean clone of tree a7b7fcc on an 8-core machine and 45 min on another. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
+The cost of a run is counted in ngspice's transient time points and iterations, which `rusage all` prints at the end of every deck and before each reset and which do not depend on the machine, with ngspice's own analysis seconds beside them (one thread a run, 8 cores shared). `make signoff` prints them bench by bench after the whole run (measure.cost, which reads every ngspice log of the run folders, the planted faults' included). Before is the clean-clone .ci/run on tree b225f1f, with gains 1 and 4; after is `signoff run signoff/keacolumnamp.toml --release` right after the clean-clone .ci/run on tree bba1556, which counted the same time points and iterations as that CI run and ran with nothing else on the machine, where the CI run shared it with `make crossings` and `make figures`. Each deck's maximum step comes from the step study in doc/design_notes.rst (Transient step). The whole run takes 1679461 time points against 1151939, 1.46 times, 5.30 against 3.89 million iterations, and 10734 against 4840 analysis seconds: gain 8 adds its runs to the settling, gain, offset, recovery and memory decks, a noise and a loop bench, three states of the common-mode loop and two of the reset loop, two frames to the frame bench and a third range to the model, the clocking bench has 43 frames at a 2 ns step where it had 27 at 5 ns, and every run costs about 1.4 times the seconds a time point, since the top cell has the second range bit, the group drivers and the third RL segment (settle_g1 at tt_3v3_27c alone, 7841 time points in 27.5 s on tree f51686f and 38.1 s on tree 2613ae8). The spec check took 1262 s and the three planted faults 499 s in that run, where they took 582 and 158 s before.
 
 | bench | what it runs | simulated time | maximum step | runs | time points, before and after | iterations, before and after | analysis s, before and after |
 |---|---|---|---|---|---|---|---|
-| settle_g1 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 0.3 ns | 8 | 86811, 62501 | 200355, 150861 | 269, 189 |
-| settle_g4 | the same in gain 4 | 1.9 us | 0.5 ns | 8 | 86773, 43020 | 199506, 110771 | 282, 139 |
-| stab_g1, stab_g4 | a 900 ns switched transient, then the static phase, its op check and two ac sweeps of the Tian probe | 0.9 us | 2 ns, the switched run | 4 each | 12248, 7357; 12281, 7339 | 53819, 24804; 170045, 147570 | 81, 34; 228, 187 |
-| stab_reset | the same for 4 states (both ranges, ADC switch on and off); once more at ff_3v6_0c for pm_reset_wcs | 4 x 0.9 us | 2 ns | 5 | 63199, 38893 | 253464, 132878 | 376, 194 |
-| stab_cm | the same for 6 states (both ranges in amplify, and in reset with the ADC switch on and off; 4 states before); once more at ff_3v6_0c for op_check_cm_hot | 6 x 0.9 us | 2 ns | 5 | 61760, 56270 | 255002, 190734 | 378, 280 |
-| noise_g4 | amplify and reset, each a switched transient then .noise, and the 1.6 us injection transient for the ratio at x (new) | 2 x 0.9 us, 1.6 us | 2 ns, 1 ns | 4 | 24772, 30553 | 90283, 97994 | 125, 127 |
-| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 5 ns | 4 each | 181200, 89233; 162979, 72128 | 503963, 317026; 437507, 258443 | 702, 417; 566, 323 |
-| gain | two gain-4 frames, +250 mV and -250 mV | 1.6 us | 5 ns | 4 | 39253, 10839 | 95830, 38078 | 132, 48 |
-| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c | 1.2 us | 5 ns | 30 each | 220240, 60471; 220238, 60518 | 534633, 211902; 535143, 212772 | 836, 278; 706, 277 |
-| supply | three frames at both gains | 1.6 us | 5 ns | 1 | 9940, 2861 | 24680, 10135 | 34, 13 |
-| frame | four frames in both ranges with a range change, with the ADC switch closed and open in reset, and the device voltages after the power-up frame from the same runs (8 runs before, and 8 of the stress bench) | 2.4 us | 2 ns | 12 | 241126, 59672 | 615000, 199809 | 824, 259 |
-| clocking | 27 frames with range edges at the setup and hold limits and swept across both clk edges | 11 us | 5 ns (as before) | 4 | 78533, 78491 | 278798, 278629 | 357, 337 |
-| recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame | 2.8 us | 1 ns | 4 each | 69110, 27143; 68912, 26967; 68862, 26961 | 172569, 83858; 170103, 83085; 168056, 82727 | 234, 106; 228, 108; 217, 105 |
-| model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in both RL states, the static loop runs of both ranges), then settle_g1 and settle_g4 with both columns and recovery_g4, each with the transistors and with the model | 8 x 1.9 us, 2 x 2.8 us and the fit runs | each deck's | 4 | 560907, 259721 | 1467176, 816382 | 1223, 687 |
-| planted faults | fault_circuit (stab_reset), fault_logic (clocking), fault_output_mirror (settle_g1), each at the four corners | | as their benches | 12 | 162775, 131001 | 548098, 426521 | 721, 542 |
-| ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and two ac sweeps | dc | | 4 | 0, 0 | 12044, 12044 | 7, 7 |
+| settle_g1 | two frames, then a 1 us amplify window with a single-sided full-scale step, with the specification's column and with column_scale=10 | 1.9 us | 0.3 ns | 8 | 62501, 62499 | 150861, 150813 | 189, 325 |
+| settle_g4 | the same in gain 4, and in gain 8 with a 125 mV step (16 runs after) | 1.9 us | 0.5 ns | 8, 16 | 43020, 86149 | 110771, 221873 | 139, 463 |
+| stab_g1, stab_g4, stab_g8 | a 900 ns switched transient, then the static phase, its op check and two ac sweeps of the Tian probe (stab_g8 new) | 0.9 us | 2 ns, the switched run | 4 each | 7357, 7355; 7339, 7400; 7405 | 24804, 24831; 147570, 25068; 25057 | 34, 63; 187, 56; 52 |
+| stab_reset | the same for 6 states (every range, ADC switch on and off; 4 states before); once more at ff_3v6_0c for pm_reset_wcs | 6 x 0.9 us | 2 ns | 5 | 38893, 58573 | 132878, 199650 | 194, 489 |
+| stab_cm | the same for 9 states (every range in amplify, and in reset with the ADC switch on and off; 6 states before); once more at ff_3v6_0c for op_check_cm_hot | 9 x 0.9 us | 2 ns | 5 | 56270, 84710 | 190734, 287070 | 280, 695 |
+| noise_g4, noise_g8 | amplify and reset, each a switched transient then .noise, and the 1.6 us injection transient for the ratio at x (noise_g8 new) | 2 x 0.9 us, 1.6 us | 2 ns, 1 ns | 4 each | 30553, 30630; 30624 | 97994, 98212; 98069 | 127, 246; 214 |
+| startup, startup_slow | 2 us or 10 us supply ramp from a discharged circuit, then 30 or 10 frames | 14 us | 5 ns | 4 each | 89233, 89287; 72128, 72077 | 317026, 317397; 258443, 258330 | 417, 670; 323, 505 |
+| gain | two frames, +250 mV and -250 mV at gain 4, and +125 mV and -125 mV at gain 8 (8 runs after) | 1.6 us | 5 ns | 4, 8 | 10839, 21696 | 38078, 76183 | 48, 145 |
+| offset_g1, offset_g4 | two frames and one with no step, 30 mismatch samples at tt_3v3_27c; offset_g4 also at gain 8 (60 runs after) | 1.2 us | 5 ns | 30; 30, 60 | 60471, 60725; 60518, 121614 | 211902, 212848; 212772, 427397 | 278, 485; 277, 884 |
+| supply | three frames at both gains | 1.6 us | 5 ns | 1 | 2861, 2948 | 10135, 10420 | 13, 25 |
+| frame | seven frames in the three ranges with three range changes (four frames in two ranges before), with the ADC switch closed and open in reset, and the device voltages after the power-up frame from the same runs | 3.6 us (2.4 us) | 2 ns | 12 | 59672, 94254 | 199809, 318248 | 259, 706 |
+| clocking | 43 frames with both range bits through every change between the three ranges at the setup and hold limits and swept across both clk edges (27 frames and one bit before) | 17.2 us (11 us) | 2 ns (5 ns) | 4 | 78491, 149120 | 278629, 503829 | 337, 1084 |
+| recovery_g4, memory_g1, memory_g4 | two frames of pre-roll, the reference frame, then a large frame on each side, each followed by the measured frame; recovery_g4 and memory_g4 also at gain 8 (8 runs after) | 2.8 us | 1 ns | 4; 4; 4, 8 | 27143, 54117; 26967, 26865; 26961, 53733 | 83858, 166810; 83085, 82616; 82727, 164706 | 106, 330; 108, 179; 105, 351 |
+| model | the fit runs (network deck, equalizing pulse, ota dc sweep and steps in the RL states, the static loop runs of each range), then the settling decks of each range with both columns and recovery_g4, each with the transistors and with the model (gain 8 new) | 12 x 1.9 us, 2 x 2.8 us and the fit runs | each deck's | 4 | 259721, 345981 | 816382, 929528 | 687, 1234 |
+| planted faults | fault_circuit (stab_reset), fault_logic (clocking), fault_output_mirror (settle_g1), each at the four corners | | as their benches | 12 | 131001, 211699 | 426521, 684422 | 542, 1516 |
+| ota_gain (signoff/ota.toml) | the core alone with the bias block, a servo on the output common mode, and three ac sweeps (two before) | dc | | 4 | 0, 0 | 12044, 17460 | 7, 18 |
 
-The loop benches pay for the starts of the static phase that find no operating point or settle in another logic state: each such start costs about 50 s of analysis and 40000 iterations and no time point, and stab_g4 and the model's gain-4 loop run each took one at ss_3v0_85c in this run. The rusage lines of tree 9b01859 only print, so its decks simulate as those of tree d72b764.
+The loop benches pay for the starts of the static phase that find no operating point or settle in another logic state: each such start costs about 50 s of analysis and 40000 iterations and no time point. In the run before, stab_g4 and the model's gain-4 loop run each took one at ss_3v0_85c; in the run after, no static phase needed a second start.
