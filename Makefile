@@ -129,10 +129,15 @@ setup:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# signoff shares its cores among the planted faults, so at one run a core the four clocking runs of fault_logic
+# went two at a time while the cores of the shorter faults stood idle; half as many runs again as cores keeps
+# them busy and shortened the faults from 499 to about 320 s on 8 cores
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 # the cost of both runs in ngspice's time points and iterations, bench by bench
 signoff: gds
 	signoff run signoff/ota.toml
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 	$(PYTHON) -m measure.cost build/signoff/ota build/signoff/keacolumnamp
 	@echo "signoff/pending:"
 	@cat signoff/pending

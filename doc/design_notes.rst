@@ -2889,6 +2889,25 @@ record come from a machine busier than in the clean-clone run, so they are highe
 here: ``signoff run`` of the configuration, the planted faults, the crossings, the model bench and the
 settling and stab_g8 benches.
 
+Cost of gain 8
+--------------
+
+The whole ``signoff run --release`` on tree bba1556, alone on 8 cores, took 29.4 minutes: 1262 s for
+the spec check and 499 s for the planted faults, against 582 and 158 s on tree b225f1f. It counted
+1679461 time points against 1151939 and 10734 analysis seconds against 4840. Gain 8 accounts for the
+extra time points (README, cost table), and every time point costs about 1.4 times as much, since the
+top cell gained the second range bit, the group drivers and the third RL segment: settle_g1 at
+tt_3v3_27c alone took 27.5 s on tree f51686f and 38.1 s on tree 2613ae8 for the same 7841 time points.
+The faults ran in 499 s because signoff splits its cores among the three faults: the four clocking
+runs of fault_logic, about 250 s each, went two at a time, while the other faults were done after 80
+and 270 s. With ``-j 12`` the four ran side by side and were done 5.4 minutes after the start, slowed
+by the other runs on the same cores (``signoff run --only faults -j 12``, which also runs the clean
+rows). make signoff therefore gives the stage's configuration half as many runs again as cores. The
+clocking bench at a 4 ns step gave the same figures within 0.01 ns at the four CI corners with 10%
+fewer time points, but its analysis seconds stayed within 3%, so the 2 ns step stays; at reltol=1e-3 it
+took half the time but stopped at tt_3v3_27c on 'timestep too small' and moved the equalizing pulse's
+width by 0.8 ns at ss_3v0_85c, so reltol stays 1e-4 (scratch copies of tree bba1556).
+
 One-off runs
 ------------
 
