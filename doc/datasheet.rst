@@ -327,16 +327,16 @@ are from the extracted core unless the source column says otherwise.
      - ff_3v6_0c
      - extracted core
    * - loop crossover, gain 4
-     - XOVER4_MIN
+     - 24.1 MHz
      - 27.7 MHz
-     - XOVER4_MAX
+     - 30.5 MHz
      -
      -
      - extracted core
    * - loop crossover, gain 8
-     - XOVER8_MIN
+     - 16.1 MHz
      - 19.2 MHz
-     - XOVER8_MAX
+     - 21.0 MHz
      -
      -
      - extracted core
@@ -441,7 +441,7 @@ kHz to 1 GHz, adds the reset-phase noise at the virtual ground carried to the ou
 x to the output, leaves out the column followers' own noise, and refers the sum to the input. The
 ratio is measured at each corner in a transient of the same deck, in which a known current at the
 OTA's mirror nodes moves x in two reset phases; it counts the OTA's input pair, the switches and the
-wiring at x beside Cs, (Cs + Cx)/Cf, RATIO4 at gain 4 and RATIO8 at gain 8 against the 4 and 8 of
+wiring at x beside Cs, (Cs + Cx)/Cf, 5.5 to 5.9 at gain 4 and 10.7 to 11.6 at gain 8 against the 4 and 8 of
 Cs/Cf.
 
 The figures above are from the CI run on tree bba1556, with the 75 fF unit capacitor, the output

@@ -2904,7 +2904,7 @@ and 270 s. With ``-j 12`` the four ran side by side and were done 5.4 minutes af
 by the other runs on the same cores (``signoff run --only faults -j 12``, which also runs the clean
 rows). make signoff therefore gives the stage's configuration half as many runs again as cores. The
 clocking bench at a 4 ns step gave the same figures within 0.01 ns at the four CI corners with 10%
-fewer time points, but its analysis seconds stayed within 3%, so the 2 ns step stays; at reltol=1e-3 it
+fewer time points, but its analysis seconds stayed within 4%, so the 2 ns step stays; at reltol=1e-3 it
 took half the time but stopped at tt_3v3_27c on 'timestep too small' and moved the equalizing pulse's
 width by 0.8 ns at ss_3v0_85c, so reltol stays 1e-4 (scratch copies of tree bba1556).
 
