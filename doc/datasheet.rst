@@ -31,13 +31,14 @@ Figures in this sheet come from four sources, each named where it is used:
    * - source
      - what it is
    * - extracted core
-     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) on tree b225f1f,
-       with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other
+     - the clean-clone CI run (``.ci/run``, ``signoff run signoff/keacolumnamp.toml``) on tree bba1556
+       and the ``signoff run --release`` right after it in the same clone, which counted the same time
+       points and iterations, with the OTA core extracted from build/gds/ota.gds (Magic, wiring capacitance) and every other
        block as its schematic with junction areas and estimated wire loads
    * - model
      - model/keacolumnamp.va, the Verilog-A model of the stage, fitted at each corner by the ``model``
        bench of the same CI run, by ``signoff sim`` of the ``model`` bench at the four CI corners on
-       tree 3ec947e (section Model), or by ``make linearity`` at tt_3v3_27c (tree 89bcc5f)
+       trees 7685c2d and 3e3e16a (section Model), or by ``make linearity`` at tt_3v3_27c (tree 3e3e16a)
    * - signoff sim
      - one-off ``signoff sim`` runs of one bench at one corner on a named tree, with the OTA core
        extracted and the other blocks as schematics: the timing table and the curves (``make
@@ -486,12 +487,14 @@ schematic):
      - 12.1 ns
      - 84.6 ns
 
-Three rows judge the recovery. Each bench (benches/recovery_g4.sp, memory_g1.sp, memory_g4.sp) runs
+Five rows judge the recovery. Each bench (benches/recovery_g4.sp, memory_g1.sp, memory_g4.sp) runs
 two frames of pre-roll, a reference frame, then a large frame on each side in turn, inn falling and
 then inp falling, each followed by the measured frame; measure/recovery.py takes the measured frame's
-output at its end against the reference frame's, and the row judges the worse side. Figures from the
-CI run on tree b225f1f (extracted core, 75 fF unit); the last two columns are ss_3v0_85c with the
-126.5 fF unit (``signoff sim`` on tree ac19605) and before the equalizer (tree 50d5318):
+output at its end against the reference frame's, and the row judges the worse side. recovery_g8 and
+memory_g8 run the gain-4 decks with range1=1 and the gain-8 full scale, 125 mV at the pins. Figures
+from the CI run on tree bba1556 (extracted core, 75 fF unit); the last two columns are ss_3v0_85c with
+the 126.5 fF unit (``signoff sim`` on tree ac19605) and before the equalizer (tree 50d5318), in gains 1
+and 4 only:
 
 .. list-table::
    :header-rows: 1
@@ -513,6 +516,14 @@ CI run on tree b225f1f (extracted core, 75 fF unit); the last two columns are ss
      - 0.003 mV
      - 3.05 mV, missed
      - 75.6 mV
+   * - recovery_g8: a +125 mV gain-8 frame after a frame four times full scale (500 mV falling at one pin)
+     - 2 mV
+     - 0.057 mV
+     - 0.69 mV
+     - 0.090 mV
+     - 0.005 mV
+     -
+     -
    * - memory_g1: a zero gain-1 frame after a 1 V full-scale frame
      - 1 mV
      - 0.009 mV
@@ -523,12 +534,20 @@ CI run on tree b225f1f (extracted core, 75 fF unit); the last two columns are ss
      - 1.65 mV
    * - memory_g4: a zero gain-4 frame after a 250 mV full-scale frame
      - 1 mV
-     - 0.016 mV
+     - 0.015 mV
      - 0.18 mV
      - 0.024 mV
      - 0.001 mV
      - 1.11 mV, missed
      - 2.69 mV
+   * - memory_g8: a zero gain-8 frame after a 125 mV full-scale frame
+     - 1 mV
+     - 0.020 mV
+     - 0.23 mV
+     - 0.031 mV
+     - 0.002 mV
+     -
+     -
 
 The column's own settling sets what is left. In the measured frame the column line returns by 1 V (or
 250 mV) during reset, and its follower settles with a tail of about 18 ns at ss_3v0_85c on its 1 pF
