@@ -143,8 +143,10 @@ before the array is drawn.
      - pm_reset is 51.0 deg at ff_3v6_0c (gain 4, ADC switch open), 47.3 deg there with wcs passives,
        and 47.9 deg with 20 fF more on each of a1 and a2, which the drawn mirror gate lines and RL
        bodies add, so extraction would leave the reset loop at its 45 deg limit.
-     - Gain-4 reset runs on the gain-1 RL: rlhigh, the nor of g4b and ph2b, puts the full RL in place
+     - Gain-4 reset runs on the gain-1 RL: rlhigh, the nor of g4b and ph2b, put the full RL in place
        in gain-4 amplify only. Its offset cost (R1) is 0.60 to 0.69 mV on offset_g4 on the schematic.
+       With gain 8 every range resets on the gain-1 RL: rl4, the nor of g1 and ph2b, and rl8, the nor
+       of g8b and ph2b, put the upper segments in place in amplify only.
        The reset load across the outputs is 1 pF, since the larger pair of C2 raised the reset
        crossover. Sized with 30 fF on a1 and a2 before drawing; a1 and a2 are short metal3 risers.
      - pm_reset on the extracted core at every corner (66.1 deg at ff_3v6_0c, the worst CI corner),
