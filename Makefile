@@ -131,7 +131,7 @@ unit:
 
 # signoff shares its cores among the planted faults, so at one run a core the four clocking runs of fault_logic
 # went two at a time while the cores of the shorter faults stood idle; half as many runs again as cores keeps
-# them busy and shortened the faults from 499 to about 320 s on 8 cores
+# them busy: on 8 cores the faults took 275 s against 499 s, and the spec check 1375 s against 1262 s
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 # the cost of both runs in ngspice's time points and iterations, bench by bench

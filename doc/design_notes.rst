@@ -2902,7 +2902,10 @@ The faults ran in 499 s because signoff splits its cores among the three faults:
 runs of fault_logic, about 250 s each, went two at a time, while the other faults were done after 80
 and 270 s. With ``-j 12`` the four ran side by side and were done 5.4 minutes after the start, slowed
 by the other runs on the same cores (``signoff run --only faults -j 12``, which also runs the clean
-rows). make signoff therefore gives the stage's configuration half as many runs again as cores. The
+rows). make signoff therefore gives the stage's configuration half as many runs again as cores. In the
+clean-clone .ci/run on tree 2275f90 that way, alone on 8 cores, the faults took 275 s and the spec
+check 1375 s, 113 s more than at -j 8, since its runs then share the cores; .ci/run took 29 min 18 s,
+just within the 30 minutes aimed at, and it will pass them on a slower machine. The
 clocking bench at a 4 ns step gave the same figures within 0.01 ns at the four CI corners with 10%
 fewer time points, but its analysis seconds stayed within 4%, so the 2 ns step stays; at reltol=1e-3 it
 took half the time but stopped at tt_3v3_27c on 'timestep too small' and moved the equalizing pulse's

@@ -165,7 +165,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and both range pins through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
-The cost of a run is counted in ngspice's transient time points and iterations, which `rusage all` prints at the end of every deck and before each reset and which do not depend on the machine, with ngspice's own analysis seconds beside them (one thread a run, 8 cores shared). `make signoff` prints them bench by bench after the whole run (measure.cost, which reads every ngspice log of the run folders, the planted faults' included). Before is the clean-clone .ci/run on tree b225f1f, with gains 1 and 4; after is `signoff run signoff/keacolumnamp.toml --release` right after the clean-clone .ci/run on tree bba1556, which counted the same time points and iterations as that CI run and ran with nothing else on the machine, where the CI run shared it with `make crossings` and `make figures`. Each deck's maximum step comes from the step study in doc/design_notes.rst (Transient step). The whole run takes 1679461 time points against 1151939, 1.46 times, 5.30 against 3.89 million iterations, and 10734 against 4840 analysis seconds: gain 8 adds its runs to the settling, gain, offset, recovery and memory decks, a noise and a loop bench, three states of the common-mode loop and two of the reset loop, two frames to the frame bench and a third range to the model, the clocking bench has 43 frames at a 2 ns step where it had 27 at 5 ns, and every run costs about 1.4 times the seconds a time point, since the top cell has the second range bit, the group drivers and the third RL segment (settle_g1 at tt_3v3_27c alone, 7841 time points in 27.5 s on tree f51686f and 38.1 s on tree 2613ae8). The spec check took 1262 s and the three planted faults 499 s in that run, where they took 582 and 158 s before. signoff shares its cores among the planted faults, and at one run a core the four clocking runs of fault_logic went two at a time while the shorter faults' cores stood idle, so `make signoff` now runs the stage's configuration with half as many runs again as there are cores (SIGNOFF_JOBS, 12 on 8 cores); a run of the faults alone that way (`signoff run --only faults -j 12`, which also runs the clean rows) had the four clocking runs side by side, done in 5.4 minutes.
+The cost of a run is counted in ngspice's transient time points and iterations, which `rusage all` prints at the end of every deck and before each reset and which do not depend on the machine, with ngspice's own analysis seconds beside them (one thread a run, 8 cores shared). `make signoff` prints them bench by bench after the whole run (measure.cost, which reads every ngspice log of the run folders, the planted faults' included). Before is the clean-clone .ci/run on tree b225f1f, with gains 1 and 4; after is `signoff run signoff/keacolumnamp.toml --release` right after the clean-clone .ci/run on tree bba1556, which counted the same time points and iterations as that CI run and ran with nothing else on the machine, where the CI run shared it with `make crossings` and `make figures`. Each deck's maximum step comes from the step study in doc/design_notes.rst (Transient step). The whole run takes 1679461 time points against 1151939, 1.46 times, 5.30 against 3.89 million iterations, and 10734 against 4840 analysis seconds: gain 8 adds its runs to the settling, gain, offset, recovery and memory decks, a noise and a loop bench, three states of the common-mode loop and two of the reset loop, two frames to the frame bench and a third range to the model, the clocking bench has 43 frames at a 2 ns step where it had 27 at 5 ns, and every run costs about 1.4 times the seconds a time point, since the top cell has the second range bit, the group drivers and the third RL segment (settle_g1 at tt_3v3_27c alone, 7841 time points in 27.5 s on tree f51686f and 38.1 s on tree 2613ae8). The spec check took 1262 s and the three planted faults 499 s in that run, where they took 582 and 158 s before. signoff shares its cores among the planted faults, and at one run a core the four clocking runs of fault_logic went two at a time while the shorter faults' cores stood idle, so `make signoff` now runs the stage's configuration with half as many runs again as there are cores (SIGNOFF_JOBS, 12 on 8 cores); in the clean-clone .ci/run on tree 2275f90, which ran that way with nothing else on the machine, the spec check took 1375 s and the faults 275 s, and .ci/run ended with exit 0 in 29 min 18 s, with the same time points and iterations and every figure as on tree bba1556. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
 | bench | what it runs | simulated time | maximum step | runs | time points, before and after | iterations, before and after | analysis s, before and after |
 |---|---|---|---|---|---|---|---|
