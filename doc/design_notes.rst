@@ -2905,7 +2905,7 @@ by the other runs on the same cores (``signoff run --only faults -j 12``, which 
 rows). make signoff therefore gives the stage's configuration half as many runs again as cores. In the
 clean-clone .ci/run on tree 2275f90 that way, alone on 8 cores, the faults took 275 s and the spec
 check 1375 s, 113 s more than at -j 8, since its runs then share the cores; .ci/run took 29 min 18 s,
-just within the 30 minutes aimed at, and it will pass them on a slower machine. The
+just within the 30 minutes aimed at, so a slower machine will take longer than that. The
 clocking bench at a 4 ns step gave the same figures within 0.01 ns at the four CI corners with 10%
 fewer time points, but its analysis seconds stayed within 4%, so the 2 ns step stays; at reltol=1e-3 it
 took half the time but stopped at tt_3v3_27c on 'timestep too small' and moved the equalizing pulse's
