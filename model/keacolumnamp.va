@@ -102,7 +102,7 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range0, range1, ibias);
     parameter real bias_r = 100e3 from (0:inf);
 
     real supply, ph1, ph2, equalize, code0, code1, bit4_level, bit8_level, master4_level, master8_level;
-    real bit4, bit8, rl4, rl8;
+    real bit4, bit8, rl4, rl8, series_p, series_n;
     real gm, pole, second_pole, expansion, rise, fall, knee, input_c, input_extra_c, input_pole, limit;
     real vod, vc, h_low, h_high, h_top, slope_low, slope_high, slope_top, h, u, v, common, drive_p, drive_n;
     real standing;
@@ -210,23 +210,22 @@ module keacolumnamp(vdd, vss, inp, inn, outp, outn, clk, range0, range1, ibias);
         I(xn, vss) <+ ddt(x_c * V(xn, vss));
 
         // switched feedback groups, each on the virtual ground in use and tied to its output when idle:
-        // the six-unit group in gain 1 only, the one-unit group in gains 1 and 4
+        // the six-unit group in gain 1 only, the one-unit group in gains 1 and 4; a series switch's
+        // conductance when on follows its side's virtual ground, the same for both groups
+        series_p = 1 / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))));
+        series_n = 1 / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))));
         I(outn, yp) <+ ddt(group_c * V(outn, yp));
         I(outp, yn) <+ ddt(group_c * V(outp, yn));
-        I(yp, xp) <+ ((1 - bit4) / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))))
-                      + off_g) * V(yp, xp);
-        I(yn, xn) <+ ((1 - bit4) / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))))
-                      + off_g) * V(yn, xn);
+        I(yp, xp) <+ ((1 - bit4) * series_p + off_g) * V(yp, xp);
+        I(yn, xn) <+ ((1 - bit4) * series_n + off_g) * V(yn, xn);
         I(yp, outn) <+ (bit4 / idle_r + off_g) * V(yp, outn);
         I(yn, outp) <+ (bit4 / idle_r + off_g) * V(yn, outp);
         I(yp, vss) <+ ddt(y_c * V(yp, vss));
         I(yn, vss) <+ ddt(y_c * V(yn, vss));
         I(outn, zp) <+ ddt(unit_group_c * V(outn, zp));
         I(outp, zn) <+ ddt(unit_group_c * V(outp, zn));
-        I(zp, xp) <+ ((1 - bit8) / (group_r * max(0.2, 1 + group_slope * (V(xp, vss) - 0.5 * V(vdd, vss))))
-                      + off_g) * V(zp, xp);
-        I(zn, xn) <+ ((1 - bit8) / (group_r * max(0.2, 1 + group_slope * (V(xn, vss) - 0.5 * V(vdd, vss))))
-                      + off_g) * V(zn, xn);
+        I(zp, xp) <+ ((1 - bit8) * series_p + off_g) * V(zp, xp);
+        I(zn, xn) <+ ((1 - bit8) * series_n + off_g) * V(zn, xn);
         I(zp, outn) <+ (bit8 / idle_r + off_g) * V(zp, outn);
         I(zn, outp) <+ (bit8 / idle_r + off_g) * V(zn, outp);
         I(zp, vss) <+ ddt(z_c * V(zp, vss));
