@@ -215,7 +215,9 @@ Operating conditions
      - 10
      -
      - uA
-   * - load on each output (ADC sampling capacitor)
+   * - load on each output (ADC sampling capacitor); the loop benches (stab) and the frame bench put
+       it behind the ADC's sampling switch (NMOS 4/0.45 um, PMOS 8/0.4 um), the other benches tie it
+       directly to the output
      -
      - 2
      -
@@ -306,21 +308,21 @@ are from the extracted core unless the source column says otherwise.
      - 100 ns
      - ss_3v0_0c
      - extracted core
-   * - phase margin, gain 1 (pm_g1)
+   * - phase margin, gain 1, ADC capacitor behind its closed switch (pm_g1)
      - 85.4 deg
      - 86.7 deg
      - 90.1 deg
      - 55 deg min
      - ff_3v6_0c
      - extracted core
-   * - phase margin, gain 4 (pm_g4)
+   * - phase margin, gain 4, ADC capacitor behind its closed switch (pm_g4)
      - 80.5 deg
      - 83.1 deg
      - 89.3 deg
      - 55 deg min
      - ff_3v6_0c
      - extracted core
-   * - phase margin, gain 8 (pm_g8)
+   * - phase margin, gain 8, ADC capacitor behind its closed switch (pm_g8)
      - 81.7 deg
      - 84.4 deg
      - 90.3 deg
@@ -444,6 +446,11 @@ ratio is measured at each corner in a transient of the same deck, in which a kno
 OTA's mirror nodes moves x in two reset phases; it counts the OTA's input pair, the switches and the
 wiring at x beside Cs, (Cs + Cx)/Cf, 5.5 to 5.9 at gain 4 and 10.7 to 11.6 at gain 8 against the 4 and 8 of
 Cs/Cf.
+
+The margins pm_g1, pm_g4 and pm_g8 and the loop crossovers are measured with each 2 pF ADC capacitor
+behind the ADC's closed sampling switch, as the stab bench loads the outputs. The switch's
+on-resistance in series with the capacitor puts a zero near the loop crossover, which adds phase there,
+so a capacitor tied directly to the output, or a switch of lower resistance, gives a lower margin.
 
 The figures above are from the CI run on tree bba1556, with the 75 fF unit capacitor, the output
 equalizer, which is open in amplify and adds about 8 fF to each output, and the top cell's estimate of
@@ -893,7 +900,8 @@ a 125 mV step at the pin.
 
 Loop gain and phase of the differential loop of each range in amplify, of the reset loop in every
 range with the ADC switch closed and open, and of the common-mode loop in every range and both phases,
-in reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA outputs with a Tian probe:
+in reset also with the ADC switch open, all at tt_3v3_27c, broken at the OTA outputs with a Tian probe,
+with each 2 pF ADC capacitor behind the ADC's sampling switch, closed unless the row says open:
 
 .. list-table::
    :header-rows: 1

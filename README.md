@@ -25,8 +25,8 @@ Every figure below comes from the clean-clone run of .ci/run on tree bba1556 and
 | settle_g4, settling to 1 mV, gain 4 | 250 ns | 83.0 ns | 106.3 ns, ss_3v0_85c | extracted core | 82.7 ns, 106.0 ns |
 | settle_g1_stretch (printed only) | 150 ns | 122.3 ns | 143.6 ns, ss_3v0_85c | extracted core | |
 | settle_g4_stretch (printed only) | 150 ns | 83.0 ns | 106.3 ns, ss_3v0_85c | extracted core | |
-| pm_g1, differential loop, gain 1 | 55 deg min | 86.7 deg | 85.4 deg, ff_3v6_0c | extracted core | |
-| pm_g4, differential loop, gain 4 | 55 deg min | 83.1 deg | 80.5 deg, ff_3v6_0c | extracted core | |
+| pm_g1, differential loop, gain 1, ADC capacitor behind its closed switch | 55 deg min | 86.7 deg | 85.4 deg, ff_3v6_0c | extracted core | |
+| pm_g4, differential loop, gain 4, ADC capacitor behind its closed switch | 55 deg min | 83.1 deg | 80.5 deg, ff_3v6_0c | extracted core | |
 | pm_reset, reset loop, every range, ADC switch on and off | 45 deg min | 63.7 deg | 61.0 deg, ss_3v0_0c | extracted core | |
 | pm_cm, common-mode loop, every range and both phases, reset also with the ADC switch open | 45 deg min | 92.2 deg | 91.2 deg, ff_3v6_0c | extracted core | |
 | startup, frames after a 2 us ramp | 25 | 11 | 13, ss_3v0_0c | extracted core | |
@@ -58,7 +58,7 @@ The project adds rows of its own, all from the same run. The gain-8 rows hold th
 | settle_g8, settling to 1 mV, gain 8, 1 V output from a 125 mV single-sided step (model 87.3 and 113.8 ns) | 250 ns | 87.7 ns | 114.2 ns | ss_3v0_85c |
 | settle_g8_stretch (printed only) | 150 ns | 87.7 ns | 114.2 ns | ss_3v0_85c |
 | stage_settle_g1, _g4, _g8: settling with a column follower ten times stronger | 100 ns | 42.5, 36.7, 45.0 ns | 44.1, 41.6, 47.3 ns | ss_3v0_85c, ss_3v0_85c, ss_3v0_0c |
-| pm_g8, differential loop, gain 8 | 55 deg min | 84.4 deg | 81.7 deg | ff_3v6_0c |
+| pm_g8, differential loop, gain 8, ADC capacitor behind its closed switch | 55 deg min | 84.4 deg | 81.7 deg | ff_3v6_0c |
 | gain_error_g8, a +125 mV and a -125 mV frame | 1 % | 0.294 % | 0.313 % | ss_3v0_85c |
 | offset_g8, input-referred sigma, 30 samples | 3 mV | 0.92 mV | (typical only) | |
 | noise_g8, input-referred, estimate from .noise | 250 uV | 202 uV | 206 uV | ff_3v6_0c |
@@ -163,7 +163,7 @@ An N+ area fails LU.b as soon as any part of it is out of reach; the kit's deck 
 
 ## Benches
 
-Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and both range pins through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output. Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
+Every bench drives the whole top cell as a column would: per side an sg13_hv source follower (W/L 2/0.5 um) with a 20 uA column current and a 1 pF cap_cmim column line (with column_scale=10, as the stage_settle rows run settle_g1 and settle_g4, the follower and sink have ten fingers of the same size and the current is 200 uA), gate steps 5 ns after clk falls with 2 ns edges, clock and both range pins through 1 kOhm with 1 ns edges, a 10 uA reference through a PMOS mirror and a 2 pF cap_cmim on each output, tied directly to it in every bench but the loop benches (stab.sp) and the frame bench, which put it behind the ADC's sampling switch (NMOS 4/0.45 um, PMOS 8/0.4 um). Inputs are measured at the pins. ngspice's operating point fails on this circuit, so every transient starts discharged: the supply rises in 20 ns and bench switches hold the range latch, the outputs and cmc until 80 ns and vcm until 480 ns. The ac and noise benches run as commands through measure/loopbench.py, which first runs the same deck as a transient with the clock running and then starts the static phase from its node voltages, the middle nodes of stacked logic gates excepted; a static deck that finds no operating point that way, or settles with the range latch output or a clock phase on the other side of mid-supply from the switched run, runs once more with the clock generator on its own nodeset (`--hold` names the generator's nodes) and then with the range latch's nodes free as well, and its analog operating point is still compared with the switched run; benches/static.inc gives the nodes that float in a static phase 100 MOhm paths to their switched levels and holds the range latch at its state through 100 Ohm; the ADC capacitors behind an open sampling switch are left on leakage, since no loop sees their level (design notes, Common-mode loop with the ADC switch open). The loop probe sits at the OTA outputs.
 
 The cost of a run is counted in ngspice's transient time points and iterations, which `rusage all` prints at the end of every deck and before each reset and which do not depend on the machine, with ngspice's own analysis seconds beside them (one thread a run, 8 cores shared). `make signoff` prints them bench by bench after the whole run (measure.cost, which reads every ngspice log of the run folders, the planted faults' included). Before is the clean-clone .ci/run on tree b225f1f, with gains 1 and 4; after is `signoff run signoff/keacolumnamp.toml --release` right after the clean-clone .ci/run on tree bba1556, which counted the same time points and iterations as that CI run and ran with nothing else on the machine, where the CI run shared it with `make crossings` and `make figures`. Each deck's maximum step comes from the step study in doc/design_notes.rst (Transient step). The whole run takes 1679461 time points against 1151939, 1.46 times, 5.30 against 3.89 million iterations, and 10734 against 4840 analysis seconds: gain 8 adds its runs to the settling, gain, offset, recovery and memory decks, a noise and a loop bench, three states of the common-mode loop and two of the reset loop, two frames to the frame bench and a third range to the model, the clocking bench has 43 frames at a 2 ns step where it had 27 at 5 ns, and every run costs about 1.4 times the seconds a time point, since the top cell has the second range bit, the group drivers and the third RL segment (settle_g1 at tt_3v3_27c alone, 7841 time points in 27.5 s on tree f51686f and 38.1 s on tree 2613ae8). The spec check took 1262 s and the three planted faults 499 s in that run, where they took 582 and 158 s before. signoff shares its cores among the planted faults, and at one run a core the four clocking runs of fault_logic went two at a time while the shorter faults' cores stood idle, so `make signoff` now runs the stage's configuration with half as many runs again as there are cores (SIGNOFF_JOBS, 12 on 8 cores); in the clean-clone .ci/run on tree 2275f90, which ran that way with nothing else on the machine, the spec check took 1375 s and the faults 275 s, and .ci/run ended with exit 0 in 29 min 18 s, with the same time points and iterations and every figure as on tree bba1556. No run was made on 2 cores; from the machine notes, expect two to three times as long there.
 
